@@ -1,0 +1,26 @@
+punch-buffer sleep state, device currents
+.include netlist/punch_buffer.spice
+
+* supplies, enable low throughout
+vdd vdd 0 {vdd}
+vpre vpre 0 0.9
+ven enp 0 0
+ren enp en 200
+
+* sensor behind 10 kOhm, ADC load
+vsrc src 0 1.05
+rsrc src in 10k
+cadc out 0 4p
+
+xdut in out en vpre vdd 0 punch_buffer
+
+.control
+set num_threads=1
+
+* settle in a transient, then list every device
+tran 10n 20u 0 100n
+let ipd_na = -i(vdd)[length(i(vdd))-1]*1e9
+print ipd_na
+show m : id vgs vds
+.endc
+.end
