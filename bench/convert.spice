@@ -3,7 +3,7 @@ punch-buffer three conversions from sleep
 
 * conversion timing: 2 us awake, then the shortest sleep
 * the tran stop time in the control block must stay past the third sample
-.param tawake=2.2u tsleep=1u
+.param tawake=2.2u tsleep=20n
 .param ten1=1u
 .param ten2={ten1+tawake+tsleep}
 .param ten3={ten2+tawake+tsleep}

@@ -17,6 +17,9 @@ cadc out 0 4p
 
 xdut in out en vpre vdd 0 punch_buffer
 
+* gear integration, because trapezoidal ringing in the supply current outlives a forced start
+.option method=gear
+
 .control
 set num_threads=1
 
@@ -49,7 +52,8 @@ foreach bias_value 0 $bias_high
     reset
     tran 10n 20u
     echo "start bias = $bias_value out = $out_value"
-    let supply_ua = -i(vdd)[length(i(vdd))-1]*1e6
+    meas tran supply_avg avg i(vdd) from=18u to=20u
+    let supply_ua = -supply_avg*1e6
     let out_v = v(out)[length(v(out))-1]
     print supply_ua out_v
   end

@@ -19,7 +19,8 @@ set num_threads=1
 
 * settle in a transient, then list every device
 tran 10n 20u 0 100n
-let ipd_na = -i(vdd)[length(i(vdd))-1]*1e9
+meas tran ipd_avg avg i(vdd) from=15u to=20u
+let ipd_na = -ipd_avg*1e9
 print ipd_na
 show m : id vgs vds
 .endc

@@ -4,9 +4,9 @@
 
 * buffer enable
 XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on EN
-XM2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for a centred threshold
+XM2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ L=0.25, L=0.15 leaks 50 nA/um at ff_hot
 XM3 ENA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the pull-ups and TAIL footer
-XM4 ENA ENB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced
+XM4 ENA ENB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced, low leakage length
 
 * form ACT as EN and not KICK
 XM5 ANOR ENB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, drives the SINK footer
@@ -22,13 +22,13 @@ XM12 STG1 ENA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 
 
 * open the core sources in sleep
 XM13 TAIL ENA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed with the core, small drop at the fast-corner tail current
-XM14 SINK ACT VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fixed with the core, small drop at the output-stage current
+XM14 SINK ACT VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fixed with the core, closes as KICK ends, so M7 draws no surge from OUT
 
 * hold OUT at VPRE in sleep and during KICK
-XM15 OUT HOLD VPRE VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low threshold, conducts at 0.9 V at ss_cold
-XM16 OUT ACT VPRE VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries M6's current during KICK at ff_hot
+XM15 OUT HOLD VPRE VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low threshold, still only about 15 kOhm at 0.9 V at ss_cold
+XM16 OUT ACT VPRE VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ takes M6 current during KICK as OUT rises
 
-* wire-load estimates
+* estimate wire loads
 CW1 ENA VSS 3f $ wire-load estimate
 CW2 ACT VSS 3f $ wire-load estimate
 CW3 HOLD VSS 3f $ wire-load estimate

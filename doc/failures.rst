@@ -1,0 +1,45 @@
+Design failures
+===============
+
+Each entry is a failure met while the buffer was designed, with its cause and
+the fix that is now in the netlists or testbenches.
+
+Sleep current of 312 nA at ff_hot
+  The logic pfets of pb_sleep and pb_kick were drawn at L = 0.15 um, which
+  leaks about 57 nA per um of width at ff, 1.98 V and 85 C. Every pfet that
+  is off in sleep is now 0.25 um long (4.5 pA per um), and the whole buffer
+  draws 0.74 nA there.
+
+Wake-up of 3.2 us at tt
+  The first BIAS pull-down in pb_kick was too weak to discharge about 8 pF
+  on Cf, STG1 and Cc within KICK. A stronger pull-down was fitted.
+
+OUT driven to 1.44 V at ss_cold
+  The stronger, timed pull-down dragged BIAS and STG1 below their operating
+  points, and M6 then drove OUT past the weak nfet hold gate. The pull-down
+  is now stopped by a replica of M3 and M5 near the loop's own operating
+  point, and the hold gate has a W = 40 um pfet beside its nfet.
+
+Slow KICK switches at ss_cold
+  Plain nfet_01v8 and pfet_01v8 switches are 100 kOhm or more at the 0.67 V
+  bias of ss_cold. The switches that join STG1 and BIAS7 to BIAS use
+  nfet_01v8_lvt devices beside their pfets.
+
+Wake-up of 2 to 3 us at ss_cold
+  BIAS7 was left 20 to 25 mV off its operating value at the end of KICK and
+  then relaxed through Rf and Cf, with a time constant of about 1.3 us. The
+  replica width of the BIAS pull-down was tuned so that BIAS7 lands on its
+  operating value, and KICK was lengthened to about 210 ns at tt.
+
+Wrong loop gain from the double-injection probe
+  The current-injection ratio was first formed with the injected current on
+  the wrong side, which read 62.5 dB on an ideal loop of 58.1 dB. The
+  formula was checked against an ideal two-stage loop with a known return
+  ratio, where it now agrees to 1e-13.
+
+Two operating points reported by the bias-loop run
+  The first run read the supply current at the last time step after each
+  forced start and found 275 uA against 46 uA at tt, with every node
+  voltage the same. Trapezoidal integration was ringing in the supply
+  current after the forced start. The run now uses gear integration and
+  averages the last 2 us, and all four starts agree.

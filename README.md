@@ -1,0 +1,101 @@
+# punch-buffer
+
+punch-buffer is a duty-cycled unity-gain buffer that drives the 4 pF sampling
+capacitor of a 10-bit SAR ADC from a high-impedance sensor node. It is built on
+the SKY130 PDK from nfet_01v8_lvt, nfet_01v8, pfet_01v8, cap_mim_m3_1 and
+res_high_po, for a supply of 1.62 to 1.98 V and -40 to 85 C. It sleeps between
+conversions with no bias current and no reference to wake, and it must settle
+to within 1 mV of its final value within 2 us of the enable edge.
+
+The first stage is a self-biased differential pair of low-threshold NMOS
+devices. Its tail gate is the gate node of the PMOS load mirror, so the stage
+sets its own current and needs no reference. A PMOS common-source stage with a
+series RC Miller network follows. A start-up kick and power-down switches
+complete the buffer, and the enable is a pin with no logic behind it.
+
+## Block diagram
+
+```
+      VDD ────┬─────────────┬──────────────────────────────┐
+              │             │                              │
+         M3 (diode) ═gate═ M4                        M6 (gate STG1)
+              │             │                              │
+      BIAS ●──┤     STG1 ●──┼──── Rz ──── Cc ──────────────● OUT ──► ADC 4 pF
+              │             │                              │
+  OUT ─► gate M1        gate M2 ◄─ IN                      │
+              │             │                              │
+              └──── CS ─────┘                              │
+                    │                                      │
+              M5 (gate BIAS)                        M7 (gate BIAS7)
+                    │ TAIL                                 │ SINK
+              footer (EN)                           footer (EN)
+                    │                                      │
+      VSS ──────────┴──────────────────────────────────────┘
+
+  BIAS ── Rf ── BIAS7 ── Cf ── VSS     gate filter of M7
+  pb_kick:  KICK after EN rises, joins STG1 and BIAS7 to BIAS, brief pull-down on BIAS
+  pb_sleep: pull-ups on BIAS and STG1, footers, OUT held at VPRE
+```
+
+| Block | File | Contents |
+|---|---|---|
+| `punch_buffer` | `netlist/punch_buffer.spice` | top level, wiring only |
+| `pb_core` | `netlist/pb_core.spice` | pair, mirror, tail, output stage, M7 gate filter, Miller network |
+| `pb_sleep` | `netlist/pb_sleep.spice` | enable inverters, pull-ups, footers, output hold |
+| `pb_kick` | `netlist/pb_kick.spice` | one-shot KICK, bias joining switches, BIAS pull-down |
+
+## Pins
+
+| Pin | Direction | Range | Note |
+|---|---|---|---|
+| IN | input | 0.9 to 1.2 V | sensor node, source impedance up to 10 kOhm |
+| OUT | output | 0.9 to 1.2 V | 4 pF ADC sampling capacitance, held at VPRE while EN is low |
+| EN | input | 0 or VDD | active high, CMOS levels, edges of a few ns |
+| VPRE | input | 0.9 V | precharge level, driven by the system |
+| VDD, VSS | supply | 1.62 to 1.98 V | |
+
+EN_LOW_PLACEHOLDER
+
+## Results
+
+RESULTS_PLACEHOLDER
+
+## Use
+
+You need ngspice, the sky130A PDK under `$PDK_ROOT`, GNU make, Python 3 with
+the packages in `requirements.txt`, and the `signoff` command. `signoff` is the
+sign-off tool of this project. It runs the testbenches at the corners and holds
+every figure to the specification, and only a run whose last line reads
+SIGNOFF PASS is signed off.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the wake-up testbench at tt, prints the wake-up time and writes `build/wake_tt.png` |
+| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make op` | runs the three operating-point runs at every corner and records them in `doc/` |
+
+Continuous integration runs `bash .ci/run`, which installs the pinned Python
+packages and calls `make test`.
+
+## Verification
+
+The testbenches are plain ngspice decks in `bench/`. Each feeds IN through
+10 kOhm, drives EN with 2 ns edges through 200 Ohm, holds VPRE at 0.9 V and
+loads OUT with 4 pF. The wake-up time is read from the raw file of the wake
+testbench by `meas/wake.py`. Loop gain and phase margin come from a
+double-injection probe placed between OUT, with its load, and the INM input of
+the core, inside the closed follower.
+
+| Testbench | Measures |
+|---|---|
+| `wake` | wake-up time from the EN edge to the last exit from the 1 mV band, active supply current, minimum of OUT after the edge |
+| `ac` | DC loop gain, unity-gain frequency, phase margin, CMRR at DC and PSRR+ at 100 kHz, at the common mode `vcm` |
+| `offset` | follower output minus input at 1.05 V, one mismatch sample a run |
+| `sleep` | average supply current with EN low, from a transient |
+| `convert` | three conversions at 1.2, 0.9 and 1.05 V, each from sleep, output sampled 2 us after EN |
+| `startup` | output error 5 us after a supply ramp of `tramp` with EN tied high |
+
+Rows not yet met, and parts not yet built, are listed in `signoff/pending`,
+which `make test` prints. The design review of the plan is kept in
+`doc/design_review.rst`, and design failures met on the way in
+`doc/failures.rst`.
