@@ -4,6 +4,36 @@ Design failures
 Each entry is a failure met while the buffer was designed, with its cause and
 the fix that is now in the netlists or testbenches.
 
+DC gain of 63 to 64 dB at the first sizes
+  With the PMOS devices at L = 0.3 um their gm/gds was about 47, which held
+  both stages below 33 dB. The mirror and M6 are now 0.5 um long (gm/gds
+  about 150), and the headroom this costs is paid back by a long, narrow
+  input pair (W/L below 1), which raises its Vgs and lowers the common
+  source.
+
+Pair headroom of 3.7 Ut at ss_cold with IN at 1.2 V
+  M7 sized at 5.5 times M5 sank more than M6 delivers with STG1 equal to
+  BIAS, because M5 runs in triode, so STG1 sat 30 mV below BIAS. M7 is now
+  sized for STG1 equal to BIAS at that corner, and M2 keeps 6.2 Ut.
+
+Phase margin of 18 to 43 degrees at ff_hot
+  A wide mirror with W6/W4 = 11 made M6 2,816 um wide and C1 above 2.5 pF.
+  Rz sized at 1.5/gm6 for ss_cold also put gm1 Rz above 1 at ff_hot, so the
+  loop gain flattened above 1/(Rz Cc) and crossed near the Rz C1 pole.
+  W6/W4 is now about 10, gm1 is kept low by the long pair, and Cc is 2.8 pF.
+  Gain margin is now checked beside phase margin.
+
+Slow 1 mV tail after 300 mV steps
+  BIAS moves while the output slews and BIAS7 lags behind it, so Rf fed
+  current into BIAS and unbalanced the mirror until Cf settled, with a time
+  constant near 1.2 us. Rf was raised to 1.4 MOhm and Cf cut to 1.1 pF at
+  the same corner frequency.
+
+Offset sigma of 3.1 mV with two pair units a side
+  The pair runs at a gm/Id of about 6.7 at tt, so the mirror mismatch
+  dominates the input-referred offset. Three units a side bring the sigma
+  to 2.3 mV in 100 seeds.
+
 Sleep current of 312 nA at ff_hot
   The logic pfets of pb_sleep and pb_kick were drawn at L = 0.15 um, which
   leaks about 57 nA per um of width at ff, 1.98 V and 85 C. Every pfet that

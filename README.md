@@ -54,11 +54,43 @@ complete the buffer, and the enable is a pin with no logic behind it.
 | VPRE | input | 0.9 V | precharge level, driven by the system |
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 
-EN_LOW_PLACEHOLDER
+EN must stay low for at least 20 ns between conversions, so that the KICK
+timing capacitor is emptied and the next wake-up gets a full KICK. The convert
+testbench sleeps for exactly 20 ns between its conversions.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The table below was copied from `spec/table.md` of
+`signoff run signoff/punch_buffer.toml` on commit ce1d113. Every figure is from
+the schematic, with estimated wire loads, at the corners tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V,
+85 C, low resistors and capacitors). The core is not drawn yet, so no figure is
+from an extracted layout, and the Verilog-A model does not exist yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Wake-up from enable to within 1 mV of final value, 1.05 V input | at most 2 | 0.65361 | us | ss_cold | 0.42882 | 0.65361 | met on the schematic |
+| DC open-loop gain | at least 66 | 71.389 | dB | ff_hot vcm=1.05 | 71.389 | 75.377 | met on the schematic |
+| Phase margin in unity gain with 4 pF load | at least 55 | 70.13 | deg | ss_cold vcm=1.2 | 70.13 | 94.3 | met on the schematic |
+| Untrimmed input offset sigma, typical corner, mismatch | at most 4 | 2.6085 | mV | tt, sigma of 30 samples | 2.6085 | 2.6085 | met on the schematic |
+| CMRR at DC, common mode 0.9 to 1.2 V | at least 46 | 47.976 | dB | ss_cold vcm=1.2 | 47.976 | 109.11 | met on the schematic |
+| Active supply current | at most 120 | 82.338 | uA | tt | 82.338 | 82.338 | met on the schematic |
+| Power-down current, fast corner, 1.98 V, 85 C | at most 200 | 0.91004 | nA | ff_hot | 0.91004 | 0.91004 | met on the schematic |
+| Output error at the sampling instant, three conversions, typical corner | at most 3 | 0.3567 | mV | tt | 0.3567 | 0.3567 | met on the schematic |
+| Output error at the sampling instant, three conversions | at most 3 | 1.1401 | mV | ff_hot | 0.3567 | 1.1401 | met on the schematic |
+| Output error 5 us after a supply ramp, enable high | at most 3 | 0.636 | mV | ff_hot tramp=1e-06 | 0.061 | 0.636 | met on the schematic |
+| Model wake-up time against the transistors | at most 15 |  | % |  |  |  | not measured |
+| Wake-up in 1 us or less | at most 1 | 0.65361 | us | ss_cold | 0.42882 | 0.65361 | met on the schematic (stretch) |
+| PSRR+ at 100 kHz | at least 30 | 21.209 | dB | ss_cold vcm=1.05 | 21.209 | 34.361 | missed on the schematic (stretch) |
+
+The PSRR+ stretch row is missed at ss_cold. The model row is open, and it
+stands in `signoff/pending` with the parts not built yet.
+
+![Wake-up at tt](doc/wake_tt.png)
+
+The plot shows the wake-up at tt from the same commit (`make sim`). OUT is
+held at VPRE until KICK ends, then slews to the 1.05 V input and enters the
+1 mV band 0.48 us after the EN edge.
 
 ## Use
 
