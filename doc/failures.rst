@@ -21,7 +21,6 @@ Phase margin of 18 to 43 degrees at ff_hot
   Rz sized at 1.5/gm6 for ss_cold also put gm1 Rz above 1 at ff_hot, so the
   loop gain flattened above 1/(Rz Cc) and crossed near the Rz C1 pole.
   W6/W4 is now about 10, gm1 is kept low by the long pair, and Cc is 2.8 pF.
-  Gain margin is now checked beside phase margin.
 
 Slow 1 mV tail after 300 mV steps
   BIAS moves while the output slews and BIAS7 lags behind it, so Rf fed
@@ -31,8 +30,8 @@ Slow 1 mV tail after 300 mV steps
 
 Offset sigma of 3.1 mV with two pair units a side
   The pair runs at a gm/Id of about 6.7 at tt, so the mirror mismatch
-  dominates the input-referred offset. Three units a side bring the sigma
-  to 2.3 mV in 100 seeds.
+  dominates the input-referred offset. With three units a side the offset
+  row reads 2.6 mV over its 30 samples (sign-off run on commit ce1d113).
 
 Sleep current of 312 nA at ff_hot
   The logic pfets of pb_sleep and pb_kick were drawn at L = 0.15 um, which
