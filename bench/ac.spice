@@ -63,18 +63,26 @@ let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)
 
 * measure gain, crossover and margin
-meas ac gain_db find loop_db at=1
+meas ac loop_1hz_db find loop_db at=1
 meas ac fu_hz when loop_db=0 fall=1
 meas ac phase_at_fu find loop_deg when loop_db=0 fall=1
-let pm_deg = 180 + phase_at_fu
 let fu_mhz = fu_hz/1e6
-print gain_db pm_deg fu_mhz
+let pm_deg = 180 + phase_at_fu
+
+* report the gain only for negative feedback at DC
+let dc_loop = real(loop_gain[0])
+if dc_loop > 0
+  let gain_db = loop_1hz_db
+  print gain_db pm_deg fu_mhz
+else
+  echo "loop gain is negative at DC: positive feedback, no gain or margin figure"
+end
 
 * measure CMRR at DC
 let cm_gain = ac3.v(cout)
 let cm_db = db(cm_gain)
 meas ac cm_gain_db find cm_db at=1
-let cmrr_db = gain_db - cm_gain_db
+let cmrr_db = loop_1hz_db - cm_gain_db
 print cmrr_db
 
 * measure PSRR+ at 100 kHz
