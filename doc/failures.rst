@@ -31,7 +31,7 @@ Slow 1 mV tail after 300 mV steps
 Offset sigma of 3.1 mV with two pair units a side
   The pair runs at a gm/Id of about 6.7 at tt, so the mirror mismatch
   dominates the input-referred offset. With three units a side the offset
-  row reads 2.6 mV over its 30 samples (sign-off run on commit ce1d113).
+  row reads 2.6 mV over its 30 samples (sign-off run on commit f730ba8).
 
 Sleep current of 312 nA at ff_hot
   The logic pfets of pb_sleep and pb_kick were drawn at L = 0.15 um, which

@@ -61,7 +61,7 @@ testbench sleeps for exactly 20 ns between its conversions.
 ## Results
 
 The table below was copied from `spec/table.md` of
-`signoff run signoff/punch_buffer.toml` on commit ce1d113. Every figure is from
+`signoff run signoff/punch_buffer.toml` on commit f730ba8. Every figure is from
 the schematic, with estimated wire loads, at the corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V,
 85 C, low resistors and capacitors). The core is not drawn yet, so no figure is
