@@ -43,9 +43,9 @@ the testbenches, and no limit was eased.
        systematic offset at tt and, at ss_cold with IN at 1.2 V, leaves the
        pair with 41 to 74 mV of drain-source voltage.
      - serious
-     - M6 has the mirror's length, and W6/W4 sets the output current. The
-       PMOS devices share one length near 0.3 um, and the pair and M7 are
-       2 um long.
+     - M6 has the mirror's length (0.5 um), and W6/W4 sets the output
+       current. The pair is 6.67 um long and M7 2 um, and the pair's low
+       W/L raises its Vgs to pay for the longer PMOS devices.
      - The follower operating-point run (STG1 - BIAS, pair Vds in Ut,
        OUT - IN), dc_gain, function at ss_cold and ff_hot, cmrr at 1.2 V.
    * - 4
@@ -54,7 +54,7 @@ the testbenches, and no limit was eased.
        dips far below VPRE, and at the ss_cold tail current the wake-up
        takes 1.2 to 2.6 us.
      - serious
-     - A KICK of about 150 ns joins STG1 and BIAS7 to BIAS and holds OUT at
+     - A KICK of about 200 ns joins STG1 and BIAS7 to BIAS and holds OUT at
        VPRE, so M6, M7 and Cc start near their operating values.
      - wake_time and function at every corner, the minimum of OUT printed
        by the wake testbench, and the 0.9 V conversion as the zero-step
@@ -80,14 +80,16 @@ the testbenches, and no limit was eased.
      - With the first sizes (16 um2 a side) the offset sigma is 3.0 mV, and
        a 30-sample estimate can read 3.8 mV.
      - moderate
-     - The pair has 32 um2 and the mirror at least 19 um2 a side.
+     - The pair has 48 um2 and the mirror 80 um2 a side.
      - offset_sigma with 30 samples.
    * - 8
      - At the start of KICK, BIAS7 is still near VDD, so M7 briefly sinks
        hundreds of uA that only the output hold and the VPRE driver can
        supply. A weak hold lets OUT dip.
      - moderate
-     - The hold gate is sized for M7's peak current.
+     - The SINK footer closes only when KICK ends, so M7 draws no surge
+       from OUT. The hold gate (W = 40 um nfet_01v8_lvt and pfet_01v8)
+       carries M6's current during KICK.
      - The minimum of OUT printed by the wake testbench at every corner.
    * - 9
      - Wake-up, DC gain, phase margin and offset are bound to the extracted
