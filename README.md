@@ -28,7 +28,7 @@ complete the buffer, and the enable is a pin with no logic behind it.
                     │                                      │
               M5 (gate BIAS)                        M7 (gate BIAS7)
                     │ TAIL                                 │ SINK
-              footer (EN)                           footer (EN)
+              footer (EN)                  footer (EN, after KICK)
                     │                                      │
       VSS ──────────┴──────────────────────────────────────┘
 
