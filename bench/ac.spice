@@ -82,7 +82,7 @@ end
 let cm_gain = ac3.v(cout)
 let cm_db = db(cm_gain)
 meas ac cm_gain_db find cm_db at=1
-let cmrr_db = loop_1hz_db - cm_gain_db
+let cmrr_db = gain_db - cm_gain_db
 print cmrr_db
 
 * measure PSRR+ at 100 kHz
