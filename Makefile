@@ -8,7 +8,7 @@ MAIN := signoff/punch_buffer.toml
 SIMDIR = build/signoff/punch_buffer.sim.$(1)/spec/$(1)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all sim test pytest signoff pending op op-follower op-sleep op-loop clean
+.PHONY: all sim test pytest signoff pending op op-follower op-sleep op-loop corners clean
 
 all: test
 
@@ -46,6 +46,34 @@ op-follower op-sleep op-loop: op-%:
 	done
 	$(PYTHON) meas/oprecord.py $* build/op_$*.log doc/op_$*.rst \
 	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git rev-parse --short HEAD)"
+
+# crossings outside CI, recorded under doc/
+CROSSINGS := corners/crossings.toml
+CROSS_CORNERS := tt ss_cold ff_hot ss_cold_nom ss_cold_low ss_hot ff_hot_lowv ff_cold \
+  tt_low tt_high ff_hot_nom ff_hot_high sf_cold fs_cold sf_hot fs_hot
+MISMATCH_CORNERS := ss_cold_nom sf_cold
+MISMATCH_SAMPLES := 20
+
+corners:
+	@mkdir -p build
+	@log=build/corners.log; : > $$log; \
+	cross() { \
+	  echo "corners: $$*"; echo "== run $$*" >> $$log; status=0; \
+	  bench=$$1; corner=$$2; shift 2; \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner "$$@" >> $$log 2>&1 || status=$$?; \
+	  echo "== exit $$status" >> $$log; \
+	}; \
+	for corner in $(CROSS_CORNERS); do \
+	  cross op_follower $$corner; cross ac $$corner; \
+	  cross wake $$corner; cross wake $$corner --at vin=1.2; \
+	  cross sleep $$corner; cross convert $$corner; \
+	done; \
+	for corner in $(MISMATCH_CORNERS); do \
+	  cross wake $$corner --samples $(MISMATCH_SAMPLES); \
+	  cross wake $$corner --at vin=1.2 --samples $(MISMATCH_SAMPLES); \
+	done
+	$(PYTHON) -m meas.crossrecord $(CROSSINGS) build/corners.log doc/crossings.rst \
+	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git describe --always --dirty)"
 
 clean:
 	rm -rf build

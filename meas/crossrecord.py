@@ -1,0 +1,296 @@
+# Crossing record writer
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from meas.oprecord import RecordError, fixed, heading, list_table, read_log, write_atomic
+
+# Lines of the log
+RUN_LINE = re.compile(r"^== run (\S+) (\S+)((?: --\S+ \S+)*)\s*$")
+SAMPLES = re.compile(r"--samples (\d+)")
+EXIT_LINE = re.compile(r"^== exit (-?\d+)\s*$")
+FIGURE_LINE = re.compile(r"^(\S+) (\S+)(?: (\S+=\S+))?( mismatch)?: (.*)$")
+ROW_LINE = re.compile(r"^row (\S+), (.+?): (.*)$")
+SPREAD = re.compile(r"^(\S+?)\.\.(\S+?)\(sigma (\S+)\)$")
+RANGE = re.compile(r"^(\S+?)\.\.(\S+)$")
+
+# Figures shown for each testbench, with their headings
+COLUMNS = {
+    "op_follower": [("vds1_ut", "M1 Vds (Ut)"), ("vds2_ut", "M2 Vds (Ut)"),
+                    ("stg1_minus_bias_mv", "STG1 - BIAS (mV)"), ("supply_ua", "supply (uA)")],
+    "ac": [("gain_db", "gain (dB)"), ("pm_deg", "PM (deg)"), ("fu_mhz", "f_u (MHz)"),
+           ("cmrr_db", "CMRR (dB)"), ("psrr_100k_db", "PSRR+ 100 kHz (dB)")],
+    "wake": [("wake_us", "wake (us)"), ("out_min_v", "OUT min (V)"),
+             
+             ("idd_ua", "supply (uA)")],
+    "sleep": [("ipd_na", "sleep current (nA)")],
+    "convert": [("error_mv", "worst error (mV)")],
+}
+TITLES = {
+    "op_follower": "Follower operating point, IN from 0.9 to 1.2 V",
+    "ac": "Loop gain, margin and rejection",
+    "wake": "Wake-up",
+    "sleep": "Power-down current",
+    "convert": "Three conversions",
+}
+
+
+@dataclass
+class Run:
+    bench: str
+    corner: str
+    samples: int
+    line: int
+    options: str
+    points: dict = field(default_factory=dict)
+    rows: list = field(default_factory=list)
+    errors: list = field(default_factory=list)
+    status: int | None = None
+
+
+def parse_value(text, where):
+    """Return a number, a (low, high) range or a (low, high, sigma) spread."""
+    for pattern in (SPREAD, RANGE):
+        match = pattern.match(text)
+        if match:
+            return tuple(parse_value(part, where) for part in match.groups())
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"{where}: cannot parse number '{text[:40]}'") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{where}: value '{text}' is not finite")
+    return value
+
+
+def parse_figures(text, where):
+    figures = {}
+    for item in re.split(r",\s*(?=[A-Za-z_]\w*=)", text.strip()):
+        name, sign, value = item.partition("=")
+        if not sign or not re.fullmatch(r"[A-Za-z_]\w*", name):
+            raise RecordError(f"{where}: cannot parse figure '{item[:40]}'")
+        figures[name] = parse_value(value.strip(), where)
+    return figures
+
+
+def read_runs(text):
+    """Return every run of the log with its figures, row verdicts and exit status."""
+    runs = []
+    current = None
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f"line {number}"
+        match = RUN_LINE.match(line)
+        if match:
+            if current is not None and current.status is None:
+                raise RecordError(f"{where}: run of {current.bench} at {current.corner} has no exit line")
+            bench, corner, options = match.groups()
+            samples = SAMPLES.search(options)
+            current = Run(bench, corner, int(samples.group(1)) if samples else 0, number,
+                          options.strip())
+            runs.append(current)
+            continue
+        if current is None:
+            if line.strip():
+                raise RecordError(f"{where}: log does not begin with a run line")
+            continue
+
+        match = EXIT_LINE.match(line)
+        if match:
+            if current.status is not None:
+                raise RecordError(f"{where}: second exit line for one run")
+            current.status = int(match.group(1))
+            continue
+        if current.status is not None:
+            if line.strip():
+                raise RecordError(f"{where}: text after the exit line of a run")
+            continue
+
+        # Take the figures of this run's own testbench and corner
+        if "ERROR" in line or "Error" in line:
+            current.errors.append(line.strip())
+            continue
+        match = ROW_LINE.match(line)
+        if match:
+            current.rows.append(match.groups())
+            continue
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) == current.bench:
+            bench, corner, at, mismatch, body = match.groups()
+            if corner != current.corner:
+                raise RecordError(f"{where}: figures of {corner} in the run of {current.corner}")
+            if bool(mismatch) != bool(current.samples):
+                continue
+            if (at or "") in current.points:
+                raise RecordError(f"{where}: second figure line for {corner} {at or ''}")
+            current.points[at or ""] = parse_figures(body, where)
+
+    if current is not None and current.status is None:
+        raise RecordError(f"run of {current.bench} at {current.corner} has no exit line")
+    if not runs:
+        raise RecordError("no run in the log")
+    return runs
+
+
+def read_corners(path):
+    """Return {name: conditions} of every corner of a configuration and its includes."""
+    corners = {}
+    seen = set()
+
+    def visit(file):
+        file = Path(file)
+        if file in seen:
+            return
+        seen.add(file)
+        try:
+            data = tomllib.loads(file.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise RecordError(f"{file}: cannot read configuration ({error})") from None
+        if "include" in data:
+            visit(data["include"])
+        for corner in data.get("corner", []):
+            passives = (f", res {corner['res']}, cap {corner['cap']}" if "res" in corner
+                        else ", nominal passives")
+            corners[corner["name"]] = (f"{corner['process']}, {corner['vdd']:g} V, "
+                                       f"{corner['temp']:g} C{passives}")
+
+    visit(path)
+    return corners
+
+
+def shown(value, digits=3):
+    if isinstance(value, tuple):
+        return " to ".join(fixed(part, digits) for part in value[:2])
+    return fixed(value, digits)
+
+
+def failed(run):
+    """Tell a run that did not finish from one that finished with a missed row."""
+    missed = any(verdict.startswith("missed") for _, verdict, _ in run.rows)
+    return not run.points or not (run.status == 0 or (run.status == 1 and missed))
+
+
+def bench_section(bench, runs):
+    columns = COLUMNS[bench]
+    rows = []
+    for run in runs:
+        if failed(run):
+            rows.append([run.corner] + ["failed"] * len(columns))
+            continue
+        for at, figures in run.points.items():
+            label = f"{run.corner} {at}".strip()
+            cells = []
+            for name, _ in columns:
+                if name not in figures:
+                    raise RecordError(f"line {run.line}: {bench} at {label} printed no {name}")
+                cells.append(shown(figures[name]))
+            rows.append([label] + cells)
+    header = ["corner"] + [title for _, title in columns]
+    return heading(TITLES[bench], "-") + list_table(header, rows)
+
+
+def mismatch_section(runs):
+    lines = heading("Wake-up under mismatch", "-")
+    rows = []
+    for run in runs:
+        points = run.points.items() if not failed(run) else [("", {})]
+        for at, figures in points:
+            label = f"{run.corner} {at}".strip()
+            spread = figures.get("wake_us")
+            if not isinstance(spread, tuple) or len(spread) != 3:
+                rows.append([label, str(run.samples), "failed", "failed", "failed"])
+                continue
+            rows.append([label, str(run.samples), fixed(spread[0], 3), fixed(spread[1], 3),
+                         fixed(spread[2], 3)])
+    return lines + list_table(["corner", "samples", "least (us)", "greatest (us)", "sigma (us)"],
+                              rows)
+
+
+def misses(runs):
+    found = []
+    for run in runs:
+        label = f"{run.bench} at {run.corner}"
+        if run.options:
+            label += f" ({run.options})"
+        if failed(run):
+            reason = f": {run.errors[0]}" if run.errors else ""
+            found.append(f"The run of {label} failed with exit {run.status}{reason}.")
+        for row, verdict, detail in run.rows:
+            if verdict.startswith("missed"):
+                found.append(f"Row {row} was missed by {label}: {detail}.")
+    return found
+
+
+def render(runs, corners, date, commit, command):
+    lines = heading("Corner crossings", "=")
+    lines += [f"This record was written by ``{command}`` on {date} at commit {commit}. "
+              "Every figure is from the schematic unless the row verdicts below say otherwise.",
+              ""]
+    used = sorted({run.corner for run in runs}, key=list(corners).index)
+    lines += list_table(["corner", "conditions"], [[name, corners[name]] for name in used],
+                        "Corners")
+
+    # Tabulate each testbench in the order of the log
+    plain = [run for run in runs if not run.samples]
+    for bench in dict.fromkeys(run.bench for run in plain):
+        lines += bench_section(bench, [run for run in plain if run.bench == bench])
+    sampled = [run for run in runs if run.samples]
+    if sampled:
+        lines += mismatch_section(sampled)
+
+    lines += heading("Misses", "-")
+    found = misses(runs)
+    lines += [f"- {text}" for text in found] if found else ["No row was missed and every run finished."]
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="crossrecord.py", description="Write the corner-crossing record of punch-buffer.")
+    parser.add_argument("config", help="crossing configuration that the runs used")
+    parser.add_argument("log", help="log of the runs")
+    parser.add_argument("record", help="reStructuredText record to write")
+    parser.add_argument("--date", required=True, help="date of the run (YYYY-MM-DD)")
+    parser.add_argument("--commit", required=True, help="git commit of the run")
+    parser.add_argument("--command", default="make corners", help="command that made the log")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", arguments.date):
+            raise RecordError(f"date '{arguments.date}' is not YYYY-MM-DD")
+        if not arguments.commit.strip():
+            raise RecordError("empty commit")
+
+        # Read every run before anything is written
+        corners = read_corners(arguments.config)
+        runs = read_runs(read_log(arguments.log))
+        unknown = sorted({run.corner for run in runs} - set(corners))
+        if unknown:
+            raise RecordError(f"corners not in {arguments.config}: {', '.join(unknown)}")
+        for bench in {run.bench for run in runs}:
+            if bench not in COLUMNS:
+                raise RecordError(f"no columns for testbench {bench}")
+        for run in runs:
+            state = "failed" if failed(run) else f"{len(run.points)} points"
+            print(f"crossrecord.py: {run.bench} {run.corner}: {state}", file=sys.stderr)
+
+        text = render(runs, corners, arguments.date, arguments.commit.strip(), arguments.command)
+        write_atomic(arguments.record, text)
+    except RecordError as error:
+        print(f"crossrecord.py: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"crossrecord.py: wrote {arguments.record} with {len(misses(runs))} misses",
+          file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,142 @@
+# Crossing record tests
+
+import pytest
+
+from meas import crossrecord
+from meas.oprecord import RecordError
+
+CONFIG = """include = "limits.toml"
+
+[[corner]]
+name = "sf_cold"
+process = "sf"
+vdd = 1.62
+temp = -40
+"""
+LIMITS = """[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "high"
+cap = "high"
+"""
+
+
+def run(bench, corner, body, status=0, options=""):
+    head = f"== run {bench} {corner}{' ' + options if options else ''}"
+    return "\n".join([head, body, "Not a sign-off. Schematic of pb_core", f"== exit {status}"])
+
+
+AC_TT = run("ac", "tt", "\n".join([
+    "ac tt vcm=1.05: gain_db=73.959, pm_deg=88.826, fu_mhz=3.365, cmrr_db=59.683, psrr_100k_db=31.9",
+    "ac tt vcm=1.2: gain_db=72.903, pm_deg=88.971, fu_mhz=3.473, cmrr_db=69.235, psrr_100k_db=32.1",
+    "row dc_gain, met on the schematic: 73.959 dB (at least 66) at tt vcm=1.05",
+]))
+AC_SF = run("ac", "sf_cold", "\n".join([
+    "ac sf_cold vcm=1.2: gain_db=43.407, pm_deg=74.856, fu_mhz=0.812, cmrr_db=33.835, psrr_100k_db=14.4",
+    "row cmrr, missed on the schematic: 33.83479 dB (at least 46) at sf_cold vcm=1.2",
+]), status=1)
+WAKE_SPREAD = run("wake", "ss_cold", "\n".join([
+    "wake ss_cold: idd_ua=20.1, out_min_v=0.89, wake_us=0.65",
+    "wake ss_cold mismatch: idd_ua=19.5..20.7(sigma 0.3), out_min_v=0.88..0.9(sigma 0.004), "
+    "wake_us=0.61..1.72(sigma 0.25)",
+]), options="--samples 20")
+
+
+def write_case(tmp_path, *runs):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    config = tmp_path / "crossings.toml"
+    config.write_text(CONFIG.replace("limits.toml", str(tmp_path / "limits.toml")))
+    log = tmp_path / "corners.log"
+    log.write_text("\n".join(runs) + "\n")
+    return config, log
+
+
+def record(tmp_path, *runs):
+    config, log = write_case(tmp_path, *runs)
+    output = tmp_path / "crossings.rst"
+    status = crossrecord.main([str(config), str(log), str(output), "--date", "2026-01-02",
+                               "--commit", "abc1234"])
+    return status, output.read_text() if output.exists() else ""
+
+
+def test_tabulates_every_common_mode(tmp_path):
+    status, text = record(tmp_path, AC_TT, AC_SF)
+    assert status == 0
+    assert "commit abc1234" in text
+    assert "   * - tt vcm=1.05\n     - 73.959\n     - 88.826" in text
+    assert "   * - sf_cold vcm=1.2\n     - 43.407" in text
+    assert "sf, 1.62 V, -40 C, nominal passives" in text
+
+
+def test_missed_row_is_listed_and_run_is_not_failed(tmp_path):
+    status, text = record(tmp_path, AC_SF)
+    assert status == 0
+    assert "Row cmrr was missed by ac at sf_cold" in text
+    assert "failed" not in text
+
+
+def test_mismatch_spread_in_both_orders(tmp_path):
+    for first, second in ((AC_TT, WAKE_SPREAD), (WAKE_SPREAD, AC_TT)):
+        status, text = record(tmp_path, first, second)
+        assert status == 0
+        assert "   * - ss_cold\n     - 20\n     - 0.610\n     - 1.720\n     - 0.250" in text
+
+
+def test_crashed_run_is_a_failure(tmp_path):
+    crashed = run("wake", "tt", "SIGNOFF ERROR: the deck of bench wake never uses {vin}",
+                  status=2, options="--at vin=1.2")
+    status, text = record(tmp_path, AC_TT, crashed)
+    assert status == 0
+    assert "The run of wake at tt (--at vin=1.2) failed with exit 2: SIGNOFF ERROR" in text
+
+
+def test_nonzero_exit_without_a_missed_row_is_a_failure(tmp_path):
+    body = "sleep tt: ipd_na=0.26"
+    status, text = record(tmp_path, run("sleep", "tt", body, status=1))
+    assert status == 0
+    assert "The run of sleep at tt failed with exit 1." in text
+
+
+def test_clean_log_has_no_misses(tmp_path):
+    status, text = record(tmp_path, AC_TT)
+    assert status == 0
+    assert "No row was missed and every run finished." in text
+
+
+@pytest.mark.parametrize("log", [
+    AC_TT.replace("gain_db=73.959", "gain_db=7x3"),
+    AC_TT.replace("== exit 0", ""),
+    AC_TT.replace("ac tt vcm=1.2", "ac ss_cold vcm=1.2"),
+    AC_TT.replace(", pm_deg=88.971", ""),
+    AC_TT.replace("gain_db=73.959", "gain_db=nan"),
+    "garbage before any run\n" + AC_TT,
+    "",
+])
+def test_garbled_log_fails(tmp_path, log):
+    status, _ = record(tmp_path, log)
+    assert status == 1
+
+
+def test_unknown_corner_fails(tmp_path):
+    status, _ = record(tmp_path, AC_TT.replace(" tt", " unlisted_corner"))
+    assert status == 1
+
+
+def test_unknown_bench_fails(tmp_path):
+    status, _ = record(tmp_path, run("model", "tt", "model tt: wake_error_pct=4"))
+    assert status == 1
+
+
+def test_spread_parsing():
+    assert crossrecord.parse_value("0.61..1.72(sigma 0.25)", "here") == (0.61, 1.72, 0.25)
+    assert crossrecord.parse_value("-1.5..0.4", "here") == (-1.5, 0.4)
+    with pytest.raises(RecordError):
+        crossrecord.parse_value("1.0..", "here")
