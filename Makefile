@@ -8,7 +8,7 @@ MAIN := signoff/punch_buffer.toml
 SIMDIR = build/signoff/punch_buffer.sim.$(1)/spec/$(1)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all sim test pytest signoff pending op op-follower op-sleep op-loop corners clean
+.PHONY: all sim test pytest signoff pending op op-follower op-sleep op-loop corners cmrr clean
 
 all: test
 
@@ -73,6 +73,21 @@ corners:
 	  cross wake $$corner --at vin=1.2 --samples $(MISMATCH_SAMPLES); \
 	done
 	$(PYTHON) -m meas.crossrecord $(CROSSINGS) build/corners.log doc/crossings.rst \
+	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git describe --always --dirty)"
+
+# CMRR equation against the ac testbench, recorded under doc/
+CMRR_CORNERS := tt ss_cold ff_hot ss_cold_nom sf_cold fs_cold
+CROSSDIR = build/signoff/crossings.sim.$(1)/spec/$(1)
+
+cmrr:
+	@mkdir -p build/cmrr
+	@set -e; for corner in $(CMRR_CORNERS); do \
+	  echo "cmrr: $$corner"; \
+	  signoff sim $(CROSSINGS) op_follower --corner $$corner --schematic > /dev/null; \
+	  cp $(call CROSSDIR,op_follower)/$$corner/run.log build/cmrr/op_$$corner.log; \
+	  signoff sim $(CROSSINGS) ac --corner $$corner --schematic > build/cmrr/ac_$$corner.txt || true; \
+	done
+	$(PYTHON) -m meas.cmrr $(CROSSINGS) build/cmrr doc/cmrr.rst --corners "$(CMRR_CORNERS)" \
 	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git describe --always --dirty)"
 
 clean:

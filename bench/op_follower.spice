@@ -32,6 +32,7 @@ foreach vin 0.9 1.05 1.2
   let supply_ua = -i(vdd)*1e6
   echo "vin = $vin"
   print stg1_minus_bias_mv vds1_ut vds2_ut out_minus_in_mv supply_ua
+  show m : gm gds gmbs id
 end
 .endc
 .end

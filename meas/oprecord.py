@@ -24,8 +24,6 @@ CORNER_LINE = re.compile(r"^(\S+) (\S+):")
 CIRCUIT_LINE = re.compile(r"^Circuit: \* run at (.+?)\s*$")
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 TABLE_HEADER = re.compile(r"^\s*BSIM\w*:")
-TABLE_ROW = re.compile(r"^\s*(device|model|id|vgs|vds)\s+(\S.*?)\s*$")
-TABLE_ROWS = ("device", "model", "id", "vgs", "vds")
 MODEL_PREFIX = "msky130_fd_pr__"
 
 FOLLOWER_VALUES = ("stg1_minus_bias_mv", "vds1_ut", "vds2_ut", "out_minus_in_mv", "supply_ua")
@@ -226,27 +224,28 @@ def short_name(name):
     return ".".join(parts)
 
 
-def read_devices(lines, corner):
-    """Return every device of the show tables of a corner."""
+def read_show(lines, corner, labels):
+    """Return (name, {label: value}) for every device of the show tables of a corner."""
     devices = []
     table = None
+    row_line = re.compile(rf"^\s*(device|model|{'|'.join(labels)})\s+(\S.*?)\s*$")
 
     def finish(table):
         if table is None:
             return []
         start, rows = table
-        missing = [label for label in TABLE_ROWS if label not in rows]
+        missing = [label for label in ("device", "model", *labels) if label not in rows]
         if missing:
             raise RecordError(f"{corner}, line {start}: device table has no {', '.join(missing)} row")
         count = len(rows["device"][1])
         if count > 3 or any(len(tokens) != count for _, tokens in rows.values()):
             raise RecordError(f"{corner}, line {start}: device table rows differ in length")
         values = {}
-        for label in ("id", "vgs", "vds"):
+        for label in labels:
             number, tokens = rows[label]
             values[label] = [parse_number(text, corner, number) for text in tokens]
-        return [Device(short_name(name), current, vgs, vds) for name, current, vgs, vds
-                in zip(rows["device"][1], values["id"], values["vgs"], values["vds"])]
+        return [(short_name(name), {label: values[label][index] for label in labels})
+                for index, name in enumerate(rows["device"][1])]
 
     for number, line in lines:
         if TABLE_HEADER.match(line):
@@ -257,7 +256,7 @@ def read_devices(lines, corner):
             continue
 
         # Collect rows until a line of another kind ends the table
-        match = TABLE_ROW.match(line)
+        match = row_line.match(line)
         if not match:
             devices += finish(table)
             table = None
@@ -271,6 +270,11 @@ def read_devices(lines, corner):
     if not devices:
         raise RecordError(f"{corner}: no device table")
     return devices
+
+
+def read_devices(lines, corner):
+    return [Device(name, values["id"], values["vgs"], values["vds"])
+            for name, values in read_show(lines, corner, ("id", "vgs", "vds"))]
 
 
 def read_follower(lines, corner):

@@ -1,0 +1,267 @@
+# CMRR of the self-biased stage, equation against simulation
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from meas.crossrecord import FIGURE_LINE, parse_figures, read_corners
+from meas.oprecord import (RecordError, fixed, heading, list_table, read_log, read_show,
+                           write_atomic)
+
+VIN_LINE = re.compile(r"^vin\s*=\s*(\S+)\s*$")
+LABELS = ("gm", "gds", "gmbs", "id")
+
+# Device groups of the core, replica names first
+REPLICA = re.compile(r"^xcore\.xm(\d)r[a-z]?$")
+MAIN = re.compile(r"^xcore\.xm(\d)[a-z]?$")
+GROUPS = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M1R", "M3R", "M5R")
+
+DERIVATION = """\
+The first stage sets its own tail current, so its common-mode gain is not the
+familiar one of a pair on a current source. A common-mode step vc on both gates
+lifts the common source CS, and the tail M5, which runs in triode, passes more
+current through its drain conductance gds5. That extra current flows through the
+diode M3, so BIAS falls, and BIAS is the gate of M5. The loop's own feedback
+therefore takes back part of the change. With one side of the pair (gm1, gmb1,
+gds1), the diode conductance gp = gm3 + gds3 and gs1 = gm1 + gmb1 + gds1, the
+current change of one branch is
+
+.. math::
+
+   i_1 = \\frac{g_{m1} v_c}{1 + g_{s1} F / g_{ds5} + g_{ds1} / g_p},
+   \\qquad F = 2 + \\frac{g_{m5}}{g_p}
+
+where the 2 is the plain pair on a triode tail and gm5/gp is the self-bias loop.
+Without the loop (M5 on a fixed gate) F would be 2. Because M4 mirrors M3 and the
+two drains sit at the same voltage, STG1 follows BIAS, both moving by
+-i1/gp.
+
+The second stage would turn that move into an output step of gm6 i1/gp over the
+output conductance, but the sink M7 is fed by the replica of the first stage,
+whose input is IN as well. The replica's branch current changes by
+
+.. math::
+
+   i_R = \\frac{g_{m1R} v_c}{1 + g_{s1R} F_R / g_{ds5R} + g_{ds1R} / g_{pR}},
+   \\qquad F_R = 1 + \\frac{g_{m5R}}{g_{pR}}
+
+(one branch carries the whole replica tail), BIASR moves by -iR/gpR, M8 passes
+gm8 iR/gpR into the diode M9, and M7 sinks gm7/(gm9 + gds9 + gds8) of it. The
+output moves by
+
+.. math::
+
+   v_o = \\frac{g_{m6}\\, i_1 / g_p - g_{m7}\\, g_{m8}\\, i_R / (g_{pR} (g_{m9} + g_{ds9} + g_{ds8}))}
+              {g_{ds6} + g_{ds7}}
+
+and the two terms cancel when the replica and the mirrors hold their ratios.
+The differential gain is A = gm2/(gds2 + gds4) times gm6/(gds6 + gds7), and
+CMRR = A vc / |vo|. The footer resistance under TAIL and SINK is left out; it
+degenerates M5 and M7 by about 2 %.
+"""
+
+
+@dataclass
+class Point:
+    corner: str
+    vcm: float
+    groups: dict
+    simulated: dict
+
+
+def group_of(name):
+    """Return the device group of a core device name, or None."""
+    match = REPLICA.match(name)
+    if match:
+        return f"M{match.group(1)}R"
+    match = MAIN.match(name)
+    if match:
+        return f"M{match.group(1)}"
+    return None
+
+
+def read_operating_points(text, corner):
+    """Return {vin: {group: {label: sum}}} from a follower operating-point log."""
+    blocks = {}
+    current = None
+    for number, line in enumerate(text.splitlines(), 1):
+        match = VIN_LINE.match(line)
+        if match:
+            try:
+                current = float(match.group(1))
+            except ValueError:
+                raise RecordError(f"{corner}, line {number}: bad vin '{match.group(1)}'") from None
+            if current in blocks:
+                raise RecordError(f"{corner}, line {number}: vin {current:g} twice")
+            blocks[current] = []
+            continue
+        if current is not None:
+            blocks[current].append((number, line))
+    if not blocks:
+        raise RecordError(f"{corner}: no vin block in the operating-point log")
+
+    points = {}
+    for vin, lines in blocks.items():
+        groups = {}
+        for name, values in read_show(lines, corner, LABELS):
+            group = group_of(name)
+            if group is None:
+                continue
+            sums = groups.setdefault(group, dict.fromkeys(LABELS, 0.0))
+            for label in LABELS:
+                sums[label] += values[label]
+        missing = [group for group in GROUPS if group not in groups]
+        if missing:
+            raise RecordError(f"{corner}, vin {vin:g}: no device of {', '.join(missing)}")
+        points[vin] = groups
+    return points
+
+
+def read_ac(text, corner):
+    """Return {vcm: figures} from the sign-off output of the ac testbench."""
+    points = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) != "ac":
+            continue
+        bench, name, at, mismatch, body = match.groups()
+        if name != corner or not at or not at.startswith("vcm=") or mismatch:
+            raise RecordError(f"{corner}, line {number}: unexpected ac line")
+        figures = parse_figures(body, f"{corner}, line {number}")
+        for key in ("gain_db", "cmrr_db"):
+            if key not in figures:
+                raise RecordError(f"{corner}, line {number}: no {key}")
+        points[float(at[4:])] = figures
+    if not points:
+        raise RecordError(f"{corner}: no ac figures")
+    return points
+
+
+def equation(groups):
+    """Return (differential gain, common-mode gain, loop factor F) of the follower core."""
+    value = lambda group, label: groups[group][label]
+    gp = value("M3", "gm") + value("M3", "gds")
+    gs1 = value("M1", "gm") + value("M1", "gmbs") + value("M1", "gds")
+    loop = 2 + value("M5", "gm") / gp
+    branch = value("M1", "gm") / (1 + gs1 * loop / value("M5", "gds") + value("M1", "gds") / gp)
+
+    # Replica branch, one branch for the whole tail
+    gp_replica = value("M3R", "gm") + value("M3R", "gds")
+    gs_replica = value("M1R", "gm") + value("M1R", "gmbs") + value("M1R", "gds")
+    loop_replica = 1 + value("M5R", "gm") / gp_replica
+    replica = value("M1R", "gm") / (1 + gs_replica * loop_replica / value("M5R", "gds")
+                                     + value("M1R", "gds") / gp_replica)
+
+    # Output step from both devices of the second stage
+    load = value("M6", "gds") + value("M7", "gds")
+    source = value("M6", "gm") * branch / gp
+    diode = value("M9", "gm") + value("M9", "gds") + value("M8", "gds")
+    sink = value("M7", "gm") * value("M8", "gm") * replica / (gp_replica * diode)
+    common = (source - sink) / load
+    differential = (value("M2", "gm") / (value("M2", "gds") + value("M4", "gds"))
+                    * value("M6", "gm") / load)
+    return differential, common, loop
+
+
+def decibel(value):
+    if value == 0:
+        return -math.inf
+    return 20 * math.log10(abs(value))
+
+
+def compare(corner, operating, ac):
+    points = []
+    for vcm, figures in sorted(ac.items()):
+        match = [vin for vin in operating if abs(vin - vcm) < 1e-9]
+        if not match:
+            raise RecordError(f"{corner}: no operating point at vcm {vcm:g}")
+        points.append(Point(corner, vcm, operating[match[0]], figures))
+    return points
+
+
+def render(points, corners, date, commit):
+    lines = heading("CMRR of the self-biased stage", "=")
+    lines += DERIVATION.splitlines() + [""]
+    lines += heading("Equation against the ac testbench", "-")
+    lines += [f"This record was written by ``make cmrr`` on {date} at commit {commit}, from "
+              "the follower operating points and the ac testbench on the schematic. The "
+              "difference is the equation less the simulation.", ""]
+    rows = []
+    for point in points:
+        differential, common, loop = equation(point.groups)
+        cmrr = decibel(differential) - decibel(common)
+        rows.append([point.corner, f"{point.vcm:g}", fixed(loop, 2),
+                     fixed(decibel(differential), 1), fixed(point.simulated["gain_db"], 1),
+                     fixed(cmrr, 1), fixed(point.simulated["cmrr_db"], 1),
+                     fixed(cmrr - point.simulated["cmrr_db"], 1)])
+    lines += list_table(["corner", "vcm (V)", "F", "A eq. (dB)", "A sim. (dB)", "CMRR eq. (dB)",
+                         "CMRR sim. (dB)", "difference (dB)"], rows)
+
+    # List the small-signal values behind each row
+    lines += heading("Small-signal values", "-")
+    lines += ["Each group sums its parallel units (uS).", ""]
+    used = sorted({point.corner for point in points}, key=list(corners).index)
+    lines += list_table(["corner", "conditions"], [[name, corners[name]] for name in used])
+    header = ["corner", "vcm (V)"] + [f"{group} gm/gds" for group in GROUPS]
+    rows = [[point.corner, f"{point.vcm:g}"]
+            + [f"{fixed(point.groups[group]['gm'] * 1e6, 2)}/"
+               f"{fixed(point.groups[group]['gds'] * 1e6, 3)}" for group in GROUPS]
+            for point in points]
+    lines += list_table(header, rows)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="cmrr.py", description="Compare the CMRR equation of punch-buffer with simulation.")
+    parser.add_argument("config", help="configuration that the runs used")
+    parser.add_argument("folder", help="folder with op_CORNER.log and ac_CORNER.txt of each corner")
+    parser.add_argument("record", help="reStructuredText record to write")
+    parser.add_argument("--corners", required=True, help="corners, separated by spaces")
+    parser.add_argument("--date", required=True, help="date of the run (YYYY-MM-DD)")
+    parser.add_argument("--commit", required=True, help="git commit of the run")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", arguments.date):
+            raise RecordError(f"date '{arguments.date}' is not YYYY-MM-DD")
+        if not arguments.commit.strip():
+            raise RecordError("empty commit")
+        corners = read_corners(arguments.config)
+        names = arguments.corners.split()
+        if not names:
+            raise RecordError("no corner given")
+
+        # Read every corner before anything is written
+        points = []
+        folder = Path(arguments.folder)
+        for corner in names:
+            if corner not in corners:
+                raise RecordError(f"corner {corner} is not in {arguments.config}")
+            operating = read_operating_points(read_log(folder / f"op_{corner}.log"), corner)
+            ac = read_ac(read_log(folder / f"ac_{corner}.txt"), corner)
+            points += compare(corner, operating, ac)
+            for point in points[-len(ac):]:
+                differential, common, _ = equation(point.groups)
+                print(f"cmrr.py: {corner} vcm {point.vcm:g}: equation "
+                      f"{fixed(decibel(differential) - decibel(common), 1)} dB, simulation "
+                      f"{fixed(point.simulated['cmrr_db'], 1)} dB", file=sys.stderr)
+
+        write_atomic(arguments.record, render(points, corners, arguments.date,
+                                              arguments.commit.strip()))
+    except RecordError as error:
+        print(f"cmrr.py: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"cmrr.py: wrote {arguments.record}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
