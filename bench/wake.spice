@@ -1,12 +1,15 @@
 punch-buffer wake-up from sleep
 .include netlist/punch_buffer.spice
 
+* input level, overridden by the rows that wake to another level
+.param vin=1.05
+
 * supplies
 vdd vdd 0 {vdd}
 vpre vpre 0 0.9
 
 * sensor behind 10 kOhm
-vsrc src 0 1.05
+vsrc src 0 {vin}
 rsrc src in 10k
 
 * enable, 2 ns edge through 200 Ohm at 1 us
@@ -21,7 +24,7 @@ xdut in out en vpre vdd 0 punch_buffer
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(en) v(out) i(vdd)
+save v(en) v(out) i(vdd) v(xdut.kick) v(xdut.xcore.g7)
 tran 1n 9u 0 2n
 
 * write settling record
@@ -36,5 +39,17 @@ print idd_ua
 meas tran out_min min v(out) from=1u to=9u
 let out_min_v = out_min
 print out_min_v
+
+* compare the M7 gate with its value at the end of the run
+let half_vdd = vecmax(v(en))/2
+meas tran en_edge when v(en)=$&half_vdd rise=1
+meas tran kick_end when v(xdut.kick)=$&half_vdd fall=1
+let edge_2us = en_edge + 2e-6
+meas tran g7_final avg v(xdut.xcore.g7) from=8.8u to=9u
+meas tran g7_release find v(xdut.xcore.g7) at=$&kick_end
+meas tran g7_2us find v(xdut.xcore.g7) at=$&edge_2us
+let g7_release_mv = (g7_release - g7_final)*1000
+let g7_2us_mv = (g7_2us - g7_final)*1000
+print g7_release_mv g7_2us_mv
 .endc
 .end

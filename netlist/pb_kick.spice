@@ -1,6 +1,6 @@
 * punch-buffer start-up kick
 
-.subckt pb_kick EN KICK BIAS BIAS7 STG1 VDD VSS
+.subckt pb_kick EN KICK BIAS BIASR STG1 VDD VSS
 
 * invert enable
 XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on EN
@@ -26,11 +26,11 @@ XM12 KICK DONE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1
 XM13 KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives the switch pfets
 XM14 KICKB KICK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced
 
-* join STG1 and BIAS7 to BIAS during KICK
+* join STG1 and BIASR to BIAS during KICK
 XM15 STG1 KICK BIAS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, 3 kOhm at the ss_cold bias of 0.67 V
 XM16 STG1 KICKB BIAS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ conducts while the nodes are still near VDD
-XM17 BIAS7 KICK BIAS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM15, Cf settles in about 10 ns
-XM18 BIAS7 KICKB BIAS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM16
+XM17 BIASR KICK BIAS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM15, so G7 follows STG1 and M7 tracks M6 during KICK
+XM18 BIASR KICKB BIAS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM16
 
 * compare BIAS with a replica of the bias loop during KICK
 XM19 SENSE BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of M3 at its length, width set by simulation
@@ -47,7 +47,7 @@ XM25 BIAS PULL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58
 CW1 KICK VSS 5f $ wire-load estimate
 CW2 KICKB VSS 3f $ wire-load estimate
 CW3 BIAS VSS 5f $ wire-load estimate
-CW4 BIAS7 VSS 3f $ wire-load estimate
+CW4 BIASR VSS 3f $ wire-load estimate
 CW5 STG1 VSS 3f $ wire-load estimate
 CW6 TIME VSS 2f $ wire-load estimate
 CW7 ENB VSS 2f $ wire-load estimate

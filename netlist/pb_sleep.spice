@@ -1,6 +1,6 @@
 * punch-buffer power-down
 
-.subckt pb_sleep EN KICK VPRE OUT BIAS STG1 TAIL SINK VDD VSS
+.subckt pb_sleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS
 
 * buffer enable
 XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on EN
@@ -16,13 +16,14 @@ XM8 ACT KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XM9 HOLD ACT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives the hold nfet
 XM10 HOLD ACT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced
 
-* pull BIAS and STG1 to VDD in sleep
+* pull BIAS, BIASR and STG1 to VDD in sleep
 XM11 BIAS ENA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, low leakage into BIAS when awake
 XM12 STG1 ENA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, low leakage into the high-impedance STG1
+XM17 BIASR ENA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, low leakage into BIASR when awake
 
 * open the core sources in sleep
 XM13 TAIL ENA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed with the core, small drop at the fast-corner tail current
-XM14 SINK ACT VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fixed with the core, closes as KICK ends, so M7 draws no surge from OUT
+XM14 SINK ENA VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fixed with the core, closes with EN, G7 starts low so M7 draws no surge from OUT
 
 * hold OUT at VPRE in sleep and during KICK
 XM15 OUT HOLD VPRE VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low threshold, still only about 15 kOhm at 0.9 V at ss_cold
