@@ -1,6 +1,6 @@
 * punch-buffer start-up kick
 
-.subckt pb_kick EN KICK BIAS BIASR STG1 VDD VSS
+.subckt pb_kick EN KICK BIAS STG1 VDD VSS
 
 * invert enable
 XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on EN
@@ -26,31 +26,28 @@ XM12 KICK DONE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1
 XM13 KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives the switch pfets
 XM14 KICKB KICK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced
 
-* join STG1 and BIASR to BIAS during KICK
+* join STG1 to BIAS during KICK
 XM15 STG1 KICK BIAS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, 3 kOhm at the ss_cold bias of 0.67 V
 XM16 STG1 KICKB BIAS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ conducts while the nodes are still near VDD
-XM17 BIASR KICK BIAS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM15, so G7 follows STG1 and M7 tracks M6 during KICK
-XM18 BIASR KICKB BIAS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM16
 
-* compare BIAS with a replica of the bias loop during KICK
+* compare BIAS with a copy of the bias loop during KICK
 XM19 SENSE BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of M3 at its length, width set by simulation
 XM20 SENSE BIAS SFOOT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of M5 at about a tenth of its current
-XM21 SFOOT KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica draws current only during KICK
+XM21 SFOOT KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the copy draws current only during KICK
 XM22 SENSE KICK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds SENSE high outside KICK
 XM23 PULL SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on SENSE
 XM24 PULL SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
 
-* pull BIAS down while it sits above the replica level
+* pull BIAS down while it sits above the level of the copy
 XM25 BIAS PULL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 uA, limits the overshoot below the loop level
 
 * estimate wire loads
 CW1 KICK VSS 5f $ wire-load estimate
 CW2 KICKB VSS 3f $ wire-load estimate
 CW3 BIAS VSS 5f $ wire-load estimate
-CW4 BIASR VSS 3f $ wire-load estimate
-CW5 STG1 VSS 3f $ wire-load estimate
-CW6 TIME VSS 2f $ wire-load estimate
-CW7 ENB VSS 2f $ wire-load estimate
-CW8 SENSE VSS 2f $ wire-load estimate
+CW4 STG1 VSS 3f $ wire-load estimate
+CW5 TIME VSS 2f $ wire-load estimate
+CW6 ENB VSS 2f $ wire-load estimate
+CW7 SENSE VSS 2f $ wire-load estimate
 
 .ends pb_kick
