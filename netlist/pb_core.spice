@@ -62,13 +62,14 @@ XM3Re BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=
 * tail copy on the main footer, so both tails see the same TAIL drop
 XM5R CSR BIASR TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* sink bias, M8 is M6 scaled by a tenth and M9 is one unit of M7, so M7 sinks what M6 sources at STG1 = BIAS
+* sink bias, M9 is one unit of M7 and M8 is M6 scaled by 0.09, so M7 sinks what M6 sources at STG1 = BIAS
+* M8 is a tenth of M6 less 10% for the lower drain voltage of M6, which sets STG1 = BIAS at ss_cold, IN = 1.2 V
 * M9 returns to VSS rather than SINK, so G7 drains to VSS in sleep and M7 starts off when the SINK footer closes
-XM8a G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=31.68 L=0.5 ad=9.1872 as=9.1872 pd=63.94 ps=63.94
-XM8b G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=31.68 L=0.5 ad=9.1872 as=9.1872 pd=63.94 ps=63.94
-XM8c G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=31.68 L=0.5 ad=9.1872 as=9.1872 pd=63.94 ps=63.94
-XM8d G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=31.68 L=0.5 ad=9.1872 as=9.1872 pd=63.94 ps=63.94
-XM8e G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=31.68 L=0.5 ad=9.1872 as=9.1872 pd=63.94 ps=63.94
+XM8a G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=28.5 L=0.5 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XM8b G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=28.5 L=0.5 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XM8c G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=28.5 L=0.5 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XM8d G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=28.5 L=0.5 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XM8e G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=28.5 L=0.5 ad=8.265 as=8.265 pd=57.58 ps=57.58
 XM9 G7 G7 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 
 * Miller zero resistor, about 7 kOhm, 1.6/gm6 at ss_cold
