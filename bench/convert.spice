@@ -61,5 +61,10 @@ if error3_mv > error_mv
   let error_mv = error3_mv
 end
 print error_mv
+
+* measure the lowest OUT from the first enable edge on
+meas tran out_min min v(out) from=$&ten1 to=12u
+let out_min_v = out_min
+print out_min_v
 .endc
 .end
