@@ -72,3 +72,44 @@ Two operating points reported by the bias-loop run
   voltage the same. Trapezoidal integration was ringing in the supply
   current after the forced start. The run now uses gear integration and
   averages the last 2 us, and all four starts agree.
+
+M7 surge at the end of KICK with the replica bias
+  The SINK footer still closed only as KICK ended, so the current of M8
+  had no path and lifted G7 to VDD during KICK. M7 then sank hundreds of
+  uA at the release and OUT fell to 0.75 V. The footer now closes with EN.
+
+M7 surge at the enable edge
+  M9 first returned to SINK, like M7. With the footer open in sleep, G7
+  and SINK floated up together and G7 sat near 1.2 V at ss_cold, so M7
+  pulled OUT down as soon as the footer closed. M9 now returns to VSS,
+  which drains G7 in sleep. The footer drop that M7 sees and M9 does not
+  moves STG1 by less than 1 mV.
+
+STG1 20 mV below BIAS with the sink mirror scaled by width
+  M9 was first M7 scaled to W = 0.52 um. At that width the threshold of
+  nfet_01v8_lvt is higher than at 5.17 um, so M7 sank about 40% more than
+  the ratio and STG1 sat 20 mV below BIAS at ss_cold. M7 is now ten units
+  of M9's width, and the replica tail is one of the two units of M5.
+
+CMRR of 46.0 dB at ss_cold with IN at 1.2 V
+  With M8 an exact tenth of M6, STG1 sat 7 mV below BIAS there, because
+  M6 runs at a lower drain voltage than M4, and the near-triode pair lost
+  the gain that holds the common mode off STG1. M8 is now 0.09 of M6,
+  which puts STG1 within 2 mV of BIAS at ss_cold (CMRR 57 dB) and a few
+  mV above it at tt and ff_hot.
+
+Replica joined to BIAS during KICK
+  Joined to BIAS and STG1, BIASR had to settle with the main stage's
+  load. Without the BIAS pull-down G7 left KICK up to 0.5 V low at the
+  cold corners, and 5 to 16 mV off with it. The replica now starts by
+  itself and G7 leaves KICK within 0.5 mV of its final value (4 mV at ss
+  with low passives). The pull-down still brings BIAS and STG1 near their
+  operating points within KICK.
+
+KICK reset fault not seen by function_typical
+  With M7 biased from the replica, the buffer settles within 2 us even
+  without any KICK, so the missing timing reset no longer moves the
+  output error at the sampling instant. The missing KICK lets OUT fall to
+  0.25 to 0.55 V after the enable edge. The convert testbench now reports
+  the lowest output, and the output_dip row catches the fault.
+

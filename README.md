@@ -10,8 +10,11 @@ to within 1 mV of its final value within 2 us of the enable edge.
 The first stage is a self-biased differential pair of low-threshold NMOS
 devices. Its tail gate is the gate node of the PMOS load mirror, so the stage
 sets its own current and needs no reference. A PMOS common-source stage with a
-series RC Miller network follows. A start-up kick and power-down switches
-complete the buffer, and the enable is a pin with no logic behind it.
+series RC Miller network follows. Its sink M7 mirrors the branch current of a
+half-size replica of the first stage whose inputs are both at IN, so the gate of
+M7 carries no differential signal and needs no filter. A start-up kick and
+power-down switches complete the buffer, and the enable is a pin with no logic
+behind it.
 
 ## Block diagram
 
@@ -26,23 +29,23 @@ complete the buffer, and the enable is a pin with no logic behind it.
               │             │                              │
               └──── CS ─────┘                              │
                     │                                      │
-              M5 (gate BIAS)                        M7 (gate BIAS7)
+              M5 (gate BIAS)                        M7 (gate G7)
                     │ TAIL                                 │ SINK
-              footer (EN)                  footer (EN, after KICK)
+              footer (EN)                           footer (EN)
                     │                                      │
       VSS ──────────┴──────────────────────────────────────┘
 
-  BIAS ── Rf ── BIAS7 ── Cf ── VSS     gate filter of M7
-  pb_kick:  KICK after EN rises, joins STG1 and BIAS7 to BIAS, brief pull-down on BIAS
-  pb_sleep: pull-ups on BIAS and STG1, footers, OUT held at VPRE
+  replica (IN on both inputs) ── BIASR ── M8 ── G7 ── M9 (diode)    bias of M7
+  pb_kick:  KICK after EN rises, joins STG1 to BIAS, brief pull-down on BIAS
+  pb_sleep: pull-ups on BIAS, BIASR and STG1, footers, OUT held at VPRE
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | `punch_buffer` | `netlist/punch_buffer.spice` | top level, wiring only |
-| `pb_core` | `netlist/pb_core.spice` | pair, mirror, tail, output stage, M7 gate filter, Miller network |
+| `pb_core` | `netlist/pb_core.spice` | pair, mirror, tail, output stage, bias replica and M7 mirror, Miller network |
 | `pb_sleep` | `netlist/pb_sleep.spice` | enable inverters, pull-ups, footers, output hold |
-| `pb_kick` | `netlist/pb_kick.spice` | one-shot KICK, bias joining switches, BIAS pull-down |
+| `pb_kick` | `netlist/pb_kick.spice` | one-shot KICK, STG1 to BIAS switch, BIAS pull-down |
 
 ## Pins
 
@@ -120,11 +123,11 @@ the core, inside the closed follower.
 
 | Testbench | Measures |
 |---|---|
-| `wake` | wake-up time from the EN edge to the last exit from the 1 mV band, active supply current, minimum of OUT after the edge |
+| `wake` | wake-up time from the EN edge to the last exit from the 1 mV band at the input `vin`, active supply current, minimum of OUT after the edge, error of G7 at the KICK release and 2 us after the edge |
 | `ac` | DC loop gain, unity-gain frequency, phase margin, CMRR at DC and PSRR+ at 100 kHz, at the common mode `vcm` |
 | `offset` | follower output minus input at 1.05 V, one mismatch sample a run |
 | `sleep` | average supply current with EN low, from a transient |
-| `convert` | three conversions at 1.2, 0.9 and 1.05 V, each from sleep, output sampled 2 us after EN |
+| `convert` | three conversions at 1.2, 0.9 and 1.05 V, each from sleep, output sampled 2 us after EN, lowest output |
 | `startup` | output error 5 us after a supply ramp of `tramp` with EN tied high |
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`,
