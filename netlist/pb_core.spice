@@ -2,40 +2,73 @@
 
 .subckt pb_core INP INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS
 
-* input pair, 48 um2 a side for offset, W/L below 1 for headroom and a low gm1 at ff_hot
-XM1a BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=6.67 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XM1b BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=6.67 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XM1c BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=6.67 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XM2a STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=6.67 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XM2b STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=6.67 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XM2c STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=6.67 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* input pair, four units a side for a common centroid, 48 um2 a side for offset
+XM1a BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ W/L 0.12 raises Vgs, 6.8 Ut at sf, 1.62 V, -40 C, 1.2 V
+XM1b BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM1c BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM1d BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM2a STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM2b STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM2c STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM2d STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* load mirror, L 0.5 for gain, 160 um a side keeps Vsg low at ss_cold
-XM3a BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM3b BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM3c BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM3d BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM3e BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM4a STG1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM4b STG1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM4c STG1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM4d STG1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM4e STG1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* load mirror, L 0.5 for gain, 320 um a side lowers Vsg by about 30 mV at -40 C
+XM3a BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM3b BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM3c BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM3d BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM3e BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM4a STG1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM4b STG1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM4c STG1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM4d STG1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM4e STG1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* tail, about 15 uA at tt from the self-biased loop, two units so that the replica can take one
+* tail, about 13 uA at tt from the self-biased loop, two units so that the replica can take one
 XM5a CS BIAS TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XM5b CS BIAS TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* output device, mirror length, W6/W4 = 9.9
-XM6a OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=176 L=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58
-XM6b OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=176 L=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58
-XM6c OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=176 L=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58
-XM6d OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=176 L=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58
-XM6e OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=176 L=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58
-XM6f OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=176 L=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58
-XM6g OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=176 L=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58
-XM6h OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=176 L=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58
-XM6i OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=176 L=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58
+* output device, 40 mirror units, W6/W4 = 8
+XM6a OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6b OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6c OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6d OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6e OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6f OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6g OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6h OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6i OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6j OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6k OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6l OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6m OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6n OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6o OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6p OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6q OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6r OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6s OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6t OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6u OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6v OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6w OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6x OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6y OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6z OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6aa OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6ab OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6ac OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6ad OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6ae OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6af OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6ag OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6ah OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6ai OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6aj OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6ak OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6al OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6am OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM6an OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * output sink, long lvt, ten units of M9 so that the sink mirror holds at every process
 XM7a OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
@@ -49,31 +82,31 @@ XM7h OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.149
 XM7i OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 XM7j OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 
-* bias replica, the first stage at balance with both inputs at INP, widths half the main devices
+* bias replica, the first stage at balance with both inputs at INP, half the main units
 * BIASR carries the common mode of BIAS but no differential signal, so M7 needs no gate filter
-XM1Ra BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=6.67 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XM1Rb BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=6.67 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XM1Rc BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=6.67 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XM3Ra BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM3Rb BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM3Rc BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM3Rd BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM3Re BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMR1a BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMR1b BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMR1c BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMR1d BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMR3a BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMR3b BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMR3c BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMR3d BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMR3e BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * tail copy on the main footer, so both tails see the same TAIL drop
-XM5R CSR BIASR TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMR5 CSR BIASR TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* sink bias, M9 is one unit of M7 and M8 is M6 scaled by 0.09, so M7 sinks what M6 sources at STG1 = BIAS
-* M8 is a tenth of M6 less 10% for the lower drain voltage of M6, which sets STG1 = BIAS at ss_cold, IN = 1.2 V
+* sink bias, M9 is one unit of M7 and M8 is M6 scaled by 0.0875, so M7 sinks what M6 sources at STG1 = BIAS
+* M8 is a tenth of M6 less 12.5% for the lower drain voltage of M6, in whole 8 um finger pairs
 * M9 returns to VSS rather than SINK, so G7 drains to VSS in sleep and M7 starts off when the SINK footer closes
-XM8a G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=28.5 L=0.5 ad=8.265 as=8.265 pd=57.58 ps=57.58
-XM8b G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=28.5 L=0.5 ad=8.265 as=8.265 pd=57.58 ps=57.58
-XM8c G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=28.5 L=0.5 ad=8.265 as=8.265 pd=57.58 ps=57.58
-XM8d G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=28.5 L=0.5 ad=8.265 as=8.265 pd=57.58 ps=57.58
-XM8e G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=28.5 L=0.5 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XM8a G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XM8b G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XM8c G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XM8d G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
 XM9 G7 G7 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 
-* Miller zero resistor, about 7 kOhm, 1.6/gm6 at ss_cold
-XRz STG1 ZERO VSS sky130_fd_pr__res_high_po W=0.35 L=6
+* Miller zero resistor, the width-specific model that extraction of the drawn segment gives, 7.25 kOhm at tt
+XRz STG1 ZERO VSS sky130_fd_pr__res_high_po_0p35 L=6
 
 * Miller capacitor, about 2.8 pF
 XCca ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=28
