@@ -72,3 +72,21 @@ Two operating points reported by the bias-loop run
   voltage the same. Trapezoidal integration was ringing in the supply
   current after the forced start. The run now uses gear integration and
   averages the last 2 us, and all four starts agree.
+
+Pair headroom of 3.1 Ut at sf, 1.62 V, -40 C with IN at 1.2 V
+  At sf the fast lvt tail and pair hold BIAS 40 mV below its ss_cold level,
+  so M2 had 62 mV of drain-source voltage and the loop gain fell to 43 dB.
+  The mirror is now 320 um a side, which lowers Vsg3 by about 30 mV per
+  doubling at -40 C, and the pair is four units of 1.2/10 a side, whose
+  higher Vgs gives 6.8 Ut there. The loop gain at that point is still only
+  56 dB and the CMRR 39 dB, because a long lvt pair in moderate inversion
+  needs about 0.16 V of drain-source voltage for a gm/gds of 50, and a
+  narrower pair raises its Vdsat as much as its Vgs. Only a lower Vsg3 buys
+  that margin, and with pfet_01v8 at L = 0.5 um that needs a mirror about
+  eight times the first cut's width.
+
+Wake-up of 2.3 to 4.2 us at ss_cold with a longer tail
+  M5 was lengthened to 1.4/4 to cut the tail current, which left the
+  replica in pb_kick (XM19, XM20) stopping BIAS 35 to 55 mV above the loop
+  level. BIAS7 then relaxed through Rf and Cf for several microseconds. M5
+  is kept at 1.4/2, and only XM19 is scaled with the mirror width.

@@ -33,7 +33,7 @@ XM17 BIAS7 KICK BIAS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 
 XM18 BIAS7 KICKB BIAS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM16
 
 * compare BIAS with a replica of the bias loop during KICK
-XM19 SENSE BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of M3 at its length, width set by simulation
+XM19 SENSE BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=96 L=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ copy of M3 at its length, 0.3 of one side, width set by simulation
 XM20 SENSE BIAS SFOOT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of M5 at about a tenth of its current
 XM21 SFOOT KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica draws current only during KICK
 XM22 SENSE KICK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds SENSE high outside KICK
