@@ -1,6 +1,5 @@
 Design failures
-===============
-
+========
 Each entry is a failure met while the buffer was designed, with its cause and
 the fix that is now in the netlists or testbenches.
 
@@ -96,7 +95,8 @@ CMRR of 46.0 dB at ss_cold with IN at 1.2 V
   M6 runs at a lower drain voltage than M4, and the near-triode pair lost
   the gain that holds the common mode off STG1. M8 is now 0.09 of M6,
   which puts STG1 within 2 mV of BIAS at ss_cold (CMRR 57 dB) and a few
-  mV above it at tt and ff_hot.
+  mV above it at tt and ff_hot. With the wider mirror that followed, M8
+  is 224 um against 2,560 um of M6 (0.0875), in whole finger pairs.
 
 Replica joined to BIAS during KICK
   Joined to BIAS and STG1, BIASR had to settle with the main stage's
@@ -113,3 +113,21 @@ KICK reset fault not seen by function_typical
   0.25 to 0.55 V after the enable edge. The convert testbench now reports
   the lowest output, and the output_dip row catches the fault.
 
+=======
+Pair headroom of 3.1 Ut at sf, 1.62 V, -40 C with IN at 1.2 V
+  At sf the fast lvt tail and pair hold BIAS 40 mV below its ss_cold level,
+  so M2 had 62 mV of drain-source voltage and the loop gain fell to 43 dB.
+  The mirror is now 320 um a side, which lowers Vsg3 by about 30 mV per
+  doubling at -40 C, and the pair is four units of 1.2/10 a side, whose
+  higher Vgs gives 6.8 Ut there. The loop gain at that point is still only
+  56 dB and the CMRR 39 dB, because a long lvt pair in moderate inversion
+  needs about 0.16 V of drain-source voltage for a gm/gds of 50, and a
+  narrower pair raises its Vdsat as much as its Vgs. Only a lower Vsg3 buys
+  that margin, and with pfet_01v8 at L = 0.5 um that needs a mirror about
+  eight times the first cut's width.
+
+Wake-up of 2.3 to 4.2 us at ss_cold with a longer tail
+  M5 was lengthened to 1.4/4 to cut the tail current, which left the
+  replica in pb_kick (XM19, XM20) stopping BIAS 35 to 55 mV above the loop
+  level. BIAS7 then relaxed through Rf and Cf for several microseconds. M5
+  is kept at 1.4/2, now as two units of 0.7/2.
