@@ -15,52 +15,60 @@ VIN_LINE = re.compile(r"^vin\s*=\s*(\S+)\s*$")
 LABELS = ("gm", "gds", "gmbs", "id")
 
 # Device groups of the core, replica names first
-REPLICA = re.compile(r"^xcore\.xm(\d)r[a-z]?$")
-MAIN = re.compile(r"^xcore\.xm(\d)[a-z]?$")
-GROUPS = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M1R", "M3R", "M5R")
+REPLICA = re.compile(r"^xcore\.xmr(\d)[a-z]*$")
+MAIN = re.compile(r"^xcore\.xm(\d)[a-z]*$")
+FOOTERS = {"xsleep.xm13": "FT", "xsleep.xm14": "FS"}
+GROUPS = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M1R", "M3R", "M5R", "FT", "FS")
 
 DERIVATION = """\
-The first stage sets its own tail current, so its common-mode gain is not the
-familiar one of a pair on a current source. A common-mode step vc on both gates
-lifts the common source CS, and the tail M5, which runs in triode, passes more
-current through its drain conductance gds5. That extra current flows through the
-diode M3, so BIAS falls, and BIAS is the gate of M5. The loop's own feedback
-therefore takes back part of the change. With one side of the pair (gm1, gmb1,
-gds1), the diode conductance gp = gm3 + gds3 and gs1 = gm1 + gmb1 + gds1, the
-current change of one branch is
+The first stage sets its own tail current, so its common-mode gain is not that
+of a pair on a current source. A common-mode step vc on both gates lifts the
+common source CS, and the tail M5, which runs in triode, passes more current
+through its drain conductance gds5. That current flows through the diode M3, so
+BIAS falls, and BIAS is the gate of M5. The loop's own feedback takes back part
+of the change. With one side of the pair (gm1, gmb1, gds1), the diode
+conductance gp = gm3 + gds3 and gs1 = gm1 + gmb1 + gds1, one branch changes by
 
 .. math::
 
    i_1 = \\frac{g_{m1} v_c}{1 + g_{s1} F / g_{ds5} + g_{ds1} / g_p},
-   \\qquad F = 2 + \\frac{g_{m5}}{g_p}
+   \\qquad F = 2 + \\frac{g_{m5}}{g_p},
+   \\qquad v_{cs} = \\frac{F i_1}{g_{ds5}}
 
-where the 2 is the plain pair on a triode tail and gm5/gp is the self-bias loop.
-Without the loop (M5 on a fixed gate) F would be 2. Because M4 mirrors M3 and the
-two drains sit at the same voltage, STG1 follows BIAS, both moving by
--i1/gp.
-
-The second stage would turn that move into an output step of gm6 i1/gp over the
-output conductance, but the sink M7 is fed by the replica of the first stage,
-whose input is IN as well. The replica's branch current changes by
+where the 2 is the plain pair on a triode tail and gm5/gp is the self-bias
+loop, and BIAS moves by -i1/gp. STG1 follows from the other half, M2 and M4:
 
 .. math::
 
-   i_R = \\frac{g_{m1R} v_c}{1 + g_{s1R} F_R / g_{ds5R} + g_{ds1R} / g_{pR}},
-   \\qquad F_R = 1 + \\frac{g_{m5R}}{g_{pR}}
+   v_{stg1} = \\frac{g_{m4} i_1 / g_p - (g_{m2} v_c - g_{s2} v_{cs})}{g_{ds2} + g_{ds4}}
 
-(one branch carries the whole replica tail), BIASR moves by -iR/gpR, M8 passes
-gm8 iR/gpR into the diode M9, and M7 sinks gm7/(gm9 + gds9 + gds8) of it. The
-output moves by
+In a perfectly matched stage this is exactly the move of BIAS. The numerator is
+the difference of two nearly equal currents, so the small systematic
+imbalance of the two halves (their drains sit a few mV apart) is divided by
+gds2 + gds4 and decides what STG1 does.
+
+The second stage turns STG1 into a current gm6 v_stg1, but the sink M7 is fed
+by the replica of the first stage, whose input is IN too. The replica's one
+branch carries its whole tail, so its loop factor is F_R = 1 + gm5R/gpR and
 
 .. math::
 
-   v_o = \\frac{g_{m6}\\, i_1 / g_p - g_{m7}\\, g_{m8}\\, i_R / (g_{pR} (g_{m9} + g_{ds9} + g_{ds8}))}
+   i_R = \\frac{g_{m1R} v_c}{1 + g_{s1R} F_R / g_{ds5R} + g_{ds1R} / g_{pR}}
+
+BIASR moves by -iR/gpR, M8 passes gm8 iR/gpR into the diode M9, and M7 sinks
+gm7/(gm9 + gds9 + gds8) of it. The output moves by
+
+.. math::
+
+   v_o = \\frac{-g_{m6} v_{stg1} - g_{m7} g_{m8} i_R / (g_{pR} (g_{m9} + g_{ds9} + g_{ds8}))}
               {g_{ds6} + g_{ds7}}
 
-and the two terms cancel when the replica and the mirrors hold their ratios.
-The differential gain is A = gm2/(gds2 + gds4) times gm6/(gds6 + gds7), and
-CMRR = A vc / |vo|. The footer resistance under TAIL and SINK is left out; it
-degenerates M5 and M7 by about 2 %.
+so a common-mode step that only moves BIAS and BIASR together is cancelled at
+the output, and what is left is the imbalance of the first stage. The
+differential gain is A = gm2/(gds2 + gds4) times gm6/(gds6 + gds7), and
+CMRR = A vc / abs(vo). The footers degenerate M5, M5R and M7, and are folded
+into their gm and gds. The TAIL footer carries two branches of the main stage
+and one of the replica, so M5 sees 2/3 of its conductance and M5R 1/3.
 """
 
 
@@ -73,7 +81,9 @@ class Point:
 
 
 def group_of(name):
-    """Return the device group of a core device name, or None."""
+    """Return the device group of a core device or footer name, or None."""
+    if name in FOOTERS:
+        return FOOTERS[name]
     match = REPLICA.match(name)
     if match:
         return f"M{match.group(1)}R"
@@ -140,26 +150,45 @@ def read_ac(text, corner):
     return points
 
 
+def degenerated(groups, device, conductance):
+    """Return (gm, gds) of a device whose source sees the given conductance to ground."""
+    values = groups[device]
+    factor = 1 + (values["gm"] + values["gmbs"] + values["gds"]) / conductance
+    return values["gm"] / factor, values["gds"] / factor
+
+
 def equation(groups):
     """Return (differential gain, common-mode gain, loop factor F) of the follower core."""
     value = lambda group, label: groups[group][label]
+
+    # The TAIL footer carries two main branches and the replica's one
+    gm5, gds5 = degenerated(groups, "M5", value("FT", "gds") * 2 / 3)
+    gm5r, gds5r = degenerated(groups, "M5R", value("FT", "gds") / 3)
+    gm7, gds7 = degenerated(groups, "M7", value("FS", "gds"))
+
     gp = value("M3", "gm") + value("M3", "gds")
     gs1 = value("M1", "gm") + value("M1", "gmbs") + value("M1", "gds")
-    loop = 2 + value("M5", "gm") / gp
-    branch = value("M1", "gm") / (1 + gs1 * loop / value("M5", "gds") + value("M1", "gds") / gp)
+    loop = 2 + gm5 / gp
+    branch = value("M1", "gm") / (1 + gs1 * loop / gds5 + value("M1", "gds") / gp)
+    common_source = branch * loop / gds5
+
+    # STG1 from the M2 and M4 half, which carries the imbalance of the two halves
+    gs2 = value("M2", "gm") + value("M2", "gmbs") + value("M2", "gds")
+    stage = ((value("M4", "gm") * branch / gp - (value("M2", "gm") - gs2 * common_source))
+             / (value("M2", "gds") + value("M4", "gds")))
 
     # Replica branch, one branch for the whole tail
     gp_replica = value("M3R", "gm") + value("M3R", "gds")
     gs_replica = value("M1R", "gm") + value("M1R", "gmbs") + value("M1R", "gds")
-    loop_replica = 1 + value("M5R", "gm") / gp_replica
-    replica = value("M1R", "gm") / (1 + gs_replica * loop_replica / value("M5R", "gds")
+    loop_replica = 1 + gm5r / gp_replica
+    replica = value("M1R", "gm") / (1 + gs_replica * loop_replica / gds5r
                                      + value("M1R", "gds") / gp_replica)
 
     # Output step from both devices of the second stage
-    load = value("M6", "gds") + value("M7", "gds")
-    source = value("M6", "gm") * branch / gp
+    load = value("M6", "gds") + gds7
+    source = -value("M6", "gm") * stage
     diode = value("M9", "gm") + value("M9", "gds") + value("M8", "gds")
-    sink = value("M7", "gm") * value("M8", "gm") * replica / (gp_replica * diode)
+    sink = gm7 * value("M8", "gm") * replica / (gp_replica * diode)
     common = (source - sink) / load
     differential = (value("M2", "gm") / (value("M2", "gds") + value("M4", "gds"))
                     * value("M6", "gm") / load)

@@ -13,10 +13,15 @@ VALUES = {
     "M1": (10e-6, 0.10e-6, 2.0e-6), "M2": (10e-6, 0.10e-6, 2.0e-6),
     "M3": (11e-6, 0.12e-6, 0.0), "M4": (11e-6, 0.12e-6, 0.0),
     "M5": (6e-6, 25e-6, 1.0e-6), "M6": (120e-6, 1.3e-6, 0.0),
-    "M7": (95e-6, 0.9e-6, 0.0), "M8": (13e-6, 0.15e-6, 0.0),
-    "M9": (9.7e-6, 0.08e-6, 0.0), "M1R": (10e-6, 0.1e-6, 2.0e-6),
-    "M3R": (11e-6, 0.12e-6, 0.0), "M5R": (3e-6, 12.5e-6, 0.5e-6),
+    "M7": (95e-6, 0.9e-6, 2.0e-6), "M8": (13e-6, 0.15e-6, 0.0),
+    "M9": (9.7e-6, 0.08e-6, 0.0), "M1R": (10.3e-6, 0.11e-6, 2.1e-6),
+    "M3R": (10.8e-6, 0.12e-6, 0.0), "M5R": (3.2e-6, 12.1e-6, 0.5e-6),
+    "FT": (0.0, 6e-3, 0.0), "FS": (0.0, 3e-2, 0.0),
 }
+
+# The replica as an exact half of the main stage, so its branch equals one main branch
+HALF = dict(VALUES, M1R=VALUES["M1"], M3R=VALUES["M3"],
+            M5R=tuple(value / 2 for value in VALUES["M5"]))
 
 
 def groups(values=VALUES):
@@ -25,77 +30,92 @@ def groups(values=VALUES):
 
 
 def nodal_output(values):
-    """Solve the KCL of every core node for a 1 V common-mode input."""
+    """Solve the KCL of every core node, footers too, for a 1 V common-mode input."""
     g = {name: dict(zip(("gm", "gds", "gmbs"), item)) for name, item in values.items()}
-    nodes = ["cs", "bias", "stg1", "out", "csr", "biasr", "g7"]
+    nodes = ["cs", "bias", "stg1", "out", "csr", "biasr", "g7", "tail", "sink"]
     index = {name: position for position, name in enumerate(nodes)}
-    matrix = np.zeros((7, 7))
-    rhs = np.zeros(7)
+    matrix = np.zeros((len(nodes), len(nodes)))
+    rhs = np.zeros(len(nodes))
 
-    def add(row, coefficients, constant=0.0, sign=1.0):
-        for node, value in coefficients.items():
-            matrix[index[row], index[node]] += sign * value
-        rhs[index[row]] -= sign * constant
-
-    def nmos(device, drain, source, gate_node=None, gate_in=False):
-        # Current from drain to source, as coefficients and a constant from vc
+    def mos(device, drain, gate, source):
+        # Current from drain to source; None is ground, "vc" the input
         d = g[device]
-        coefficients = {source: -(d["gm"] + d["gmbs"] + d["gds"]), drain: d["gds"]}
-        if gate_node:
-            coefficients[gate_node] = coefficients.get(gate_node, 0) + d["gm"]
-        return coefficients, d["gm"] if gate_in else 0.0
+        terms = [(gate, d["gm"]), (source, -(d["gm"] + d["gmbs"] + d["gds"])), (drain, d["gds"])]
+        coefficients, constant = {}, 0.0
+        for node, value in terms:
+            if node == "vc":
+                constant += value
+            elif node is not None:
+                coefficients[node] = coefficients.get(node, 0.0) + value
+        return coefficients, constant
 
-    def drop_source(coefficients):
-        return {node: value for node, value in coefficients.items() if node != "ground"}
+    def pmos(device, drain, gate):
+        # Current from VDD into the drain
+        d = g[device]
+        coefficients = {gate: -d["gm"]}
+        coefficients[drain] = coefficients.get(drain, 0.0) - d["gds"]
+        return coefficients, 0.0
 
-    # Pair, tails and sink, each a current out of its drain node
-    m1 = nmos("M1", "bias", "cs", gate_in=True)
-    m2 = nmos("M2", "stg1", "cs", gate_in=True)
-    m1r = nmos("M1R", "biasr", "csr", gate_in=True)
-    m5 = ({"bias": g["M5"]["gm"], "cs": g["M5"]["gds"]}, 0.0)
-    m5r = ({"biasr": g["M5R"]["gm"], "csr": g["M5R"]["gds"]}, 0.0)
-    m7 = ({"g7": g["M7"]["gm"], "out": g["M7"]["gds"]}, 0.0)
-    m9 = ({"g7": g["M9"]["gm"] + g["M9"]["gds"]}, 0.0)
-
-    # PMOS devices, each a current into its drain node
-    m3 = ({"bias": -(g["M3"]["gm"] + g["M3"]["gds"])}, 0.0)
-    m4 = ({"bias": -g["M4"]["gm"], "stg1": -g["M4"]["gds"]}, 0.0)
-    m6 = ({"stg1": -g["M6"]["gm"], "out": -g["M6"]["gds"]}, 0.0)
-    m3r = ({"biasr": -(g["M3R"]["gm"] + g["M3R"]["gds"])}, 0.0)
-    m8 = ({"biasr": -g["M8"]["gm"], "g7": -g["M8"]["gds"]}, 0.0)
+    footer_tail = ({"tail": g["FT"]["gds"]}, 0.0)
+    footer_sink = ({"sink": g["FS"]["gds"]}, 0.0)
+    m1, m2 = mos("M1", "bias", "vc", "cs"), mos("M2", "stg1", "vc", "cs")
+    m5, m1r = mos("M5", "cs", "bias", "tail"), mos("M1R", "biasr", "vc", "csr")
+    m5r, m7 = mos("M5R", "csr", "biasr", "tail"), mos("M7", "out", "g7", "sink")
+    m9 = mos("M9", "g7", "g7", None)
+    m3, m4, m6 = pmos("M3", "bias", "bias"), pmos("M4", "stg1", "bias"), pmos("M6", "out", "stg1")
+    m3r, m8 = pmos("M3R", "biasr", "biasr"), pmos("M8", "g7", "biasr")
 
     # Sum the currents leaving each node
     for row, leaving, entering in (
             ("cs", [m5], [m1, m2]), ("bias", [m1], [m3]), ("stg1", [m2], [m4]),
             ("out", [m7], [m6]), ("csr", [m5r], [m1r]), ("biasr", [m1r], [m3r]),
-            ("g7", [m9], [m8])):
-        for coefficients, constant in leaving:
-            add(row, drop_source(coefficients), constant, 1.0)
-        for coefficients, constant in entering:
-            add(row, drop_source(coefficients), constant, -1.0)
+            ("g7", [m9], [m8]), ("tail", [footer_tail], [m5, m5r]), ("sink", [footer_sink], [m7])):
+        for sign, currents in ((1.0, leaving), (-1.0, entering)):
+            for coefficients, constant in currents:
+                for node, value in coefficients.items():
+                    matrix[index[row], index[node]] += sign * value
+                rhs[index[row]] -= sign * constant
     solution = np.linalg.solve(matrix, rhs)
     return solution[index["out"]], solution[index["bias"]], solution[index["stg1"]]
 
 
 def test_common_mode_gain_matches_nodal_solution():
-    out, bias, stg1 = nodal_output(VALUES)
-    _, common, _ = cmrr.equation(groups())
+    out, bias, stg1 = nodal_output(HALF)
+    _, common, _ = cmrr.equation(groups(HALF))
     assert stg1 == pytest.approx(bias, rel=1e-9)
     assert common == pytest.approx(out, rel=1e-9)
 
 
+@pytest.mark.parametrize("imbalance", [1e-4, 1e-3, -3e-3])
+def test_imbalanced_halves_match_nodal_solution(imbalance):
+    # The output then follows the imbalance, not the common move of BIAS
+    values = dict(HALF, M2=(10e-6 * (1 + imbalance), 0.10e-6 * (1 - imbalance), 2.0e-6),
+                  M4=(11e-6 * (1 - imbalance), 0.12e-6 * (1 + imbalance), 0.0))
+    out, bias, stg1 = nodal_output(values)
+    _, common, _ = cmrr.equation(groups(values))
+    assert abs(stg1 - bias) > 10 * abs(imbalance * bias)
+    assert common == pytest.approx(out, rel=2e-3)
+
+
+def test_unequal_replica_stays_close_to_nodal_solution():
+    out, _, _ = nodal_output(VALUES)
+    _, common, _ = cmrr.equation(groups())
+    assert common == pytest.approx(out, rel=0.02)
+
+
 def test_common_mode_gain_without_replica_sink():
-    values = dict(VALUES, M8=(0.0, 0.15e-6, 0.0))
+    values = dict(HALF, M8=(0.0, 0.15e-6, 0.0))
     out, _, _ = nodal_output(values)
     _, common, loop = cmrr.equation(groups(values))
-    assert loop == pytest.approx(2 + 6 / 11.12, rel=1e-9)
+    degeneration = 1 + 32e-6 / 4e-3
+    assert loop == pytest.approx(2 + 6 / degeneration / 11.12, rel=1e-9)
     assert common == pytest.approx(out, rel=1e-9)
     assert common > 0
 
 
 def test_differential_gain_known_value():
     values = dict(VALUES, M2=(10e-6, 0.1e-6, 2e-6), M4=(11e-6, 0.1e-6, 0.0),
-                  M6=(100e-6, 1e-6, 0.0), M7=(95e-6, 1e-6, 0.0))
+                  M6=(100e-6, 1e-6, 0.0), M7=(95e-6, 1e-6, 0.0), FS=(0.0, 1e30, 0.0))
     differential, _, _ = cmrr.equation(groups(values))
     assert differential == pytest.approx(2500, rel=1e-12)
 
@@ -112,8 +132,9 @@ def test_sink_that_tracks_the_source_cancels_the_common_mode():
 
 
 @pytest.mark.parametrize("name, group", [
-    ("xcore.xm1a", "M1"), ("xcore.xm1ra", "M1R"), ("xcore.xm5a", "M5"), ("xcore.xm5r", "M5R"),
-    ("xcore.xm9", "M9"), ("xsleep.xm13", None), ("xcore.xrz", None),
+    ("xcore.xm1a", "M1"), ("xcore.xmr1a", "M1R"), ("xcore.xm5a", "M5"), ("xcore.xmr5", "M5R"),
+    ("xcore.xm6r", "M6"), ("xcore.xm6an", "M6"), ("xsleep.xm14", "FS"),
+    ("xcore.xm9", "M9"), ("xsleep.xm12", None), ("xcore.xrz", None),
 ])
 def test_device_groups(name, group):
     assert cmrr.group_of(name) == group
@@ -135,17 +156,20 @@ def show_table(devices):
 
 
 def operating_log(vins, values=VALUES, split=False):
+    footers = {group: name for name, group in cmrr.FOOTERS.items()}
     lines = []
     for vin in vins:
         lines.append(f"vin = {vin}")
         devices = []
         for group, (gm, gds, gmbs) in values.items():
-            number = group[1]
-            suffix = "r" if group.endswith("R") else ""
+            if group in footers:
+                devices.append((footers[group], {"gm": gm, "gds": gds, "gmbs": gmbs, "id": 1e-6}))
+                continue
+            prefix = "xcore.xmr" if group.endswith("R") else "xcore.xm"
             units = ("a", "b") if split else ("a",)
             for unit in units:
                 share = 1 / len(units)
-                devices.append((f"xcore.xm{number}{suffix}{unit}",
+                devices.append((f"{prefix}{group[1]}{unit}",
                                 {"gm": gm * share, "gds": gds * share, "gmbs": gmbs * share,
                                  "id": 1e-6}))
         lines += show_table(devices)
@@ -155,7 +179,7 @@ def operating_log(vins, values=VALUES, split=False):
 def test_parallel_units_are_summed():
     points = cmrr.read_operating_points(operating_log([1.05], split=True), "tt")
     assert points[1.05]["M6"]["gm"] == pytest.approx(120e-6, rel=1e-5)
-    assert points[1.05]["M5R"]["gds"] == pytest.approx(12.5e-6, rel=1e-5)
+    assert points[1.05]["M5R"]["gds"] == pytest.approx(12.1e-6, rel=1e-5)
 
 
 def test_missing_group_fails():
