@@ -3,12 +3,13 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/punch_buffer.toml
 SIMDIR = build/signoff/punch_buffer.sim.$(1)/spec/$(1)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all sim test pytest signoff pending op op-follower op-sleep op-loop clean
+.PHONY: all sim test pytest signoff pending layout layout-png op op-follower op-sleep op-loop clean
 
 all: test
 
@@ -24,7 +25,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
@@ -33,6 +34,15 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# core layout, drawn with klayout.db
+layout:
+	@mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/pb_core.py build/layout/pb_core.gds
+
+# picture of the core layout for doc/
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/pb_core.gds doc/pb_core_layout.png
 
 # operating-point runs, recorded under doc/
 op: op-follower op-sleep op-loop

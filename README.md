@@ -64,8 +64,8 @@ The table below was copied from `spec/table.md` of
 `signoff run signoff/punch_buffer.toml` on commit f730ba8. Every figure is from
 the schematic, with estimated wire loads, at the corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V,
-85 C, low resistors and capacitors). The core is not drawn yet, so no figure is
-from an extracted layout, and the Verilog-A model does not exist yet.
+85 C, low resistors and capacitors). No figure is from an extracted layout,
+and the Verilog-A model does not exist yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -105,6 +105,8 @@ SIGNOFF PASS is signed off.
 | `make sim` | runs the wake-up testbench at tt, prints the wake-up time and writes `build/wake_tt.png` |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make op` | runs the three operating-point runs at every corner and records them in `doc/` |
+| `make layout` | draws pb_core into `build/layout/pb_core.gds` |
+| `make layout-png` | draws pb_core and writes its picture to `doc/pb_core_layout.png` |
 
 Continuous integration runs `bash .ci/run`, which installs the pinned Python
 packages and calls `make test`.
@@ -126,6 +128,35 @@ the core, inside the closed follower.
 | `sleep` | average supply current with EN low, from a transient |
 | `convert` | three conversions at 1.2, 0.9 and 1.05 V, each from sleep, output sampled 2 us after EN |
 | `startup` | output error 5 us after a supply ramp of `tramp` with EN tied high |
+
+## Layout
+
+pb_core is drawn by `layout/pb_core.py`, a klayout.db script run with the
+Python of `$PYTHON_EXE`, which has the klayout module. Every device size and
+unit count is in the table at the top of the script, and the rows are redrawn
+from it. The drawn core measures 121.1 x 74.3 um.
+
+![pb_core layout](doc/pb_core_layout.png)
+
+The input pair is a common-centroid array of four units a side in two rows,
+M1 M2 M2 M1 over M2 M1 M1 M2, with the replica pair MR1 in a third row. The
+PMOS devices share one finger width of 8 um and the mirror length, in one
+N-well tied to VDD. M3 and M4 are interdigitated in one row with MR3 and M8
+beside them, and M6 fills the rows above. M5, MR5, M7 and M9 are placed in the
+bottom row. Every row has a dummy at each end, whose gate and strips are tied
+to the net at the row end, so it carries no current and LVS drops it. The
+substrate is tapped to VSS alone. Each net runs in metal 2 to a metal 3 trunk
+right of the rows, and the ports are labelled on their trunks. Rz and the two
+MIM capacitors of Cc are placed at the right, with the top plates on ZERO.
+
+A straight res_high_po segment of W = 0.35 um is extracted as
+`sky130_fd_pr__res_high_po_0p35`, with `l` equal to the drawn body and no `w`.
+The netlist uses that model and length for Rz, which is then simulated as
+drawn. Note that each segment adds its own head resistance, and an Rz drawn in
+two segments must be two instances in the netlist as well.
+
+`signoff run signoff/pb_core.toml` checks the layout with both DRC decks, LVS,
+the extraction and the planted layout fault.
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`,
 which `make test` prints. The design review of the plan is kept in
