@@ -112,19 +112,4 @@ XRz STG1 ZERO VSS sky130_fd_pr__res_high_po_0p35 L=6
 XCca ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=28
 XCcb ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=28
 
-* BIAS wire-load estimate
-Cwirebias BIAS VSS 40f
-* STG1 wire-load estimate
-Cwirestg1 STG1 VSS 50f
-* OUT wire-load estimate
-Cwireout OUT VSS 40f
-* CS wire-load estimate
-Cwirecs CS VSS 15f
-* BIASR wire-load estimate
-Cwirebiasr BIASR VSS 20f
-* G7 wire-load estimate
-Cwireg7 G7 VSS 10f
-* CSR wire-load estimate
-Cwirecsr CSR VSS 5f
-
 .ends pb_core
