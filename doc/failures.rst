@@ -119,15 +119,95 @@ Pair headroom of 3.1 Ut at sf, 1.62 V, -40 C with IN at 1.2 V
   so M2 had 62 mV of drain-source voltage and the loop gain fell to 43 dB.
   The mirror is now 320 um a side, which lowers Vsg3 by about 30 mV per
   doubling at -40 C, and the pair is four units of 1.2/10 a side, whose
-  higher Vgs gives 6.8 Ut there. The loop gain at that point is still only
-  56 dB and the CMRR 39 dB, because a long lvt pair in moderate inversion
-  needs about 0.16 V of drain-source voltage for a gm/gds of 50, and a
-  narrower pair raises its Vdsat as much as its Vgs. Only a lower Vsg3 buys
-  that margin, and with pfet_01v8 at L = 0.5 um that needs a mirror about
-  eight times the first cut's width.
+  higher Vgs gives 6.8 Ut there. With the replica bias of M7 the CMRR there
+  is now 88 dB.
+
+Loop gain of 55.5 dB at sf, 1.62 V, -40 C with IN at 1.2 V (unmet)
+  The pair runs in moderate inversion (gm/Id about 12) and is in triode at
+  136 mV of drain-source voltage, where its gm/gds is 8 and the first stage
+  gives only 17 dB. A long lvt pair needs about 0.16 V for a gm/gds of 50,
+  and a narrower pair raises its Vdsat as much as its Vgs, so only a lower
+  Vsg3 buys the margin. With pfet_01v8 at L = 0.5 um that needs a mirror
+  about eight times the first cut's width, and a shorter PMOS costs more
+  gain in both stages than it wins. The attempts below are ac and
+  follower operating-point runs at sf_cold (``signoff sim`` on the
+  crossing configuration). The first six used the first cut's M7 bias
+  through Rf and Cf, the last the replica bias and the extracted core.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Pair a side
+       - Mirror a side
+       - M5
+       - M2 Vds (Ut)
+       - Loop gain (dB)
+       - CMRR (dB)
+       - Outcome
+     * - 3 x 2.4/6.67
+       - 5 x 32/0.5
+       - 1.4/2
+       - 3.1
+       - 43.4
+       - 33.8
+       - first cut
+     * - 4 x 1.2/10
+       - 5 x 64/0.5
+       - 1.4/4
+       - 6.6
+       - 58.6
+       - 59
+       - wake-up at ss_cold 2.3 to 4.2 us
+     * - 6 x 0.42/19
+       - 5 x 32/0.5
+       - 1.4/2
+       - 10.6
+       - 53.2
+       - not read
+       - gain at tt and ff_hot near 67 dB, CMRR at tt 46.5 dB
+     * - 4 x 1.5/8
+       - 5 x 64/0.5
+       - 1.4/2
+       - 5.5
+       - 54.0
+       - 36.9
+       - no gain
+     * - 4 x 1.2/10
+       - 5 x 64/0.5
+       - 1.1/2
+       - 6.6
+       - 57.5
+       - 39.0
+       - wake-up at ss_cold 2.3 us
+     * - 4 x 1.2/10
+       - 10 x 64/0.5, M6 5,120 um
+       - weaker
+       - not read
+       - 67.2
+       - not read
+       - phase margin down by 48 degrees, f_u 0.46 MHz at ss_cold
+     * - 4 x 1.2/10
+       - 5 x 64/0.5
+       - 2 x 0.7/2
+       - 6.8
+       - 55.5
+       - 88.4
+       - kept, extracted core
 
 Wake-up of 2.3 to 4.2 us at ss_cold with a longer tail
   M5 was lengthened to 1.4/4 to cut the tail current, which left the
   replica in pb_kick (XM19, XM20) stopping BIAS 35 to 55 mV above the loop
   level. BIAS7 then relaxed through Rf and Cf for several microseconds. M5
   is kept at 1.4/2, now as two units of 0.7/2.
+
+Wake-up of 1.009 us at ss_cold against the 1 us stretch row (unmet)
+  The wider mirror and M6 lowered f_u at ss_cold to 0.73 MHz, and the
+  wake-up there is now KICK (270 ns) and about five time constants of
+  settling. A shorter KICK, with XR1 as res_high_po_0p35 of 300, 240 and
+  180 um, gave 1.000, 1.052 and 1.120 us at ss_cold and made ss_cold_nom
+  slower (1.14 to 1.18 us), because the replica and G7 were released
+  before they had started. A smaller Miller capacitor of 2.6 pF gave
+  0.978 us, and 2.4 pF 0.943 us, but the phase margin at ss, 1.62 V,
+  -40 C with low passives fell to 54.1 and 52.0 degrees. Cc stays at
+  2.8 pF and KICK at its first length, so the stretch row is missed by
+  9 ns (schematic runs of the wake and ac testbenches).
