@@ -24,7 +24,7 @@ CC = {"w": 25, "l": 28, "units": 2}
 
 # PMOS fingers of one width in rows of at most so many drain-sharing pairs
 PMOS_FINGER = 8
-PMOS_ROW_PAIRS = 33
+PMOS_ROW_PAIRS = 80
 
 PORTS = "INP INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS".split()
 TRUNKS = "VSS TAIL SINK CS CSR INM INP G7 BIASR BIAS VDD OUT STG1".split()

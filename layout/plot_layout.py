@@ -1,10 +1,11 @@
 # layout picture
 
+import os
 import sys
 
 import klayout.lay as lay
 
-LAYER_PROPERTIES = "/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 HIDDEN = {(66, 44), (67, 44), (68, 44), (69, 44), (70, 44), (70, 5), (93, 44), (94, 20), (95, 20), (125, 44), (66, 13)}
 
 gds, png = sys.argv[1], sys.argv[2]
@@ -26,5 +27,9 @@ while not node.at_end():
         view.set_layer_properties(node, props)
     node.next()
 
+# size the picture to the cell, with a small margin
+box = view.cellview(0).cell.dbbox()
+width = 1200
+height = round(width * box.height() / box.width()) + 40
 print(f"writing {png}")
-view.save_image(png, 1200, 760)
+view.save_image(png, width, height)
