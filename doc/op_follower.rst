@@ -1,7 +1,7 @@
 Follower operating point
 ========================
 
-This record was written by ``make op-follower`` on 2026-12-25 at commit ce1d113.
+This record was written by ``make op-follower`` on 2026-12-25 at commit 86a20ec.
 
 The buffer follows IN at each input of the testbench with EN high. A row is marked when M1 or M2 has less than 5 Ut of drain-source voltage.
 
@@ -19,25 +19,25 @@ tt (tt, 1.8 V, 27 C)
      - supply (uA)
      - headroom
    * - 0.9
-     - -8.22
-     - 27.69
-     - 27.37
-     - -0.163
-     - 82.41
+     - 6.90
+     - 32.45
+     - 32.71
+     - 0.182
+     - 53.42
      - ok
    * - 1.05
-     - 2.95
-     - 23.08
-     - 23.19
-     - 0.063
-     - 82.43
+     - 6.21
+     - 28.62
+     - 28.86
+     - 0.185
+     - 72.45
      - ok
    * - 1.2
-     - 5.27
-     - 18.23
-     - 18.44
-     - 0.121
-     - 82.78
+     - 5.19
+     - 24.44
+     - 24.64
+     - 0.170
+     - 86.38
      - ok
 
 ss_cold (ss, 1.62 V, -40 C, res high, cap high)
@@ -54,25 +54,25 @@ ss_cold (ss, 1.62 V, -40 C, res high, cap high)
      - supply (uA)
      - headroom
    * - 0.9
-     - -3.61
-     - 19.22
-     - 19.04
-     - -0.048
-     - 12.54
+     - 4.01
+     - 23.07
+     - 23.27
+     - 0.065
+     - 13.18
      - ok
    * - 1.05
-     - -4.33
-     - 12.86
-     - 12.64
-     - -0.063
-     - 12.64
+     - 2.30
+     - 16.75
+     - 16.86
+     - 0.039
+     - 13.52
      - ok
    * - 1.2
-     - -5.31
-     - 6.49
-     - 6.22
-     - -0.212
-     - 12.74
+     - 0.49
+     - 10.37
+     - 10.40
+     - 0.013
+     - 13.80
      - ok
 
 ff_hot (ff, 1.98 V, 85 C, res low, cap low)
@@ -89,23 +89,23 @@ ff_hot (ff, 1.98 V, 85 C, res low, cap low)
      - supply (uA)
      - headroom
    * - 0.9
-     - -32.36
-     - 33.29
-     - 32.24
-     - -0.816
-     - 171.87
+     - 7.63
+     - 37.63
+     - 37.87
+     - 0.255
+     - 71.96
      - ok
    * - 1.05
-     - -13.82
-     - 29.89
-     - 29.44
-     - -0.390
-     - 172.94
+     - 7.33
+     - 34.98
+     - 35.21
+     - 0.280
+     - 100.83
      - ok
    * - 1.2
-     - -1.37
-     - 26.36
-     - 26.32
-     - -0.042
-     - 174.71
+     - 6.79
+     - 32.20
+     - 32.42
+     - 0.289
+     - 129.42
      - ok

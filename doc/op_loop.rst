@@ -1,7 +1,7 @@
 Bias loop operating points
 ==========================
 
-This record was written by ``make op-loop`` on 2026-12-25 at commit ce1d113.
+This record was written by ``make op-loop`` on 2026-12-25 at commit 86a20ec.
 
 The supply is swept up and then down with EN high, and the buffer is then released from four forced starts of BIAS and OUT at the corner supply. The buffer has one operating point when the four starts end within 1 % or 0.1 uA (whichever is larger) of each other in supply current and within 1 mV in OUT, and the two sweeps agree within the same current tolerance at every supply.
 
@@ -16,24 +16,24 @@ tt (tt, 1.8 V, 27 C)
      - down (uA)
      - up - down (uA)
    * - 1.2
-     - 2.284
-     - 2.284
+     - 2.962
+     - 2.962
      - 0.000
    * - 1.4
-     - 12.385
-     - 12.385
+     - 15.139
+     - 15.139
      - 0.000
    * - 1.62
-     - 41.409
-     - 41.409
+     - 46.278
+     - 46.278
      - 0.000
    * - 1.8
-     - 82.430
-     - 82.430
+     - 72.453
+     - 72.453
      - 0.000
    * - 1.98
-     - 138.980
-     - 138.980
+     - 90.820
+     - 90.820
      - 0.000
 
 .. list-table:: Forced starts
@@ -45,20 +45,20 @@ tt (tt, 1.8 V, 27 C)
      - OUT (V)
    * - 0
      - 0
-     - 82.427
-     - 1.0501
+     - 72.453
+     - 1.0502
    * - 0
      - 1.8
-     - 82.426
-     - 1.0501
+     - 72.453
+     - 1.0502
    * - 1.6
      - 0
-     - 82.432
-     - 1.0501
+     - 72.453
+     - 1.0502
    * - 1.6
      - 1.8
-     - 82.432
-     - 1.0501
+     - 72.453
+     - 1.0502
 
 Verdict: one operating point.
 
@@ -73,24 +73,24 @@ ss_cold (ss, 1.62 V, -40 C, res high, cap high)
      - down (uA)
      - up - down (uA)
    * - 1.2
-     - 0.099
-     - 0.099
+     - 0.110
+     - 0.110
      - 0.000
    * - 1.4
-     - 1.555
-     - 1.555
+     - 1.703
+     - 1.703
      - 0.000
    * - 1.62
-     - 12.635
-     - 12.635
+     - 13.521
+     - 13.521
      - 0.000
    * - 1.8
-     - 40.212
-     - 40.212
+     - 40.533
+     - 40.533
      - 0.000
    * - 1.98
-     - 90.864
-     - 90.864
+     - 73.735
+     - 73.735
      - 0.000
 
 .. list-table:: Forced starts
@@ -102,20 +102,20 @@ ss_cold (ss, 1.62 V, -40 C, res high, cap high)
      - OUT (V)
    * - 0
      - 0
-     - 12.631
-     - 1.0499
+     - 13.521
+     - 1.0500
    * - 0
      - 1.62
-     - 12.634
-     - 1.0499
+     - 13.521
+     - 1.0500
    * - 1.42
      - 0
-     - 12.642
-     - 1.0499
+     - 13.521
+     - 1.0500
    * - 1.42
      - 1.62
-     - 12.641
-     - 1.0499
+     - 13.521
+     - 1.0500
 
 Verdict: one operating point.
 
@@ -130,24 +130,24 @@ ff_hot (ff, 1.98 V, 85 C, res low, cap low)
      - down (uA)
      - up - down (uA)
    * - 1.2
-     - 10.843
-     - 10.843
+     - 14.894
+     - 14.894
      - 0.000
    * - 1.4
-     - 32.026
-     - 32.026
+     - 40.544
+     - 40.544
      - 0.000
    * - 1.62
-     - 71.978
-     - 71.978
+     - 70.792
+     - 70.792
      - 0.000
    * - 1.8
-     - 117.368
-     - 117.368
+     - 87.946
+     - 87.946
      - 0.000
    * - 1.98
-     - 172.945
-     - 172.945
+     - 100.834
+     - 100.834
      - 0.000
 
 .. list-table:: Forced starts
@@ -159,19 +159,19 @@ ff_hot (ff, 1.98 V, 85 C, res low, cap low)
      - OUT (V)
    * - 0
      - 0
-     - 172.944
-     - 1.0496
+     - 100.834
+     - 1.0503
    * - 0
      - 1.98
-     - 172.944
-     - 1.0496
+     - 100.834
+     - 1.0503
    * - 1.78
      - 0
-     - 172.945
-     - 1.0496
+     - 100.834
+     - 1.0503
    * - 1.78
      - 1.98
-     - 172.945
-     - 1.0496
+     - 100.834
+     - 1.0503
 
 Verdict: one operating point.
