@@ -3,9 +3,10 @@
 punch-buffer is a duty-cycled unity-gain buffer that drives the 4 pF sampling
 capacitor of a 10-bit SAR ADC from a high-impedance sensor node. It is built on
 the SKY130 PDK from nfet_01v8_lvt, nfet_01v8, pfet_01v8, cap_mim_m3_1 and
-res_high_po, for a supply of 1.62 to 1.98 V and -40 to 85 C. It sleeps between
-conversions with no bias current and no reference to wake, and it must settle
-to within 1 mV of its final value within 2 us of the enable edge.
+res_high_po (its width-specific res_high_po_0p35 at W = 0.35 um), for a
+supply of 1.62 to 1.98 V and -40 to 85 C. It sleeps between conversions with
+no bias current and no reference to wake, and it must settle to within 1 mV of
+its final value within 2 us of the enable edge.
 
 The first stage is a self-biased differential pair of low-threshold NMOS
 devices. Its tail gate is the gate node of the PMOS load mirror, so the stage
@@ -64,36 +65,59 @@ testbench sleeps for exactly 20 ns between its conversions.
 ## Results
 
 The table below was copied from `spec/table.md` of
-`signoff run signoff/punch_buffer.toml` on commit f730ba8. Every figure is from
-the schematic, with estimated wire loads, at the corners tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V,
-85 C, low resistors and capacitors). No figure is from an extracted layout,
-and the Verilog-A model does not exist yet.
+`signoff run signoff/punch_buffer.toml` on commit 86a20ec. pb_core is
+simulated from its drawn layout, extracted with capacitance, and pb_sleep and
+pb_kick from their netlists, which is why the tool calls the figures
+schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
+resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors)
+and ss_cold_nom (ss, 1.62 V, -40 C, nominal resistors and capacitors), where
+the mismatch row runs. The last three rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wake-up from enable to within 1 mV of final value, 1.05 V input | at most 2 | 0.65361 | us | ss_cold | 0.42882 | 0.65361 | met on the schematic |
-| DC open-loop gain | at least 66 | 71.389 | dB | ff_hot vcm=1.05 | 71.389 | 75.377 | met on the schematic |
-| Phase margin in unity gain with 4 pF load | at least 55 | 70.13 | deg | ss_cold vcm=1.2 | 70.13 | 94.3 | met on the schematic |
-| Untrimmed input offset sigma, typical corner, mismatch | at most 4 | 2.6085 | mV | tt, sigma of 30 samples | 2.6085 | 2.6085 | met on the schematic |
-| CMRR at DC, common mode 0.9 to 1.2 V | at least 46 | 47.976 | dB | ss_cold vcm=1.2 | 47.976 | 109.11 | met on the schematic |
-| Active supply current | at most 120 | 82.338 | uA | tt | 82.338 | 82.338 | met on the schematic |
-| Power-down current, fast corner, 1.98 V, 85 C | at most 200 | 0.91004 | nA | ff_hot | 0.91004 | 0.91004 | met on the schematic |
-| Output error at the sampling instant, three conversions, typical corner | at most 3 | 0.3567 | mV | tt | 0.3567 | 0.3567 | met on the schematic |
-| Output error at the sampling instant, three conversions | at most 3 | 1.1401 | mV | ff_hot | 0.3567 | 1.1401 | met on the schematic |
-| Output error 5 us after a supply ramp, enable high | at most 3 | 0.636 | mV | ff_hot tramp=1e-06 | 0.061 | 0.636 | met on the schematic |
+| Wake-up from enable to within 1 mV of final value, 1.05 V input | at most 2 | 1.0195 | us | ss_cold_nom | 0.28876 | 1.0195 | met on the schematic |
+| DC open-loop gain | at least 66 | 68.573 | dB | ff_hot vcm=1.05 | 68.573 | 73.93 | met on the schematic |
+| Phase margin in unity gain with 4 pF load | at least 55 | 61.702 | deg | ss_cold_nom vcm=0.9 | 61.702 | 82.661 | met on the schematic |
+| Untrimmed input offset sigma, typical corner, mismatch | at most 4 | 2.6831 | mV | tt, sigma of 30 samples | 2.6831 | 2.6831 | met on the schematic |
+| CMRR at DC, common mode 0.9 to 1.2 V | at least 46 | 65.098 | dB | ff_hot vcm=0.9 | 65.098 | 95.87 | met on the schematic |
+| Active supply current | at most 120 | 73.041 | uA | tt | 73.041 | 73.041 | met on the schematic |
+| Power-down current, fast corner, 1.98 V, 85 C | at most 200 | 1.4125 | nA | ff_hot | 1.4125 | 1.4125 | met on the schematic |
+| Output error at the sampling instant, three conversions, typical corner | at most 3 | 0.193 | mV | tt | 0.193 | 0.193 | met on the schematic |
+| Output error at the sampling instant, three conversions | at most 3 | 0.298 | mV | ff_hot | 0.0588 | 0.298 | met on the schematic |
+| Output error 5 us after a supply ramp, enable high | at most 3 | 0.287 | mV | ff_hot tramp=0.001 | 0.041 | 0.287 | met on the schematic |
 | Model wake-up time against the transistors | at most 15 |  | % |  |  |  | not measured |
-| Wake-up in 1 us or less | at most 1 | 0.65361 | us | ss_cold | 0.42882 | 0.65361 | met on the schematic (stretch) |
-| PSRR+ at 100 kHz | at least 30 | 21.209 | dB | ss_cold vcm=1.05 | 21.209 | 34.361 | missed on the schematic (stretch) |
+| Wake-up in 1 us or less | at most 1 | 1.0195 | us | ss_cold_nom | 0.28876 | 1.0195 | missed on the schematic (stretch) |
+| PSRR+ at 100 kHz | at least 30 | 25.694 | dB | ss_cold vcm=1.05 | 25.694 | 27.173 | missed on the schematic (stretch) |
+| Wake-up from enable to within 1 mV of final value, 1.2 V input | at most 2 | 1.1208 | us | ss_cold vin=1.2 | 0.50702 | 1.1208 | met on the schematic |
+| Wake-up with mismatch, 1.05 V input | at most 2 | 1.0619 | us | ss_cold_nom sample 7 | 0.77086 | 1.0619 | met on the schematic |
+| Lowest output from the first enable edge, three conversions | at least 0.75 | 0.83059 | V | ss_cold_nom | 0.83059 | 0.89681 | met on the schematic |
 
-The PSRR+ stretch row is missed at ss_cold. The model row is open, and it
-stands in `signoff/pending` with the parts not built yet.
+The model row is open, because the Verilog-A model does not exist yet. Both
+stretch rows are missed: the wake-up reads 1.02 us at ss_cold_nom against
+1 us, and PSRR+ 25.7 dB at ss_cold against 30 dB. They are listed in
+`signoff/pending` with the parts not built yet.
+
+`signoff run signoff/pb_core.toml` on the same commit ends in SIGNOFF PASS:
+zero DRC errors in KLayout's deck and Magic's, an LVS match, the planted layout
+fault caught, and this row on the extracted core alone.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| DC open-loop gain of the extracted amplifier and compensation core | at least 66 | 68.573 | dB | ff_hot vcm=1.05 | 68.573 | 73.93 | met |
 
 ![Wake-up at tt](doc/wake_tt.png)
 
 The plot shows the wake-up at tt from the same commit (`make sim`). OUT is
 held at VPRE until KICK ends, then slews to the 1.05 V input and enters the
-1 mV band 0.48 us after the EN edge.
+1 mV band 0.53 us after the EN edge.
+
+Outside these corners, `make corners` runs the wake, ac, sleep, convert and
+follower operating-point testbenches at twelve more corners and records every
+figure in `doc/crossings.rst`. `make cmrr` compares the CMRR equation of the
+self-biased stage with the ac testbench in `doc/cmrr.rst`. One design target
+is missed there: at sf, 1.62 V, -40 C with IN at 1.2 V the loop gain is about
+55 dB against 66 dB, because the pair is pushed into triode. It is listed in
+`signoff/pending`, and the attempts are in `doc/failures.rst`.
 
 ## Use
 
@@ -107,12 +131,15 @@ SIGNOFF PASS is signed off.
 |---|---|
 | `make sim` | runs the wake-up testbench at tt, prints the wake-up time and writes `build/wake_tt.png` |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make op` | runs the three operating-point runs at every corner and records them in `doc/` |
+| `make op` | runs the three operating-point runs at tt, ss_cold and ff_hot and records them in `doc/` |
 | `make layout` | draws pb_core into `build/layout/pb_core.gds` |
 | `make layout-png` | draws pb_core and writes its picture to `doc/pb_core_layout.png` |
+| `make corners` | runs the crossing corners, with 20 mismatch samples of the wake-up at two slow ones, and records them in `doc/crossings.rst` (about 15 minutes, outside CI) |
+| `make cmrr` | compares the CMRR equation with the ac testbench at six corners and records it in `doc/cmrr.rst` |
 
 Continuous integration runs `bash .ci/run`, which installs the pinned Python
-packages and calls `make test`.
+packages and calls `make test`. `make test` draws the core first, because the
+sign-off runs read its GDS.
 
 ## Verification
 
@@ -131,37 +158,47 @@ the core, inside the closed follower.
 | `sleep` | average supply current with EN low, from a transient |
 | `convert` | three conversions at 1.2, 0.9 and 1.05 V, each from sleep, output sampled 2 us after EN, lowest output |
 | `startup` | output error 5 us after a supply ramp of `tramp` with EN tied high |
+| `core_ac` | open-loop gain of pb_core alone at `vcm`, closed at DC only, with kit footers and the 4 pF load |
+| `op_follower` | STG1 - BIAS, pair Vds in Ut, OUT - IN and the small-signal values of every device, at 0.9, 1.05 and 1.2 V |
+| `op_sleep`, `op_loop` | device currents in sleep, and the bias loop from a supply sweep and forced starts |
 
 ## Layout
 
 pb_core is drawn by `layout/pb_core.py`, a klayout.db script run with the
 Python of `$PYTHON_EXE`, which has the klayout module. Every device size and
 unit count is in the table at the top of the script, and the rows are redrawn
-from it. The drawn core measures 121.1 x 74.3 um.
+from it. The drawn core measures 187.4 x 60.6 um.
 
 ![pb_core layout](doc/pb_core_layout.png)
 
 The input pair is a common-centroid array of four units a side in two rows,
-M1 M2 M2 M1 over M2 M1 M1 M2, with the replica pair MR1 in a third row. The
-PMOS devices share one finger width of 8 um and the mirror length, in one
-N-well tied to VDD. M3 and M4 are interdigitated in one row with MR3 and M8
-beside them, and M6 fills the rows above. M5, MR5, M7 and M9 are placed in the
-bottom row. Every row has a dummy at each end, whose gate and strips are tied
-to the net at the row end, so it carries no current and LVS drops it. The
-substrate is tapped to VSS alone. Each net runs in metal 2 to a metal 3 trunk
-right of the rows, and the ports are labelled on their trunks. Rz and the two
-MIM capacitors of Cc are placed at the right, with the top plates on ZERO.
+M1 M2 M2 M1 over M2 M1 M1 M2, with the four units of the replica pair MR1 in a
+third row. The PMOS devices share one finger width of 8 um and the mirror
+length, in one N-well tied to VDD. M3 and M4 are interdigitated in one row with
+MR3 and M8 beside them, and M6 fills the two rows above. M5, MR5, M7 and M9 are
+placed in the bottom row, M7 as ten fingers of M9's width so that the sink
+mirror keeps its ratio. Every row has a dummy at each end, whose gate and
+strips are tied to the net at the row end, so it carries no current and LVS
+drops it. The substrate is tapped to VSS alone. Each net runs in metal 2 to a
+metal 3 trunk right of the rows, and the ports are labelled on their trunks.
+Rz and the two MIM capacitors of Cc are placed at the right, with the top
+plates on ZERO.
 
 A straight res_high_po segment of W = 0.35 um is extracted as
 `sky130_fd_pr__res_high_po_0p35`, with `l` equal to the drawn body and no `w`.
 The netlist uses that model and length for Rz, which is then simulated as
-drawn. Note that each segment adds its own head resistance, and an Rz drawn in
-two segments must be two instances in the netlist as well.
+drawn (7.25 kOhm at tt, against 6.79 kOhm for the generic model). Note that
+each segment adds its own head resistance, so an Rz drawn in two segments must
+be two instances in the netlist as well.
 
 `signoff run signoff/pb_core.toml` checks the layout with both DRC decks, LVS,
-the extraction and the planted layout fault.
+the extraction, the core_gain row and the planted layout fault, a Miller
+capacitor drawn with its plates the other way round, which LVS catches. The
+planted circuit fault of the whole buffer removes the reset of the KICK timing
+capacitor. The buffer then still settles in time, but OUT falls far below VPRE
+after the enable edge, which the output_dip row catches.
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`,
-which `make test` prints. The design review of the plan is kept in
-`doc/design_review.rst`, and design failures met on the way in
+which `make test` prints. The design review of the plan and of the first cut
+is kept in `doc/design_review.rst`, and design failures met on the way in
 `doc/failures.rst`.
