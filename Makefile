@@ -60,9 +60,9 @@ op-follower op-sleep op-loop: op-%:
 
 # crossings outside CI, recorded under doc/
 CROSSINGS := corners/crossings.toml
-CROSS_CORNERS := tt ss_cold ff_hot ss_cold_nom ss_cold_low ss_hot ff_hot_lowv ff_cold \
+CROSS_CORNERS := tt ss_cold ff_hot ss_cold_low ss_cold_nom ss_hot ff_hot_lowv ff_cold \
   tt_low tt_high ff_hot_nom ff_hot_high sf_cold fs_cold sf_hot fs_hot
-MISMATCH_CORNERS := ss_cold_nom sf_cold
+MISMATCH_CORNERS := ss_cold_low ss_cold
 MISMATCH_SAMPLES := 20
 
 corners:
@@ -87,7 +87,7 @@ corners:
 	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git describe --always --dirty)"
 
 # CMRR equation against the ac testbench, recorded under doc/
-CMRR_CORNERS := tt ss_cold ff_hot ss_cold_nom sf_cold fs_cold
+CMRR_CORNERS := tt ss_cold ff_hot ss_cold_low sf_cold fs_cold
 CROSSDIR = build/signoff/crossings.sim.$(1)/spec/$(1)
 
 cmrr:
