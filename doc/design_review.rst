@@ -153,7 +153,7 @@ runs. The cases below were found that way and fixed in the second cut.
        settles with its own node time constant, so M7's gate keeps no slow
        memory. Rf, Cf and BIAS7 are gone.
      - wake_time at four corners, wake_time_mismatch (10 samples at
-       ss_cold_nom), the G7 error at 2 us printed by the wake testbench,
+       ss_cold_low), the G7 error at 2 us printed by the wake testbench,
        and the crossing record with 20 samples at two slow corners.
    * - 13
      - At IN = 1.2 V and 1.62 V, -40 C the pair had 6.2 Ut of drain-source
@@ -186,8 +186,10 @@ runs. The cases below were found that way and fixed in the second cut.
      - A mismatch wake-up set at the locked ss_cold would pass the first
        cut, because that corner was where it was fitted.
      - serious
-     - The mismatch row runs at ss_cold_nom (ss, 1.62 V, -40 C, nominal
-       passives), a fourth corner of the whole buffer.
+     - The mismatch row runs at a fourth corner of the whole buffer, ss at
+       1.62 V and -40 C with the passives that give the slowest wake-up in
+       the crossing record. That was nominal for the first cut and is low
+       (ss_cold_low) for the second.
      - wake_time_mismatch, and ``make corners``.
    * - 17
      - At W = 0.35 um the extractor writes the width-specific
