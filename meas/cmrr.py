@@ -8,8 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from meas.crossrecord import FIGURE_LINE, parse_figures, read_corners
-from meas.oprecord import (RecordError, fixed, heading, list_table, read_log, read_show,
-                           write_atomic)
+from meas.oprecord import (RecordError, add_stamp_arguments, check_stamp, fixed, heading,
+                           list_table, read_log, read_show, write_atomic)
 
 VIN_LINE = re.compile(r"^vin\s*=\s*(\S+)\s*$")
 LABELS = ("gm", "gds", "gmbs", "id")
@@ -250,18 +250,14 @@ def parse_arguments(argv):
     parser.add_argument("folder", help="folder with op_CORNER.log and ac_CORNER.txt of each corner")
     parser.add_argument("record", help="reStructuredText record to write")
     parser.add_argument("--corners", required=True, help="corners, separated by spaces")
-    parser.add_argument("--date", required=True, help="date of the run (YYYY-MM-DD)")
-    parser.add_argument("--commit", required=True, help="git commit of the run")
+    add_stamp_arguments(parser)
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     arguments = parse_arguments(argv)
     try:
-        if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", arguments.date):
-            raise RecordError(f"date '{arguments.date}' is not YYYY-MM-DD")
-        if not arguments.commit.strip():
-            raise RecordError("empty commit")
+        check_stamp(arguments)
         corners = read_corners(arguments.config)
         names = arguments.corners.split()
         if not names:

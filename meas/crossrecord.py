@@ -8,7 +8,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from meas.oprecord import RecordError, fixed, heading, list_table, read_log, write_atomic
+from meas.oprecord import (RecordError, add_stamp_arguments, check_stamp, fixed, heading,
+                           list_table, read_log, write_atomic)
 
 # Lines of the log
 RUN_LINE = re.compile(r"^== run (\S+) (\S+)((?: --\S+ \S+)*)\s*$")
@@ -254,8 +255,7 @@ def parse_arguments(argv):
     parser.add_argument("config", help="crossing configuration that the runs used")
     parser.add_argument("log", help="log of the runs")
     parser.add_argument("record", help="reStructuredText record to write")
-    parser.add_argument("--date", required=True, help="date of the run (YYYY-MM-DD)")
-    parser.add_argument("--commit", required=True, help="git commit of the run")
+    add_stamp_arguments(parser)
     parser.add_argument("--command", default="make corners", help="command that made the log")
     return parser.parse_args(argv)
 
@@ -263,10 +263,7 @@ def parse_arguments(argv):
 def main(argv=None):
     arguments = parse_arguments(argv)
     try:
-        if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", arguments.date):
-            raise RecordError(f"date '{arguments.date}' is not YYYY-MM-DD")
-        if not arguments.commit.strip():
-            raise RecordError("empty commit")
+        check_stamp(arguments)
 
         # Read every run before anything is written
         corners = read_corners(arguments.config)

@@ -448,24 +448,33 @@ def write_atomic(path, text):
         raise RecordError(f"{path}: cannot write ({error.strerror})") from None
 
 
+def add_stamp_arguments(parser):
+    """Add the date and commit that every record names."""
+    parser.add_argument("--date", required=True, help="date of the run (YYYY-MM-DD)")
+    parser.add_argument("--commit", required=True, help="git commit of the run")
+
+
+def check_stamp(arguments):
+    if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", arguments.date):
+        raise RecordError(f"date '{arguments.date}' is not YYYY-MM-DD")
+    if not arguments.commit.strip():
+        raise RecordError("empty commit")
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         prog="oprecord.py", description="Write an operating-point record of punch-buffer.")
     parser.add_argument("kind", choices=KINDS, help="operating-point testbench")
     parser.add_argument("log", help="sign-off and ngspice log of the three corners")
     parser.add_argument("record", help="reStructuredText record to write")
-    parser.add_argument("--date", required=True, help="date of the run (YYYY-MM-DD)")
-    parser.add_argument("--commit", required=True, help="git commit of the run")
+    add_stamp_arguments(parser)
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     arguments = parse_arguments(argv)
     try:
-        if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", arguments.date):
-            raise RecordError(f"date '{arguments.date}' is not YYYY-MM-DD")
-        if not arguments.commit.strip():
-            raise RecordError("empty commit")
+        check_stamp(arguments)
 
         # Read every corner before anything is written
         sections = split_corners(read_log(arguments.log), arguments.kind)
