@@ -200,7 +200,7 @@ Wake-up of 2.3 to 4.2 us at ss_cold with a longer tail
   level. BIAS7 then relaxed through Rf and Cf for several microseconds. M5
   is kept at 1.4/2, now as two units of 0.7/2.
 
-Wake-up of 1.01 to 1.02 us at the slow cold corners against the 1 us stretch row (unmet)
+Wake-up of 1.01 to 1.06 us at the slow cold corners against the 1 us stretch row (unmet)
   The wider mirror and M6 lowered f_u at ss_cold to 0.73 MHz, and the
   wake-up there is now KICK (270 ns) and about five time constants of
   settling. A shorter KICK, with XR1 as res_high_po_0p35 of 300, 240 and
@@ -211,4 +211,4 @@ Wake-up of 1.01 to 1.02 us at the slow cold corners against the 1 us stretch row
   -40 C with low passives fell to 54.1 and 52.0 degrees. Cc stays at
   2.8 pF and KICK at its first length (schematic runs of the wake and ac
   testbenches). On the extracted core the stretch row reads 1.009 us at
-  ss_cold and 1.020 us at ss_cold_nom.
+  ss_cold, 1.020 us at ss_cold_nom and 1.057 us at ss_cold_low.

@@ -65,39 +65,39 @@ testbench sleeps for exactly 20 ns between its conversions.
 ## Results
 
 The table below was copied from `spec/table.md` of
-`signoff run signoff/punch_buffer.toml` on commit 86a20ec. pb_core is
+`signoff run signoff/punch_buffer.toml` on commit 17dd0f8. pb_core is
 simulated from its drawn layout, extracted with capacitance, and pb_sleep and
 pb_kick from their netlists, which is why the tool calls the figures
 schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
 resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors)
-and ss_cold_nom (ss, 1.62 V, -40 C, nominal resistors and capacitors), where
-the mismatch row runs. The last three rows are the project's own.
+and ss_cold_low (ss, 1.62 V, -40 C, low resistors and capacitors), the
+slowest slow cold crossing, where the mismatch row runs. The last three rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wake-up from enable to within 1 mV of final value, 1.05 V input | at most 2 | 1.0195 | us | ss_cold_nom | 0.28876 | 1.0195 | met on the schematic |
+| Wake-up from enable to within 1 mV of final value, 1.05 V input | at most 2 | 1.0568 | us | ss_cold_low | 0.28876 | 1.0568 | met on the schematic |
 | DC open-loop gain | at least 66 | 68.573 | dB | ff_hot vcm=1.05 | 68.573 | 73.93 | met on the schematic |
-| Phase margin in unity gain with 4 pF load | at least 55 | 61.702 | deg | ss_cold_nom vcm=0.9 | 61.702 | 82.661 | met on the schematic |
+| Phase margin in unity gain with 4 pF load | at least 55 | 57.612 | deg | ss_cold_low vcm=0.9 | 57.612 | 82.661 | met on the schematic |
 | Untrimmed input offset sigma, typical corner, mismatch | at most 4 | 2.6831 | mV | tt, sigma of 30 samples | 2.6831 | 2.6831 | met on the schematic |
 | CMRR at DC, common mode 0.9 to 1.2 V | at least 46 | 65.098 | dB | ff_hot vcm=0.9 | 65.098 | 95.87 | met on the schematic |
 | Active supply current | at most 120 | 73.041 | uA | tt | 73.041 | 73.041 | met on the schematic |
 | Power-down current, fast corner, 1.98 V, 85 C | at most 200 | 1.4125 | nA | ff_hot | 1.4125 | 1.4125 | met on the schematic |
 | Output error at the sampling instant, three conversions, typical corner | at most 3 | 0.193 | mV | tt | 0.193 | 0.193 | met on the schematic |
-| Output error at the sampling instant, three conversions | at most 3 | 0.298 | mV | ff_hot | 0.0588 | 0.298 | met on the schematic |
-| Output error 5 us after a supply ramp, enable high | at most 3 | 0.287 | mV | ff_hot tramp=0.001 | 0.041 | 0.287 | met on the schematic |
+| Output error at the sampling instant, three conversions | at most 3 | 0.298 | mV | ff_hot | 0.0704 | 0.298 | met on the schematic |
+| Output error 5 us after a supply ramp, enable high | at most 3 | 0.287 | mV | ff_hot tramp=0.001 | 0.004 | 0.287 | met on the schematic |
 | Model wake-up time against the transistors | at most 15 |  | % |  |  |  | not measured |
-| Wake-up in 1 us or less | at most 1 | 1.0195 | us | ss_cold_nom | 0.28876 | 1.0195 | missed on the schematic (stretch) |
-| PSRR+ at 100 kHz | at least 30 | 25.694 | dB | ss_cold vcm=1.05 | 25.694 | 27.173 | missed on the schematic (stretch) |
-| Wake-up from enable to within 1 mV of final value, 1.2 V input | at most 2 | 1.1208 | us | ss_cold vin=1.2 | 0.50702 | 1.1208 | met on the schematic |
-| Wake-up with mismatch, 1.05 V input | at most 2 | 1.0619 | us | ss_cold_nom sample 7 | 0.77086 | 1.0619 | met on the schematic |
-| Lowest output from the first enable edge, three conversions | at least 0.75 | 0.83059 | V | ss_cold_nom | 0.83059 | 0.89681 | met on the schematic |
+| Wake-up in 1 us or less | at most 1 | 1.0568 | us | ss_cold_low | 0.28876 | 1.0568 | missed on the schematic (stretch) |
+| PSRR+ at 100 kHz | at least 30 | 25.694 | dB | ss_cold vcm=1.05 | 25.694 | 28.857 | missed on the schematic (stretch) |
+| Wake-up from enable to within 1 mV of final value, 1.2 V input | at most 2 | 1.2938 | us | ss_cold_low vin=1.2 | 0.50702 | 1.2938 | met on the schematic |
+| Wake-up with mismatch, 1.05 V input | at most 2 | 1.2008 | us | ss_cold_low sample 1 | 1.0251 | 1.2008 | met on the schematic |
+| Lowest output from the first enable edge, three conversions | at least 0.75 | 0.83064 | V | ss_cold_low | 0.83064 | 0.89681 | met on the schematic |
 
 The model row is open, because the Verilog-A model does not exist yet. Both
-stretch rows are missed: the wake-up reads 1.02 us at ss_cold_nom against
+stretch rows are missed: the wake-up reads 1.06 us at ss_cold_low against
 1 us, and PSRR+ 25.7 dB at ss_cold against 30 dB. They are listed in
 `signoff/pending` with the parts not built yet.
 
-`signoff run signoff/pb_core.toml` on the same commit ends in SIGNOFF PASS:
+`signoff run signoff/pb_core.toml` on the same circuit ends in SIGNOFF PASS:
 zero DRC errors in KLayout's deck and Magic's, an LVS match, the planted layout
 fault caught, and this row on the extracted core alone.
 
