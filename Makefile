@@ -76,7 +76,7 @@ corners:
 	}; \
 	for corner in $(CROSS_CORNERS); do \
 	  cross op_follower $$corner; cross ac $$corner; \
-	  cross wake $$corner --samples 0; cross wake $$corner --at vin=1.2 --samples 0; \
+	  cross wake $$corner --samples 0; \
 	  cross sleep $$corner; cross convert $$corner; \
 	done; \
 	for corner in $(MISMATCH_CORNERS); do \

@@ -17,6 +17,7 @@ SAMPLES = re.compile(r"--samples (\d+)")
 EXIT_LINE = re.compile(r"^== exit (-?\d+)\s*$")
 FIGURE_LINE = re.compile(r"^(\S+) (\S+)(?: (\S+=\S+))?( mismatch)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\S+), (.+?): (.*)$")
+NETLIST_LINE = re.compile(r"^Not a sign-off\. Schematic of (.+?);")
 SPREAD = re.compile(r"^(\S+?)\.\.(\S+?)\(sigma (\S+)\)$")
 RANGE = re.compile(r"^(\S+?)\.\.(\S+)$")
 
@@ -27,7 +28,7 @@ COLUMNS = {
     "ac": [("gain_db", "gain (dB)"), ("pm_deg", "PM (deg)"), ("fu_mhz", "f_u (MHz)"),
            ("cmrr_db", "CMRR (dB)"), ("psrr_100k_db", "PSRR+ 100 kHz (dB)")],
     "wake": [("wake_us", "wake (us)"), ("out_min_v", "OUT min (V)"),
-             
+             ("g7_release_mv", "G7 at release (mV)"), ("g7_2us_mv", "G7 at 2 us (mV)"),
              ("idd_ua", "supply (uA)")],
     "sleep": [("ipd_na", "sleep current (nA)")],
     "convert": [("error_mv", "worst error (mV)")],
@@ -51,6 +52,7 @@ class Run:
     points: dict = field(default_factory=dict)
     rows: list = field(default_factory=list)
     errors: list = field(default_factory=list)
+    schematic: str = ""
     status: int | None = None
 
 
@@ -119,6 +121,10 @@ def read_runs(text):
         if match:
             current.rows.append(match.groups())
             continue
+        match = NETLIST_LINE.match(line)
+        if match:
+            current.schematic = match.group(1)
+            continue
         match = FIGURE_LINE.match(line)
         if match and match.group(1) == current.bench:
             bench, corner, at, mismatch, body = match.groups()
@@ -137,9 +143,10 @@ def read_runs(text):
     return runs
 
 
-def read_corners(path):
-    """Return {name: conditions} of every corner of a configuration and its includes."""
-    corners = {}
+def read_configuration(path):
+    """Return ({corner: conditions}, {row: (corners or None, stretch)}) of a configuration
+    and its includes."""
+    corners, rows = {}, {}
     seen = set()
 
     def visit(file):
@@ -158,9 +165,15 @@ def read_corners(path):
                         else ", nominal passives")
             corners[corner["name"]] = (f"{corner['process']}, {corner['vdd']:g} V, "
                                        f"{corner['temp']:g} C{passives}")
+        for row in data.get("spec", []):
+            rows[row["name"]] = (row.get("corners"), bool(row.get("stretch", False)))
 
     visit(path)
-    return corners
+    return corners, rows
+
+
+def read_corners(path):
+    return read_configuration(path)[0]
 
 
 def shown(value, digits=3):
@@ -178,12 +191,21 @@ def failed(run):
 def bench_section(bench, runs):
     columns = COLUMNS[bench]
     rows = []
+    shown_points = {}
     for run in runs:
         if failed(run):
             rows.append([run.corner] + ["failed"] * len(columns))
             continue
         for at, figures in run.points.items():
             label = f"{run.corner} {at}".strip()
+
+            # Show a point that two runs measured once, and only if they agree
+            if label in shown_points:
+                if shown_points[label] != figures:
+                    raise RecordError(f"line {run.line}: {bench} at {label} differs from an "
+                                      "earlier run of the same point")
+                continue
+            shown_points[label] = figures
             cells = []
             for name, _ in columns:
                 if name not in figures:
@@ -211,7 +233,7 @@ def mismatch_section(runs):
                               rows)
 
 
-def misses(runs):
+def misses(runs, rows):
     found = []
     for run in runs:
         label = f"{run.bench} at {run.corner}"
@@ -221,16 +243,23 @@ def misses(runs):
             reason = f": {run.errors[0]}" if run.errors else ""
             found.append(f"The run of {label} failed with exit {run.status}{reason}.")
         for row, verdict, detail in run.rows:
-            if verdict.startswith("missed"):
-                found.append(f"Row {row} was missed by {label}: {detail}.")
+            corners, stretch = rows.get(row, (None, False))
+            if not verdict.startswith("missed") or (corners and run.corner not in corners):
+                continue
+            kind = "Stretch row" if stretch else "Row"
+            found.append(f"{kind} {row} was missed by {label}: {detail}.")
     return found
 
 
-def render(runs, corners, date, commit, command):
+def render(runs, corners, rows, date, commit, command):
     lines = heading("Corner crossings", "=")
+    netlists = sorted({run.schematic for run in runs if run.schematic})
+    if not netlists:
+        raise RecordError("no run says which blocks it simulated from their netlists")
     lines += [f"This record was written by ``{command}`` on {date} at commit {commit}. "
-              "Every figure is from the schematic unless the row verdicts below say otherwise.",
-              ""]
+              f"The runs simulated {' and '.join(netlists)} from their netlists, and every "
+              "other block from its extracted layout. A row verdict is listed under Misses "
+              "only at the corners where the row holds.", ""]
     used = sorted({run.corner for run in runs}, key=list(corners).index)
     lines += list_table(["corner", "conditions"], [[name, corners[name]] for name in used],
                         "Corners")
@@ -244,7 +273,7 @@ def render(runs, corners, date, commit, command):
         lines += mismatch_section(sampled)
 
     lines += heading("Misses", "-")
-    found = misses(runs)
+    found = misses(runs, rows)
     lines += [f"- {text}" for text in found] if found else ["No row was missed and every run finished."]
     return "\n".join(lines).rstrip("\n") + "\n"
 
@@ -266,7 +295,7 @@ def main(argv=None):
         check_stamp(arguments)
 
         # Read every run before anything is written
-        corners = read_corners(arguments.config)
+        corners, rows = read_configuration(arguments.config)
         runs = read_runs(read_log(arguments.log))
         unknown = sorted({run.corner for run in runs} - set(corners))
         if unknown:
@@ -278,13 +307,14 @@ def main(argv=None):
             state = "failed" if failed(run) else f"{len(run.points)} points"
             print(f"crossrecord.py: {run.bench} {run.corner}: {state}", file=sys.stderr)
 
-        text = render(runs, corners, arguments.date, arguments.commit.strip(), arguments.command)
+        text = render(runs, corners, rows, arguments.date, arguments.commit.strip(),
+                      arguments.command)
         write_atomic(arguments.record, text)
     except RecordError as error:
         print(f"crossrecord.py: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"crossrecord.py: wrote {arguments.record} with {len(misses(runs))} misses",
+    print(f"crossrecord.py: wrote {arguments.record} with {len(misses(runs, rows))} misses",
           file=sys.stderr)
     return 0
 

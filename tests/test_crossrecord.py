@@ -14,6 +14,26 @@ vdd = 1.62
 temp = -40
 """
 LIMITS = """[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.98
+temp = 85
+res = "low"
+cap = "low"
+
+[[spec]]
+name = "active_current"
+figure = "wake.idd_ua"
+max = 120
+corners = ["tt"]
+
+[[spec]]
+name = "psrr_100k"
+figure = "ac.psrr_100k_db"
+min = 30
+stretch = true
+
+[[corner]]
 name = "tt"
 process = "tt"
 vdd = 1.8
@@ -31,7 +51,8 @@ cap = "high"
 
 def run(bench, corner, body, status=0, options=""):
     head = f"== run {bench} {corner}{' ' + options if options else ''}"
-    return "\n".join([head, body, "Not a sign-off. Schematic of pb_core", f"== exit {status}"])
+    note = "Not a sign-off. Schematic of pb_sleep, pb_kick; runs in build/signoff/crossings.sim"
+    return "\n".join([head, body, note, f"== exit {status}"])
 
 
 AC_TT = run("ac", "tt", "\n".join([
@@ -44,10 +65,16 @@ AC_SF = run("ac", "sf_cold", "\n".join([
     "row cmrr, missed on the schematic: 33.83479 dB (at least 46) at sf_cold vcm=1.2",
 ]), status=1)
 WAKE_SPREAD = run("wake", "ss_cold", "\n".join([
-    "wake ss_cold: idd_ua=20.1, out_min_v=0.89, wake_us=0.65",
+    "wake ss_cold: idd_ua=20.1, out_min_v=0.89, g7_release_mv=-3, g7_2us_mv=0, wake_us=0.65",
     "wake ss_cold mismatch: idd_ua=19.5..20.7(sigma 0.3), out_min_v=0.88..0.9(sigma 0.004), "
     "wake_us=0.61..1.72(sigma 0.25)",
 ]), options="--samples 20")
+WAKE_FF = run("wake", "ff_hot", "\n".join([
+    "wake ff_hot: idd_ua=101.1, out_min_v=0.897, g7_release_mv=0.5, g7_2us_mv=0, wake_us=0.289",
+    "wake ff_hot vin=1.2: idd_ua=129.8, out_min_v=0.897, g7_release_mv=1.3, g7_2us_mv=0, "
+    "wake_us=0.507",
+    "row active_current, missed on the schematic: 129.8343 uA (at most 120) at ff_hot vin=1.2",
+]), status=1)
 
 
 def write_case(tmp_path, *runs):
@@ -140,3 +167,41 @@ def test_spread_parsing():
     assert crossrecord.parse_value("-1.5..0.4", "here") == (-1.5, 0.4)
     with pytest.raises(RecordError):
         crossrecord.parse_value("1.0..", "here")
+
+
+def test_row_missed_where_it_does_not_hold_is_not_listed(tmp_path):
+    status, text = record(tmp_path, WAKE_FF)
+    assert status == 0
+    assert "active_current" not in text
+    assert "   * - ff_hot vin=1.2\n     - 0.507\n     - 0.897\n     - 1.300" in text
+
+
+def test_stretch_row_is_marked(tmp_path):
+    stretched = AC_SF.replace("row cmrr, missed", "row psrr_100k, missed")
+    status, text = record(tmp_path, stretched)
+    assert status == 0
+    assert "Stretch row psrr_100k was missed by ac at sf_cold" in text
+
+
+def test_point_of_two_runs_is_shown_once(tmp_path):
+    again = AC_TT.replace("ac tt vcm=1.05: gain_db=73.959", "ac tt vcm=1.05: gain_db=73.959")
+    status, text = record(tmp_path, AC_TT, again)
+    assert status == 0
+    assert text.count("   * - tt vcm=1.2\n") == 1
+
+
+def test_point_of_two_runs_that_differ_fails(tmp_path):
+    status, _ = record(tmp_path, AC_TT, AC_TT.replace("gain_db=72.903", "gain_db=71.0"))
+    assert status == 1
+
+
+def test_log_without_netlist_note_fails(tmp_path):
+    bare = AC_TT.replace("Not a sign-off. Schematic of pb_sleep, pb_kick; runs in", "runs in")
+    status, _ = record(tmp_path, bare)
+    assert status == 1
+
+
+def test_netlist_note_names_the_schematic_blocks(tmp_path):
+    status, text = record(tmp_path, AC_TT)
+    assert status == 0
+    assert "simulated pb_sleep, pb_kick from their netlists" in text
