@@ -21,6 +21,13 @@ NETLIST_LINE = re.compile(r"^Not a sign-off\. Schematic of (.+?);")
 SPREAD = re.compile(r"^(\S+?)\.\.(\S+?)\(sigma (\S+)\)$")
 RANGE = re.compile(r"^(\S+?)\.\.(\S+)$")
 
+# Limits held at every common mode and input, beside the rows
+INPUT_RANGE_LIMITS = {
+    "ac": [("gain_db", 66, "loop gain", "dB"), ("cmrr_db", 46, "CMRR", "dB")],
+    "op_follower": [("vds1_ut", 5, "M1 drain-source voltage", "Ut"),
+                    ("vds2_ut", 5, "M2 drain-source voltage", "Ut")],
+}
+
 # Figures shown for each testbench, with their headings
 COLUMNS = {
     "op_follower": [("vds1_ut", "M1 Vds (Ut)"), ("vds2_ut", "M2 Vds (Ut)"),
@@ -233,6 +240,25 @@ def mismatch_section(runs):
                               rows)
 
 
+def input_range_misses(runs):
+    """Return a sentence for every point below a limit held over the whole input range."""
+    found = []
+    for run in runs:
+        if failed(run) or run.samples or run.bench not in INPUT_RANGE_LIMITS:
+            continue
+        for at, figures in run.points.items():
+            label = f"{run.corner} {at}".strip()
+            for name, limit, title, unit in INPUT_RANGE_LIMITS[run.bench]:
+                if name not in figures:
+                    raise RecordError(f"line {run.line}: {run.bench} at {label} printed no {name}")
+                value = figures[name]
+                least = value[0] if isinstance(value, tuple) else value
+                if least < limit:
+                    found.append(f"The {title} is {fixed(least, 2)} {unit} at {label}, "
+                                 f"against at least {limit} {unit}.")
+    return list(dict.fromkeys(found))
+
+
 def misses(runs, rows):
     found = []
     for run in runs:
@@ -271,6 +297,14 @@ def render(runs, corners, rows, date, commit, command):
     sampled = [run for run in runs if run.samples]
     if sampled:
         lines += mismatch_section(sampled)
+
+    lines += heading("Loop gain, CMRR and headroom over the input range", "-")
+    lines += ["The gain and CMRR limits, and 5 Ut of drain-source voltage for each pair "
+              "device, are held here at every common mode of the ac testbench and every "
+              "input of the follower run, where the rows judge only some of them.", ""]
+    found = input_range_misses(runs)
+    lines += [f"- {text}" for text in found] if found else ["Every point meets them."]
+    lines.append("")
 
     lines += heading("Misses", "-")
     found = misses(runs, rows)

@@ -205,3 +205,28 @@ def test_netlist_note_names_the_schematic_blocks(tmp_path):
     status, text = record(tmp_path, AC_TT)
     assert status == 0
     assert "simulated pb_sleep, pb_kick from their netlists" in text
+
+
+def test_input_range_points_below_the_limits_are_listed(tmp_path):
+    status, text = record(tmp_path, AC_TT, AC_SF)
+    assert status == 0
+    assert "The loop gain is 43.41 dB at sf_cold vcm=1.2, against at least 66 dB." in text
+    assert "The CMRR is 33.8" in text
+    assert "dB at sf_cold vcm=1.2, against at least 46 dB." in text
+    assert "at tt vcm" not in text.split("over the input range")[1].split("Misses")[0]
+
+
+def test_follower_headroom_uses_the_least_input(tmp_path):
+    follower = run("op_follower", "sf_cold",
+                   "op_follower sf_cold: vin=0.9..1.2, stg1_minus_bias_mv=-0.2..3.4, "
+                   "vds1_ut=4.6..19.4, vds2_ut=6.8..19.6, supply_ua=16.8..17.6")
+    status, text = record(tmp_path, follower)
+    assert status == 0
+    assert "The M1 drain-source voltage is 4.60 Ut at sf_cold" in text
+    assert "M2 drain-source voltage is" not in text
+
+
+def test_clean_input_range_says_so(tmp_path):
+    status, text = record(tmp_path, AC_TT)
+    assert status == 0
+    assert "Every point meets them." in text
