@@ -162,7 +162,7 @@ runs. The cases below were found that way and fixed in the second cut.
      - serious
      - The pair is four units of 1.2/10 a side and the mirror 320 um a
        side, which gives 6.8 Ut at sf. The replica bias raised CMRR there
-       to 88 dB. The loop gain at sf, 1.62 V, -40 C and 1.2 V is still
+       to 65 dB on the schematic and 88 dB on the extracted core. The loop gain at sf, 1.62 V, -40 C and 1.2 V is still
        about 55 dB, because the pair is in moderate inversion and needs
        more drain-source voltage than the PMOS threshold leaves. It is
        listed as unmet.

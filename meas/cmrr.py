@@ -202,6 +202,9 @@ def decibel(value):
 
 
 def compare(corner, operating, ac):
+    missing = [vin for vin in operating if not any(abs(vin - vcm) < 1e-9 for vcm in ac)]
+    if missing:
+        raise RecordError(f"{corner}: no ac figures at vcm {', '.join(f'{vin:g}' for vin in missing)}")
     points = []
     for vcm, figures in sorted(ac.items()):
         match = [vin for vin in operating if abs(vin - vcm) < 1e-9]

@@ -213,7 +213,7 @@ def write_case(tmp_path, corner, vins, cmrr_values):
 
 
 def test_record_names_commit_and_difference(tmp_path):
-    config = write_case(tmp_path, "tt", [0.9, 1.05, 1.2], {0.9: 50.0, 1.2: 70.0})
+    config = write_case(tmp_path, "tt", [0.9, 1.2], {0.9: 50.0, 1.2: 70.0})
     record = tmp_path / "cmrr.rst"
     status = cmrr.main([str(config), str(tmp_path), str(record), "--corners", "tt",
                         "--date", "2026-01-02", "--commit", "abc1234"])
@@ -236,6 +236,13 @@ def test_common_mode_without_operating_point_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     config = write_case(tmp_path, "tt", [1.05], {1.05: 50.0})
     (tmp_path / "op_tt.log").unlink()
+    status = cmrr.main([str(config), str(tmp_path), str(tmp_path / "cmrr.rst"), "--corners",
+                        "tt", "--date", "2026-01-02", "--commit", "abc1234"])
+    assert status == 1
+
+
+def test_operating_point_without_ac_figures_fails(tmp_path):
+    config = write_case(tmp_path, "tt", [0.9, 1.05, 1.2], {0.9: 50.0, 1.2: 70.0})
     status = cmrr.main([str(config), str(tmp_path), str(tmp_path / "cmrr.rst"), "--corners",
                         "tt", "--date", "2026-01-02", "--commit", "abc1234"])
     assert status == 1
