@@ -1,15 +1,14 @@
 # Crossing record writer
 
 import argparse
-import math
 import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from meas.oprecord import (RecordError, add_stamp_arguments, check_stamp, fixed, heading,
-                           list_table, read_log, write_atomic)
+from meas.oprecord import (RecordError, add_stamp_arguments, check_stamp, finite_number, fixed,
+                           heading, list_table, read_log, write_atomic)
 
 # Lines of the log
 RUN_LINE = re.compile(r"^== run (\S+) (\S+)((?: --\S+ \S+)*)\s*$")
@@ -69,13 +68,7 @@ def parse_value(text, where):
         match = pattern.match(text)
         if match:
             return tuple(parse_value(part, where) for part in match.groups())
-    try:
-        value = float(text)
-    except ValueError:
-        raise RecordError(f"{where}: cannot parse number '{text[:40]}'") from None
-    if not math.isfinite(value):
-        raise RecordError(f"{where}: value '{text}' is not finite")
-    return value
+    return finite_number(text, where)
 
 
 def parse_figures(text, where):

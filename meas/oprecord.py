@@ -88,14 +88,18 @@ class Corner:
     results: dict
 
 
-def parse_number(text, corner, line):
+def finite_number(text, where):
     try:
         value = float(text)
     except ValueError:
-        raise RecordError(f"{corner}, line {line}: cannot parse number '{text[:40]}'") from None
+        raise RecordError(f"{where}: cannot parse number '{text[:40]}'") from None
     if not math.isfinite(value):
-        raise RecordError(f"{corner}, line {line}: value '{text}' is not finite")
+        raise RecordError(f"{where}: value '{text}' is not finite")
     return value
+
+
+def parse_number(text, corner, line):
+    return finite_number(text, f"{corner}, line {line}")
 
 
 def read_log(path):
