@@ -6,7 +6,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/punch_buffer.toml
-SIMDIR = build/signoff/punch_buffer.sim.$(1)/spec/$(1)
+SIMDIR = build/signoff/$(1).sim.$(2)/spec/$(2)
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all sim test pytest signoff pending layout layout-png op op-follower op-sleep op-loop \
@@ -17,7 +17,7 @@ all: test
 # wake-up at tt, with its waveform
 sim:
 	signoff sim $(MAIN) wake --corner tt
-	$(PYTHON) meas/plot_wake.py $(call SIMDIR,wake)/tt/wake.raw build/wake_tt.png --title "Wake-up, tt, 1.05 V input"
+	$(PYTHON) meas/plot_wake.py $(call SIMDIR,punch_buffer,wake)/tt/wake.raw build/wake_tt.png --title "Wake-up, tt, 1.05 V input"
 	@echo "plot: build/wake_tt.png"
 
 # unit tests, then every sign-off configuration
@@ -53,7 +53,7 @@ op-follower op-sleep op-loop: op-%:
 	@rm -f build/op_$*.log
 	@set -e; for corner in $(CORNERS); do \
 	  signoff sim $(MAIN) op_$* --corner $$corner --schematic | tee -a build/op_$*.log; \
-	  cat $(call SIMDIR,op_$*)/$$corner/run.log >> build/op_$*.log; \
+	  cat $(call SIMDIR,punch_buffer,op_$*)/$$corner/run.log >> build/op_$*.log; \
 	done
 	$(PYTHON) meas/oprecord.py $* build/op_$*.log doc/op_$*.rst \
 	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git rev-parse --short HEAD)"
@@ -88,14 +88,13 @@ corners:
 
 # CMRR equation against the ac testbench, recorded under doc/
 CMRR_CORNERS := tt ss_cold ff_hot ss_cold_low sf_cold fs_cold
-CROSSDIR = build/signoff/crossings.sim.$(1)/spec/$(1)
 
 cmrr:
 	@mkdir -p build/cmrr
 	@set -e; for corner in $(CMRR_CORNERS); do \
 	  echo "cmrr: $$corner"; \
 	  signoff sim $(CROSSINGS) op_follower --corner $$corner --schematic > /dev/null; \
-	  cp $(call CROSSDIR,op_follower)/$$corner/run.log build/cmrr/op_$$corner.log; \
+	  cp $(call SIMDIR,crossings,op_follower)/$$corner/run.log build/cmrr/op_$$corner.log; \
 	  signoff sim $(CROSSINGS) ac --corner $$corner --schematic > build/cmrr/ac_$$corner.txt || true; \
 	done
 	$(PYTHON) -m meas.cmrr $(CROSSINGS) build/cmrr doc/cmrr.rst --corners "$(CMRR_CORNERS)" \

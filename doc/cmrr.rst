@@ -216,7 +216,7 @@ Small-signal values
 
 Each group sums its parallel units (uS).
 
-.. list-table::
+.. list-table:: Corners
    :header-rows: 1
 
    * - corner

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from meas.crossrecord import FIGURE_LINE, parse_figures, read_corners
+from meas.crossrecord import FIGURE_LINE, corner_table, parse_figures, read_corners
 from meas.oprecord import (RecordError, add_stamp_arguments, check_stamp, fixed, heading,
                            list_table, read_log, read_show, write_atomic)
 
@@ -78,6 +78,13 @@ class Point:
     vcm: float
     groups: dict
     simulated: dict
+    differential: float = 0.0
+    common: float = 0.0
+    loop: float = 0.0
+
+    @property
+    def cmrr_db(self):
+        return decibel(self.differential) - decibel(self.common)
 
 
 def group_of(name):
@@ -202,15 +209,17 @@ def decibel(value):
 
 
 def compare(corner, operating, ac):
-    missing = [vin for vin in operating if not any(abs(vin - vcm) < 1e-9 for vcm in ac)]
+    """Pair each operating point with the ac figures at its common mode, and solve it."""
+    by_vcm = {round(vin, 9): groups for vin, groups in operating.items()}
+    missing = sorted(set(by_vcm) - {round(vcm, 9) for vcm in ac})
     if missing:
         raise RecordError(f"{corner}: no ac figures at vcm {', '.join(f'{vin:g}' for vin in missing)}")
     points = []
     for vcm, figures in sorted(ac.items()):
-        match = [vin for vin in operating if abs(vin - vcm) < 1e-9]
-        if not match:
+        groups = by_vcm.get(round(vcm, 9))
+        if groups is None:
             raise RecordError(f"{corner}: no operating point at vcm {vcm:g}")
-        points.append(Point(corner, vcm, operating[match[0]], figures))
+        points.append(Point(corner, vcm, groups, figures, *equation(groups)))
     return points
 
 
@@ -223,20 +232,17 @@ def render(points, corners, date, commit):
               "difference is the equation less the simulation.", ""]
     rows = []
     for point in points:
-        differential, common, loop = equation(point.groups)
-        cmrr = decibel(differential) - decibel(common)
-        rows.append([point.corner, f"{point.vcm:g}", fixed(loop, 2),
-                     fixed(decibel(differential), 1), fixed(point.simulated["gain_db"], 1),
-                     fixed(cmrr, 1), fixed(point.simulated["cmrr_db"], 1),
-                     fixed(cmrr - point.simulated["cmrr_db"], 1)])
+        rows.append([point.corner, f"{point.vcm:g}", fixed(point.loop, 2),
+                     fixed(decibel(point.differential), 1), fixed(point.simulated["gain_db"], 1),
+                     fixed(point.cmrr_db, 1), fixed(point.simulated["cmrr_db"], 1),
+                     fixed(point.cmrr_db - point.simulated["cmrr_db"], 1)])
     lines += list_table(["corner", "vcm (V)", "F", "A eq. (dB)", "A sim. (dB)", "CMRR eq. (dB)",
                          "CMRR sim. (dB)", "difference (dB)"], rows)
 
     # List the small-signal values behind each row
     lines += heading("Small-signal values", "-")
     lines += ["Each group sums its parallel units (uS).", ""]
-    used = sorted({point.corner for point in points}, key=list(corners).index)
-    lines += list_table(["corner", "conditions"], [[name, corners[name]] for name in used])
+    lines += corner_table({point.corner for point in points}, corners)
     header = ["corner", "vcm (V)"] + [f"{group} gm/gds" for group in GROUPS]
     rows = [[point.corner, f"{point.vcm:g}"]
             + [f"{fixed(point.groups[group]['gm'] * 1e6, 2)}/"
@@ -274,12 +280,11 @@ def main(argv=None):
                 raise RecordError(f"corner {corner} is not in {arguments.config}")
             operating = read_operating_points(read_log(folder / f"op_{corner}.log"), corner)
             ac = read_ac(read_log(folder / f"ac_{corner}.txt"), corner)
-            points += compare(corner, operating, ac)
-            for point in points[-len(ac):]:
-                differential, common, _ = equation(point.groups)
+            for point in compare(corner, operating, ac):
                 print(f"cmrr.py: {corner} vcm {point.vcm:g}: equation "
-                      f"{fixed(decibel(differential) - decibel(common), 1)} dB, simulation "
+                      f"{fixed(point.cmrr_db, 1)} dB, simulation "
                       f"{fixed(point.simulated['cmrr_db'], 1)} dB", file=sys.stderr)
+                points.append(point)
 
         write_atomic(arguments.record, render(points, corners, arguments.date,
                                               arguments.commit.strip()))

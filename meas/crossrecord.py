@@ -176,6 +176,12 @@ def read_corners(path):
     return read_configuration(path)[0]
 
 
+def corner_table(names, corners):
+    """Return a table of the conditions of the named corners, in configuration order."""
+    used = sorted(names, key=list(corners).index)
+    return list_table(["corner", "conditions"], [[name, corners[name]] for name in used], "Corners")
+
+
 def shown(value, digits=3):
     if isinstance(value, tuple):
         return " to ".join(fixed(part, digits) for part in value[:2])
@@ -279,9 +285,7 @@ def render(runs, corners, rows, date, commit, command):
               f"The runs simulated {' and '.join(netlists)} from their netlists, and every "
               "other block from its extracted layout. A row verdict is listed under Misses "
               "only at the corners where the row holds.", ""]
-    used = sorted({run.corner for run in runs}, key=list(corners).index)
-    lines += list_table(["corner", "conditions"], [[name, corners[name]] for name in used],
-                        "Corners")
+    lines += corner_table({run.corner for run in runs}, corners)
 
     # Tabulate each testbench in the order of the log
     plain = [run for run in runs if not run.samples]
