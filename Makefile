@@ -9,7 +9,7 @@ MAIN := signoff/punch_buffer.toml
 SIMDIR = build/signoff/$(1).sim.$(2)/spec/$(2)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all sim test pytest signoff pending layout layout-png op op-follower op-sleep op-loop \
+.PHONY: all sim test pytest signoff pending layout layout-png model op op-follower op-sleep op-loop \
   corners cmrr clean
 
 all: test
@@ -26,7 +26,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: layout
+signoff: layout model
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
@@ -35,6 +35,13 @@ signoff: layout
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# behavioural model, compiled with OpenVAF
+model: build/model/punch_buffer.osdi
+
+build/model/punch_buffer.osdi: model/punch_buffer.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # core layout, drawn with klayout.db
 layout:

@@ -1,0 +1,29 @@
+punch-buffer model fit, enable transient
+* leaf blocks wired as the top level, with ammeters in the tail and sink returns and the KICK switch
+
+* supplies, sensor behind 10 kOhm, ADC load
+vdd vdd 0 {vdd}
+vpre vpre 0 0.9
+vsrc src 0 1.05
+rsrc src in 10k
+cadc out 0 4p
+
+* enable at 100 ns, 2 ns edge through 200 Ohm
+ven enp 0 pwl(0 0 100n 0 102n {vdd})
+ren enp en 200
+
+xcore in out out bias biasr stg1 tailc sinkc vdd 0 pb_core
+vtail tailc tail 0
+vsink sinkc sink 0
+xsleep en kick vpre out bias biasr stg1 tail sink vdd 0 pb_sleep
+xkick en kick bias stg1k vdd 0 pb_kick
+vswitch stg1 stg1k 0
+
+.option reltol=1e-4
+.control
+set num_threads=1
+save v(en) v(kick) v(out) v(stg1) i(vtail) i(vsink) i(vpre) i(vswitch)
+tran 0.5n 1.1u 0 1n
+write enable.raw v(en) v(kick) v(out) v(stg1) i(vtail) i(vsink) i(vpre) i(vswitch)
+.endc
+.end

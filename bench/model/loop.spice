@@ -1,0 +1,45 @@
+punch-buffer model fit, loop gain at 1.05 V
+* leaf blocks wired as the top level, with INM brought out to break the loop and STG1 to probe it
+.subckt buffer_split IN OUT INM STG1 EN VPRE VDD VSS
+xcore IN INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS pb_core
+xsleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS pb_sleep
+xkick EN KICK BIAS STG1 VDD VSS pb_kick
+.ends buffer_split
+
+* supplies
+vdd vdd 0 {vdd}
+vpre vpre 0 0.9
+ven enp 0 {vdd}
+ren enp en 200
+
+* closed follower with Middlebrook probe between OUT and INM
+vsrc src 0 1.05
+rsrc src in 10k
+cadc out 0 4p
+vprobe inm out dc 0 ac 0
+iprobe 0 out dc 0 ac 0
+xloop in out inm stg1 en vpre vdd 0 buffer_split
+
+.option reltol=1e-4
+.control
+set num_threads=1
+
+* run voltage injection, then current injection
+alter @vprobe[acmag]=1
+ac dec 40 1 1g
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 40 1 1g
+
+* combine the two injections (Middlebrook)
+let return_voltage = -ac1.v(out)/ac1.v(inm)
+let load_current = -ac2.i(vprobe)
+let return_current = (1 - load_current)/load_current
+let loop_gain = (return_voltage*return_current - 1)/(return_voltage + return_current + 2)
+
+* keep the stage responses to the input error of the voltage injection
+let first_stage = -ac1.v(stg1)/ac1.v(inm)
+let open_loop = -ac1.v(out)/ac1.v(inm)
+write loop.raw loop_gain first_stage open_loop
+.endc
+.end

@@ -1,0 +1,23 @@
+punch-buffer model fit, slew of the awake follower
+.include netlist/punch_buffer.spice
+
+* supplies, ADC load
+vdd vdd 0 {vdd}
+vpre vpre 0 0.9
+ven en 0 {vdd}
+cadc out 0 4p
+
+* input steps over the whole range behind 10 kOhm, 2 ns edges
+vsrc src 0 pwl(0 0.9 1u 0.9 1.002u 1.2 4u 1.2 4.002u 0.9)
+rsrc src in 10k
+
+xdut in out en vpre vdd 0 punch_buffer
+
+.option reltol=1e-4
+.control
+set num_threads=1
+save v(src) v(out)
+tran 1n 7u 0 1n
+write step.raw v(src) v(out)
+.endc
+.end

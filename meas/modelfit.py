@@ -1,0 +1,235 @@
+# Parameter fit of the punch-buffer model
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+# Load of the testbenches and the precharge level
+LOAD_CAP = 4e-12
+PRECHARGE = 0.9
+
+
+# Fit band around the unity-gain frequency; above it the mirror and wiring poles
+# that the model leaves out take over
+BAND_BELOW = 1000.0
+BAND_ABOVE = 3.0
+
+
+class FitError(ValueError):
+    """A record from which a model parameter cannot be fitted."""
+
+
+def crossing(time, signal, level, rising, after=None):
+    """Return the first instant after 'after' that signal crosses level in one direction."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    start = 0 if after is None else np.searchsorted(time, after, side="right")
+    if start >= time.size - 1:
+        raise FitError(f"no record left after {after:.4g} s to find a crossing of {level:.4g}")
+    before, behind = signal[start:-1], signal[start + 1:]
+    if rising:
+        found = np.flatnonzero((before < level) & (behind >= level))
+    else:
+        found = np.flatnonzero((before > level) & (behind <= level))
+    if found.size == 0:
+        direction = "rises" if rising else "falls"
+        raise FitError(f"signal never {direction} through {level:.4g} after the start")
+    index = start + found[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def kick_timing(time, enable, kick, vdd):
+    """Return the enable edge and the end of KICK, in seconds."""
+    edge = crossing(time, enable, vdd / 2, rising=True)
+    end = crossing(time, kick, vdd / 2, rising=False, after=edge)
+    return edge, end
+
+
+def settled_rise(time, signal, level, after):
+    """Return the instant after which signal rises through level for the last time."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    start = np.searchsorted(time, after, side="right")
+    below = np.flatnonzero(signal[start:] < level)
+    if below.size == 0:
+        raise FitError(f"signal is already above {level:.4g} at the start")
+    index = start + below[-1]
+    if index >= time.size - 1:
+        raise FitError(f"signal ends below {level:.4g}")
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sink_ramp(time, sink, edge, final):
+    """Return the delay to half the final sink current and the time on to 88%, in seconds.
+
+    The sink footer closing at the enable edge gives a short spike, so the last rise
+    through each level counts.
+    """
+    if final <= 0:
+        raise FitError(f"final sink current {final:.4g} A is not positive")
+    half = settled_rise(time, sink, 0.5 * final, edge)
+    upper = settled_rise(time, sink, 0.5 * (1 + np.tanh(1.0)) * final, edge)
+    if upper <= half:
+        raise FitError("sink current reaches 88% before it last passes 50%")
+    return half - edge, upper - half
+
+
+def tail_recovery(time, tail, release, final):
+    """Return the tail level at KICK end as a fraction of final, and its recovery time."""
+    if final <= 0:
+        raise FitError(f"final tail current {final:.4g} A is not positive")
+    start = np.interp(release, time, tail)
+    fraction = start / final
+    if not 0 < fraction <= 1:
+        return min(max(fraction, 1e-3), 1.0), 1e-9
+    level = start + (1 - np.exp(-1.0)) * (final - start)
+    return fraction, max(crossing(time, tail, level, rising=True, after=release) - release, 1e-9)
+
+
+def release_state(time, out, sink, hold, release, load=LOAD_CAP, lead=1e-9):
+    """Return the M6 current and the hold conductance just before KICK ends."""
+    instant = release - lead
+    out_level = np.interp(instant, time, out)
+    slope = np.interp(instant, time, np.gradient(out, time))
+    source = np.interp(instant, time, sink) + np.interp(instant, time, hold) + load * slope
+    if source <= 0:
+        raise FitError(f"M6 current at KICK end is {source:.4g} A")
+    lift = out_level - PRECHARGE
+    hold_current = np.interp(instant, time, hold)
+    if abs(lift) < 1e-4 or hold_current / lift <= 0:
+        raise FitError(f"hold switch conductance cannot be read: OUT {lift * 1e3:.4g} mV "
+                       f"above VPRE with {hold_current * 1e6:.4g} uA")
+    return source, hold_current / lift
+
+
+def static_line(vin, vout):
+    """Return the offset and gain error of the follower line vout = (vin + offset)/(1 + error)."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.size < 2 or np.ptp(vin) <= 0:
+        raise FitError("the static sweep needs two input levels or more")
+    slope, intercept = np.polyfit(vin, vout, 1)
+    if not 0.5 < slope < 2:
+        raise FitError(f"follower slope {slope:.4g} is not near one")
+    return intercept / slope, 1 / slope - 1
+
+
+def slew_rates(time, out, rise_window, fall_window):
+    """Return the largest rising and falling slopes of OUT in V/s."""
+    slope = np.gradient(np.asarray(out, dtype=float), np.asarray(time, dtype=float))
+    rising = (time >= rise_window[0]) & (time <= rise_window[1])
+    falling = (time >= fall_window[0]) & (time <= fall_window[1])
+    if not rising.any() or not falling.any():
+        raise FitError("the step record does not cover both windows")
+    up, down = slope[rising].max(), -slope[falling].min()
+    if up <= 0 or down <= 0:
+        raise FitError("OUT does not follow both steps")
+    return up, down
+
+
+def unity_crossing(frequency, loop):
+    """Return the unity-gain frequency and the phase margin of a loop gain."""
+    magnitude = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    falling = np.flatnonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))
+    if falling.size == 0:
+        raise FitError("the loop gain never falls through 0 dB")
+    index = falling[0]
+    fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    log_f = np.log10(frequency[index]) + fraction * np.log10(frequency[index + 1] / frequency[index])
+    margin = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
+    return 10 ** log_f, margin
+
+
+def pinch(inversion):
+    """Return the normalised pinch-off voltage at an inversion coefficient."""
+    return 2 * np.log(np.expm1(np.sqrt(inversion)))
+
+
+def inversion_curve(voltage):
+    """Return the EKV drain-current interpolation ln^2(1 + exp(v/2))."""
+    return np.log1p(np.exp(voltage / 2)) ** 2
+
+
+def output_gm(current, slope, inversion):
+    """Return M6's transconductance in the model's EKV form at its balance current."""
+    half = pinch(inversion) / 2
+    return current / slope * (1 / (1 + np.exp(-half))) / np.log1p(np.exp(half))
+
+
+def output_stage(current, gm, shift, kick_current):
+    """Return the slope voltage and inversion coefficient of M6 in the model's EKV form.
+
+    The curve passes through the balance current with slope gm, and gives kick_current
+    when STG1 is shift volts from balance (negative for more current).
+    """
+    if min(current, gm, kick_current) <= 0:
+        raise FitError("output stage currents and transconductance must be positive")
+    ratio = kick_current / current
+
+    def miss(log_inversion):
+        inversion = np.exp(log_inversion)
+        slope = current / gm * output_gm(1.0, 1.0, inversion)
+        return np.log(inversion_curve(pinch(inversion) - shift / slope) / inversion) - np.log(ratio)
+
+    # Weak inversion gives the steepest curve, so a kick point steeper still keeps it
+    low, high = np.log(1e-4), np.log(1e2)
+    if abs(shift) < 1e-4 or (ratio > 1) != (shift < 0) or miss(low) * miss(high) > 0:
+        inversion = 1e-4 if abs(miss(low)) < abs(miss(high)) else 1e2
+    else:
+        inversion = np.exp(brentq(miss, low, high, xtol=1e-6))
+    return current / gm * output_gm(1.0, 1.0, inversion), inversion
+
+
+def model_nodes(frequency, gm1, gm6, c1, c_out, g1, g2, rz, cc, load=LOAD_CAP):
+    """Return STG1 and OUT of the model for a unit input error, linearised at balance."""
+    omega = 2j * np.pi * np.asarray(frequency, dtype=float)
+    stage = np.empty(omega.shape, dtype=complex)
+    out = np.empty(omega.shape, dtype=complex)
+    for index, s in enumerate(omega):
+        # Solve STG1, the zero node and OUT
+        matrix = np.array([
+            [s * c1 + g1 + 1 / rz, -1 / rz, 0],
+            [-1 / rz, 1 / rz + s * cc, -s * cc],
+            [gm6, -s * cc, s * (c_out + load + cc) + g2],
+        ])
+        stage[index], _, out[index] = np.linalg.solve(matrix, np.array([-gm1, 0, 0]))
+    return stage, out
+
+
+def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, load=LOAD_CAP):
+    """Fit gm1, C1, C_out and both output conductances to the STG1 and OUT responses."""
+    frequency = np.asarray(frequency, dtype=float)
+    first_stage = np.asarray(first_stage, dtype=complex)
+    open_loop = np.asarray(open_loop, dtype=complex)
+    unity, _ = unity_crossing(frequency, open_loop)
+    band = (frequency >= unity / BAND_BELOW) & (frequency <= unity * BAND_ABOVE)
+    if band.sum() < 10:
+        raise FitError("fewer than ten points in the fit band")
+    target = np.concatenate([np.log(first_stage[band]), np.log(open_loop[band])])
+    names = ("gm1", "c1", "c_out", "g1", "g2")
+
+    # Start from the Miller estimates, in log space
+    start = np.log([2 * np.pi * unity * cc, 3e-12, 1e-12, 1e-6, gm6 / 100])
+    lower = np.log([1e-7, 1e-14, 1e-16, 1e-10, 1e-10])
+    upper = np.log([1e-2, 1e-10, 1e-10, 1e-3, 1e-2])
+
+    def residual(values):
+        gm1, c1, c_out, g1, g2 = np.exp(values)
+        stage, out = model_nodes(frequency[band], gm1, gm6, c1, c_out, g1, g2, rz, cc, load)
+        difference = np.log(np.concatenate([stage, out])) - target
+
+        # Wrap the phase difference and weigh one radian like one neper
+        return np.concatenate([difference.real, np.angle(np.exp(1j * difference.imag))])
+
+    result = least_squares(residual, start, bounds=(lower, upper), max_nfev=800)
+    if not result.success:
+        raise FitError(f"stage fit failed: {result.message}")
+    at_bound = np.isclose(result.x, lower) | np.isclose(result.x, upper)
+    if at_bound.any():
+        raise FitError("stage fit ends at a bound of " + ", ".join(
+            name for name, hit in zip(names, at_bound) if hit))
+    fitted = dict(zip(names, np.exp(result.x)))
+    fitted["fit_rms"] = np.sqrt(np.mean(result.fun ** 2))
+    return fitted
