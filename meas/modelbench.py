@@ -23,7 +23,7 @@ WAKE_DECK = ROOT / "bench" / "wake.spice"
 # Step windows of the step decks, in seconds
 RISE_WINDOW = (1e-6, 4e-6)
 FALL_WINDOW = (4e-6, 7e-6)
-SLEW_ITERATIONS = 4
+SLEW_ITERATIONS = 6
 
 # Lines of an ngspice log that void a run
 FAILURE_PATTERNS = re.compile(
@@ -34,9 +34,9 @@ FAILURE_PATTERNS = re.compile(
 # Parameters of the model card, in the order they are written
 CARD_ORDER = (
     "t_kick", "tau_tail", "tail_kick", "i_mirror", "tau_mirror", "t_sink", "tau_sink", "t_sink_off",
-    "i_slew_rise", "i_slew_fall", "gm1", "g1", "v_offset", "gain_error",
+    "i_slew_rise", "v_rise", "i_slew_fall", "gm1", "g1", "v_offset", "gain_error",
     "cc", "rz", "c1", "v_slope", "ic6", "i_sink", "i6_kick", "c_out", "g2", "v_balance",
-    "g_hold", "i_bias", "i_sleep",
+    "g_hold", "q_release", "i_bias", "i_sleep",
 )
 
 # Figures printed for a reader, with their scale and unit suffix
@@ -45,11 +45,12 @@ FIGURES = (
     ("sink_rise_ns", "tau_sink", 1e9), ("tail_kick_pct", "tail_kick", 100),
     ("tail_recovery_ns", "tau_tail", 1e9),
     ("mirror_release_ua", "i_mirror", 1e6), ("mirror_recovery_ns", "tau_mirror", 1e9),
-    ("slew_current_rise_ua", "i_slew_rise", 1e6), ("slew_current_fall_ua", "i_slew_fall", 1e6),
+    ("slew_current_rise_ua", "i_slew_rise", 1e6), ("pair_expansion_mv", "v_rise", 1e3),
+    ("slew_current_fall_ua", "i_slew_fall", 1e6),
     ("gm1_us", "gm1", 1e6), ("m6_inversion", "ic6", 1), ("m6_slope_mv", "v_slope", 1e3), ("c1_pf", "c1", 1e12),
     ("c_out_pf", "c_out", 1e12), ("rz_kohm", "rz", 1e-3), ("cc_pf", "cc", 1e12),
     ("sink_current_ua", "i_sink", 1e6), ("m6_kick_current_ua", "i6_kick", 1e6),
-    ("hold_conductance_ms", "g_hold", 1e3), ("bias_current_ua", "i_bias", 1e6),
+    ("hold_conductance_ms", "g_hold", 1e3), ("release_charge_fc", "q_release", 1e15), ("bias_current_ua", "i_bias", 1e6),
     ("sleep_current_na", "i_sleep", 1e9), ("g1_us", "g1", 1e6), ("g2_us", "g2", 1e6), ("offset_mv", "v_offset", 1e3),
     ("gain_error_ppm", "gain_error", 1e6),
 )
@@ -60,6 +61,7 @@ LOAD_STEP = 1e-6
 # Range of the slew currents against the tail current, and the largest change a pass
 SLEW_RANGE = (0.05, 4.0)
 SLEW_STEP = 2.0
+EXPANSION_RANGE = (5e-3, 10.0)
 
 
 class BenchError(RuntimeError):
@@ -197,7 +199,8 @@ def fit_transistors(folder, settings):
     """Run the transistor block decks and return the model parameters."""
     prelude = transistor_prelude(settings)
     vdd = settings["SIGNOFF_VDD"]
-    parameters = {"t_sink_off": 50e-9, "i_mirror": 0.0, "tau_mirror": 10e-9}
+    parameters = {"t_sink_off": 50e-9, "i_mirror": 0.0, "tau_mirror": 10e-9, "q_release": 0.0,
+                  "v_rise": 1.0}
 
     # Read the Miller network of the netlist under test
     say("Miller network")
@@ -242,7 +245,7 @@ def fit_transistors(folder, settings):
     parameters["i6_kick"], parameters["g_hold"] = modelfit.release_state(
         time, enable["v(out)"], enable["i(vsink)"], enable["i(vpre)"], release)
     stage_shift = np.interp(release - 1e-9, time, enable["v(stg1)"]) - stage_final
-    recovery = (time, enable["v(stg1)"] - stage_final, edge, release)
+    recovery = (time, enable["v(stg1)"] - stage_final, enable["v(out)"], edge, release)
 
     # Fit both stages to the loop run, then shape M6 through the KICK point
     say("loop gain")
@@ -253,8 +256,8 @@ def fit_transistors(folder, settings):
     fitted = modelfit.fit_stages(frequency, loop["first_stage"], loop["open_loop"],
                                  gm6, parameters["cc"], parameters["rz"])
     parameters.update({name: fitted[name] for name in ("gm1", "c1", "c_out", "g1", "g2")})
-    parameters["v_slope"], parameters["ic6"] = modelfit.output_stage(
-        sink_final, gm6, stage_shift, parameters["i6_kick"])
+    parameters["ic6"] = sink_final / modelfit.M6_SPECIFIC_CURRENT
+    parameters["v_slope"] = modelfit.output_stage(sink_final, gm6, parameters["ic6"])
 
     # Take the loop's own finite gain out of the static line
     finite_gain = parameters["gm1"] * gm6 / (parameters["g1"] * parameters["g2"])
@@ -284,12 +287,14 @@ def fit_transistors(folder, settings):
 
 
 def match_slew(folder, settings, osdi, parameters, target, tail):
-    """Scale the model's slew currents until its step slopes match the transistors'.
+    """Shape the model's pair current until its step slopes match the transistors'.
 
-    A direction in which the model's slope does not follow its slew current (near-linear
-    steps, or a falling step that the output sink limits) stops at the range's end.
+    A rising step is matched by the expansion voltage of the pair current, under a cap of
+    SLEW_RANGE[1] times the tail current, and a falling step by the falling slew current.
+    A falling step that the output sink limits leaves its slew current at the range's end.
     """
     low, high = SLEW_RANGE[0] * tail, SLEW_RANGE[1] * tail
+    parameters["i_slew_rise"] = high
     for iteration in range(SLEW_ITERATIONS):
         run_deck(folder, "step_model", "punch-buffer model, step",
                  model_prelude(settings, osdi, parameters), DECKS / "step_model.spice",
@@ -298,39 +303,55 @@ def match_slew(folder, settings, osdi, parameters, target, tail):
         slopes = modelfit.slew_rates(step.scale, step["v(out)"], RISE_WINDOW, FALL_WINDOW)
         say(f"slew pass {iteration + 1}: model {slopes[0] / 1e6:.4g} and {slopes[1] / 1e6:.4g} "
             f"V/us against {target[0] / 1e6:.4g} and {target[1] / 1e6:.4g}")
-        for name, slope, wanted in zip(("i_slew_rise", "i_slew_fall"), slopes, target):
-            change = min(max(wanted / slope, 1 / SLEW_STEP), SLEW_STEP)
-            parameters[name] = min(max(parameters[name] * change, low), high)
+        if iteration == SLEW_ITERATIONS - 1:
+            break
+        rise = min(max((slopes[0] / target[0]) ** 3, 1 / SLEW_STEP ** 2), SLEW_STEP ** 2)
+        parameters["v_rise"] = min(max(parameters["v_rise"] * rise, EXPANSION_RANGE[0]), EXPANSION_RANGE[1])
+        fall = min(max(target[1] / slopes[1], 1 / SLEW_STEP), SLEW_STEP)
+        parameters["i_slew_fall"] = min(max(parameters["i_slew_fall"] * fall, low), high)
     return slopes
 
 
 def fit_release(folder, settings, osdi, parameters, recovery, unity):
-    """Fit the M4 current at KICK end and its decay to STG1 just after the transistors' KICK.
+    """Fit the state that KICK leaves behind to the transistors' enable run.
 
-    STG1 is compared from 2 ns after KICK ends over a tenth of a unity-gain period.
+    M4's current off balance, its decay and the charge of the opening hold switch are
+    fitted to STG1 and OUT over a tenth of a unity-gain period after KICK ends.
     """
-    time, stage, edge, release = recovery
-    instants = release + np.linspace(2e-9, 0.1 / unity, 30)
-    wanted = np.interp(instants, time, stage)
+    time, stage, out, edge, release = recovery
+    stage_instants = release + np.linspace(2e-9, 0.1 / unity, 30)
+    out_instants = release + np.linspace(1e-9, 0.1 / unity, 30)
+    wanted = np.concatenate([np.interp(stage_instants, time, stage),
+                             np.interp(out_instants, time, out)])
     runs = []
 
+    def apply(values):
+        parameters["i_mirror"] = values[0] * 1e-6
+        parameters["tau_mirror"] = np.exp(values[1])
+        parameters["q_release"] = values[2] * 1e-15
+
     def miss(values):
-        parameters["i_mirror"], parameters["tau_mirror"] = values[0] * 1e-6, np.exp(values[1])
+        apply(values)
         run_deck(folder, "enable_model", "punch-buffer model, enable",
                  model_prelude(settings, osdi, parameters), DECKS / "enable_model.spice",
                  ["enable_model.raw"])
+        runs.append(values)
         model = rawfile.read_raw(folder / "enable_model.raw")
-        runs.append(1)
-        shift = modelfit.crossing(model.scale, model["v(en)"], settings["SIGNOFF_VDD"] / 2, True) - edge
-        return (np.interp(instants + shift, model.scale, model["v(ndut#stg1)"]) - wanted) * 1e3
+        shift = modelfit.crossing(model.scale, model["v(en)"], settings["SIGNOFF_VDD"] / 2,
+                                  rising=True) - edge
+        got = np.concatenate([np.interp(stage_instants + shift, model.scale, model["v(ndut#stg1)"]),
+                              np.interp(out_instants + shift, model.scale, model["v(out)"])])
+        return (got - wanted) * 1e3
 
-    result = least_squares(miss, [10.0, np.log(10e-9)], bounds=([-200.0, np.log(1e-9)],
-                           [200.0, np.log(300e-9)]), diff_step=1e-2, max_nfev=60)
+    result = least_squares(miss, [10.0, np.log(10e-9), 0.0],
+                           bounds=([-200.0, np.log(1e-9), -500.0], [200.0, np.log(300e-9), 500.0]),
+                           diff_step=1e-2, max_nfev=80)
     if not result.success:
         raise BenchError(f"release fit failed: {result.message}")
-    parameters["i_mirror"], parameters["tau_mirror"] = result.x[0] * 1e-6, np.exp(result.x[1])
-    say(f"release fit: {len(runs)} model runs, STG1 within {np.sqrt(np.mean(result.fun ** 2)):.3g} mV rms")
-    return np.sqrt(np.mean(result.fun ** 2))
+    apply(result.x)
+    rms = np.sqrt(np.mean(result.fun ** 2))
+    say(f"release fit: {len(runs)} model runs, STG1 and OUT within {rms:.3g} mV rms")
+    return rms
 
 
 def wake_time(path):

@@ -3,6 +3,9 @@
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
+# Specific current of M6, 2 n Kp Ut^2 W/L at W/L = 5120, an estimate for its inversion
+M6_SPECIFIC_CURRENT = 0.5e-3
+
 # Load of the testbenches and the precharge level
 LOAD_CAP = 4e-12
 PRECHARGE = 0.9
@@ -158,28 +161,11 @@ def output_gm(current, slope, inversion):
     return current / slope * (1 / (1 + np.exp(-half))) / np.log1p(np.exp(half))
 
 
-def output_stage(current, gm, shift, kick_current):
-    """Return the slope voltage and inversion coefficient of M6 in the model's EKV form.
-
-    The curve passes through the balance current with slope gm, and gives kick_current
-    when STG1 is shift volts from balance (negative for more current).
-    """
-    if min(current, gm, kick_current) <= 0:
-        raise FitError("output stage currents and transconductance must be positive")
-    ratio = kick_current / current
-
-    def miss(log_inversion):
-        inversion = np.exp(log_inversion)
-        slope = current / gm * output_gm(1.0, 1.0, inversion)
-        return np.log(inversion_curve(pinch(inversion) - shift / slope) / inversion) - np.log(ratio)
-
-    # Weak inversion gives the steepest curve, so a kick point steeper still keeps it
-    low, high = np.log(1e-4), np.log(1e2)
-    if abs(shift) < 1e-4 or (ratio > 1) != (shift < 0) or miss(low) * miss(high) > 0:
-        inversion = 1e-4 if abs(miss(low)) < abs(miss(high)) else 1e2
-    else:
-        inversion = np.exp(brentq(miss, low, high, xtol=1e-6))
-    return current / gm * output_gm(1.0, 1.0, inversion), inversion
+def output_stage(current, gm, inversion):
+    """Return the slope voltage of M6 in the model's EKV form from its balance gm."""
+    if min(current, gm, inversion) <= 0:
+        raise FitError("output stage current, transconductance and inversion must be positive")
+    return current / gm * output_gm(1.0, 1.0, inversion)
 
 
 def model_nodes(frequency, gm1, gm6, c1, c_out, g1, g2, rz, cc, load=LOAD_CAP):

@@ -17,7 +17,7 @@ electrical kick_timer, tail, ramp, mirror;
 parameter real t_kick = 211n from (0:inf);
 parameter real t_reset = 3n from (0:inf);
 parameter real tau_tail = 20n from (0:inf);
-parameter real tail_kick = 0.9 from (0:1);
+parameter real tail_kick = 0.9 from (0:1];
 parameter real i_mirror = 0;
 parameter real tau_mirror = 10n from (0:inf);
 parameter real t_sink = 120n from (0:inf);
@@ -26,6 +26,7 @@ parameter real t_sink_off = 50n from (0:inf);
 
 // first stage
 parameter real i_slew_rise = 10u from (0:inf);
+parameter real v_rise = 1 from (0:inf);
 parameter real i_slew_fall = 10u from (0:inf);
 parameter real gm1 = 30u from (0:inf);
 parameter real g1 = 1u from [0:inf);
@@ -46,6 +47,7 @@ parameter real v_balance = 1.05;
 
 // hold switch and supply
 parameter real g_hold = 10m from (0:inf);
+parameter real q_release = 0;
 parameter real i_bias = 25u from [0:inf);
 parameter real i_sleep = 1n from [0:inf);
 
@@ -59,7 +61,7 @@ localparam real kick_level = 0.5;
 localparam real ramp_max = 4.0;
 
 real vdd, enable, kick, hold, tail_target, sink_bias;
-real error, i_slew, i1, stg1_kick, i6, ramp_level, ramp_width;
+real error, rising, i1, stg1_kick, i6, ramp_level, ramp_width;
 real t_timer;
 
 analog function real softplus;
@@ -123,8 +125,11 @@ analog begin
 
     // first stage: tanh-limited pair current into STG1, static offset and finite gain at the input
     error = V(IN, VSS) + v_offset - V(OUT, VSS) * (1.0 + gain_error);
-    i_slew = 0.5 * (i_slew_rise + i_slew_fall) + 0.5 * (i_slew_rise - i_slew_fall) * tanh(error / 1m);
-    i1 = V(tail) * i_slew * tanh(gm1 * error / i_slew);
+    // a positive error starves the BIAS diode, so the self-biased tail grows and the
+    // pair current rises faster than gm1 times the error, up to i_slew_rise
+    rising = 0.5 * (1.0 + tanh(error / 1m));
+    i1 = V(tail) * (rising * i_slew_rise * tanh(gm1 * v_rise * sinh(min(error, 0.5) / v_rise) / i_slew_rise)
+        + (1.0 - rising) * i_slew_fall * tanh(gm1 * error / i_slew_fall));
     I(stg1, VSS) <+ i1;
     I(stg1, VSS) <+ g1 * V(stg1, VSS);
     I(stg1, VSS) <+ ddt(c1 * V(stg1, VSS));
@@ -151,6 +156,9 @@ analog begin
 
     // hold of OUT at VPRE in sleep and during KICK
     I(OUT, VPRE) <+ hold * g_hold * V(OUT, VPRE);
+
+    // charge that the hold switch leaves on OUT as it opens
+    I(OUT, VSS) <+ q_release * ddt(hold);
 
     // supply current of the bias branches and the sleep leakage
     I(VDD, VSS) <+ i_sleep + enable * V(tail) * i_bias;
