@@ -10,7 +10,7 @@ SIMDIR = build/signoff/$(1).sim.$(2)/spec/$(2)
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all sim test pytest signoff pending layout layout-png op op-follower op-sleep op-loop \
-  corners cmrr clean
+  noise datasheet corners cmrr clean
 
 all: test
 
@@ -57,6 +57,17 @@ op-follower op-sleep op-loop: op-%:
 	done
 	$(PYTHON) meas/oprecord.py $* build/op_$*.log doc/op_$*.rst \
 	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git rev-parse --short HEAD)"
+
+# output noise estimate at three corners, recorded under doc/
+noise:
+	@mkdir -p build/noise
+	@set -e; for corner in $(CORNERS); do \
+	  signoff sim $(MAIN) noise --corner $$corner; \
+	  rm -rf build/noise/$$corner; mkdir -p build/noise/$$corner; \
+	  cp $(call SIMDIR,punch_buffer,noise)/$$corner/{noise.raw,cells.spice,run.log} build/noise/$$corner/; \
+	done
+	$(PYTHON) meas/noise.py record build/noise doc/noise.rst --corners "$(CORNERS)" \
+	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git describe --always --dirty)"
 
 # crossings outside CI, recorded under doc/
 CROSSINGS := corners/crossings.toml

@@ -1,0 +1,25 @@
+punch-buffer output noise of the active follower
+.include netlist/punch_buffer.spice
+
+* supplies and enable held high
+vdd vdd 0 {vdd}
+vpre vpre 0 0.9
+ven enp 0 {vdd}
+ren enp en 200
+
+* sensor behind 10 kOhm, ADC load
+vsrc src 0 dc 1.05 ac 1
+rsrc src in 10k
+cadc out 0 4p
+
+xdut in out en vpre vdd 0 punch_buffer
+
+.control
+set num_threads=1
+
+* run noise at OUT with every generator kept, for the breakdown
+noise v(out) vsrc dec 20 1 1g 1
+setplot noise1
+write noise.raw all
+.endc
+.end
