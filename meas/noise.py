@@ -14,8 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas import rawfile  # noqa: E402
-from meas.oprecord import (RecordError, add_stamp_arguments, check_stamp, fixed,  # noqa: E402
-                           heading, list_table, write_atomic)
+from meas.oprecord import (RecordError, add_stamp_arguments, check_stamp,  # noqa: E402
+                           conditions, fixed, heading, list_table, write_atomic)
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BOLTZMANN = 1.380649e-23
@@ -39,7 +39,8 @@ POLY_MODEL = re.compile(r"^sky130_fd_pr__res_\w*_po\w*$", re.IGNORECASE)
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet\w*$", re.IGNORECASE)
 TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
 SOLVER_LINE = re.compile(r"^Using (.+?) as Direct Linear Solver", re.MULTILINE)
-CIRCUIT_LINE = re.compile(r"^Circuit: \* run at (.+?)\s*$", re.MULTILINE)
+SHOWN_UV = 0.01
+EXTRACTED_CORE = re.compile(r"^\* pb_core, extracted", re.MULTILINE)
 
 
 class NoiseError(ValueError):
@@ -57,6 +58,7 @@ class Estimate:
     density_100k: float
     poly: float
     source: float
+    extracted: bool
     groups: dict = field(default_factory=dict)
 
     def figures(self):
@@ -237,28 +239,6 @@ def group_of(path, labels):
     return "testbench"
 
 
-def read_log(path):
-    """Return the temperature and the solver of the ngspice log, refusing KLU."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except FileNotFoundError:
-        raise NoiseError(f"{path}: no such file") from None
-    except OSError as error:
-        raise NoiseError(f"{path}: cannot read ({error.strerror})") from None
-    temperature = TEMPERATURE_LINE.search(text)
-    if not temperature:
-        raise NoiseError(f"{path}: no analysis temperature in the log")
-    solvers = SOLVER_LINE.findall(text)
-    if any("klu" in solver.lower() for solver in solvers):
-        raise NoiseError(f"{path}: the noise run used KLU, which breaks .noise")
-    circuit = CIRCUIT_LINE.search(text)
-    try:
-        celsius = float(temperature.group(1))
-    except ValueError:
-        raise NoiseError(f"{path}: cannot parse temperature '{temperature.group(1)}'") from None
-    return celsius, circuit.group(1) if circuit else ""
-
-
 def read_text(path):
     try:
         return Path(path).read_text(errors="replace")
@@ -266,6 +246,22 @@ def read_text(path):
         raise NoiseError(f"{path}: no such file") from None
     except OSError as error:
         raise NoiseError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def read_log(path):
+    """Return the temperature and the corner conditions of the ngspice log, refusing KLU."""
+    text = read_text(path)
+    temperature = TEMPERATURE_LINE.search(text)
+    if not temperature:
+        raise NoiseError(f"{path}: no analysis temperature in the log")
+    solvers = SOLVER_LINE.findall(text)
+    if any("klu" in solver.lower() for solver in solvers):
+        raise NoiseError(f"{path}: the noise run used KLU, which breaks .noise")
+    try:
+        celsius = float(temperature.group(1))
+    except ValueError:
+        raise NoiseError(f"{path}: cannot parse temperature '{temperature.group(1)}'") from None
+    return celsius, conditions(list(enumerate(text.splitlines(), 1)))
 
 
 def estimate(raw, cells, log, schematic=SCHEMATIC):
@@ -347,6 +343,7 @@ def estimate(raw, cells, log, schematic=SCHEMATIC):
         total=rms(output), in_band=rms(output, bandwidth),
         density_100k=float(log_interpolate(frequency, output, 1e5)),
         poly=math.sqrt(poly_power), source=rms(densities[source_name]),
+        extracted=bool(EXTRACTED_CORE.search(cells_text)),
         groups={name: math.sqrt(power) for name, power in groups.items()})
 
 
@@ -368,6 +365,12 @@ def record(folder, corners, date, commit):
 
 def render(results, date, commit):
     lsb = lsb_volts()
+    if all(result.extracted for _, _, result in results):
+        core = "pb_core is simulated from its extracted layout"
+    elif not any(result.extracted for _, _, result in results):
+        core = "pb_core is simulated from its netlist"
+    else:
+        raise NoiseError("some corners simulated pb_core from its layout and some from its netlist")
     lines = heading("Output noise estimate", "=")
     lines += [
         f"This record was written by ``make noise`` on {date} at commit {commit}, from "
@@ -376,8 +379,8 @@ def render(results, date, commit):
         "The noise testbench holds the follower active with EN high, IN at 1.05 V behind "
         "the 10 kOhm source resistor and 4 pF on OUT, and runs a small-signal noise analysis "
         f"at OUT from {results[0][2].start:g} Hz to "
-        f"{results[0][2].stop / 1e9:g} GHz. pb_core is simulated from its extracted layout, "
-        "pb_sleep and pb_kick from their netlists. The output noise density is integrated "
+        f"{results[0][2].stop / 1e9:g} GHz. {core}, and pb_sleep and pb_kick from their "
+        "netlists. The output noise density is integrated "
         "over the whole sweep, which ends more than a hundred times above the closed-loop "
         "-3 dB frequency, and also up to that frequency alone. The -3 dB frequency is where "
         "the gain from the source to OUT, with the source resistor and the load, falls 3 dB "
@@ -403,7 +406,11 @@ def render(results, date, commit):
         "Rz is the poly resistor of the Miller network (``res_high_po_0p35``). It is found "
         "in the extracted core by its model, whatever number extraction gives it, and the "
         "estimate is refused when it makes no noise. The source resistor belongs to the "
-        "sensor, not the buffer, and is listed to show what the buffer adds to it.", ""]
+        "sensor, not the buffer, and is listed to show what the buffer adds to it.", "",
+        "The tables below split the whole-sweep noise of each corner by device. The devices "
+        "of pb_core are named as in its netlist, matched to the extracted devices by their "
+        "nets, and the dummies are the row-end devices that LVS drops. Sources below "
+        f"{SHOWN_UV:g} uV rms are left out.", ""]
 
     for corner, conditions, result in results:
         title = f"{corner} ({conditions})" if conditions else corner
@@ -411,7 +418,7 @@ def render(results, date, commit):
         total_power = result.total ** 2
         ordered = sorted(result.groups.items(), key=lambda item: item[1], reverse=True)
         rows = [[name, fixed(value * 1e6, 2), fixed(100 * value ** 2 / total_power, 1)]
-                for name, value in ordered if value > 0]
+                for name, value in ordered if value * 1e6 >= SHOWN_UV]
         lines += list_table(["source", "uV rms", "share of power (%)"], rows)
 
     while lines[-1] == "":
