@@ -62,6 +62,9 @@ let loop_gain = (return_voltage*return_current - 1)/(return_voltage + return_cur
 let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)
 
+* write loop gain record
+write ac_loop.raw loop_db loop_deg
+
 * measure gain, crossover and margin
 meas ac loop_1hz_db find loop_db at=1
 meas ac fu_hz when loop_db=0 fall=1
