@@ -69,6 +69,13 @@ noise:
 	$(PYTHON) meas/noise.py record build/noise doc/noise.rst --corners "$(CORNERS)" \
 	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git describe --always --dirty)"
 
+# datasheet tables and figures from the sign-off runs already in build/
+DATASHEET_FLAGS ?=
+
+datasheet:
+	$(PYTHON) meas/datasheet.py $(DATASHEET_FLAGS) --command "make datasheet$(if $(DATASHEET_FLAGS), DATASHEET_FLAGS=$(DATASHEET_FLAGS))" \
+	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git describe --always --dirty)"
+
 # crossings outside CI, recorded under doc/
 CROSSINGS := corners/crossings.toml
 CROSS_CORNERS := tt ss_cold ff_hot ss_cold_low ss_cold_nom ss_hot ff_hot_lowv ff_cold \
