@@ -1,0 +1,307 @@
+punch-buffer datasheet
+======================
+
+punch-buffer is a unity-gain buffer for the input of a 10-bit SAR ADC on the
+SKY130 PDK. It drives the 4 pF sampling capacitor of the ADC from a sensor node
+of up to 10 kOhm. The buffer is duty-cycled. Between conversions it draws no
+bias current and holds its output at VPRE, and it needs no reference to wake.
+When you raise EN, it settles to within 1 mV of its input within 2 us.
+
+The first stage is a self-biased differential pair of low-threshold NMOS
+devices whose tail gate is the gate node of the PMOS load mirror, so the stage
+sets its own current. A PMOS common-source stage with a series RC Miller
+network follows. Its sink M7 is biased from a half-size replica of the first
+stage with both inputs at IN. A one-shot start-up kick and the power-down
+switches complete the buffer.
+
+Block diagram
+-------------
+
+::
+
+      VDD ────┬─────────────┬──────────────────────────────┐
+              │             │                              │
+         M3 (diode) ═gate═ M4                        M6 (gate STG1)
+              │             │                              │
+      BIAS ●──┤     STG1 ●──┼──── Rz ──── Cc ──────────────● OUT ──► ADC 4 pF
+              │             │                              │
+  OUT ─► gate M1        gate M2 ◄─ IN                      │
+              │             │                              │
+              └──── CS ─────┘                              │
+                    │                                      │
+              M5 (gate BIAS)                        M7 (gate G7)
+                    │ TAIL                                 │ SINK
+              footer (EN)                           footer (EN)
+                    │                                      │
+      VSS ──────────┴──────────────────────────────────────┘
+
+  replica (IN on both inputs) ── BIASR ── M8 ── G7 ── M9 (diode)    bias of M7
+  pb_kick:  KICK after EN rises, joins STG1 to BIAS, brief pull-down on BIAS
+  pb_sleep: pull-ups on BIAS, BIASR and STG1, footers, OUT held at VPRE
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Netlist
+     - Contents
+   * - ``punch_buffer``
+     - ``netlist/punch_buffer.spice``
+     - top level, wiring only
+   * - ``pb_core``
+     - ``netlist/pb_core.spice``
+     - pair, mirror, tail, output stage, bias replica and M7 mirror, Miller network
+   * - ``pb_sleep``
+     - ``netlist/pb_sleep.spice``
+     - enable inverters, pull-ups, footers, output hold
+   * - ``pb_kick``
+     - ``netlist/pb_kick.spice``
+     - one-shot KICK, STG1 to BIAS switch, BIAS pull-down
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Note
+   * - IN
+     - input
+     - 0.9 to 1.2 V
+     - sensor node, source impedance up to 10 kOhm
+   * - OUT
+     - output
+     - 0.9 to 1.2 V
+     - 4 pF ADC sampling capacitance, held at VPRE while EN is low
+   * - EN
+     - input
+     - 0 or VDD
+     - active high, CMOS levels, edges of a few ns
+   * - VPRE
+     - input
+     - 0.9 V
+     - precharge level, driven by the system
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     -
+
+Operating conditions
+--------------------
+
+Every figure in this datasheet holds under the conditions below. The
+testbenches drive EN with 2 ns edges through 200 Ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Input IN
+     - 0.9 to 1.2 V, behind up to 10 kOhm
+   * - Load on OUT
+     - 4 pF
+   * - Precharge VPRE
+     - 0.9 V
+   * - Time with EN low between conversions
+     - at least 20 ns
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
+resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors)
+and ss_cold_low (ss, 1.62 V, -40 C, low resistors and capacitors), where the
+mismatch wake-up runs.
+
+Operation
+---------
+
+Raise EN to wake the buffer. The inverters of pb_sleep release the pull-ups on
+BIAS, BIASR and STG1 and close the footers of the tail and of M7. pb_kick then
+asserts KICK for about 210 ns at tt, which joins STG1 to BIAS so that the
+self-biased loop starts, and pulls BIAS down while it sits above the level of
+a copy of the bias loop. OUT is held at VPRE until KICK ends. The follower then
+slews from VPRE to IN and settles. Sample OUT 2 us after the EN edge, as the
+convert testbench does.
+
+Lower EN to put the buffer to sleep. KICK ends at once, OUT is held at VPRE
+again, and no bias current flows. The supply current in sleep is 1.4 nA at
+ff_hot against a limit of 200 nA (``signoff run signoff/punch_buffer.toml`` at
+commit fc31362, like every figure of this section and the next).
+
+EN must stay low for at least 20 ns between conversions. The KICK timing
+capacitor is emptied while EN is low, and a shorter low time gives the next
+wake-up a short KICK. The convert testbench sleeps for exactly 20 ns between
+its three conversions.
+
+While awake, the buffer draws 73 uA at tt with IN at 1.05 V. The current rises
+with the input, and the crossing record below reads up to 129.8 uA at ff_hot
+with IN at 1.2 V. Only the tt figure is bound by the specification.
+
+Wake-up behaviour
+-----------------
+
+At tt, OUT enters the 1 mV band 0.53 us after the EN edge for a 1.05 V input.
+The slowest sign-off corner is ss_cold_low, at 1.06 us for 1.05 V and 1.29 us
+for 1.2 V, and up to 1.20 us over ten mismatch samples. OUT dips below VPRE
+just after the edge, while KICK starts the loop, to 0.83 V at ss_cold and
+ss_cold_low, so the ADC input must accept that level while it is not
+sampling. The error of OUT at the
+sampling instant, 2 us after each of three edges, is at most 0.30 mV.
+
+Sign-off results
+----------------
+
+.. include:: datasheet_tables.rst
+
+The model row is open because the behavioural model has not run, and both
+stretch rows are missed. The wake-up reads 1.06 us at ss_cold_low against
+1 us, and PSRR+ at 100 kHz reads 25.7 dB at ss_cold against 30 dB.
+
+Figures
+-------
+
+.. include:: datasheet_figures.rst
+
+Crossings and mismatch
+----------------------
+
+``make corners`` ran the wake, ac, sleep, convert and follower operating-point
+testbenches at sixteen corners, with 20 mismatch samples of the wake-up at
+ss_cold and ss_cold_low, at commit 1fcfd77. The whole record is in
+``doc/crossings.rst``, and the table below gives its extremes.
+
+.. list-table:: Extremes over sixteen corners, ``make corners`` at commit 1fcfd77
+   :header-rows: 1
+
+   * - Figure
+     - Extreme
+     - Where
+   * - Wake-up, no mismatch
+     - 1.294 us
+     - ss_cold_low, IN at 1.2 V
+   * - Wake-up, 20 mismatch samples
+     - 1.349 us
+     - ss_cold_low, IN at 1.2 V
+   * - Phase margin
+     - 57.6 deg
+     - ss_cold_low, vcm 0.9 V
+   * - DC loop gain
+     - 55.5 dB
+     - sf_cold, vcm 1.2 V
+   * - CMRR at DC
+     - 65.1 dB
+     - ff_hot and ff_hot_high, vcm 0.9 V
+   * - PSRR+ at 100 kHz
+     - 22.4 dB
+     - ss_hot, vcm 0.9 V
+   * - Power-down current
+     - 1.45 nA
+     - sf_hot
+   * - Error at the sampling instant
+     - 0.299 mV
+     - ff_hot_high
+
+Note that the loop gain falls to 55.5 dB at sf (1.62 V, -40 C) with IN at
+1.2 V, because the input pair is pushed toward triode. The locked gain row is
+read at 1.05 V and is met at every corner, and the miss is listed in
+``signoff/pending``. Every other crossing point holds the gain and CMRR
+limits.
+
+``make cmrr`` compares an equation for the CMRR of the self-biased stage with
+the ac testbench at six corners, at commit 4860e97 (``doc/cmrr.rst``). The
+equation and the simulation agree within 0.2 dB at every corner and common
+mode.
+
+Noise
+-----
+
+``make noise`` runs a small-signal noise analysis of the active follower at tt,
+ss_cold and ff_hot, and ``doc/noise.rst`` holds the record of commit 26a545c.
+The output noise is integrated from 1 Hz to 1 GHz, more than a hundred times
+the closed-loop -3 dB frequency, because the ADC samples the whole band. The
+figures are referred to the LSB of a 10-bit ADC on an assumed 1.8 V full
+scale (1.76 mV), since the buffer does not set the ADC reference.
+
+.. list-table:: Output noise estimate, ``make noise`` at commit 26a545c
+   :header-rows: 1
+
+   * - Corner
+     - -3 dB (MHz)
+     - 1 Hz to -3 dB (uV rms)
+     - 1 Hz to 1 GHz (uV rms)
+     - 1 Hz to 1 GHz (LSB)
+     - Rz (uV rms)
+     - Source 10 kOhm (uV rms)
+   * - tt
+     - 2.06
+     - 87.0
+     - 187
+     - 0.107
+     - 36.3
+     - 21.0
+   * - ss_cold
+     - 1.25
+     - 90.3
+     - 154
+     - 0.088
+     - 19.8
+     - 13.5
+   * - ff_hot
+     - 2.35
+     - 107
+     - 222
+     - 0.126
+     - 41.5
+     - 24.5
+
+The noise is below 0.13 LSB at every corner. The sink mirror M8 and M9
+contributes about 40 % of the noise power at tt, because the gate of M7 is not
+filtered and their noise modulates the output sink directly. The poly resistor
+Rz adds 20 to 41 uV rms. This is an estimate only, because ngspice devices make no noise in a
+transient analysis and the noise of the wake-up itself is not simulated.
+
+Layout
+------
+
+pb_core is drawn by ``layout/pb_core.py`` (``make layout``). Its bounding box
+in the GDS measures 187.37 x 60.545 um, 11,344 um2, at commit fc31362.
+``signoff run signoff/pb_core.toml`` passes DRC in KLayout's deck and Magic's,
+LVS and the extracted gain row.
+
+.. figure:: pb_core_layout.png
+   :alt: pb_core layout
+
+   The drawn pb_core, from ``make layout-png`` at commit 86a20ec.
+
+The input pair is a common-centroid array of four units a side in two rows,
+with the replica pair in a third row. Rz and the two MIM capacitors of Cc are
+placed at the right, with the top plates on ZERO.
+
+Behavioural model
+-----------------
+
+The behavioural model of the buffer and its agreement with the transistors
+are given by the ``model`` testbench of ``signoff/punch_buffer.toml``, which
+runs the wake-up with the transistors and with the model at each corner and
+prints the wake-up error in percent and the fitted parameters. The limit is
+15 %. This section will give the model figures once the testbench has run.
+
+Not covered
+-----------
+
+The following are not covered by this datasheet:
+
+- pb_sleep and pb_kick are not drawn. They are simulated from their netlists,
+  with estimated wire loads, and the buffer has no layout as a whole.
+- The behavioural model and its agreement figure are not yet available, so the
+  wake-up figure shows the transistors alone.
+- The noise estimate is small-signal at the active operating point, and the
+  kit gives the poly resistors no 1/f noise.
+- The wake-up misses the 1 us stretch target at the slow cold corners, and
+  PSRR+ at 100 kHz misses its 30 dB stretch target at every sign-off corner.
