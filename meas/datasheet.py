@@ -17,6 +17,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 # Put the project root on the path so the script runs from any folder
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,6 +33,7 @@ TABLE_COLUMNS = ("Row", "Limit", "Unit", "Status")
 LOOP_VCM = "1.05"
 PNG_BUDGET = 60_000
 DPI = 100
+PALETTE = 64
 
 AC_FOLDER = re.compile(r"^(?P<corner>.+)_vcm_(?P<vcm>[0-9.]+)$")
 OFFSET_FOLDER = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
@@ -387,15 +389,19 @@ def render_tables(runs, date, commit, command):
 # Figures
 
 def png(figure):
+    """Return the figure as a PNG of few colours, which keeps it small."""
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
+    image = Image.open(io.BytesIO(buffer.getvalue())).convert("RGB").quantize(colors=PALETTE)
+    buffer = io.BytesIO()
+    image.save(buffer, format="png", optimize=True)
     return buffer.getvalue()
 
 
 def draw_wake(records):
     corners = list(records)
-    figure, axes = plt.subplots(len(corners), 1, sharex=True, figsize=(6.4, 1.6 + 1.3 * len(corners)))
+    figure, axes = plt.subplots(len(corners), 1, sharex=True, figsize=(6.4, 1.0 + 1.2 * len(corners)))
     axes = np.atleast_1d(axes)
     for axis, corner in zip(axes, corners):
         for label, time, enable, out in records[corner]:
