@@ -132,7 +132,7 @@ convert testbench does.
 Lower EN to put the buffer to sleep. KICK ends at once, OUT is held at VPRE
 again, and no bias current flows. The supply current in sleep is 1.4 nA at
 ff_hot against a limit of 200 nA (``signoff run signoff/punch_buffer.toml`` at
-commit fc31362, like every figure of this section and the next).
+commit 2d91343, like every figure of this section and the next).
 
 EN must stay low for at least 20 ns between conversions. The KICK timing
 capacitor is emptied while EN is low, and a shorter low time gives the next
@@ -270,7 +270,8 @@ Layout
 ------
 
 pb_core is drawn by ``layout/pb_core.py`` (``make layout``). Its bounding box
-in the GDS measures 187.37 x 60.545 um, 11,344 um2, at commit fc31362.
+measures 187.37 x 60.545 um, 11,344 um2, in the GDS that the sign-off runs at
+commit 2d91343 read.
 ``signoff run signoff/pb_core.toml`` passes DRC in KLayout's deck and Magic's,
 LVS and the extracted gain row.
 
