@@ -125,8 +125,8 @@ Raise EN to wake the buffer. The inverters of pb_sleep release the pull-ups on
 BIAS, BIASR and STG1 and close the footers of the tail and of M7. pb_kick then
 asserts KICK for about 210 ns at tt, which joins STG1 to BIAS so that the
 self-biased loop starts, and pulls BIAS down while it sits above the level of
-a copy of the bias loop. OUT is held at VPRE until KICK ends. The follower then
-slews from VPRE to IN and settles. Sample OUT 2 us after the EN edge, as the
+a copy of the bias loop. The hold on OUT stays closed until KICK ends. The
+follower then slews from VPRE to IN and settles. Sample OUT 2 us after the EN edge, as the
 convert testbench does.
 
 Lower EN to put the buffer to sleep. KICK ends at once, OUT is held at VPRE
@@ -148,11 +148,11 @@ Wake-up behaviour
 
 At tt, OUT enters the 1 mV band 0.53 us after the EN edge for a 1.05 V input.
 The slowest sign-off corner is ss_cold_low, at 1.06 us for 1.05 V and 1.29 us
-for 1.2 V, and up to 1.20 us over ten mismatch samples. OUT dips below VPRE
-just after the edge, while KICK starts the loop, to 0.83 V at ss_cold and
+for 1.2 V, and up to 1.20 us over ten mismatch samples. The hold cannot keep
+OUT at VPRE while KICK starts the loop, and OUT dips to 0.83 V at ss_cold and
 ss_cold_low, so the ADC input must accept that level while it is not
-sampling. The error of OUT at the
-sampling instant, 2 us after each of three edges, is at most 0.30 mV.
+sampling. The error of OUT at the sampling instant, 2 us after each of three
+edges, is at most 0.30 mV.
 
 Sign-off results
 ----------------
