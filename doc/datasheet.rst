@@ -159,8 +159,8 @@ Sign-off results
 
 .. include:: datasheet_tables.rst
 
-The model row is open because the behavioural model has not run, and both
-stretch rows are missed. The wake-up reads 1.06 us at ss_cold_low against
+The model row is missed at ff_hot (see Behavioural model), and both stretch
+rows are missed. The wake-up reads 1.06 us at ss_cold_low against
 1 us, and PSRR+ at 100 kHz reads 25.7 dB at ss_cold against 30 dB.
 
 Figures
@@ -287,11 +287,106 @@ placed at the right, with the top plates on ZERO.
 Behavioural model
 -----------------
 
-The behavioural model of the buffer and its agreement with the transistors
-are given by the ``model`` testbench of ``signoff/punch_buffer.toml``, which
-runs the wake-up with the transistors and with the model at each corner and
-prints the wake-up error in percent and the fitted parameters. The limit is
-15 %. This section will give the model figures once the testbench has run.
+``model/punch_buffer.va`` is an event-free, continuous-time Verilog-A model of
+the whole buffer with the pins IN, OUT, EN, VPRE, VDD and VSS. ``make model``
+compiles it with OpenVAF into ``build/model/punch_buffer.osdi``, and a deck
+loads it with ``pre_osdi``. It uses no ``cross``, ``timer``, ``transition``,
+``idtmod`` or ``absdelay``. KICK is the output of an RC-like timer state that
+charges while EN is high and empties in 3 ns when EN falls, and it ends where
+that state passes half its range.
+
+The model is written as the circuit works:
+
+- The tail bias is a first-order state that KICK holds at ``tail_kick`` of its
+  value and that settles with ``tau_tail`` after KICK.
+- The sink bias of M7 ramps through half its current ``t_sink`` after EN, with
+  a tanh edge of ``tau_sink``, and decays with ``t_sink_off`` in sleep.
+- The pair current into STG1 is a tanh of the input error, limited by
+  ``i_slew_fall`` for a negative error. For a positive error it grows faster
+  than ``gm1`` times the error, up to ``i_slew_rise``, because the starved BIAS
+  diode raises the self-biased tail.
+- STG1 carries ``c1`` and ``g1``, and the Miller network ``rz`` and ``cc``
+  joins it to OUT. The output stage is M6 as an EKV curve of STG1 through
+  ``i_sink`` at balance, so it sources without limit, while M7 sinks no more
+  than its bias. OUT carries ``c_out`` and ``g2``.
+- During KICK and sleep, STG1 is held at the level where M6 gives
+  ``i6_kick``, and OUT at VPRE through ``g_hold``, so Cc starts the wake-up with
+  the charge that the transistors leave on it. As KICK ends, M4 feeds STG1
+  ``i_mirror``, decaying with ``tau_mirror``, and the opening hold switch leaves
+  ``q_release`` on OUT.
+- The static offset and gain error of the follower sit at the input, and the
+  supply draws ``i_bias`` with the tail and ``i_sleep`` in sleep.
+
+The ``model`` testbench fits these parameters at each corner from short runs of
+the transistors (pb_core extracted, pb_sleep and pb_kick from their netlists):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Parameters
+   * - Miller devices of the netlist under test, simulated alone
+     - ``rz``, ``cc``
+   * - static follower at 0.9, 1.05 and 1.2 V, a 1 uA load step on OUT, and sleep
+     - ``v_offset``, ``gain_error``, ``i_sink``, ``i_bias``, M6's slope, ``i_sleep``
+   * - enable transient with ammeters in the tail, sink, hold and KICK switch
+     - ``t_kick``, ``t_sink``, ``tau_sink``, ``tail_kick``, ``tau_tail``, ``i6_kick``, ``g_hold``
+   * - loop gain, with STG1 and OUT against the input error, from f_u/1000 to 3 f_u
+     - ``gm1``, ``c1``, ``c_out``, ``g1``, ``g2``
+   * - 300 mV rising and falling steps of the awake follower
+     - ``v_rise``, ``i_slew_fall``
+   * - the model against STG1 and OUT of the enable transient, over a tenth of a unity-gain period after KICK
+     - ``i_mirror``, ``tau_mirror``, ``q_release``
+
+Then it runs the transistors and the model in the conditions of the wake
+testbench and prints the difference of their wake-up times in percent, with
+every fitted parameter. ``t_sink_off`` is not fitted and stays at 50 ns, so
+the model's recovery from sleeps shorter than about 200 ns is not checked
+against the transistors. The model carries no mismatch and no noise.
+
+The sign-off run on commit be03c53 gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (us)
+     - Model (us)
+     - Error (%)
+     - f_u, transistors and model (MHz)
+     - Phase margin, transistors and model (deg)
+   * - tt
+     - 0.534
+     - 0.530
+     - 0.7
+     - 1.75, 1.73
+     - 79.7, 79.5
+   * - ss_cold
+     - 1.003
+     - 1.126
+     - 12.3
+     - 0.73, 0.71
+     - 65.7, 66.6
+   * - ff_hot
+     - 0.289
+     - 0.407
+     - 41.0
+     - 2.01, 1.99
+     - 79.8, 79.4
+   * - ss_cold_low
+     - 1.057
+     - 1.197
+     - 13.3
+     - 0.87, 0.84
+     - 57.9, 59.7
+
+The agreement row holds at tt, ss_cold and ss_cold_low and is missed at
+ff_hot. There the transistors bounce to 1.071 V after KICK and come back to
+2.8 mV below the input, inside the band 116 ns after KICK. The model follows
+the bounce within 3 mV but comes back to 7.6 mV below, which costs it about
+120 ns. STG1 follows OUT faster in the transistors than through the model's
+Rz and Cc, at frequencies above the loop fit. The row is listed as unmet, and
+the attempts are in the failure log.
 
 Not covered
 -----------
@@ -300,8 +395,7 @@ The following are not covered by this datasheet:
 
 - pb_sleep and pb_kick are not drawn. They are simulated from their netlists,
   with estimated wire loads, and the buffer has no layout as a whole.
-- The behavioural model and its agreement figure are not yet available, so the
-  wake-up figure shows the transistors alone.
+- The model's wake-up agreement is missed at ff_hot (41 % against 15 %).
 - The noise estimate is small-signal at the active operating point, and the
   kit gives the poly resistors no 1/f noise.
 - The wake-up misses the 1 us stretch target at the slow cold corners, and

@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 Each entry is a failure met while the buffer was designed, with its cause and
 the fix that is now in the netlists or testbenches.
 
@@ -113,7 +113,6 @@ KICK reset fault not seen by function_typical
   0.25 to 0.55 V after the enable edge. The convert testbench now reports
   the lowest output, and the output_dip row catches the fault.
 
-=======
 Pair headroom of 3.1 Ut at sf, 1.62 V, -40 C with IN at 1.2 V
   At sf the fast lvt tail and pair hold BIAS 40 mV below its ss_cold level,
   so M2 had 62 mV of drain-source voltage and the loop gain fell to 43 dB.
@@ -212,3 +211,40 @@ Wake-up of 1.01 to 1.06 us at the slow cold corners against the 1 us stretch row
   2.8 pF and KICK at its first length (schematic runs of the wake and ac
   testbenches). On the extracted core the stretch row reads 1.009 us at
   ss_cold, 1.020 us at ss_cold_nom and 1.057 us at ss_cold_low.
+
+Model wake-up 9 % early at tt and 53 % late at ff_hot with a linear output stage
+  The first model had M6 as a soft-clipped line of slope gm6 = I7/(1.3 Ut),
+  Cc fixed at 2.8 pF, and gm1, C1, C_out and Rz fitted to the loop gain
+  alone. The loop gain cannot tell gm6 from C1, so the fit ran to its
+  bounds, and M6 cut its KICK excess of 50 to 115 uA too slowly. OUT
+  overshot to 1.07 V at tt (transistors 1.02 V) and 1.14 V at ff_hot. M6
+  is now an EKV curve whose slope is measured by a 1 uA load step on OUT,
+  Rz and Cc are simulated from the kit devices of the netlist under test,
+  and the fit takes STG1 and OUT from the loop run (model testbench,
+  ``signoff sim`` at tt and ff_hot).
+
+Model overshoot after KICK at tt with the small-signal fit alone
+  With the stages fitted (f_u 1.76 against 1.75 MHz, phase margin 78.0
+  against 79.7 degrees) the model still overshot to 1.07 V at tt and woke
+  14 % early. In the transistors KICK ends with BIAS up to 30 mV below its
+  level, after a pulse of the pb_kick pull-down, so M4 feeds STG1 a
+  current of 18 to 30 uA that decays in about 12 ns, and the opening hold
+  switch leaves charge on OUT. The model now carries both, fitted to STG1
+  and OUT over a tenth of a unity-gain period after KICK in the enable
+  run. The tt agreement is then 0.1 %.
+
+Model agreement of 41 % at ff_hot (unmet)
+  At ff_hot the transistors bounce to 1.071 V after KICK, come back to
+  2.8 mV below the input and settle 116 ns after KICK (0.289 us from the
+  enable edge). The model bounces within 3 mV of them, but comes back to
+  7.6 mV below and enters the 1 mV band about 120 ns later. STG1 in the
+  transistors follows OUT about twice as fast as the model's Rz Cc path
+  allows, which the loop fit below three times f_u does not see. The
+  attempts, all with the release state fitted (model testbench at ff_hot):
+  the charge of the opening hold switch, 46.3 %; a pair current that grows
+  faster than linear for a positive error, fitted to the 300 mV rising
+  step (3.63 against 3.69 V/us), 41.0 %; a direct STG1 to OUT capacitance
+  of 0.89 pF from M6's overlap and the extracted wiring, 46.6 %. A wider
+  release fit would reach into the wake-up that the row compares, so the
+  fit stops at a tenth of a unity-gain period.
+

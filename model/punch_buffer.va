@@ -10,7 +10,7 @@ electrical IN, OUT, EN, VPRE, VDD, VSS;
 // STG1 and the Miller zero node
 electrical stg1, zero;
 
-// KICK timer, tail bias and sink bias ramp states, in volts of 0 to 1
+// KICK timer, tail bias, sink ramp and M4 release states, in volts of 0 to 1
 electrical kick_timer, tail, ramp, mirror;
 
 // KICK and bias ramps
@@ -64,18 +64,6 @@ real vdd, enable, kick, hold, tail_target, sink_bias;
 real error, rising, i1, stg1_kick, i6, ramp_level, ramp_width;
 real t_timer;
 
-analog function real softplus;
-    input x;
-    real x;
-    begin
-        // ln(1 + exp(x)), kept finite for large x
-        if (x > 30.0)
-            softplus = x;
-        else
-            softplus = ln(1.0 + exp(x));
-    end
-endfunction
-
 analog function real inversion;
     input v;
     real v, half;
@@ -123,7 +111,7 @@ analog begin
     ramp_width = tau_sink * exp(-1.0 / ramp_max) / t_sink;
     sink_bias = 0.5 * (1.0 + tanh((V(ramp) - ramp_level) / ramp_width));
 
-    // first stage: tanh-limited pair current into STG1, static offset and finite gain at the input
+    // first stage: pair current into STG1, static offset and finite gain at the input
     error = V(IN, VSS) + v_offset - V(OUT, VSS) * (1.0 + gain_error);
     // a positive error starves the BIAS diode, so the self-biased tail grows and the
     // pair current rises faster than gm1 times the error, up to i_slew_rise
