@@ -22,7 +22,7 @@ from PIL import Image  # noqa: E402
 # Put the project root on the path so the script runs from any folder
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from meas import rawfile, wake  # noqa: E402
+from meas import oprecord, rawfile, wake  # noqa: E402
 from meas.oprecord import (RecordError, add_stamp_arguments, check_stamp,  # noqa: E402
                            list_table, write_atomic)
 
@@ -74,12 +74,7 @@ class Run:
 # Inputs
 
 def read_text(path):
-    try:
-        return Path(path).read_text(errors="replace")
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no such file") from None
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+    return oprecord.read_text(path, DatasheetError)
 
 
 def read_configuration(path):
@@ -115,12 +110,9 @@ def read_configuration(path):
 
 def number(text, where):
     try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{where}: cannot parse value '{text[:40]}'") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: value '{text}' is not finite")
-    return value
+        return oprecord.finite_number(text, where)
+    except RecordError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def corner_of(where, corners, place):

@@ -13,7 +13,7 @@ import numpy as np
 # Put the project root on the path so the script runs from any folder
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from meas import rawfile  # noqa: E402
+from meas import oprecord, rawfile  # noqa: E402
 from meas.oprecord import (RecordError, add_stamp_arguments, check_stamp,  # noqa: E402
                            conditions, fixed, heading, list_table, write_atomic)
 
@@ -240,12 +240,7 @@ def group_of(path, labels):
 
 
 def read_text(path):
-    try:
-        return Path(path).read_text(errors="replace")
-    except FileNotFoundError:
-        raise NoiseError(f"{path}: no such file") from None
-    except OSError as error:
-        raise NoiseError(f"{path}: cannot read ({error.strerror})") from None
+    return oprecord.read_text(path, NoiseError)
 
 
 def read_log(path):

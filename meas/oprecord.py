@@ -102,14 +102,19 @@ def parse_number(text, corner, line):
     return finite_number(text, f"{corner}, line {line}")
 
 
+def read_text(path, error=RecordError):
+    """Return a text file, raising error for one that is missing or unreadable."""
+    try:
+        return Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except OSError as failure:
+        raise error(f"{path}: cannot read ({failure.strerror})") from None
+
+
 def read_log(path):
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise RecordError(f"{path}: no such file") from None
-    except OSError as error:
-        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
     if not text.strip():
         raise RecordError(f"{path}: empty log")
     return text

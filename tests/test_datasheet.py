@@ -302,7 +302,7 @@ def test_missing_column(runs, run, column):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("value", "cannot parse value"),
+    ("value", "cannot parse number"),
     ("corner", "names no corner"),
     ("row", "is not in"),
     ("short", "line is short"),
