@@ -66,13 +66,15 @@ testbench sleeps for exactly 20 ns between its conversions.
 ## Results
 
 The table below was copied from `spec/table.md` of
-`signoff run signoff/punch_buffer.toml` on commit 17dd0f8. pb_core is
+`signoff run --release signoff/punch_buffer.toml` on commit 48e29a0, whose
+figures equal those of the plain sign-off run on commit be03c53. pb_core is
 simulated from its drawn layout, extracted with capacitance, and pb_sleep and
 pb_kick from their netlists, which is why the tool calls the figures
 schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
 resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors)
 and ss_cold_low (ss, 1.62 V, -40 C, low resistors and capacitors), the
-slowest slow cold crossing, where the mismatch row runs. The last three rows are the project's own.
+slowest slow cold crossing, where the mismatch row runs. The last three rows
+are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,31 +88,47 @@ slowest slow cold crossing, where the mismatch row runs. The last three rows are
 | Output error at the sampling instant, three conversions, typical corner | at most 3 | 0.193 | mV | tt | 0.193 | 0.193 | met on the schematic |
 | Output error at the sampling instant, three conversions | at most 3 | 0.298 | mV | ff_hot | 0.0704 | 0.298 | met on the schematic |
 | Output error 5 us after a supply ramp, enable high | at most 3 | 0.287 | mV | ff_hot tramp=0.001 | 0.004 | 0.287 | met on the schematic |
-| Model wake-up time against the transistors | at most 15 |  | % |  |  |  | not measured |
+| Model wake-up time against the transistors | at most 15 | 40.955 | % | ff_hot | 0.7369 | 40.955 | missed on the schematic |
 | Wake-up in 1 us or less | at most 1 | 1.0568 | us | ss_cold_low | 0.28876 | 1.0568 | missed on the schematic (stretch) |
 | PSRR+ at 100 kHz | at least 30 | 25.694 | dB | ss_cold vcm=1.05 | 25.694 | 28.857 | missed on the schematic (stretch) |
 | Wake-up from enable to within 1 mV of final value, 1.2 V input | at most 2 | 1.2938 | us | ss_cold_low vin=1.2 | 0.50702 | 1.2938 | met on the schematic |
 | Wake-up with mismatch, 1.05 V input | at most 2 | 1.2008 | us | ss_cold_low sample 1 | 1.0251 | 1.2008 | met on the schematic |
 | Lowest output from the first enable edge, three conversions | at least 0.75 | 0.83064 | V | ss_cold_low | 0.83064 | 0.89681 | met on the schematic |
 
-The model row is open, because the Verilog-A model does not exist yet. Both
-stretch rows are missed: the wake-up reads 1.06 us at ss_cold_low against
-1 us, and PSRR+ 25.7 dB at ss_cold against 30 dB. They are listed in
-`signoff/pending` with the parts not built yet.
+Every locked row on the transistors is met at every corner. The model row is
+missed at ff_hot, where the model's wake-up is 41 % longer than the
+transistors' (0.41 against 0.29 us), and met at the other corners (0.7 % at
+tt, 12.3 % at ss_cold and 13.3 % at ss_cold_low). Both stretch rows are
+missed: the wake-up reads 1.06 us at ss_cold_low against 1 us, and PSRR+
+25.7 dB at ss_cold against 30 dB. All three are listed in `signoff/pending`.
 
-`signoff run signoff/pb_core.toml` on the same circuit ends in SIGNOFF PASS:
-zero DRC errors in KLayout's deck and Magic's, an LVS match, the planted layout
-fault caught, and this row on the extracted core alone.
+The release run ends as follows:
+
+```
+FAIL  spec         13 of 14 items passed, 175 s
+        fail model_agreement: 40.9553 % (at most 15) at ff_hot; 4 values from 0.7369 to 40.955, 1 outside
+PASS  faults       2 of 2 items passed, 45 s
+SIGNOFF FAIL punch_buffer (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+So no release is cut. The model row can leave the release bars only as out of
+reach, which only the owner of the specification can mark. Its four recorded
+attempts are in `doc/failures.rst`.
+
+`signoff run --release signoff/pb_core.toml` on the same commit ends in
+SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's, an LVS match, the
+planted layout fault caught, and this row on the extracted core alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | DC open-loop gain of the extracted amplifier and compensation core | at least 66 | 68.573 | dB | ff_hot vcm=1.05 | 68.573 | 73.93 | met |
 
-![Wake-up at tt](doc/wake_tt.png)
+![Wake-up at tt, ss_cold and ff_hot](doc/datasheet_wake.png)
 
-The plot shows the wake-up at tt from the same commit (`make sim`). OUT is
-held at VPRE until KICK ends, then slews to the 1.05 V input and enters the
-1 mV band 0.53 us after the EN edge.
+The plot shows the wake-up at tt, ss_cold and ff_hot, transistors and model,
+from the model testbench of the sign-off run on commit be03c53 (`make
+datasheet`). OUT is held at VPRE until KICK ends, then rises to the 1.05 V
+input and enters the 1 mV band 0.53 us after the EN edge at tt.
 
 Outside these corners, `make corners` runs the wake, ac, sleep, convert and
 follower operating-point testbenches at twelve more corners and records every
