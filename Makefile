@@ -10,7 +10,7 @@ SIMDIR = build/signoff/$(1).sim.$(2)/spec/$(2)
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all sim test pytest signoff pending layout layout-png model op op-follower op-sleep op-loop \
-  corners cmrr clean
+  corners cmrr conversions clean
 
 all: test
 
@@ -105,6 +105,29 @@ cmrr:
 	  signoff sim $(CROSSINGS) ac --corner $$corner --schematic > build/cmrr/ac_$$corner.txt || true; \
 	done
 	$(PYTHON) -m meas.cmrr $(CROSSINGS) build/cmrr doc/cmrr.rst --corners "$(CMRR_CORNERS)" \
+	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git describe --always --dirty)"
+
+# duty-cycled conversions of the model outside CI, recorded under doc/
+CONVERSION_CORNERS := tt ss_cold ff_hot ss_cold_low
+MODELDIR = $(call SIMDIR,punch_buffer,model)
+
+conversions: layout
+	@for corner in $(CONVERSION_CORNERS); do \
+	  folder=build/conversions/$$corner; rm -rf $$folder; mkdir -p $$folder; \
+	  step() { \
+	    name=$$1; shift; echo "conversions: $$corner $$name"; status=0; \
+	    "$$@" 2>&1 | tee $$folder/$$name.log || status=$$?; \
+	    echo $$status > $$folder/$$name.exit; \
+	  }; \
+	  rm -f $(MODELDIR)/$$corner/model_card.spice $(MODELDIR)/$$corner/punch_buffer.osdi; \
+	  step model signoff sim $(MAIN) model --corner $$corner; \
+	  cp $(MODELDIR)/$$corner/model_card.spice $(MODELDIR)/$$corner/punch_buffer.osdi $$folder/ \
+	    2> /dev/null || true; \
+	  step convert signoff sim $(MAIN) convert --corner $$corner; \
+	  step conversions $(PYTHON) meas/conversions.py run $(MAIN) $$corner $$folder; \
+	done
+	$(PYTHON) meas/conversions.py record $(MAIN) build/conversions doc/conversions.rst \
+	  --corners "$(CONVERSION_CORNERS)" \
 	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git describe --always --dirty)"
 
 clean:
