@@ -51,7 +51,7 @@ INPUT_BINS_V = (0.9, 0.95, 1.0, 1.05, 1.1, 1.15, 1.2)
 SLEEP_BINS_NS = (20, 50, 100, 300, 1000, 3000, 10000)
 
 COLUMNS = ("conversion", "sleep_ns", "input_v", "edge_us", "out_v", "error_mv",
-           "static_mv", "settling_mv", "lowest_v")
+           "static_mv", "settling_mv", "edge_out_v", "lowest_v")
 STEPS = ("model", "convert", "conversions")
 LOGS = {"model": "model.log", "convert": "convert.log", "conversions": "conversions.log"}
 
@@ -151,7 +151,7 @@ def crossings(time, signal, threshold, rising):
 
 
 def measure(time, enable, out, source, vdd, delay=SAMPLE_DELAY):
-    """Return edges, samples, OUT, input, error (mV) and lowest OUT of each conversion.
+    """Return edges, samples, OUT, input, error (mV), OUT at the edge and lowest OUT of each conversion.
 
     A conversion starts where EN rises through half the supply, is sampled delay later,
     and its lowest OUT is taken from its edge to the next one or the end of the record.
@@ -187,7 +187,8 @@ def measure(time, enable, out, source, vdd, delay=SAMPLE_DELAY):
     inputs = np.interp(samples, time, source)
 
     # Take the lowest OUT from each edge, with OUT at the edge itself
-    lowest = np.interp(edges, time, out)
+    at_edges = np.interp(edges, time, out)
+    lowest = at_edges.copy()
     starts = np.searchsorted(time, edges, side="right")
     ends = np.append(np.searchsorted(time, edges[1:], side="left"), time.size)
     for index, (start, end) in enumerate(zip(starts, ends)):
@@ -195,7 +196,7 @@ def measure(time, enable, out, source, vdd, delay=SAMPLE_DELAY):
             lowest[index] = min(lowest[index], out[start:end].min())
 
     return {"edges": edges, "samples": samples, "outs": outs, "inputs": inputs,
-            "errors_mv": (outs - inputs) * 1e3, "lowest": lowest}
+            "errors_mv": (outs - inputs) * 1e3, "at_edges": at_edges, "lowest": lowest}
 
 
 def check_edges(edges, schedule):
@@ -298,6 +299,7 @@ def simulate(folder, name, schedule, lines, vdd, settled):
             "error_mv": found["errors_mv"][index],
             "static_mv": (final[index] - inputs[index]) * 1e3,
             "settling_mv": (found["outs"][index] - final[index]) * 1e3,
+            "edge_out_v": found["at_edges"][index],
             "lowest_v": found["lowest"][index],
         })
     return rows
@@ -382,7 +384,13 @@ def failure_reason(folder, step):
     if status == "0" or (status == "1" and re.search(r"^row \S+, missed", text, re.MULTILINE)):
         return None
     errors = [line.strip() for line in text.splitlines() if re.search(r"error", line, re.IGNORECASE)]
-    return f"exit {status}, {errors[-1]}" if errors else f"exit {status}"
+    if not errors:
+        return f"exit {status}"
+
+    # Keep the message after its last "error:" and drop the log files it points to
+    message = re.split(r"\berror:\s*", errors[-1], flags=re.IGNORECASE)[-1]
+    message = re.sub(r"[,;]?\s*see \S+", "", message).strip()
+    return f"exit {status}, {message}"
 
 
 def read_convert(folder, corner):
@@ -442,8 +450,9 @@ def statistics(errors):
     return values
 
 
-def binned_rows(values, bins, errors, settling, unit):
-    """Return count, mean and worst error (mV) and worst settling remainder (uV) in each bin."""
+def binned_rows(values, bins, errors, settling, unit, edge_out=None):
+    """Return count, mean and worst error (mV), worst settling remainder (uV) and, if given,
+    the highest OUT at the edge (V) in each bin."""
     rows = []
     placed = 0
     for index, (low, high) in enumerate(zip(bins[:-1], bins[1:])):
@@ -452,11 +461,14 @@ def binned_rows(values, bins, errors, settling, unit):
         placed += int(inside.sum())
         label = f"{low:g} to {high:g} {unit}"
         if not inside.any():
-            rows.append([label, "0", "", "", ""])
+            rows.append([label, "0", "", "", ""] + ([""] if edge_out is not None else []))
             continue
         part, rest = errors[inside], settling[inside]
-        rows.append([label, str(int(inside.sum())), fixed(part.mean(), 4),
-                     fixed(part[worst_index(part)], 4), fixed(rest[worst_index(rest)] * 1e3, 3)])
+        row = [label, str(int(inside.sum())), fixed(part.mean(), 4),
+               fixed(part[worst_index(part)], 4), fixed(rest[worst_index(rest)] * 1e3, 3)]
+        if edge_out is not None:
+            row.append(fixed(edge_out[inside].max(), 4))
+        rows.append(row)
     if placed != values.size:
         raise RecordError(f"{values.size - placed} values lie outside the bins {bins[0]:g} to "
                           f"{bins[-1]:g} {unit}")
@@ -485,7 +497,7 @@ def corner_section(result, conditions):
         lines.append("The model fit was not run.")
     elif model:
         lines.append(f"The model fit failed ({model}).")
-    if result.agreement:
+    elif result.agreement:
         lines.append(f"The model fit ran, and its wake-up row was {result.agreement}.")
     for step, title in (("convert", "The convert testbench"), ("conversions", "The conversion run")):
         if step in result.failures:
@@ -498,6 +510,7 @@ def corner_section(result, conditions):
     errors, settling = rows["error_mv"], rows["settling_mv"]
     static = rows["static_mv"]
     lowest = int(np.argmin(rows["lowest_v"]))
+    highest = int(np.argmax(rows["edge_out_v"]))
     worst = worst_index(errors)
     lines += [
         f"The worst error is {fixed(errors[worst], 4)} mV at conversion {worst + 1} "
@@ -505,7 +518,9 @@ def corner_section(result, conditions):
         f"of sleep). The static part of the error runs from {fixed(static.min(), 4)} to "
         f"{fixed(static.max(), 4)} mV over the inputs of the run, and the settling remainder "
         f"from {fixed(settling.min() * 1e3, 3)} to {fixed(settling.max() * 1e3, 3)} uV. "
-        f"The lowest OUT is {fixed(rows['lowest_v'][lowest], 4)} V, at conversion {lowest + 1}.",
+        f"The lowest OUT is {fixed(rows['lowest_v'][lowest], 4)} V, at conversion {lowest + 1}. "
+        f"OUT at the EN edge is at most {fixed(rows['edge_out_v'][highest], 4)} V, at conversion "
+        f"{highest + 1} after {fixed(rows['sleep_ns'][highest], 1)} ns of sleep.",
         ""]
 
     header = ["conversions", "mean error (mV)", "worst error (mV)", "worst settling remainder (uV)"]
@@ -516,11 +531,11 @@ def corner_section(result, conditions):
     # Keep the first conversion, which starts from the operating point, out of the sleep bins
     later = rows["conversion"] > 1
     sleep_rows = binned_rows(rows["sleep_ns"][later], SLEEP_BINS_NS, errors[later],
-                             settling[later], "ns")
+                             settling[later], "ns", rows["edge_out_v"][later])
     first = [["from the operating point", "1", fixed(errors[0], 4), fixed(errors[0], 4),
-              fixed(settling[0] * 1e3, 3)]]
-    lines += list_table(["preceding sleep"] + header, sleep_rows + first,
-                        "Error against the preceding sleep time")
+              fixed(settling[0] * 1e3, 3), fixed(rows["edge_out_v"][0], 4)]]
+    lines += list_table(["preceding sleep"] + header + ["highest OUT at the edge (V)"],
+                        sleep_rows + first, "Error against the preceding sleep time")
 
     # Set the model beside the transistors on the convert testbench's own stimulus
     three = result.three
@@ -558,9 +573,10 @@ def render(results, corners, count_wanted, seed, date, commit, command):
         "the convert testbench but with its sign. The settled value is OUT of the same model "
         "held awake at that input. It splits the error into a static part (settled value "
         "minus input) and a settling remainder (OUT minus settled value). The lowest OUT is "
-        "taken from each EN edge to the next. Percentiles are linear between ranked "
-        "samples, and the standard deviation is that of the population. The function rows "
-        f"of the specification allow {ERROR_LIMITS_MV[1]:g} mV.",
+        "taken from each EN edge to the next. OUT at the EN edge shows how far the hold "
+        "switch has brought OUT back to VPRE (0.9 V) in the sleep before. Percentiles are "
+        "linear between ranked samples, and the standard deviation is that of the "
+        f"population. The function rows of the specification allow {ERROR_LIMITS_MV[1]:g} mV.",
         "",
         "These are model figures. The model carries the systematic offset and finite gain "
         "fitted to the transistors at each corner, but no offset mismatch and no noise, so "
@@ -606,8 +622,7 @@ def record(arguments):
         results.append(result)
 
     text = render(results, corners, arguments.count, arguments.seed, arguments.date,
-                  arguments.commit.strip(),
-                  arguments.command)
+                  arguments.commit.strip(), arguments.command)
     write_atomic(arguments.record, text)
     say(f"wrote {arguments.record}")
 

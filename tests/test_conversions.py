@@ -103,6 +103,7 @@ def test_synthetic_record():
     np.testing.assert_allclose(found["inputs"], INPUTS, atol=1e-12)
     np.testing.assert_allclose(found["errors_mv"], expected_errors_mv(), atol=1e-6)
     np.testing.assert_allclose(found["lowest"], VPRE - np.array(DIPS_MV) * 1e-3, atol=1e-12)
+    np.testing.assert_allclose(found["at_edges"], VPRE, atol=1e-12)
 
 
 def test_uneven_steps():
@@ -233,7 +234,7 @@ def write_corner(folder, name, errors, statuses=(0, 0, 0)):
     for table, values in (("conversions.csv", errors), ("three.csv", errors[:3])):
         rows = [{"conversion": index + 1, "sleep_ns": 20.0 + 100 * index, "input_v": 1.0 + 0.01 * index,
                  "edge_us": 3.0 * index, "out_v": 1.0, "error_mv": error, "static_mv": error,
-                 "settling_mv": 0.0, "lowest_v": 0.9 - 0.001 * index}
+                 "settling_mv": 0.0, "edge_out_v": 0.9 + 0.01 * index, "lowest_v": 0.9 - 0.001 * index}
                 for index, error in enumerate(values)]
         conversions.write_rows(folder / table, rows)
 
@@ -265,7 +266,7 @@ def test_failed_corner_is_written_with_its_reason(tmp_path):
     status, text = write_record(tmp_path)
     assert status == 0
     assert "   * - ss_cold\n     - failed" in text
-    assert "The conversion run failed (exit 1, conversions.py: error: an input lies outside" in text
+    assert "The conversion run failed (exit 1, an input lies outside the settled sweep)." in text
 
 
 def test_missed_row_still_counts_as_run(tmp_path):
@@ -337,5 +338,19 @@ def test_crash_after_a_missed_row_is_a_failure(tmp_path):
                                         + "SIGNOFF ERROR: ngspice was killed\n")
     status, text = write_record(tmp_path, "tt")
     assert status == 0
-    assert "The convert testbench failed (exit 2, SIGNOFF ERROR: ngspice was killed)." in text
+    assert "The convert testbench failed (exit 2, ngspice was killed)." in text
     assert "     - 0\n     - 0\n     - failed" in text
+
+
+def test_failed_fit_names_its_reason_without_log_paths(tmp_path):
+    write_corner(tmp_path / "runs" / "tt", "tt", [0.2, 0.1, 0.3], statuses=(1, 0, 1))
+    folder = tmp_path / "runs" / "tt"
+    (folder / "model.log").write_text(
+        "model tt: the command of bench model exited with 1: modelbench.py: error: step_model: "
+        "ngspice failed (Error), see /work/build/step_model.log; see build/command.log\n"
+        "row model_agreement, not measured: 1 of 1 runs gave no value\n")
+    status, text = write_record(tmp_path, "tt")
+    assert status == 0
+    assert "The model fit failed (exit 1, step_model: ngspice failed (Error))." in text
+    assert "not measured" not in text and "/work/" not in text
+    assert "   * - tt\n     - failed" in text

@@ -136,7 +136,7 @@ SIGNOFF PASS is signed off.
 | `make layout-png` | draws pb_core and writes its picture to `doc/pb_core_layout.png` |
 | `make corners` | runs the crossing corners, with 20 mismatch samples of the wake-up at two slow ones, and records them in `doc/crossings.rst` (about 15 minutes, outside CI) |
 | `make cmrr` | compares the CMRR equation with the ac testbench at six corners and records it in `doc/cmrr.rst` |
-| `make conversions` | fits the model at tt, ss_cold, ff_hot and ss_cold_low, runs it through 1000 duty-cycled conversions at each and records the error at the sampling instant in `doc/conversions.rst` (about 10 minutes, outside CI) |
+| `make conversions` | fits the model at tt, ss_cold, ff_hot and ss_cold_low, runs it through 1000 duty-cycled conversions at each and records the error at the sampling instant in `doc/conversions.rst` (about 8 minutes, outside CI) |
 
 Continuous integration runs `bash .ci/run`, which installs the pinned Python
 packages and calls `make test`. `make test` draws the core first, because the
