@@ -158,6 +158,7 @@ SIGNOFF PASS is signed off.
 | `make model` | compiles `model/punch_buffer.va` with OpenVAF into `build/model/punch_buffer.osdi` |
 | `make noise` | runs the noise testbench at tt, ss_cold and ff_hot and records the output noise estimate in `doc/noise.rst` |
 | `make datasheet` | writes the tables and figures of `doc/datasheet.rst` from the sign-off runs already in `build/signoff/` |
+| `make conversions` | fits the model at tt, ss_cold, ff_hot and ss_cold_low, runs it through 1000 duty-cycled conversions at each and records the error at the sampling instant in `doc/conversions.rst` (about 8 minutes, outside CI) |
 
 Continuous integration runs `bash .ci/run`, which installs the pinned Python
 packages and calls `make test`. `make test` draws the core first, because the
