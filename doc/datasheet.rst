@@ -139,6 +139,13 @@ capacitor is emptied while EN is low, and a shorter low time gives the next
 wake-up a short KICK. The convert testbench sleeps for exactly 20 ns between
 its three conversions.
 
+The hold switch is weak at the slow cold corners, so OUT does not reach VPRE
+within the shortest sleep. After the 20 ns sleep that follows the 1.2 V
+conversion of the convert testbench at ss_cold_low, OUT was still at 1.058 V
+when EN rose (that testbench run by hand at commit 045641b, with a write of OUT
+added). The next wake-up starts from there, and the conversion error rows are
+met at every corner.
+
 While awake, the buffer draws 73 uA at tt with IN at 1.05 V. The current rises
 with the input, and the crossing record below reads up to 129.8 uA at ff_hot
 with IN at 1.2 V. Only the tt figure is bound by the specification.
@@ -387,6 +394,14 @@ the bounce within 3 mV but comes back to 7.6 mV below, which costs it about
 120 ns. STG1 follows OUT faster in the transistors than through the model's
 Rz and Cc, at frequencies above the loop fit. The row is listed as unmet, and
 the attempts are in the failure log.
+
+``make conversions`` runs the fitted model through 1000 duty-cycled
+conversions at each corner, with inputs drawn from 0.9 to 1.2 V and sleeps
+from 20 ns to 10 us, and records them in ``doc/conversions.rst``. The worst
+error at the sampling instant is 0.19 mV at tt, 0.07 mV at ss_cold, 0.30 mV at
+ff_hot and 0.08 mV at ss_cold_low, against 3 mV, and it is almost all the
+static error that the transistors show in their own three conversions
+(record at commit 23e111f).
 
 Not covered
 -----------

@@ -61,7 +61,9 @@ reset test in Icarus and no OpenROAD flow.
 
 EN must stay low for at least 20 ns between conversions, so that the KICK
 timing capacitor is emptied and the next wake-up gets a full KICK. The convert
-testbench sleeps for exactly 20 ns between its conversions.
+testbench sleeps for exactly 20 ns between its conversions. The hold switch
+is weak at the slow cold corners, so after so short a sleep OUT starts the
+next wake-up above VPRE there (see the datasheet).
 
 ## Results
 
