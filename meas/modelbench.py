@@ -15,6 +15,7 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas import modelfit, rawfile, wake  # noqa: E402
+from meas.oprecord import RecordError, finite_number  # noqa: E402
 
 MODEL_SOURCE = ROOT / "model" / "punch_buffer.va"
 DECKS = ROOT / "bench" / "model"
@@ -187,12 +188,9 @@ def print_value(log, name):
     if not match:
         raise BenchError(f"no {name} in the log")
     try:
-        value = float(match.group(1))
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {match.group(1)!r}") from None
-    if not np.isfinite(value):
-        raise BenchError(f"{name} is not finite")
-    return value
+        return finite_number(match.group(1), name)
+    except RecordError as error:
+        raise BenchError(str(error)) from None
 
 
 def fit_transistors(folder, settings):
@@ -247,7 +245,7 @@ def fit_transistors(folder, settings):
     stage_shift = np.interp(release - 1e-9, time, enable["v(stg1)"]) - stage_final
     recovery = (time, enable["v(stg1)"] - stage_final, enable["v(out)"], edge, release)
 
-    # Fit both stages to the loop run, then shape M6 through the KICK point
+    # Fit both stages to the loop run, then shape M6 from its balance gm
     say("loop gain")
     run_deck(folder, "loop", "punch-buffer model fit, loop gain", prelude,
              DECKS / "loop.spice", ["loop.raw"])
@@ -280,7 +278,6 @@ def fit_transistors(folder, settings):
              DECKS / "step.spice", ["step.raw"])
     step = rawfile.read_raw(folder / "step.raw")
     rise, fall = modelfit.slew_rates(step.scale, step["v(out)"], RISE_WINDOW, FALL_WINDOW)
-    parameters["i_slew_rise"] = rise * parameters["cc"]
     parameters["i_slew_fall"] = fall * parameters["cc"]
     loop_figures.update({"slew_rise_v_us": rise / 1e6, "slew_fall_v_us": fall / 1e6})
     return parameters, loop_figures, (rise, fall), tail_final, recovery

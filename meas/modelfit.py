@@ -1,7 +1,7 @@
 # Parameter fit of the punch-buffer model
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import least_squares
 
 # Specific current of M6, 2 n Kp Ut^2 W/L at W/L = 5120, an estimate for its inversion
 M6_SPECIFIC_CURRENT = 0.5e-3
@@ -95,11 +95,11 @@ def release_state(time, out, sink, hold, release, load=LOAD_CAP, lead=1e-9):
     instant = release - lead
     out_level = np.interp(instant, time, out)
     slope = np.interp(instant, time, np.gradient(out, time))
-    source = np.interp(instant, time, sink) + np.interp(instant, time, hold) + load * slope
+    hold_current = np.interp(instant, time, hold)
+    source = np.interp(instant, time, sink) + hold_current + load * slope
     if source <= 0:
         raise FitError(f"M6 current at KICK end is {source:.4g} A")
     lift = out_level - PRECHARGE
-    hold_current = np.interp(instant, time, hold)
     if abs(lift) < 1e-4 or hold_current / lift <= 0:
         raise FitError(f"hold switch conductance cannot be read: OUT {lift * 1e3:.4g} mV "
                        f"above VPRE with {hold_current * 1e6:.4g} uA")
@@ -148,11 +148,6 @@ def unity_crossing(frequency, loop):
 def pinch(inversion):
     """Return the normalised pinch-off voltage at an inversion coefficient."""
     return 2 * np.log(np.expm1(np.sqrt(inversion)))
-
-
-def inversion_curve(voltage):
-    """Return the EKV drain-current interpolation ln^2(1 + exp(v/2))."""
-    return np.log1p(np.exp(voltage / 2)) ** 2
 
 
 def output_gm(current, slope, inversion):
