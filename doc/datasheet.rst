@@ -309,18 +309,22 @@ The model is written as the circuit works:
 - The sink bias of M7 ramps through half its current ``t_sink`` after EN, with
   a tanh edge of ``tau_sink``, and decays with ``t_sink_off`` in sleep.
 - The pair current into STG1 is a tanh of the input error, limited by
-  ``i_slew_fall`` for a negative error. For a positive error it grows faster
-  than ``gm1`` times the error, up to ``i_slew_rise``, because the starved BIAS
-  diode raises the self-biased tail.
+  ``i_slew_fall`` for a negative error. For a positive error it may grow
+  faster than ``gm1`` times the error, up to ``i_slew_rise``, as the starved
+  BIAS diode raises the self-biased tail (``v_rise`` sets how much). It
+  reaches STG1 through one pole, ``tau_pair``: that of the mirror node BIAS,
+  which is also the tail's gate. Both inputs carry the pair's gate
+  capacitance ``c_gate``.
 - STG1 carries ``c1`` and ``g1``, and the Miller network ``rz`` and ``cc``
-  joins it to OUT. The output stage is M6 as an EKV curve of STG1 through
-  ``i_sink`` at balance, so it sources without limit, while M7 sinks no more
-  than its bias. OUT carries ``c_out`` and ``g2``.
+  joins it to OUT, beside ``c_gd``, M6's gate-drain capacitance and what
+  else the fit lumps there. The output stage is M6 as an EKV curve of STG1
+  through ``i_sink`` at balance, so it sources without limit, while M7 sinks
+  no more than its bias. OUT carries ``c_out`` and ``g2``.
 - During KICK and sleep, STG1 is held at the level where M6 gives
   ``i6_kick``, and OUT at VPRE through ``g_hold``, so Cc starts the wake-up with
   the charge that the transistors leave on it. As KICK ends, M4 feeds STG1
-  ``i_mirror``, decaying with ``tau_mirror``, and the opening hold switch leaves
-  ``q_release`` on OUT.
+  ``i_mirror``, decaying with the mirror pole ``tau_pair``, and the opening
+  hold switch leaves ``q_release`` on OUT.
 - The static offset and gain error of the follower sit at the input, and the
   supply draws ``i_bias`` with the tail and ``i_sleep`` in sleep.
 
@@ -334,16 +338,16 @@ the transistors (pb_core extracted, pb_sleep and pb_kick from their netlists):
      - Parameters
    * - Miller devices of the netlist under test, simulated alone
      - ``rz``, ``cc``
-   * - static follower at 0.9, 1.05 and 1.2 V, a 1 uA load step on OUT, and sleep
+   * - static follower at 0.9, 1.05 and 1.2 V, load steps of 0.5 uA each way on OUT, and sleep
      - ``v_offset``, ``gain_error``, ``i_sink``, ``i_bias``, M6's slope, ``i_sleep``
    * - enable transient with ammeters in the tail, sink, hold and KICK switch
      - ``t_kick``, ``t_sink``, ``tau_sink``, ``tail_kick``, ``tau_tail``, ``i6_kick``, ``g_hold``
-   * - loop gain, with STG1 and OUT against the input error, from f_u/1000 to 3 f_u
-     - ``gm1``, ``c1``, ``c_out``, ``g1``, ``g2``
+   * - loop gain, with STG1 and OUT against the input error, from f_u/1000 to 20 f_u
+     - ``gm1``, ``tau_pair``, ``c_gate``, ``c1``, ``c_gd``, ``c_out``, ``g1``, ``g2``
    * - 300 mV rising and falling steps of the awake follower
      - ``v_rise``, ``i_slew_fall``
    * - the model against STG1 and OUT of the enable transient, over a tenth of a unity-gain period after KICK
-     - ``i_mirror``, ``tau_mirror``, ``q_release``
+     - ``i_mirror``, ``q_release``
 
 Then it runs the transistors and the model in the conditions of the wake
 testbench and prints the difference of their wake-up times in percent, with

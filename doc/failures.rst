@@ -233,13 +233,13 @@ Model overshoot after KICK at tt with the small-signal fit alone
   and OUT over a tenth of a unity-gain period after KICK in the enable
   run. The tt agreement is then 0.1 %.
 
-Model agreement of 41 % at ff_hot (unmet)
+Model agreement of 41 % at ff_hot
   At ff_hot the transistors bounce to 1.071 V after KICK, come back to
   2.8 mV below the input and settle 116 ns after KICK (0.289 us from the
-  enable edge). The model bounces within 3 mV of them, but comes back to
-  7.6 mV below and enters the 1 mV band about 120 ns later. STG1 in the
+  enable edge). The model bounced within 3 mV of them, but came back to
+  7.6 mV below and entered the 1 mV band about 120 ns later. STG1 in the
   transistors follows OUT about twice as fast as the model's Rz Cc path
-  allows, which the loop fit below three times f_u does not see. The
+  allowed, which the loop fit below three times f_u did not see. The
   attempts, all with the release state fitted (model testbench at ff_hot):
   the charge of the opening hold switch, 46.3 %; a pair current that grows
   faster than linear for a positive error, fitted to the 300 mV rising
@@ -247,4 +247,35 @@ Model agreement of 41 % at ff_hot (unmet)
   of 0.89 pF from M6's overlap and the extracted wiring, 46.6 %. A wider
   release fit would reach into the wake-up that the row compares, so the
   fit stops at a tenth of a unity-gain period.
+
+  Cause: the model had no pole in the first stage. 20 ns after a 10 mV
+  step behind 10 kOhm on the awake follower, OUT had moved 0.26 mV in the
+  transistors and 0.94 mV in the model (hand runs at ff_hot), and above 3 f_u the transistors' STG1 lagged the model's by 17 degrees at
+  10 MHz and 57 degrees at 20 MHz. With the pair current passed through one
+  pole (the mirror node BIAS, which is also the tail's gate) and the pair's
+  gate capacitance on both inputs, the loop fit holds to 40 MHz: at ff_hot
+  the pole is 14.5 ns, the gate 0.27 pF, and C1 falls from 8.4 to 3.0 pF.
+  Fitted to f_u/1000 to 20 f_u, this gave 18.4 % at ff_hot, the model now
+  early. With M4's release current tied to that same pole, instead of a
+  decay of its own, it gave 15.3 % at ff_hot and 1.3 % at tt, but 21.4 % at
+  ss_cold, where the transistors overshoot by 1.8 mV and leave the 1 mV band
+  again (about 1.0 us) while the model overshot by 0.8 mV and woke at
+  0.79 us. The model's phase margin there was 67.3 against 65.7 degrees.
+
+  Two more causes were found at the slow corners. The 1 uA one-sided load
+  step read M6's gm 5 % high at ss_cold, where M6 carries 9.3 uA and its
+  current is exponential; a central difference of 0.5 uA each way now
+  reads 0.196 mS against 0.206 mS. And the transistors' output stage lags
+  by 2 to 7 degrees from f_u to 5 f_u at ss_cold, as a capacitance from
+  STG1 to OUT does when gm6 is small (M6's gate-drain capacitance gives a
+  zero at gm6/Cgd). The fit now carries ``c_gd``: 1.1 to 1.2 pF at the cold
+  corners, 0.27 pF at tt and 0.12 pF at ff_hot, more than M6's overlap
+  alone at the cold corners, so it also stands for what the three-node
+  model lumps there. The loop fit error at ss_cold fell from 0.042 to
+  0.0096, the phase margins agree within 0.6 degrees, and the row is met:
+  2.5 % at tt, 1.8 % at ss_cold, 9.0 % at ff_hot and 3.1 % at ss_cold_low
+  (``signoff sim`` of the model testbench at each corner, on the working
+  tree of the commit that added the pole). The release fit at ff_hot stays
+  poor, 5.5 mV rms over its 50 ns window, and the model rises about 5 ns
+  early after KICK.
 

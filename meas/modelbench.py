@@ -34,8 +34,8 @@ FAILURE_PATTERNS = re.compile(
 
 # Parameters of the model card, in the order they are written
 CARD_ORDER = (
-    "t_kick", "tau_tail", "tail_kick", "i_mirror", "tau_mirror", "t_sink", "tau_sink", "t_sink_off",
-    "i_slew_rise", "v_rise", "i_slew_fall", "gm1", "g1", "v_offset", "gain_error",
+    "t_kick", "tau_tail", "tail_kick", "i_mirror", "t_sink", "tau_sink", "t_sink_off",
+    "i_slew_rise", "v_rise", "i_slew_fall", "gm1", "tau_pair", "c_gate", "c_gd", "g1", "v_offset", "gain_error",
     "cc", "rz", "c1", "v_slope", "ic6", "i_sink", "i6_kick", "c_out", "g2", "v_balance",
     "g_hold", "q_release", "i_bias", "i_sleep",
 )
@@ -45,10 +45,12 @@ FIGURES = (
     ("kick_ns", "t_kick", 1e9), ("sink_delay_ns", "t_sink", 1e9),
     ("sink_rise_ns", "tau_sink", 1e9), ("tail_kick_pct", "tail_kick", 100),
     ("tail_recovery_ns", "tau_tail", 1e9),
-    ("mirror_release_ua", "i_mirror", 1e6), ("mirror_recovery_ns", "tau_mirror", 1e9),
+    ("mirror_release_ua", "i_mirror", 1e6),
     ("slew_current_rise_ua", "i_slew_rise", 1e6), ("pair_expansion_mv", "v_rise", 1e3),
     ("slew_current_fall_ua", "i_slew_fall", 1e6),
-    ("gm1_us", "gm1", 1e6), ("m6_inversion", "ic6", 1), ("m6_slope_mv", "v_slope", 1e3), ("c1_pf", "c1", 1e12),
+    ("gm1_us", "gm1", 1e6), ("pair_pole_ns", "tau_pair", 1e9), ("pair_gate_pf", "c_gate", 1e12),
+    ("m6_gate_drain_pf", "c_gd", 1e12),
+    ("m6_inversion", "ic6", 1), ("m6_slope_mv", "v_slope", 1e3), ("c1_pf", "c1", 1e12),
     ("c_out_pf", "c_out", 1e12), ("rz_kohm", "rz", 1e-3), ("cc_pf", "cc", 1e12),
     ("sink_current_ua", "i_sink", 1e6), ("m6_kick_current_ua", "i6_kick", 1e6),
     ("hold_conductance_ms", "g_hold", 1e3), ("release_charge_fc", "q_release", 1e15), ("bias_current_ua", "i_bias", 1e6),
@@ -56,7 +58,8 @@ FIGURES = (
     ("gain_error_ppm", "gain_error", 1e6),
 )
 
-# Load current step on OUT that reads M6's transconductance, as in the static deck
+# Load current steps on OUT, from -0.5 uA to +0.5 uA, that read M6's transconductance,
+# as in the static deck
 LOAD_STEP = 1e-6
 
 # Range of the slew currents against the tail current, and the largest change a pass
@@ -197,7 +200,7 @@ def fit_transistors(folder, settings):
     """Run the transistor block decks and return the model parameters."""
     prelude = transistor_prelude(settings)
     vdd = settings["SIGNOFF_VDD"]
-    parameters = {"t_sink_off": 50e-9, "i_mirror": 0.0, "tau_mirror": 10e-9, "q_release": 0.0,
+    parameters = {"t_sink_off": 50e-9, "i_mirror": 0.0, "q_release": 0.0,
                   "v_rise": 1.0}
 
     # Read the Miller network of the netlist under test
@@ -213,7 +216,7 @@ def fit_transistors(folder, settings):
         static["v(in)"], static["v(out)"])
     middle = int(np.argmin(np.abs(static["v(in)"] - 1.05)))
     stage_final = static["v(stg1)"][middle]
-    gm6 = LOAD_STEP / (stage_final - print_value(log, "loaded_stage"))
+    gm6 = LOAD_STEP / (print_value(log, "relieved_stage") - print_value(log, "loaded_stage"))
     if gm6 <= 0:
         raise BenchError(f"STG1 does not fall when OUT is loaded (gm6 {gm6:.4g} S)")
     tail_final = static["i(tail_current)"][middle]
@@ -253,7 +256,8 @@ def fit_transistors(folder, settings):
     frequency = np.real(loop.scale)
     fitted = modelfit.fit_stages(frequency, loop["first_stage"], loop["open_loop"],
                                  gm6, parameters["cc"], parameters["rz"])
-    parameters.update({name: fitted[name] for name in ("gm1", "c1", "c_out", "g1", "g2")})
+    parameters.update({name: fitted[name] for name in ("gm1", "c1", "c_out", "g1", "g2",
+                                                       "tau_pair", "c_gate", "c_gd")})
     parameters["ic6"] = sink_final / modelfit.M6_SPECIFIC_CURRENT
     parameters["v_slope"] = modelfit.output_stage(sink_final, gm6, parameters["ic6"])
 
@@ -265,7 +269,8 @@ def fit_transistors(folder, settings):
     unity, margin = modelfit.unity_crossing(frequency, loop["loop_gain"])
     _, model_loop = modelfit.model_nodes(frequency, fitted["gm1"], gm6, fitted["c1"],
                                          fitted["c_out"], fitted["g1"], fitted["g2"],
-                                         parameters["rz"], parameters["cc"])
+                                         parameters["rz"], parameters["cc"], fitted["tau_pair"],
+                                         fitted["c_gate"], fitted["c_gd"], probe=False)
     model_unity, model_margin = modelfit.unity_crossing(frequency, model_loop)
     loop_figures = {"gm6_ms": gm6 * 1e3, "model_gain_db": 20 * np.log10(finite_gain), "kick_shift_mv": stage_shift * 1e3,
                     "fu_mhz": unity / 1e6, "pm_deg": margin,
@@ -312,8 +317,9 @@ def match_slew(folder, settings, osdi, parameters, target, tail):
 def fit_release(folder, settings, osdi, parameters, recovery, unity):
     """Fit the state that KICK leaves behind to the transistors' enable run.
 
-    M4's current off balance, its decay and the charge of the opening hold switch are
-    fitted to STG1 and OUT over a tenth of a unity-gain period after KICK ends.
+    M4's current off balance, which decays with the mirror pole of the loop fit, and the
+    charge of the opening hold switch are fitted to STG1 and OUT over a tenth of a
+    unity-gain period after KICK ends.
     """
     time, stage, out, edge, release = recovery
     stage_instants = release + np.linspace(2e-9, 0.1 / unity, 30)
@@ -324,8 +330,7 @@ def fit_release(folder, settings, osdi, parameters, recovery, unity):
 
     def apply(values):
         parameters["i_mirror"] = values[0] * 1e-6
-        parameters["tau_mirror"] = np.exp(values[1])
-        parameters["q_release"] = values[2] * 1e-15
+        parameters["q_release"] = values[1] * 1e-15
 
     def miss(values):
         apply(values)
@@ -340,8 +345,7 @@ def fit_release(folder, settings, osdi, parameters, recovery, unity):
                               np.interp(out_instants + shift, model.scale, model["v(out)"])])
         return (got - wanted) * 1e3
 
-    result = least_squares(miss, [10.0, np.log(10e-9), 0.0],
-                           bounds=([-200.0, np.log(1e-9), -500.0], [200.0, np.log(300e-9), 500.0]),
+    result = least_squares(miss, [10.0, 0.0], bounds=([-200.0, -500.0], [200.0, 500.0]),
                            diff_step=1e-2, max_nfev=80)
     if not result.success:
         raise BenchError(f"release fit failed: {result.message}")

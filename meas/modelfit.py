@@ -11,10 +11,11 @@ LOAD_CAP = 4e-12
 PRECHARGE = 0.9
 
 
-# Fit band around the unity-gain frequency; above it the mirror and wiring poles
-# that the model leaves out take over
+# Fit band around the unity-gain frequency. The pole of the first stage's current and
+# the pair's gate capacitance on the loop probe set the response up to twenty times f_u;
+# above that the wiring poles that the model leaves out take over
 BAND_BELOW = 1000.0
-BAND_ABOVE = 3.0
+BAND_ABOVE = 20.0
 
 
 class FitError(ValueError):
@@ -163,24 +164,35 @@ def output_stage(current, gm, inversion):
     return current / gm * output_gm(1.0, 1.0, inversion)
 
 
-def model_nodes(frequency, gm1, gm6, c1, c_out, g1, g2, rz, cc, load=LOAD_CAP):
-    """Return STG1 and OUT of the model for a unit input error, linearised at balance."""
+def model_nodes(frequency, gm1, gm6, c1, c_out, g1, g2, rz, cc, tau_pair=0.0, c_gate=0.0,
+                c_gd=0.0, load=LOAD_CAP, probe=True):
+    """Return STG1 and OUT of the model for a unit input error, linearised at balance.
+
+    The pair current reaches STG1 through a pole of time constant tau_pair, and c_gd
+    joins STG1 to OUT directly, as M6's gate-drain capacitance does. With probe,
+    the loop is broken as in the loop-gain deck: the feedback gate's capacitance c_gate
+    is fed from OUT through the probe, so it injects s c_gate into OUT and loads it not;
+    without probe it is part of OUT's load, as in the closed follower.
+    """
     omega = 2j * np.pi * np.asarray(frequency, dtype=float)
     stage = np.empty(omega.shape, dtype=complex)
     out = np.empty(omega.shape, dtype=complex)
+    out_load = c_out + load + cc + (0.0 if probe else c_gate)
     for index, s in enumerate(omega):
         # Solve STG1, the zero node and OUT
         matrix = np.array([
-            [s * c1 + g1 + 1 / rz, -1 / rz, 0],
+            [s * (c1 + c_gd) + g1 + 1 / rz, -1 / rz, -s * c_gd],
             [-1 / rz, 1 / rz + s * cc, -s * cc],
-            [gm6, -s * cc, s * (c_out + load + cc) + g2],
+            [gm6 - s * c_gd, -s * cc, s * (out_load + c_gd) + g2],
         ])
-        stage[index], _, out[index] = np.linalg.solve(matrix, np.array([-gm1, 0, 0]))
+        drive = np.array([-gm1 / (1 + s * tau_pair), 0, s * c_gate if probe else 0])
+        stage[index], _, out[index] = np.linalg.solve(matrix, drive)
     return stage, out
 
 
 def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, load=LOAD_CAP):
-    """Fit gm1, C1, C_out and both output conductances to the STG1 and OUT responses."""
+    """Fit the first stage, its pole, both stages' capacitances and output conductances,
+    and the pair's gate capacitance to the STG1 and OUT responses of the loop probe."""
     frequency = np.asarray(frequency, dtype=float)
     first_stage = np.asarray(first_stage, dtype=complex)
     open_loop = np.asarray(open_loop, dtype=complex)
@@ -189,22 +201,23 @@ def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, load=LOAD_CAP):
     if band.sum() < 10:
         raise FitError("fewer than ten points in the fit band")
     target = np.concatenate([np.log(first_stage[band]), np.log(open_loop[band])])
-    names = ("gm1", "c1", "c_out", "g1", "g2")
+    names = ("gm1", "c1", "c_out", "g1", "g2", "tau_pair", "c_gate", "c_gd")
 
     # Start from the Miller estimates, in log space
-    start = np.log([2 * np.pi * unity * cc, 3e-12, 1e-12, 1e-6, gm6 / 100])
-    lower = np.log([1e-7, 1e-14, 1e-16, 1e-10, 1e-10])
-    upper = np.log([1e-2, 1e-10, 1e-10, 1e-3, 1e-2])
+    start = np.log([2 * np.pi * unity * cc, 3e-12, 1e-12, 1e-6, gm6 / 100,
+                    0.05 / unity, 0.1e-12, 0.1e-12])
+    lower = np.log([1e-7, 1e-14, 1e-16, 1e-10, 1e-10, 1e-12, 1e-16, 1e-16])
+    upper = np.log([1e-2, 1e-10, 1e-10, 1e-3, 1e-2, 1e-6, 1e-11, 1e-10])
 
     def residual(values):
-        gm1, c1, c_out, g1, g2 = np.exp(values)
-        stage, out = model_nodes(frequency[band], gm1, gm6, c1, c_out, g1, g2, rz, cc, load)
+        stage, out = model_nodes(frequency[band], *np.exp(values[:1]), gm6, *np.exp(values[1:5]),
+                                 rz, cc, *np.exp(values[5:]), load=load)
         difference = np.log(np.concatenate([stage, out])) - target
 
         # Wrap the phase difference and weigh one radian like one neper
         return np.concatenate([difference.real, np.angle(np.exp(1j * difference.imag))])
 
-    result = least_squares(residual, start, bounds=(lower, upper), max_nfev=800)
+    result = least_squares(residual, start, bounds=(lower, upper), max_nfev=2000)
     if not result.success:
         raise FitError(f"stage fit failed: {result.message}")
     at_bound = np.isclose(result.x, lower) | np.isclose(result.x, upper)

@@ -7,8 +7,8 @@ module punch_buffer(IN, OUT, EN, VPRE, VDD, VSS);
 inout IN, OUT, EN, VPRE, VDD, VSS;
 electrical IN, OUT, EN, VPRE, VDD, VSS;
 
-// STG1 and the Miller zero node
-electrical stg1, zero;
+// STG1, the Miller zero node and the pair current after its pole, in units of i_unit
+electrical stg1, zero, pair;
 
 // KICK timer, tail bias, sink ramp and M4 release states, in volts of 0 to 1
 electrical kick_timer, tail, ramp, mirror;
@@ -19,7 +19,6 @@ parameter real t_reset = 3n from (0:inf);
 parameter real tau_tail = 20n from (0:inf);
 parameter real tail_kick = 0.9 from (0:1];
 parameter real i_mirror = 0;
-parameter real tau_mirror = 10n from (0:inf);
 parameter real t_sink = 120n from (0:inf);
 parameter real tau_sink = 20n from (0:inf);
 parameter real t_sink_off = 50n from (0:inf);
@@ -29,6 +28,8 @@ parameter real i_slew_rise = 10u from (0:inf);
 parameter real v_rise = 1 from (0:inf);
 parameter real i_slew_fall = 10u from (0:inf);
 parameter real gm1 = 30u from (0:inf);
+parameter real tau_pair = 10n from (0:inf);
+parameter real c_gate = 0.2p from [0:inf);
 parameter real g1 = 1u from [0:inf);
 parameter real v_offset = 0;
 parameter real gain_error = 0;
@@ -42,6 +43,7 @@ parameter real ic6 = 0.1 from (0:inf);
 parameter real i_sink = 48u from (0:inf);
 parameter real i6_kick = 90u from (0:inf);
 parameter real c_out = 1p from [0:inf);
+parameter real c_gd = 0.5p from [0:inf);
 parameter real g2 = 10u from [0:inf);
 parameter real v_balance = 1.05;
 
@@ -59,6 +61,7 @@ parameter real g_clamp = 10m from (0:inf);
 // timer and ramp limits
 localparam real kick_level = 0.5;
 localparam real ramp_max = 4.0;
+localparam real i_unit = 10u;
 
 real vdd, enable, kick, hold, tail_target, sink_bias;
 real error, rising, i1, stg1_kick, i6, ramp_level, ramp_width;
@@ -118,13 +121,18 @@ analog begin
     rising = 0.5 * (1.0 + tanh(error / 1m));
     i1 = V(tail) * (rising * i_slew_rise * tanh(gm1 * v_rise * sinh(min(error, 0.5) / v_rise) / i_slew_rise)
         + (1.0 - rising) * i_slew_fall * tanh(gm1 * error / i_slew_fall));
-    I(stg1, VSS) <+ i1;
+    // the pair current reaches STG1 through one pole, that of the mirror and the
+    // self-biased tail
+    I(pair) <+ ddt(V(pair)) * 1n;
+    I(pair) <+ -1n * (i1 / i_unit - V(pair)) / tau_pair;
+    I(stg1, VSS) <+ V(pair) * i_unit;
     I(stg1, VSS) <+ g1 * V(stg1, VSS);
     I(stg1, VSS) <+ ddt(c1 * V(stg1, VSS));
 
-    // M4 current off balance while BIAS recovers from its KICK level
+    // M4 current off balance while BIAS, the mirror node whose pole is tau_pair,
+    // recovers from its KICK level
     I(mirror) <+ ddt(V(mirror)) * 1n;
-    I(mirror) <+ -1n * (kick - V(mirror)) / tau_mirror;
+    I(mirror) <+ -1n * (kick - V(mirror)) / tau_pair;
     I(stg1, VSS) <+ -enable * (1.0 - kick) * i_mirror * V(mirror);
 
     // STG1 joined to its KICK level while KICK or sleep holds it
@@ -141,6 +149,12 @@ analog begin
     I(OUT, VSS) <+ sink_bias * enable * i_sink;
     I(OUT, VSS) <+ enable * g2 * (V(OUT, VSS) - v_balance);
     I(OUT, VSS) <+ ddt(c_out * V(OUT, VSS));
+    // M6's gate-drain capacitance, with what else of the stage the loop fit lumps there
+    I(stg1, OUT) <+ ddt(c_gd * V(stg1, OUT));
+
+    // gate capacitance of the pair on both inputs, the feedback one on OUT
+    I(IN, VSS) <+ ddt(c_gate * V(IN, VSS));
+    I(OUT, VSS) <+ ddt(c_gate * V(OUT, VSS));
 
     // hold of OUT at VPRE in sleep and during KICK
     I(OUT, VPRE) <+ hold * g_hold * V(OUT, VPRE);

@@ -169,16 +169,29 @@ def test_model_nodes_asymptotes():
 
 
 def test_fit_stages_recovers_known_parameters():
-    print("stage fit: recover gm1, C1, C_out, g1 and g2 from a model response")
-    known = {"gm1": 30e-6, "c1": 8e-12, "c_out": 2e-12, "g1": 1e-6, "g2": 8e-6}
+    print("stage fit: recover gm1, the capacitances, the conductances and the pair pole")
+    known = {"gm1": 30e-6, "c1": 3e-12, "c_out": 1.2e-12, "g1": 1e-6, "g2": 8e-6,
+             "tau_pair": 15e-9, "c_gate": 0.25e-12, "c_gd": 0.3e-12}
     gm6, rz, cc = 0.9e-3, 6.9e3, 2.8e-12
     frequency = np.logspace(0, 9, 361)
     stage, out = modelfit.model_nodes(frequency, known["gm1"], gm6, known["c1"],
-                                      known["c_out"], known["g1"], known["g2"], rz, cc)
+                                      known["c_out"], known["g1"], known["g2"], rz, cc,
+                                      known["tau_pair"], known["c_gate"], known["c_gd"])
     fitted = modelfit.fit_stages(frequency, stage, out, gm6, cc, rz)
     for name, value in known.items():
         assert fitted[name] == pytest.approx(value, rel=1e-2), name
     assert fitted["fit_rms"] < 1e-3
+
+
+def test_model_nodes_probe_feeds_the_gate_capacitance_through():
+    print("model nodes: on the probe, c_gate feeds OUT; closed, it loads OUT")
+    args = (30e-6, 0.9e-3, 3e-12, 1.2e-12, 1e-6, 8e-6, 6.9e3, 2.8e-12, 15e-9, 0.25e-12, 0.3e-12)
+    _, probed = modelfit.model_nodes([1e9], *args)
+    _, closed = modelfit.model_nodes([1e9], *args, probe=False)
+
+    # Far above f_u the probe's OUT is the gate charge shared over OUT's capacitance
+    assert abs(probed[0]) == pytest.approx(0.25e-12 / (1.2e-12 + 4e-12 + 0.3e-12), rel=0.1)
+    assert abs(closed[0]) < abs(probed[0]) / 10
 
 
 def test_fit_stages_refuses_a_short_band():

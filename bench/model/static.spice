@@ -32,10 +32,14 @@ let sink_current = i(vsink)
 let supply_current = -i(vdd)
 write static.raw v(in) v(out) v(stg1) follower_error tail_current sink_current supply_current
 
-* draw 1 uA more from OUT at 1.05 V
-alter iload dc 1u
+* draw 0.5 uA more, then 0.5 uA less, from OUT at 1.05 V; a central difference, as M6
+* is exponential and a one-sided step of 1 uA overstates its gm by 5 % at ss_cold
+alter iload dc 0.5u
 dc vsrc 1.05 1.05 0.1
 echo "loaded_stage = $&v(stg1)"
+alter iload dc -0.5u
+dc vsrc 1.05 1.05 0.1
+echo "relieved_stage = $&v(stg1)"
 alter iload dc 0
 
 * average the supply current in sleep

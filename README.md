@@ -192,9 +192,10 @@ the core, inside the closed follower.
 `model/punch_buffer.va` is an event-free, continuous-time Verilog-A model of
 the whole buffer (pins IN, OUT, EN, VPRE, VDD and VSS), compiled with OpenVAF.
 It writes the KICK timer, the bias ramps after EN, the pair current into STG1
-with its slew limits, the Miller network, the one-sided output stage, the hold
-of OUT at VPRE, the static offset and gain error, and the supply and sleep
-currents, as continuous equations. `doc/datasheet.rst` describes it.
+with its slew limits and the pole of the mirror node, the pair's gate
+capacitance, the Miller network, the one-sided output stage, the hold of OUT
+at VPRE, the static offset and gain error, and the supply and sleep currents,
+as continuous equations. `doc/datasheet.rst` describes it.
 
 The `model` testbench is a command (`meas/modelbench.py`). At each corner it
 simulates the transistors in short runs (the Miller devices, the static
