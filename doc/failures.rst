@@ -274,8 +274,8 @@ Model agreement of 41 % at ff_hot
   model lumps there. The loop fit error at ss_cold fell from 0.042 to
   0.0096, the phase margins agree within 0.6 degrees, and the row is met:
   2.5 % at tt, 1.8 % at ss_cold, 9.0 % at ff_hot and 3.1 % at ss_cold_low
-  (``signoff sim`` of the model testbench at each corner, on the working
-  tree of the commit that added the pole). The release fit at ff_hot stays
+  (``signoff sim`` of the model testbench at each corner before the commit,
+  and the same figures in the sign-off run on commit c431d05). The release fit at ff_hot stays
   poor, 5.5 mV rms over its 50 ns window, and the model rises about 5 ns
   early after KICK.
 
