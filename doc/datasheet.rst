@@ -166,8 +166,8 @@ Sign-off results
 
 .. include:: datasheet_tables.rst
 
-The model row is missed at ff_hot (see Behavioural model), and both stretch
-rows are missed. The wake-up reads 1.06 us at ss_cold_low against
+Every locked row is met, the model row too (see Behavioural model), and both
+stretch rows are missed. The wake-up reads 1.06 us at ss_cold_low against
 1 us, and PSRR+ at 100 kHz reads 25.7 dB at ss_cold against 30 dB.
 
 Figures
@@ -355,7 +355,7 @@ every fitted parameter. ``t_sink_off`` is not fitted and stays at 50 ns, so
 the model's recovery from sleeps shorter than about 200 ns is not checked
 against the transistors. The model carries no mismatch and no noise.
 
-The sign-off run on commit be03c53 gives these figures.
+The sign-off run on commit c431d05 gives these figures.
 
 .. list-table::
    :header-rows: 1
@@ -368,44 +368,46 @@ The sign-off run on commit be03c53 gives these figures.
      - Phase margin, transistors and model (deg)
    * - tt
      - 0.534
-     - 0.530
-     - 0.7
-     - 1.75, 1.73
-     - 79.7, 79.5
+     - 0.521
+     - 2.5
+     - 1.75, 1.77
+     - 79.7, 79.1
    * - ss_cold
      - 1.003
-     - 1.126
-     - 12.3
-     - 0.73, 0.71
-     - 65.7, 66.6
+     - 1.021
+     - 1.8
+     - 0.73, 0.73
+     - 65.7, 65.1
    * - ff_hot
      - 0.289
-     - 0.407
-     - 41.0
-     - 2.01, 1.99
-     - 79.8, 79.4
+     - 0.315
+     - 9.0
+     - 2.01, 2.03
+     - 79.8, 79.2
    * - ss_cold_low
      - 1.057
-     - 1.197
-     - 13.3
-     - 0.87, 0.84
-     - 57.9, 59.7
+     - 1.090
+     - 3.1
+     - 0.87, 0.87
+     - 57.9, 57.3
 
-The agreement row holds at tt, ss_cold and ss_cold_low and is missed at
-ff_hot. There the transistors bounce to 1.071 V after KICK and come back to
-2.8 mV below the input, inside the band 116 ns after KICK. The model follows
-the bounce within 3 mV but comes back to 7.6 mV below, which costs it about
-120 ns. STG1 follows OUT faster in the transistors than through the model's
-Rz and Cc, at frequencies above the loop fit. The row is listed as unmet, and
-the attempts are in the failure log.
+The agreement row holds at every corner. The model wakes late at ff_hot, by 26
+ns. There the release fit, over the 50 ns after KICK, leaves 5.5 mV rms
+between the model and the transistors: after KICK the model's OUT reaches 1.06
+V 3.4 ns before the transistors' and peaks 1.1 mV above theirs. The loop fit
+reaches 20 f_u with a pole of 14 to 20 ns on the pair current, 0.19 to 0.27 pF
+of gate capacitance, and ``c_gd`` of 0.12 pF at ff_hot to 1.2 pF at
+ss_cold_low, which is more than M6's overlap at the cold corners and stands
+for what else the three-node model lumps between STG1 and OUT.
 
 ``make conversions`` runs the fitted model through 1000 duty-cycled
 conversions at each corner, with inputs drawn from 0.9 to 1.2 V and sleeps
 from 20 ns to 10 us, and records them in ``doc/conversions.rst``. The worst
 error at the sampling instant is 0.19 mV at tt, 0.07 mV at ss_cold, 0.30 mV at
-ff_hot and 0.08 mV at ss_cold_low, against 3 mV, and it is almost all the
-static error that the transistors show in their own three conversions
-(record at commit 23e111f).
+ff_hot and 0.13 mV at ss_cold_low, against 3 mV. It is mostly the static
+error that the transistors show in their own three conversions; at
+ss_cold_low a settling remainder of up to 59 uV adds to it, in the worst
+conversion after 628 ns of sleep (record at commit 46c5f60).
 
 Not covered
 -----------
@@ -414,7 +416,6 @@ The following are not covered by this datasheet:
 
 - pb_sleep and pb_kick are not drawn. They are simulated from their netlists,
   with estimated wire loads, and the buffer has no layout as a whole.
-- The model's wake-up agreement is missed at ff_hot (41 % against 15 %).
 - The noise estimate is small-signal at the active operating point, and the
   kit gives the poly resistors no 1/f noise.
 - The wake-up misses the 1 us stretch target at the slow cold corners, and

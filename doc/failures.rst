@@ -276,6 +276,7 @@ Model agreement of 41 % at ff_hot
   2.5 % at tt, 1.8 % at ss_cold, 9.0 % at ff_hot and 3.1 % at ss_cold_low
   (``signoff sim`` of the model testbench at each corner before the commit,
   and the same figures in the sign-off run on commit c431d05). The release fit at ff_hot stays
-  poor, 5.5 mV rms over its 50 ns window, and the model rises about 5 ns
-  early after KICK.
+  poor, 5.5 mV rms over its 50 ns window: after KICK the model's OUT
+  reaches 1.06 V 3.4 ns before the transistors' and peaks 1.1 mV above
+  theirs (enable runs of the model testbench in that sign-off run).
 

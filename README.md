@@ -68,8 +68,8 @@ next wake-up above VPRE there (see the datasheet).
 ## Results
 
 The table below was copied from `spec/table.md` of
-`signoff run --release signoff/punch_buffer.toml` on commit 48e29a0, whose
-figures equal those of the plain sign-off run on commit be03c53. pb_core is
+`signoff run --release signoff/punch_buffer.toml` on commit c431d05, whose
+figures equal those of the plain sign-off run on the same commit. pb_core is
 simulated from its drawn layout, extracted with capacitance, and pb_sleep and
 pb_kick from their netlists, which is why the tool calls the figures
 schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
@@ -90,32 +90,30 @@ are the project's own.
 | Output error at the sampling instant, three conversions, typical corner | at most 3 | 0.193 | mV | tt | 0.193 | 0.193 | met on the schematic |
 | Output error at the sampling instant, three conversions | at most 3 | 0.298 | mV | ff_hot | 0.0704 | 0.298 | met on the schematic |
 | Output error 5 us after a supply ramp, enable high | at most 3 | 0.287 | mV | ff_hot tramp=0.001 | 0.004 | 0.287 | met on the schematic |
-| Model wake-up time against the transistors | at most 15 | 40.955 | % | ff_hot | 0.7369 | 40.955 | missed on the schematic |
+| Model wake-up time against the transistors | at most 15 | 8.9627 | % | ff_hot | 1.7895 | 8.9627 | met on the schematic |
 | Wake-up in 1 us or less | at most 1 | 1.0568 | us | ss_cold_low | 0.28876 | 1.0568 | missed on the schematic (stretch) |
 | PSRR+ at 100 kHz | at least 30 | 25.694 | dB | ss_cold vcm=1.05 | 25.694 | 28.857 | missed on the schematic (stretch) |
 | Wake-up from enable to within 1 mV of final value, 1.2 V input | at most 2 | 1.2938 | us | ss_cold_low vin=1.2 | 0.50702 | 1.2938 | met on the schematic |
 | Wake-up with mismatch, 1.05 V input | at most 2 | 1.2008 | us | ss_cold_low sample 1 | 1.0251 | 1.2008 | met on the schematic |
 | Lowest output from the first enable edge, three conversions | at least 0.75 | 0.83064 | V | ss_cold_low | 0.83064 | 0.89681 | met on the schematic |
 
-Every locked row on the transistors is met at every corner. The model row is
-missed at ff_hot, where the model's wake-up is 41 % longer than the
-transistors' (0.41 against 0.29 us), and met at the other corners (0.7 % at
-tt, 12.3 % at ss_cold and 13.3 % at ss_cold_low). Both stretch rows are
-missed: the wake-up reads 1.06 us at ss_cold_low against 1 us, and PSRR+
-25.7 dB at ss_cold against 30 dB. All three are listed in `signoff/pending`.
+Every locked row is met at every corner, the model row too: the model's
+wake-up differs from the transistors' by 2.5 % at tt, 1.8 % at ss_cold,
+9.0 % at ff_hot and 3.1 % at ss_cold_low. Both stretch rows are missed: the
+wake-up reads 1.06 us at ss_cold_low against 1 us, and PSRR+ 25.7 dB at
+ss_cold against 30 dB. They gate nothing and are listed in `signoff/pending`.
 
-The release run ends as follows:
+The release run ends as follows; the lines marked N/A and the notes of the
+spec item other than the two stretch rows are left out here:
 
 ```
-FAIL  spec         13 of 14 items passed, 175 s
-        fail model_agreement: 40.9553 % (at most 15) at ff_hot; 4 values from 0.7369 to 40.955, 1 outside
-PASS  faults       2 of 2 items passed, 45 s
-SIGNOFF FAIL punch_buffer (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+PASS  lock         2 of 2 items passed, 0 s
+PASS  spec         14 of 14 items passed, 144 s
+        note: stretch row wake_time_stretch, missed on the schematic: 1.056777 us (at most 1) at ss_cold_low; 4 values from 0.28876 to 1.0568, 2 outside
+        note: stretch row psrr_100k, missed on the schematic: 25.69373 dB (at least 30) at ss_cold vcm=1.05; 4 values from 25.694 to 28.857, 4 outside
+PASS  faults       2 of 2 items passed, 37 s
+SIGNOFF PASS punch_buffer: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
-
-So no release is cut. The model row can leave the release bars only as out of
-reach, which only the owner of the specification can mark. Its four recorded
-attempts are in `doc/failures.rst`.
 
 `signoff run --release signoff/pb_core.toml` on the same commit ends in
 SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's, an LVS match, the
@@ -128,7 +126,7 @@ planted layout fault caught, and this row on the extracted core alone.
 ![Wake-up at tt, ss_cold and ff_hot](doc/datasheet_wake.png)
 
 The plot shows the wake-up at tt, ss_cold and ff_hot, transistors and model,
-from the model testbench of the sign-off run on commit be03c53 (`make
+from the model testbench of the sign-off run on commit c431d05 (`make
 datasheet`). OUT is held at VPRE until KICK ends, then rises to the 1.05 V
 input and enters the 1 mV band 0.53 us after the EN edge at tt.
 
