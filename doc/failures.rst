@@ -264,19 +264,20 @@ Model agreement of 41 % at ff_hot
 
   Two more causes were found at the slow corners. The 1 uA one-sided load
   step read M6's gm 5 % high at ss_cold, where M6 carries 9.3 uA and its
-  current is exponential; a central difference of 0.5 uA each way now
-  reads 0.196 mS against 0.206 mS. And the transistors' output stage lags
-  by 2 to 7 degrees from f_u to 5 f_u at ss_cold, as a capacitance from
-  STG1 to OUT does when gm6 is small (M6's gate-drain capacitance gives a
-  zero at gm6/Cgd). The fit now carries ``c_gd``: 1.1 to 1.2 pF at the cold
-  corners, 0.27 pF at tt and 0.12 pF at ff_hot, more than M6's overlap
-  alone at the cold corners, so it also stands for what the three-node
-  model lumps there. The loop fit error at ss_cold fell from 0.042 to
-  0.0096, the phase margins agree within 0.6 degrees, and the row is met:
-  2.5 % at tt, 1.8 % at ss_cold, 9.0 % at ff_hot and 3.1 % at ss_cold_low
-  (``signoff sim`` of the model testbench at each corner before the commit,
-  and the same figures in the sign-off run on commit c431d05). The release fit at ff_hot stays
-  poor, 5.5 mV rms over its 50 ns window: after KICK the model's OUT
-  reaches 1.06 V 3.4 ns before the transistors' and peaks 1.1 mV above
-  theirs (enable runs of the model testbench in that sign-off run).
+  current is exponential; a central difference of 0.5 uA each way now reads
+  0.196 mS against 0.206 mS. And at ss_cold the transistors' OUT lagged the
+  fitted model's by 2 degrees at f_u and 7 degrees at 5 f_u, as a
+  capacitance from STG1 to OUT does when gm6 is small (M6's gate-drain
+  capacitance gives a zero at gm6/Cgd). The fit now carries ``c_gd``: 1.1 to
+  1.2 pF at the cold corners, 0.27 pF at tt and 0.12 pF at ff_hot, more than
+  M6's overlap alone at the cold corners, so it also stands for what the
+  three-node model lumps there. The loop fit error at ss_cold fell from
+  0.042 to 0.0096, the phase margins agree within 0.7 degrees, and the row
+  is met: 2.5 % at tt, 1.8 % at ss_cold, 9.0 % at ff_hot and 3.1 % at
+  ss_cold_low (``signoff sim`` of the model testbench at each corner before
+  the commit, and the same figures in the sign-off run on commit c431d05).
+  The release fit at ff_hot stays poor, 5.5 mV rms over its 50 ns window:
+  after KICK the model's OUT reaches 1.06 V 3.4 ns before the transistors'
+  and peaks 1.1 mV above theirs (enable runs of the model testbench in that
+  sign-off run).
 
