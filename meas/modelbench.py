@@ -256,8 +256,8 @@ def fit_transistors(folder, settings):
     frequency = np.real(loop.scale)
     fitted = modelfit.fit_stages(frequency, loop["first_stage"], loop["open_loop"],
                                  gm6, parameters["cc"], parameters["rz"])
-    parameters.update({name: fitted[name] for name in ("gm1", "c1", "c_out", "g1", "g2",
-                                                       "tau_pair", "c_gate", "c_gd")})
+    stages = {name: fitted[name] for name in modelfit.STAGE_PARAMETERS}
+    parameters.update(stages)
     parameters["ic6"] = sink_final / modelfit.M6_SPECIFIC_CURRENT
     parameters["v_slope"] = modelfit.output_stage(sink_final, gm6, parameters["ic6"])
 
@@ -267,10 +267,8 @@ def fit_transistors(folder, settings):
     parameters["v_offset"] -= parameters["v_balance"] / finite_gain
     parameters["gain_error"] -= 1 / finite_gain
     unity, margin = modelfit.unity_crossing(frequency, loop["loop_gain"])
-    _, model_loop = modelfit.model_nodes(frequency, fitted["gm1"], gm6, fitted["c1"],
-                                         fitted["c_out"], fitted["g1"], fitted["g2"],
-                                         parameters["rz"], parameters["cc"], fitted["tau_pair"],
-                                         fitted["c_gate"], fitted["c_gd"], probe=False)
+    _, model_loop = modelfit.model_nodes(frequency, gm6=gm6, rz=parameters["rz"],
+                                         cc=parameters["cc"], probe=False, **stages)
     model_unity, model_margin = modelfit.unity_crossing(frequency, model_loop)
     loop_figures = {"gm6_ms": gm6 * 1e3, "model_gain_db": 20 * np.log10(finite_gain), "kick_shift_mv": stage_shift * 1e3,
                     "fu_mhz": unity / 1e6, "pm_deg": margin,

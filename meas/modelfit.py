@@ -18,6 +18,10 @@ BAND_BELOW = 1000.0
 BAND_ABOVE = 20.0
 
 
+# Parameters that the loop fit gives, named as model_nodes takes them
+STAGE_PARAMETERS = ("gm1", "c1", "c_out", "g1", "g2", "tau_pair", "c_gate", "c_gd")
+
+
 class FitError(ValueError):
     """A record from which a model parameter cannot be fitted."""
 
@@ -192,7 +196,8 @@ def model_nodes(frequency, gm1, gm6, c1, c_out, g1, g2, rz, cc, tau_pair=0.0, c_
 
 def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, load=LOAD_CAP):
     """Fit the first stage, its pole, both stages' capacitances and output conductances,
-    and the pair's gate capacitance to the STG1 and OUT responses of the loop probe."""
+    the pair's gate capacitance and the STG1 to OUT capacitance to the STG1 and OUT
+    responses of the loop probe, and return them by the names of STAGE_PARAMETERS."""
     frequency = np.asarray(frequency, dtype=float)
     first_stage = np.asarray(first_stage, dtype=complex)
     open_loop = np.asarray(open_loop, dtype=complex)
@@ -201,8 +206,6 @@ def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, load=LOAD_CAP):
     if band.sum() < 10:
         raise FitError("fewer than ten points in the fit band")
     target = np.concatenate([np.log(first_stage[band]), np.log(open_loop[band])])
-    names = ("gm1", "c1", "c_out", "g1", "g2", "tau_pair", "c_gate", "c_gd")
-
     # Start from the Miller estimates, in log space
     start = np.log([2 * np.pi * unity * cc, 3e-12, 1e-12, 1e-6, gm6 / 100,
                     0.05 / unity, 0.1e-12, 0.1e-12])
@@ -210,8 +213,8 @@ def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, load=LOAD_CAP):
     upper = np.log([1e-2, 1e-10, 1e-10, 1e-3, 1e-2, 1e-6, 1e-11, 1e-10])
 
     def residual(values):
-        stage, out = model_nodes(frequency[band], *np.exp(values[:1]), gm6, *np.exp(values[1:5]),
-                                 rz, cc, *np.exp(values[5:]), load=load)
+        stage, out = model_nodes(frequency[band], gm6=gm6, rz=rz, cc=cc, load=load,
+                                 **dict(zip(STAGE_PARAMETERS, np.exp(values))))
         difference = np.log(np.concatenate([stage, out])) - target
 
         # Wrap the phase difference and weigh one radian like one neper
@@ -223,7 +226,7 @@ def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, load=LOAD_CAP):
     at_bound = np.isclose(result.x, lower) | np.isclose(result.x, upper)
     if at_bound.any():
         raise FitError("stage fit ends at a bound of " + ", ".join(
-            name for name, hit in zip(names, at_bound) if hit))
-    fitted = dict(zip(names, np.exp(result.x)))
+            name for name, hit in zip(STAGE_PARAMETERS, at_bound) if hit))
+    fitted = dict(zip(STAGE_PARAMETERS, np.exp(result.x)))
     fitted["fit_rms"] = np.sqrt(np.mean(result.fun ** 2))
     return fitted
