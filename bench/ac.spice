@@ -4,7 +4,7 @@ punch-buffer loop gain, CMRR and PSRR at vcm
 .subckt buffer_split IN OUT INM EN VPRE VDD VSS
 xcore IN INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS pb_core
 xsleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS pb_sleep
-xkick EN KICK BIAS STG1 VDD VSS pb_kick
+xkick EN KICK BIAS BIASR STG1 VDD VSS pb_kick
 .ends buffer_split
 
 * supplies, VDD carries the PSRR stimulus

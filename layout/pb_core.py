@@ -8,11 +8,11 @@ import klayout.db as db
 DEVICES = {
     "M1": ("BIAS", "INM", "CS", 1.2, 10, 4),
     "M2": ("STG1", "INP", "CS", 1.2, 10, 4),
-    "MR1": ("BIASR", "INP", "CSR", 1.2, 10, 4),
+    "MR1": ("BIASR", "INM", "CSR", 1.2, 10, 4),
     "M3": ("BIAS", "BIAS", "VDD", 64, 0.5, 5),
     "M4": ("STG1", "BIAS", "VDD", 64, 0.5, 5),
     "MR3": ("BIASR", "BIASR", "VDD", 64, 0.5, 5),
-    "M8": ("G7", "BIASR", "VDD", 56, 0.5, 4),
+    "M8": ("G7", "BIASR", "VDD", 64, 0.5, 4),
     "M6": ("OUT", "STG1", "VDD", 64, 0.5, 40),
     "M5": ("CS", "BIAS", "TAIL", 0.7, 2, 2),
     "MR5": ("CSR", "BIASR", "TAIL", 0.7, 2, 1),
@@ -20,7 +20,7 @@ DEVICES = {
     "M9": ("G7", "G7", "VSS", 0.517, 2, 1),
 }
 RZ = {"w": 0.35, "segment": 6, "segments": 1}
-CC = {"w": 25, "l": 28, "units": 2}
+CC = {"w": 27.5, "l": 30, "units": 2}
 
 # PMOS fingers of one width in rows of at most so many drain-sharing pairs
 PMOS_FINGER = 8

@@ -82,12 +82,13 @@ XM7h OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.149
 XM7i OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 XM7j OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 
-* bias replica, the first stage at balance with both inputs at INP, half the main units
+* bias replica, the first stage at balance with both inputs at INM, half the main units
+* INM carries the common mode from OUT's low impedance, so the replica draws no channel charge from IN
 * BIASR carries the common mode of BIAS but no differential signal, so M7 needs no gate filter
-XMR1a BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMR1b BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMR1c BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMR1d BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMR1a BIASR INM CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMR1b BIASR INM CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMR1c BIASR INM CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMR1d BIASR INM CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMR3a BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XMR3b BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XMR3c BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -96,20 +97,20 @@ XMR3e BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 p
 * tail copy on the main footer, so both tails see the same TAIL drop
 XMR5 CSR BIASR TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* sink bias, M9 is one unit of M7 and M8 is M6 scaled by 0.0875, so M7 sinks what M6 sources at STG1 = BIAS
-* M8 is a tenth of M6 less 12.5% for the lower drain voltage of M6, in whole 8 um finger pairs
+* sink bias, M9 is one unit of M7 and M8 is a tenth of M6, so M7 sinks what M6 sources at STG1 = BIAS
+* KICK releases STG1 at BIAS, so an exact tenth keeps OUT still at the release; 12.5% less left STG1 6 mV off
 * M9 returns to VSS rather than SINK, so G7 drains to VSS in sleep and M7 starts off when the SINK footer closes
-XM8a G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
-XM8b G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
-XM8c G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
-XM8d G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XM8a G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8b G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8c G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8d G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XM9 G7 G7 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 
 * Miller zero resistor, the width-specific model that extraction of the drawn segment gives, 7.25 kOhm at tt
 XRz STG1 ZERO VSS sky130_fd_pr__res_high_po_0p35 L=6
 
-* Miller capacitor, about 2.8 pF
-XCca ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=28
-XCcb ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=28
+* Miller capacitor, about 3.3 pF, 18% above 2.8 pF for 300 mV steps at ss with low passives without overshoot
+XCca ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=27.5 L=30
+XCcb ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=27.5 L=30
 
 .ends pb_core

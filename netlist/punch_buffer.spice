@@ -9,6 +9,6 @@ xcore IN OUT OUT BIAS BIASR STG1 TAIL SINK VDD VSS pb_core
 xsleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS pb_sleep
 
 * start-up kick
-xkick EN KICK BIAS STG1 VDD VSS pb_kick
+xkick EN KICK BIAS BIASR STG1 VDD VSS pb_kick
 
 .ends punch_buffer

@@ -13,7 +13,7 @@ X210 zero OUT sky130_fd_pr__cap_mim_m3_1
 + l=28 w=25
 C0 OUT STG1 1.1e-13
 .ends
-.subckt pb_kick EN KICK BIAS STG1 VDD VSS
+.subckt pb_kick EN KICK BIAS BIASR STG1 VDD VSS
 XR1 RTOP TIME VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XC1 TIME VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends pb_kick

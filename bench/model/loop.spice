@@ -3,7 +3,7 @@ punch-buffer model fit, loop gain at 1.05 V
 .subckt buffer_split IN OUT INM STG1 EN VPRE VDD VSS
 xcore IN INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS pb_core
 xsleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS pb_sleep
-xkick EN KICK BIAS STG1 VDD VSS pb_kick
+xkick EN KICK BIAS BIASR STG1 VDD VSS pb_kick
 .ends buffer_split
 
 * supplies

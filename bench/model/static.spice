@@ -18,7 +18,7 @@ xcore in out out bias biasr stg1 tailc sinkc vdd 0 pb_core
 vtail tailc tail 0
 vsink sinkc sink 0
 xsleep en kick vpre out bias biasr stg1 tail sink vdd 0 pb_sleep
-xkick en kick bias stg1 vdd 0 pb_kick
+xkick en kick bias biasr stg1 vdd 0 pb_kick
 
 .option reltol=1e-4
 .control
