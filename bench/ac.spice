@@ -9,9 +9,15 @@ xkick EN KICK BIAS STG1 VDD VSS pb_kick
 
 * supplies, VDD carries the PSRR stimulus
 vdd vdd 0 dc {vdd} ac 0
-vpre vpre 0 0.9
 ven enp 0 {vdd}
 ren enp en 200
+
+* VPRE of each follower driven through 1 kOhm with 10 pF, as a system drives it
+vpre_src pre 0 0.9
+rpre pre vpre 1k
+cpre vpre 0 10p
+rpre_open pre cvpre 1k
+cpre_open cvpre 0 10p
 
 * closed follower with Middlebrook probe between OUT and INM
 vsrc src 0 dc {vcm} ac 0
@@ -28,7 +34,7 @@ ccm_out cout 0 4p
 lcm_dc cout cinm 1g
 ccm_ac cinm cinj 1
 vcm_inj cinj 0 dc 0 ac 0
-xopen cin cout cinm en vpre vdd 0 buffer_split
+xopen cin cout cinm en cvpre vdd 0 buffer_split
 
 .control
 set num_threads=1

@@ -8,9 +8,13 @@ punch-buffer three conversions from sleep
 .param ten2={ten1+tawake+tsleep}
 .param ten3={ten2+tawake+tsleep}
 
-* supplies
+* supply
 vdd vdd 0 {vdd}
-vpre vpre 0 0.9
+
+* VPRE driven through 1 kOhm with 10 pF, as a system drives it
+vpre_src pre 0 0.9
+rpre pre vpre 1k
+cpre vpre 0 10p
 
 * sensor steps while the buffer sleeps, 10 ns edges
 vsrc src 0 pwl(0 1.2 {ten2-0.5*tsleep} 1.2 {ten2-0.5*tsleep+10n} 0.9

@@ -3,9 +3,13 @@ punch-buffer input offset, one mismatch sample
 
 * supplies and enable held high
 vdd vdd 0 {vdd}
-vpre vpre 0 0.9
 ven enp 0 {vdd}
 ren enp en 200
+
+* VPRE driven through 1 kOhm with 10 pF, as a system drives it
+vpre_src pre 0 0.9
+rpre pre vpre 1k
+cpre vpre 0 10p
 
 * sensor behind 10 kOhm, ADC load
 vsrc src 0 1.05

@@ -1,9 +1,13 @@
 punch-buffer power-down current
 .include netlist/punch_buffer.spice
 
-* supplies
+* supply
 vdd vdd 0 {vdd}
-vpre vpre 0 0.9
+
+* VPRE driven through 1 kOhm with 10 pF, as a system drives it
+vpre_src pre 0 0.9
+rpre pre vpre 1k
+cpre vpre 0 10p
 
 * sensor behind 10 kOhm, ADC load
 vsrc src 0 1.05

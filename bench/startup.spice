@@ -5,7 +5,11 @@ punch-buffer start-up from a supply ramp, enable high
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ven en_src 0 pwl(0 0 {tramp} {vdd})
 ren en_src en 200
-vpre vpre 0 0.9
+
+* VPRE driven through 1 kOhm with 10 pF, as a system drives it
+vpre_src pre 0 0.9
+rpre pre vpre 1k
+cpre vpre 0 10p
 
 * sensor behind 10 kOhm, ADC load
 vsrc src 0 1.05

@@ -4,9 +4,14 @@ punch-buffer wake-up from sleep
 * input level, overridden by the rows that wake to another level
 .param vin=1.05
 
-* supplies
+* supply
 vdd vdd 0 {vdd}
-vpre vpre 0 0.9
+
+* VPRE driven through 1 kOhm with 10 pF, with an ammeter at the pin
+vpre_src pre 0 0.9
+rpre pre pre_rc 1k
+cpre pre_rc 0 10p
+vpre vpre pre_rc 0
 
 * sensor behind 10 kOhm
 vsrc src 0 {vin}

@@ -95,8 +95,11 @@ def tail_recovery(time, tail, release, final):
     return fraction, max(crossing(time, tail, level, rising=True, after=release) - release, 1e-9)
 
 
-def release_state(time, out, sink, hold, release, load=LOAD_CAP, lead=1e-9):
-    """Return the M6 current and the hold conductance just before KICK ends."""
+def release_state(time, out, sink, hold, release, precharge=PRECHARGE, load=LOAD_CAP, lead=1e-9):
+    """Return the M6 current and the hold conductance just before KICK ends.
+
+    precharge is the VPRE pin's level, a constant or a record over time.
+    """
     instant = release - lead
     out_level = np.interp(instant, time, out)
     slope = np.interp(instant, time, np.gradient(out, time))
@@ -104,7 +107,7 @@ def release_state(time, out, sink, hold, release, load=LOAD_CAP, lead=1e-9):
     source = np.interp(instant, time, sink) + hold_current + load * slope
     if source <= 0:
         raise FitError(f"M6 current at KICK end is {source:.4g} A")
-    lift = out_level - PRECHARGE
+    lift = out_level - np.interp(instant, time, np.broadcast_to(precharge, np.shape(time)))
     if abs(lift) < 1e-4 or hold_current / lift <= 0:
         raise FitError(f"hold switch conductance cannot be read: OUT {lift * 1e3:.4g} mV "
                        f"above VPRE with {hold_current * 1e6:.4g} uA")

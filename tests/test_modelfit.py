@@ -79,6 +79,18 @@ def test_release_state_adds_hold_and_sink():
     assert conductance == pytest.approx(10e-3)
 
 
+def test_release_state_reads_the_pin_level():
+    print("release state: VPRE pin 20 mV up and falling, OUT 5 mV above it at KICK end")
+    time = ramp_record()
+    vpre = modelfit.PRECHARGE + 20e-3 + 40e3 * (499e-9 - time)
+    out = vpre + 5e-3
+    sink = np.full_like(time, 48e-6)
+    hold = np.full_like(time, 50e-6)
+    source, conductance = modelfit.release_state(time, out, sink, hold, 500e-9, vpre)
+    assert source == pytest.approx(98e-6 + modelfit.LOAD_CAP * -40e3)
+    assert conductance == pytest.approx(10e-3)
+
+
 def test_release_state_refuses_an_unreadable_switch():
     print("release state: OUT exactly at VPRE must fail")
     time = ramp_record()

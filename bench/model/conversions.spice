@@ -1,9 +1,13 @@
 punch-buffer model, duty-cycled conversions
 * the fitted model through a schedule of conversions, each from sleep
 
-* supplies
+* supply
 vdd vdd 0 {vdd}
-vpre vpre 0 0.9
+
+* VPRE driven through 1 kOhm with 10 pF, as a system drives it
+vpre_src pre 0 0.9
+rpre pre vpre 1k
+cpre vpre 0 10p
 
 * sensor and enable sources of the schedule, and its stop time tstop
 .include schedule.spice

@@ -3,10 +3,15 @@ punch-buffer model fit, enable transient
 
 * supplies, sensor behind 10 kOhm, ADC load
 vdd vdd 0 {vdd}
-vpre vpre 0 0.9
 vsrc src 0 1.05
 rsrc src in 10k
 cadc out 0 4p
+
+* VPRE driven through 1 kOhm with 10 pF, with an ammeter at the pin
+vpre_src pre 0 0.9
+rpre pre pre_rc 1k
+cpre pre_rc 0 10p
+vpre vpre pre_rc 0
 
 * enable at 100 ns, 2 ns edge through 200 Ohm
 ven enp 0 pwl(0 0 100n 0 102n {vdd})
@@ -22,8 +27,8 @@ vswitch stg1 stg1k 0
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(en) v(kick) v(out) v(stg1) i(vtail) i(vsink) i(vpre) i(vswitch)
+save v(en) v(kick) v(out) v(vpre) v(stg1) i(vtail) i(vsink) i(vpre) i(vswitch)
 tran 0.5n 1.1u 0 1n
-write enable.raw v(en) v(kick) v(out) v(stg1) i(vtail) i(vsink) i(vpre) i(vswitch)
+write enable.raw v(en) v(kick) v(out) v(vpre) v(stg1) i(vtail) i(vsink) i(vpre) i(vswitch)
 .endc
 .end

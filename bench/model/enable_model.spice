@@ -3,10 +3,14 @@ punch-buffer model, enable transient
 
 * supplies, sensor behind 10 kOhm, ADC load
 vdd vdd 0 {vdd}
-vpre vpre 0 0.9
 vsrc src 0 1.05
 rsrc src in 10k
 cadc out 0 4p
+
+* VPRE driven through 1 kOhm with 10 pF, as a system drives it
+vpre_src pre 0 0.9
+rpre pre vpre 1k
+cpre vpre 0 10p
 
 * enable at 100 ns, 2 ns edge through 200 Ohm
 ven enp 0 pwl(0 0 100n 0 102n {vdd})

@@ -8,9 +8,13 @@ xkick EN KICK BIAS STG1 VDD VSS pb_kick
 
 * supplies
 vdd vdd 0 {vdd}
-vpre vpre 0 0.9
 ven enp 0 {vdd}
 ren enp en 200
+
+* VPRE driven through 1 kOhm with 10 pF, as a system drives it
+vpre_src pre 0 0.9
+rpre pre vpre 1k
+cpre vpre 0 10p
 
 * closed follower with Middlebrook probe between OUT and INM
 vsrc src 0 1.05

@@ -3,9 +3,13 @@ punch-buffer model fit, slew of the awake follower
 
 * supplies, ADC load
 vdd vdd 0 {vdd}
-vpre vpre 0 0.9
 ven en 0 {vdd}
 cadc out 0 4p
+
+* VPRE driven through 1 kOhm with 10 pF, as a system drives it
+vpre_src pre 0 0.9
+rpre pre vpre 1k
+cpre vpre 0 10p
 
 * input steps over the whole range behind 10 kOhm, 2 ns edges
 vsrc src 0 pwl(0 0.9 1u 0.9 1.002u 1.2 4u 1.2 4.002u 0.9)

@@ -1,9 +1,13 @@
 punch-buffer model, wake-up from sleep
 * the conditions of the wake testbench, with the fitted model in place of the transistors
 
-* supplies
+* supply
 vdd vdd 0 {vdd}
-vpre vpre 0 0.9
+
+* VPRE driven through 1 kOhm with 10 pF, as a system drives it
+vpre_src pre 0 0.9
+rpre pre vpre 1k
+cpre vpre 0 10p
 
 * sensor behind 10 kOhm
 vsrc src 0 1.05
