@@ -18,6 +18,8 @@ vsrc src 0 {vin}
 rsrc src in 10k
 
 * enable, 2 ns edge through 200 Ohm at 1 us
+* The run starts from the sleep operating point, so OUT rests at VPRE before the edge,
+* as the excursion figure needs. VPRE's 10 ns time constant leaves it settled long before.
 ven enp 0 pwl(0 0 1u 0 1.002u {vdd})
 ren enp en 200
 
@@ -29,11 +31,11 @@ xdut in out en vpre vdd 0 punch_buffer
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(en) v(out) i(vdd) v(xdut.kick) v(xdut.xcore.g7)
+save v(en) v(out) i(vdd) v(xdut.kick) v(xdut.biasr) v(xdut.xcore.g7) i(vpre)
 tran 1n 9u 0 2n
 
-* write settling record
-write wake.raw v(en) v(out)
+* write settling, KICK and VPRE current record
+write wake.raw v(en) v(out) v(xdut.kick) i(vpre)
 
 * measure active current after settling
 meas tran idd_avg avg i(vdd) from=7u to=9u
@@ -45,7 +47,7 @@ meas tran out_min min v(out) from=1u to=9u
 let out_min_v = out_min
 print out_min_v
 
-* compare the M7 gate with its value at the end of the run
+* compare BIASR and the M7 gate with their values at the end of the run
 let half_vdd = vecmax(v(en))/2
 meas tran en_edge when v(en)=$&half_vdd rise=1
 meas tran kick_end when v(xdut.kick)=$&half_vdd fall=1
@@ -53,8 +55,11 @@ let edge_2us = en_edge + 2e-6
 meas tran g7_final avg v(xdut.xcore.g7) from=8.8u to=9u
 meas tran g7_release find v(xdut.xcore.g7) at=$&kick_end
 meas tran g7_2us find v(xdut.xcore.g7) at=$&edge_2us
+meas tran biasr_final avg v(xdut.biasr) from=8.8u to=9u
+meas tran biasr_release find v(xdut.biasr) at=$&kick_end
 let g7_release_mv = (g7_release - g7_final)*1000
 let g7_2us_mv = (g7_2us - g7_final)*1000
-print g7_release_mv g7_2us_mv
+let biasr_release_mv = (biasr_release - biasr_final)*1000
+print g7_release_mv g7_2us_mv biasr_release_mv
 .endc
 .end

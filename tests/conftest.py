@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 EDGE = 1.2e-6
 STOP = 8e-6
+KICK = 0.2e-6
 
 
 def write_raw_file(path, vectors, binary=True, plotname="Transient Analysis", append=False):
@@ -75,6 +76,17 @@ def exponential_record(final, start, tau, step_time=1e-9, edge=EDGE, stop=STOP):
     return time, enable, out
 
 
+def pulse(time, start, width, height, edge=1e-9):
+    """Return a trapezoid of height whose area is height times width."""
+    corners = [start - edge / 2, start + edge / 2, start + width - edge / 2, start + width + edge / 2]
+    return np.interp(time, corners, [0, height, height, 0])
+
+
+def kick_record(time, edge=EDGE, length=KICK, vdd=1.8):
+    """Return KICK, high for length after the enable edge."""
+    return pulse(time, edge, length, vdd)
+
+
 def run_script(name, *arguments, env=None):
     """Run a script of meas/ and return the completed process."""
     environment = dict(os.environ, **(env or {}))
@@ -100,9 +112,13 @@ def run():
 
 @pytest.fixture
 def wake_raw(tmp_path):
-    """Write a good wake record in both formats and return the two paths."""
+    """Write a good wake record in both formats and return the two paths.
+
+    OUT rises inside its band, and VPRE's pin gives 10 uA for 100 ns after the edge (1 pC).
+    """
     time, enable, out = exponential_record(final=1.05, start=0.3, tau=0.2e-6)
-    vectors = {"time": time, "v(en)": enable, "v(out)": out}
+    vectors = {"time": time, "v(en)": enable, "v(out)": out,
+               "v(xdut.kick)": kick_record(time), "i(vpre)": pulse(time, EDGE + 50e-9, 100e-9, 10e-6)}
     return {
         "binary": write_raw_file(tmp_path / "wake.raw", vectors, binary=True),
         "ascii": write_raw_file(tmp_path / "wake_ascii.raw", vectors, binary=False),

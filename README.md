@@ -167,15 +167,20 @@ sign-off runs read its GDS.
 ## Verification
 
 The testbenches are plain ngspice decks in `bench/`. Each feeds IN through
-10 kOhm, drives EN with 2 ns edges through 200 Ohm, holds VPRE at 0.9 V and
-loads OUT with 4 pF. The wake-up time is read from the raw file of the wake
-testbench by `meas/wake.py`. Loop gain and phase margin come from a
+10 kOhm, drives EN with 2 ns edges through 200 Ohm, drives VPRE at 0.9 V
+through 1 kOhm with 10 pF to ground, as a system does, and loads OUT with
+4 pF. Where a testbench reads the VPRE current, a 0 V source is placed on its
+side of the pin. The wake-up time, OUT's excursion and VPRE's charge are read
+from the raw file of the wake testbench by `meas/wake.py`. Each charge figure
+is the largest magnitude that the running integral of the pin current reaches
+over its window, so charge that is drawn and later returned still counts.
+Loop gain and phase margin come from a
 double-injection probe placed between OUT, with its load, and the INM input of
 the core, inside the closed follower.
 
 | Testbench | Measures |
 |---|---|
-| `wake` | wake-up time from the EN edge to the last exit from the 1 mV band at the input `vin`, active supply current, minimum of OUT after the edge, error of G7 at the KICK release and 2 us after the edge |
+| `wake` | wake-up time from the EN edge to the last exit from the 1 mV band at the input `vin`, active supply current, minimum of OUT after the edge, errors of BIASR and G7 at the KICK release and of G7 2 us after the edge, OUT's largest excursion from the KICK release on outside the band from its level before the edge (VPRE) to its final value, and VPRE's charge within 2 us of the edge |
 | `ac` | DC loop gain, unity-gain frequency, phase margin, CMRR at DC and PSRR+ at 100 kHz, at the common mode `vcm` |
 | `offset` | follower output minus input at 1.05 V, one mismatch sample a run |
 | `sleep` | average supply current with EN low, from a transient |
