@@ -6,9 +6,9 @@ import klayout.db as db
 
 # devices: drain, gate, source, W of a unit, L (um), units
 DEVICES = {
-    "M1": ("BIAS", "INM", "CS", 1.2, 10, 4),
-    "M2": ("STG1", "INP", "CS", 1.2, 10, 4),
-    "MR1": ("BIASR", "INP", "CSR", 1.2, 10, 4),
+    "M1": ("BIAS", "INM", "CS", 0.6, 5, 4),
+    "M2": ("STG1", "INP", "CS", 0.6, 5, 4),
+    "MR1": ("BIASR", "INM", "CSR", 0.6, 5, 4),
     "M3": ("BIAS", "BIAS", "VDD", 64, 0.5, 5),
     "M4": ("STG1", "BIAS", "VDD", 64, 0.5, 5),
     "MR3": ("BIASR", "BIASR", "VDD", 64, 0.5, 5),

@@ -2,15 +2,17 @@
 
 .subckt pb_core INP INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS
 
-* input pair, four units a side for a common centroid, 48 um2 a side for offset
-XM1a BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ W/L 0.12 raises Vgs, 6.8 Ut at sf, 1.62 V, -40 C, 1.2 V
-XM1b BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM1c BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM1d BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM2a STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM2b STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM2c STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM2d STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* input pair, four units a side for a common centroid, 12 um2 a side
+* The sensor supplies M2's channel charge at each wake, about 30 fC at this area against 110 fC at 48 um2.
+* Offset pays for the small pair: its sigma is 3.4 mV at tt against 2.7 mV at 48 um2.
+XM1a BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ W/L 0.12 raises Vgs, 7.2 Ut at sf, 1.62 V, -40 C, 1.2 V
+XM1b BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM1c BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM1d BIAS INM CS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM2a STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM2b STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM2c STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM2d STG1 INP CS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * load mirror, L 0.5 for gain, 320 um a side lowers Vsg by about 30 mV at -40 C
 XM3a BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -82,12 +84,13 @@ XM7h OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.149
 XM7i OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 XM7j OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 
-* bias replica, the first stage at balance with both inputs at INP, half the main units
+* bias replica, the first stage at balance with both inputs at INM, half the main units
 * BIASR carries the common mode of BIAS but no differential signal, so M7 needs no gate filter
-XMR1a BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMR1b BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMR1c BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMR1d BIASR INP CSR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* The replica pair is gated from INM, which OUT drives, so its channel charge is not drawn from the sensor.
+XMR1a BIASR INM CSR VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMR1b BIASR INM CSR VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMR1c BIASR INM CSR VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMR1d BIASR INM CSR VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMR3a BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XMR3b BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XMR3c BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
