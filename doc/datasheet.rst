@@ -11,7 +11,7 @@ The first stage is a self-biased differential pair of low-threshold NMOS
 devices whose tail gate is the gate node of the PMOS load mirror, so the stage
 sets its own current. A PMOS common-source stage with a series RC Miller
 network follows. Its sink M7 is biased from a half-size replica of the first
-stage with both inputs at IN. A one-shot start-up kick and the power-down
+stage with both inputs at OUT. A one-shot start-up kick and the power-down
 switches complete the buffer.
 
 Block diagram
@@ -35,7 +35,7 @@ Block diagram
                     │                                      │
       VSS ──────────┴──────────────────────────────────────┘
 
-  replica (IN on both inputs) ── BIASR ── M8 ── G7 ── M9 (diode)    bias of M7
+  replica (OUT on both inputs) ─ BIASR ── M8 ── G7 ── M9 (diode)    bias of M7
   pb_kick:  KICK after EN rises, joins STG1 to BIAS, brief pull-down on BIAS
   pb_sleep: pull-ups on BIAS, BIASR and STG1, footers, OUT held at VPRE
 

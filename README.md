@@ -12,11 +12,13 @@ The first stage is a self-biased differential pair of low-threshold NMOS
 devices. Its tail gate is the gate node of the PMOS load mirror, so the stage
 sets its own current and needs no reference. A PMOS common-source stage with a
 series RC Miller network follows. Its sink M7 mirrors the branch current of a
-half-size replica of the first stage whose inputs are both at IN, so the gate of
-M7 carries no differential signal and needs no filter. A start-up kick and
-power-down switches complete the buffer, and the enable is a pin with no logic
-behind it. Since the buffer contains no logic, it has no logic testbench, no
-reset test in Icarus and no OpenROAD flow.
+half-size replica of the first stage whose inputs are both at OUT, so the gate
+of M7 carries no differential signal and needs no filter. The replica is gated
+from OUT rather than IN, so that its channel charge is not drawn from the sensor
+when the buffer wakes. A start-up kick and power-down switches complete the
+buffer, and the enable is a pin with no logic behind it. Since the buffer
+contains no logic, it has no logic testbench, no reset test in Icarus and no
+OpenROAD flow.
 
 ## Block diagram
 
@@ -37,7 +39,7 @@ reset test in Icarus and no OpenROAD flow.
                     │                                      │
       VSS ──────────┴──────────────────────────────────────┘
 
-  replica (IN on both inputs) ── BIASR ── M8 ── G7 ── M9 (diode)    bias of M7
+  replica (OUT on both inputs) ─ BIASR ── M8 ── G7 ── M9 (diode)    bias of M7
   pb_kick:  KICK after EN rises, joins STG1 to BIAS, brief pull-down on BIAS
   pb_sleep: pull-ups on BIAS, BIASR and STG1, footers, OUT held at VPRE
 ```
@@ -166,12 +168,12 @@ sign-off runs read its GDS.
 
 ## Verification
 
-The testbenches are plain ngspice decks in `bench/`. Each feeds IN through
-10 kOhm, drives EN with 2 ns edges through 200 Ohm, holds VPRE at 0.9 V and
-loads OUT with 4 pF. The wake-up time is read from the raw file of the wake
-testbench by `meas/wake.py`. Loop gain and phase margin come from a
-double-injection probe placed between OUT, with its load, and the INM input of
-the core, inside the closed follower.
+The testbenches are plain ngspice decks in `bench/`. Each drives EN with 2 ns
+edges through 200 Ohm and loads OUT with 4 pF. All but `sensor` feed IN through
+10 kOhm and hold VPRE at 0.9 V from an ideal source. The wake-up time is read
+from the raw file of the wake testbench by `meas/wake.py`. Loop gain and phase
+margin come from a double-injection probe placed between OUT, with its load, and
+the INM input of the core, inside the closed follower.
 
 | Testbench | Measures |
 |---|---|
@@ -180,6 +182,7 @@ the core, inside the closed follower.
 | `offset` | follower output minus input at 1.05 V, one mismatch sample a run |
 | `sleep` | average supply current with EN low, from a transient |
 | `convert` | three conversions at 1.2, 0.9 and 1.05 V, each from sleep, output sampled 2 us after EN, lowest output |
+| `sensor` | five conversions with IN behind 100 kOhm and 10 pF and VPRE behind 1 kOhm and 10 pF, largest running charge through the IN pin over each wake and each sleep entry, sensor node and OUT error at each sampling instant |
 | `startup` | output error 5 us after a supply ramp of `tramp` with EN tied high |
 | `core_ac` | open-loop gain of pb_core alone at `vcm`, closed at DC only, with kit footers and the 4 pF load |
 | `op_follower` | STG1 - BIAS, pair Vds in Ut, OUT - IN and the small-signal values of every device, at 0.9, 1.05 and 1.2 V |
@@ -208,7 +211,7 @@ run folder as `model_card.spice`.
 pb_core is drawn by `layout/pb_core.py`, a klayout.db script run with the
 Python of `$PYTHON_EXE`, which has the klayout module. Every device size and
 unit count is in the table at the top of the script, and the rows are redrawn
-from it. The drawn core measures 187.4 x 60.6 um.
+from it. The drawn core measures 187.4 x 60.2 um.
 
 ![pb_core layout](doc/pb_core_layout.png)
 
