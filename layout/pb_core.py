@@ -20,7 +20,7 @@ DEVICES = {
     "M9": ("G7", "G7", "VSS", 0.517, 2, 1),
 }
 RZ = {"w": 0.35, "segment": 6, "segments": 1}
-CC = {"w": 27.5, "l": 30, "units": 2}
+CC = {"w": 25, "l": 28, "units": 2}
 
 # PMOS fingers of one width in rows of at most so many drain-sharing pairs
 PMOS_FINGER = 8

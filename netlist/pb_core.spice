@@ -111,8 +111,8 @@ XM9 G7 G7 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 
 * Miller zero resistor, the width-specific model that extraction of the drawn segment gives, 7.25 kOhm at tt
 XRz STG1 ZERO VSS sky130_fd_pr__res_high_po_0p35 L=6
 
-* Miller capacitor, about 3.3 pF, 18% above 2.8 pF for 300 mV steps at ss with low passives without overshoot
-XCca ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=27.5 L=30
-XCcb ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=27.5 L=30
+* Miller capacitor, about 2.8 pF
+XCca ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=28
+XCcb ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=28
 
 .ends pb_core

@@ -18,8 +18,8 @@ XR1g T6 T7 VSS sky130_fd_pr__res_high_po_0p35 L=40
 XR1h T7 T8 VSS sky130_fd_pr__res_high_po_0p35 L=40
 XR1i T8 T9 VSS sky130_fd_pr__res_high_po_0p35 L=40
 XR1j T9 TIME VSS sky130_fd_pr__res_high_po_0p35 L=40
-XC1 TIME VSS sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ 1.5 pF, KICK near 320 ns at tt and 245 ns at ss with low passives
-XM4 TIME ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 1.5 pF in a few ns, sets the re-arm time
+XC1 TIME VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 $ 1.9 pF, KICK near 415 ns at tt and 315 ns at ss with low passives
+XM4 TIME ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 1.9 pF in a few ns, sets the re-arm time
 
 * detect the end of the timing ramp
 XM5 TIMEB TIME VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, limits crossbar current on the slow ramp
