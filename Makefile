@@ -102,11 +102,10 @@ corners:
 	for corner in $(CROSS_CORNERS); do \
 	  cross op_follower $$corner; cross ac $$corner; \
 	  cross wake $$corner --samples 0; \
-	  cross sleep $$corner; cross convert $$corner; \
+	  cross sleep $$corner; cross convert $$corner; cross sensor $$corner; \
 	done; \
 	for corner in $(MISMATCH_CORNERS); do \
 	  cross wake $$corner --samples $(MISMATCH_SAMPLES); \
-	  cross wake $$corner --at vin=1.2 --samples $(MISMATCH_SAMPLES); \
 	done
 	$(PYTHON) -m meas.crossrecord $(CROSSINGS) build/corners.log doc/crossings.rst \
 	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git describe --always --dirty)"

@@ -33,11 +33,14 @@ COLUMNS = {
                     ("stg1_minus_bias_mv", "STG1 - BIAS (mV)"), ("supply_ua", "supply (uA)")],
     "ac": [("gain_db", "gain (dB)"), ("pm_deg", "PM (deg)"), ("fu_mhz", "f_u (MHz)"),
            ("cmrr_db", "CMRR (dB)"), ("psrr_100k_db", "PSRR+ 100 kHz (dB)")],
-    "wake": [("wake_us", "wake (us)"), ("out_min_v", "OUT min (V)"),
-             ("g7_release_mv", "G7 at release (mV)"), ("g7_2us_mv", "G7 at 2 us (mV)"),
-             ("idd_ua", "supply (uA)")],
+    "wake": [("wake_us", "wake (us)"), ("excursion_mv", "excursion (mV)"),
+             ("vpre_charge_pc", "VPRE charge (pC)"), ("out_min_v", "OUT min (V)"),
+             ("biasr_release_mv", "BIASR at release (mV)"),
+             ("g7_release_mv", "G7 at release (mV)"), ("idd_ua", "supply (uA)")],
     "sleep": [("ipd_na", "sleep current (nA)")],
     "convert": [("error_mv", "worst error (mV)")],
+    "sensor": [("in_charge_fc", "IN charge (fC)"), ("node_error_mv", "node error (mV)"),
+               ("out_error_mv", "OUT error (mV)")],
 }
 TITLES = {
     "op_follower": "Follower operating point, IN from 0.9 to 1.2 V",
@@ -45,6 +48,7 @@ TITLES = {
     "wake": "Wake-up",
     "sleep": "Power-down current",
     "convert": "Three conversions",
+    "sensor": "Sensor node behind 100 kOhm",
 }
 
 
