@@ -55,19 +55,20 @@ the table gives the circuit as it now stands.
        dips far below VPRE, and at the ss_cold tail current the wake-up
        takes 1.2 to 2.6 us.
      - serious
-     - A KICK of about 200 ns joins STG1 to BIAS and holds OUT at VPRE,
-       while M7 is biased from a replica of the first stage that starts by
-       itself, so M6, M7 and Cc start near their operating values.
+     - A KICK of about 415 ns at tt joins STG1 and the replica node BIASR
+       to BIAS and holds OUT at VPRE, so M6, M7 and Cc start near their
+       operating values.
      - wake_time and function at every corner, the minimum of OUT printed
-       by the wake testbench, and the 0.9 V conversion as the zero-step
-       case.
+       by the wake testbench, and the wake testbench with IN at 0.9 V,
+       which is the zero-step case (row 20).
    * - 5
      - M7's gate on BIAS feeds part of the differential signal to OUT with
        the wrong sign, and Rz sized at tt puts the zero in the right
        half-plane at ss_cold. The phase margin is about 43 degrees there.
      - serious
      - M7 is biased from a replica of the first stage whose inputs are
-       both at IN, so its gate carries no differential signal. Rz is at
+       both at one node (IN at first, INM now, row 21), so its gate carries
+       no differential signal. Rz is at
        least 1.5/gm6 at ss_cold, and the pole of Rz with C1 is checked at
        ff_hot.
      - phase_margin at every corner and common mode.
@@ -149,9 +150,9 @@ runs. The cases below were found that way and fixed in the second cut.
        samples read 2.1 us.
      - serious
      - M7 is biased by a diode mirror from a half-size replica of the
-       first stage with both inputs at IN. The replica starts by itself and
-       settles with its own node time constant, so M7's gate keeps no slow
-       memory. Rf, Cf and BIAS7 are gone.
+       first stage with both inputs at one node (INM since row 21). The
+       replica settles with its own node time constant, so M7's gate keeps
+       no slow memory. Rf, Cf and BIAS7 are gone.
      - wake_time at four corners, wake_time_mismatch (10 samples at
        ss_cold_low), the G7 error at 2 us printed by the wake testbench,
        and the crossing record with 20 samples at two slow corners.
@@ -206,9 +207,109 @@ runs. The cases below were found that way and fixed in the second cut.
      - moderate
      - The replica has no differential input, so the slew does not reach
        M7's gate.
-     - wake_time_high_input at every corner.
+     - wake_time at 0.9, 1.05 and 1.2 V at every corner.
    * - 19
      - Three pair units a side have no common centroid in rows.
      - moderate
      - Four units a side, ABBA over BAAB, with a dummy at each row end.
      - The layout script and the offset row on the extracted core.
+
+A review of the second cut, with the core extracted, measured the wake-up
+with IN at 0.9 V and the charge drawn from IN and from VPRE behind real
+source impedances. A second reading of the requirements that it set gave
+rows 25 to 29.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - KICK brought BIAS and STG1 to their levels but not BIASR and G7,
+       which sleep pulls to VDD and VSS. At the release G7 was 618 mV low
+       at ss_cold_low, so M7 was off while M6 conducted. With IN equal to
+       VPRE, OUT swung about 160 mV at ff_hot and the wake-up took 1.32 us
+       at ss_cold_low. The 0.9 V conversion of the convert testbench is
+       not a zero step, because it follows a 20 ns sleep from 1.2 V.
+     - serious
+     - KICK joins BIASR to BIAS, its pull-down stops short of the loop's
+       level at every corner, M8 is an exact tenth of M6 so that STG1 is
+       released at its level, and KICK lasts about 415 ns at tt.
+     - the locked wake rows at 0.9, 1.05 and 1.2 V, wake_excursion at
+       every corner and input, the BIASR and G7 errors at the release
+       printed by the wake testbench, and the planted fault
+       ``kick_no_replica``.
+   * - 21
+     - Every wake drew 0.10 to 0.23 pC from IN, the channel charge of M2
+       and the replica pair when the TAIL footer closes. Behind 100 kOhm
+       with 10 pF, OUT was 1.5 to 3.2 mV low at the sampling instant.
+     - serious
+     - The replica pair is gated from INM, which OUT drives, and the pair
+       units are 0.6/5 at the same W/L, so M2 alone draws 23 to 33 fC.
+       Offset pays: 3.1 mV sigma against 2.7 mV.
+     - input_charge and sensor_error on the sensor testbench, offset_sigma,
+       and the follower operating-point run.
+   * - 22
+     - The hold gate passed M6's current into VPRE during KICK, up to 20 pC
+       a wake at ff_hot, and every testbench drove VPRE from an ideal
+       source.
+     - serious
+     - Every testbench drives VPRE through 1 kOhm with 10 pF. M7 sinks
+       M6's current during KICK, because its bias rides the kick.
+     - vpre_charge on the wake testbench at every corner and input, and
+       the VPRE testbench.
+   * - 23
+     - The README said that every layout row has a dummy at each end, but
+       the row of M5, MR5, M7 and M9 has none.
+     - minor
+     - The README now says how that row is drawn.
+     - the layout script read against the README, and LVS.
+   * - 24
+     - The locked wake and gain rows read only 1.05 V, while the sensor
+       range is 0.9 to 1.2 V.
+     - moderate
+     - The locked rows now run at 0.9, 1.05 and 1.2 V.
+     - wake_time, dc_gain and both stretch rows.
+   * - 25
+     - The Miller capacitor sets a floor under VPRE's charge: KICK pulls
+       STG1 from VDD to BIAS while OUT is held, so Cc (VDD - BIAS) comes
+       from VPRE.
+     - serious
+     - The VPRE row is 4 pC, and the dip of OUT while KICK lasts stays
+       under output_dip. Keeping Cc's charge across sleep is the way below
+       1 pC and is not built.
+     - vpre_charge and output_dip.
+   * - 26
+     - The macro joins INM to OUT and is extracted flat, while the ac and
+       model testbenches need the leaves.
+     - serious
+     - The configuration of the whole buffer keeps the leaves listed, and
+       the macro gets its own configuration with the locked wake row.
+     - ``signoff/pb_macro.toml``, whose row is pending until the macro is
+       drawn.
+   * - 27
+     - At sleep entry (4 pF + Cc)(OUT - VPRE) + Cc (VDD - BIAS) goes back
+       into VPRE, and behind 1 kOhm with 10 pF OUT cannot return to VPRE
+       within the 20 ns minimum EN-low time.
+     - serious
+     - The excursion row applies after a sleep long enough for OUT to rest
+       at VPRE, and the datasheet gives the sleep that OUT needs.
+     - the function rows (20 ns sleeps), and the VPRE testbench.
+   * - 28
+     - Most of the IN charge is steady channel charge, and holding CS in
+       sleep would make the pair conduct against the power-down row.
+     - serious
+     - The replica is gated from INM and the pair is smaller; CS is not
+       held.
+     - input_charge, offset_sigma and sleep_current.
+   * - 29
+     - A signed net charge lets a row pass on its sign, or on charge drawn
+       and returned.
+     - serious
+     - Every charge figure is the largest magnitude of the running
+       integral over its window.
+     - the wake, sensor and VPRE testbenches.

@@ -281,3 +281,160 @@ Model agreement of 41 % at ff_hot
   and peaks 1.1 mV above theirs (enable runs of the model testbench in that
   sign-off run).
 
+
+G7 618 mV below its level at the end of KICK at ss_cold_low
+  Sleep pulls BIASR to VDD, and KICK brought down BIAS and STG1 but not
+  the replica. BIASR came down only through the replica pair's own current,
+  in about 150 ns, and G7 then charged through M8, so at the release M7 was
+  off while M6 conducted. With no input step OUT swung up to 160 mV at
+  ff_hot, and the wake-up took 1.32 us at ss_cold_low with IN at 0.9 V.
+  KICK now joins BIASR to BIAS through a small switch pair (XM17, XM18),
+  so the replica rides the kick. Without those switches OUT still leaves
+  the band by 97 mV at ss_cold_low with IN at 0.9 V, which the planted
+  fault ``kick_no_replica`` shows.
+
+Pull-down acting through the whole of KICK at tt and ff_hot
+  With BIASR joined, BIAS ended KICK 45 to 73 mV below its level at tt and
+  ff_hot and G7 up to 330 mV above its own (hand runs of the wake
+  conditions, schematic core). The copy that stops the pull-down (XM19 of
+  48 um against XM20 of 0.42/6) balanced below the loop's level at those
+  corners, because the real tail runs in triode and carries less than its
+  saturated copy. The pull-down and the loop took turns for the whole of
+  KICK. Widening XM19 to 96, 192 and 384 um left BIAS -31, -9 and +2 mV off
+  at ff_hot. The copy is now XM19 of 96 um against XM20 of 0.42/20, which
+  balances 15 to 70 mV above the loop's level at every corner and input, so
+  the pull-down acts once and the loop makes the last approach.
+
+OUT jumping 17 to 25 mV at the release with no input step
+  M8 was a tenth of M6 less 12.5 %, so M7 sank less than M6 at STG1 = BIAS
+  and STG1 sat 4 to 7 mV above BIAS when settled. KICK releases STG1 at
+  BIAS, so M6 then drove about 15 % too much. M8 is now an exact tenth of M6
+  (four fingers of 64 um), and the excursion with IN at 0.9 V fell from 25
+  to 7 mV at ff_hot and from 18 to 4 mV at tt (hand runs, schematic core).
+
+BIASR moved 7 mV by the charge of its KICK switches
+  The BIASR switches were first drawn as wide as the STG1 switches (16 um).
+  Their channel charge at the KICK edge landed on BIASR's 2.5 pF, and G7
+  amplifies a BIASR error about five times at ff_hot. They are now 1 um wide,
+  which still brings BIASR down with BIAS.
+
+Charge of 0.2 pC drawn from IN at every wake
+  When the TAIL footer closes, the channel charge of the IN-gated devices
+  comes from the sensor: about 110 fC for M2 at 48 um2 and as much for the
+  replica pair. The replica pair is now gated from INM, which OUT drives,
+  and the pair units are 0.6/5 instead of 1.2/10, at the same W/L, so the
+  pair's drain headroom is kept. Worst charge per window and node error on
+  the sensor testbench (schematic hand runs):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Pair unit (W/L um), replica gate
+       - Charge, tt / ss_cold / ff_hot / ss_cold_low (fC)
+       - Node error (mV)
+       - Offset sigma (mV)
+       - Result
+     * - 1.2/10, IN
+       - 224 at tt
+       - 2.58
+       - 2.11
+       - both rows missed
+     * - 1.2/10, INM
+       - 116 at tt
+       - 1.26
+       - 2.11
+       - both rows missed
+     * - 0.6/5, INM
+       - 28.9 / 26.1 / 30.6 / 26.1
+       - 0.37
+       - 2.91
+       - kept
+     * - 0.54/4.5, INM
+       - 23.2 / 20.9 / 24.6 / 20.9
+       - 0.30
+       - 3.12
+       - met, less offset margin
+     * - 0.48/4, INM
+       - 18.1 / 16.3 / 19.2 / 16.3
+       - 0.23
+       - 3.40
+       - met, less offset margin
+     * - 0.42/3.5, INM
+       - 13.6 at tt
+       - 0.15
+       - 3.76
+       - offset too close to 4 mV
+
+  The offset column is a hand run of 30 samples. The sign-off offset row
+  reads 3.09 mV with the kept sizes.
+
+Overshoot of 24 to 28 mV after a 300 mV step at ss_cold_low
+  With the replica on INM, the 48 um2 pair and Cc at 2.8 pF, OUT overshot
+  its final value by 24 to 28 mV after the step from VPRE to 1.2 V at
+  ss_cold_low (hand runs, schematic core), above the 20 mV excursion limit.
+  Cc of 3.1 and 3.3 pF gave 17.0 and 13.7 mV. With the smaller pair the
+  phase margin there rose to 63.5 degrees at 2.8 pF and the overshoot fell
+  to 12.4 mV, so Cc is back at 2.8 pF, where the wake-up is also shorter.
+
+OUT lifted 90 mV above VPRE during KICK at ss_cold_low
+  The pull-down takes BIAS and the joined STG1 about 120 mV below the loop's
+  level before its copy, about 20 ns late at ss_cold, stops it. M6 then
+  conducts far above its bias, and the hold gate and VPRE's 1 kOhm let OUT
+  rise about 90 mV. With the 1.5 pF timer, KICK lasted only 245 ns at
+  ss_cold_low (low passives), and OUT was still 7 mV above VPRE at the
+  release. The replica, which follows OUT, was 9.7 mV low, G7 21 mV high,
+  and the excursion 18.8 mV on the extracted core. Attempts (hand runs of
+  the wake conditions on the extracted core unless marked):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change
+       - Excursion at ss_cold_low (mV)
+       - Other effect
+     * - XM19 of 144 um
+       - 18.3
+       -
+     * - XM19 of 192 um
+       - 18.3
+       -
+     * - hold gate devices of 80 um
+       - 12.7
+       - 7 to 10 mV at tt and ff_hot from the larger release charge
+     * - pull-down XM25 at L = 1 um, timer 1.24 pF (schematic core)
+       - 36.4
+       - the slower pull-down leaves BIAS 24 mV low
+     * - timer 1.24 pF (schematic core)
+       - 15.4
+       - wake-up at most 0.98 us, BIASR 9 mV low
+     * - timer 1.9 pF
+       - 7.1 with IN at 0.9 V, 11.8 at 1.2 V
+       - kept, wake-up up to 1.30 us at ss_cold
+     * - timer 2.45 pF
+       - 4.0 with IN at 0.9 V, 12.0 at 1.2 V
+       - VPRE charge 3.5 pC at ff_hot, wake-up 1.43 us
+
+  The timer capacitor is now 1.9 pF, and KICK lasts about 315 ns at
+  ss_cold_low and 415 ns at tt.
+
+BIASR and G7 at the release, a few millivolts only where KICK is long (unmet target)
+  With IN at 0.9 V, BIASR ends KICK within 0.5 mV of its level at tt and
+  ff_hot and G7 within 3 mV, but at ss_cold_low BIASR is 5 mV low and G7
+  12 mV high, and over 30 mismatch samples BIASR is 2.2 to 7.8 mV low and
+  G7 6 to 17 mV high (wake testbench, ``signoff sim`` on commit 6b20c5b).
+  The joined node carries M6's 10 pF gate at 1.5 uA a branch, so its time
+  constant at the slow cold corner is about 100 ns, and G7 moves about
+  2.5 times BIASR. The three timer sizes above are the attempts: 1.5 pF
+  gave G7 +21 mV at ss_cold_low, 1.9 pF +12 mV, and 2.45 pF +5 mV at the
+  cost of VPRE's charge and the wake-up. With IN at 1.05 and 1.2 V the
+  figures include the common-mode shift that the replica, gated from OUT,
+  makes as OUT slews, up to 23 mV on BIASR at ff_hot.
+
+Wake-up of 1.0 to 1.3 us at the slow cold corners against the 1 us stretch row (unmet)
+  The longer KICK that the release needs costs the stretch row. The
+  worst wake-up was 0.98 us with the 1.24 pF timer (schematic core, but
+  excursion 15.4 mV and BIASR 9 mV low at ss_cold_low), 1.19 us with
+  1.5 pF and 1.30 us with 1.9 pF (extracted core, ss_cold with IN at
+  1.2 V). The replica, now gated from OUT, also moves M7's bias while OUT
+  slews, which adds a slow part to the settling: 0.91 us at tt with IN at
+  1.05 V against 0.53 us before.

@@ -280,7 +280,7 @@ def mims(x, y):
     return height
 
 
-# small devices as finger rows of their units, replica row and input pair rows, bottom up, with a substrate tap below each
+# small devices as finger rows of their units with a dummy at each end, replica row and input pair rows, bottom up, with a substrate tap below each
 small = ["M5", "MR5", "M7", "M9"]
 below = list(dict.fromkeys(net for name in small for net in (DEVICES[name][0], DEVICES[name][2])))
 above = list(dict.fromkeys(DEVICES[name][1] for name in small))
@@ -290,7 +290,9 @@ small_rows, x = [], 0
 for name in small:
     drain, gate, source, w, l, units = DEVICES[name]
     strips = [source if k % 2 else drain for k in range(units + 1)]
-    small_rows.append(finger_row(x, y0, w, l, strips, [(gate, "top")] * units, False, True))
+    strips = [strips[0]] + strips + [strips[-1]]
+    gates = [(None, None)] + [(gate, "top")] * units + [(None, None)]
+    small_rows.append(finger_row(x, y0, w, l, strips, gates, False, True))
     x = small_rows[-1]["x1"] + 1.5
 y1 = max(row["y1"] for row in small_rows)
 bands = [(small_rows, below, above, y0, y1)]
