@@ -31,11 +31,11 @@ xdut in out en vpre vdd 0 punch_buffer
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(en) v(out) i(vdd) v(xdut.kick) v(xdut.biasr) v(xdut.xcore.g7) i(vpre)
+save v(en) v(out) v(in) v(vpre) i(vdd) v(xdut.kick) v(xdut.biasr) v(xdut.xcore.g7) i(vpre)
 tran 1n 9u 0 2n
 
-* write settling, KICK and VPRE current record
-write wake.raw v(en) v(out) v(xdut.kick) i(vpre)
+* write settling, KICK, pin and VPRE current record
+write wake.raw v(en) v(out) v(xdut.kick) i(vpre) v(in) v(vpre)
 
 * measure active current after settling
 meas tran idd_avg avg i(vdd) from=7u to=9u

@@ -34,6 +34,7 @@ LOOP_VCM = "1.05"
 PNG_BUDGET = 60_000
 DPI = 100
 PALETTE = 64
+PIN_SIGNALS = ("v(en)", "v(out)", "v(in)", "v(vpre)")
 
 AC_FOLDER = re.compile(r"^(?P<corner>.+)_vcm_(?P<vcm>[0-9.]+)$")
 OFFSET_FOLDER = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
@@ -306,6 +307,22 @@ def wake_records(run, corners, model):
     return records
 
 
+def slowest_wake(run):
+    """Return where the wake_time row is slowest, and OUT, IN and VPRE of that run."""
+    row = run.configuration.rows.get("wake_time")
+    if row is None or not row.values:
+        raise DatasheetError(f"{run.folder}: values.csv has no wake_time value")
+    where, corner, _, _ = max(row.values, key=lambda value: value[2])
+    point = where[len(corner):].strip()
+    name = corner + (f"_{point.replace('=', '_')}" if point else "")
+    path = run.folder / "spec" / "wake" / name / "wake.raw"
+    try:
+        plot = rawfile.read_raw(path, PIN_SIGNALS)
+    except rawfile.RawError as error:
+        raise DatasheetError(str(error)) from None
+    return where, plot.scale, [plot[signal] for signal in PIN_SIGNALS]
+
+
 # Tables
 
 def shown(value):
@@ -412,6 +429,26 @@ def draw_wake(records):
     return png(figure)
 
 
+def draw_pins(where, time, signals):
+    enable, out, vin, vpre = signals
+    _, edge, _ = wake.measure(time, enable, out)
+    figure, axis = plt.subplots(figsize=(6.4, 2.8))
+    shifted = (time - edge) * 1e6
+    for trace, label, colour in ((out, "OUT", "tab:blue"), (vin, "IN pin", "tab:green"),
+                                 (vpre, "VPRE pin", "tab:red")):
+        axis.plot(shifted, trace, linewidth=1, color=colour, label=label)
+    axis.set_xlim(-0.2, 2.5)
+    axis.set_xlabel("time from the EN edge (us)", fontsize=8)
+    axis.set_ylabel("voltage (V)", fontsize=8)
+    axis.set_title(f"One wake-up at {where}, IN behind 10 kOhm, VPRE behind 1 kOhm with 10 pF",
+                   fontsize=9)
+    axis.legend(fontsize=7, loc="center right")
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=8)
+    figure.tight_layout()
+    return png(figure)
+
+
 def draw_loop(curves):
     figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2))
     for corner, (frequency, loop_db, loop_deg) in curves.items():
@@ -471,13 +508,14 @@ def limit_value(row):
 
 FIGURES = {
     "wake": "Wake-up at tt, ss_cold and ff_hot",
+    "pins": "OUT, IN and VPRE over the slowest wake-up of the wake testbench",
     "loop": f"Loop gain and phase of the closed follower at vcm {LOOP_VCM} V",
     "offset": "Input offset over the mismatch samples",
     "common_mode": "DC loop gain and CMRR against input common mode",
 }
 
 
-def render_figures(run, commit, command, model):
+def render_figures(run, commit, command, model, slowest):
     config = run.configuration.path
     origin = f"From ``signoff run {config}`` at commit {commit}, drawn by ``{command}``."
     notes = {
@@ -485,6 +523,8 @@ def render_figures(run, commit, command, model):
                  "model (dashed)." if model else
                  "OUT after the enable edge with the transistors alone, because the model "
                  "testbench has not run."),
+        "pins": (f"The wake testbench at {slowest}. OUT dips while KICK holds it and Cc "
+                 "recharges, and IN moves by the charge that the input pair draws."),
         "loop": "The Middlebrook probe of the ac testbench, with the 4 pF load.",
         "offset": "Follower output minus input at 1.05 V, one run a sample.",
         "common_mode": "Each common mode of the ac testbench, the row limits dashed.",
@@ -542,6 +582,7 @@ def main(argv=None):
         print(f"datasheet.py: {core_run.folder}: {len(core_run.configuration.rows)} rows, "
               f"SIGNOFF {core_run.verdict}", file=sys.stderr)
         records = wake_records(main_run, CORNERS, model)
+        slowest, time, signals = slowest_wake(main_run)
         curves = loop_curves(main_run, CORNERS)
         corner, samples, sigma = offset_samples(main_run)
         points = common_mode_points(main_run, CORNERS)
@@ -554,8 +595,9 @@ def main(argv=None):
             "datasheet_tables.rst": render_tables([main_run, core_run], arguments.date, commit,
                                                   arguments.command).encode(),
             "datasheet_figures.rst": render_figures(main_run, commit, arguments.command,
-                                                    model).encode(),
+                                                    model, slowest).encode(),
             "datasheet_wake.png": draw_wake(records),
+            "datasheet_pins.png": draw_pins(slowest, time, signals),
             "datasheet_loop.png": draw_loop(curves),
             "datasheet_offset.png": draw_offset(corner, samples, sigma, limit_value(offset_row)),
             "datasheet_common_mode.png": draw_common_mode(points, limit_value(gain_row),

@@ -165,9 +165,12 @@ CORE_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status
 """
 
 
-def wake_vectors(record, tau):
+def wake_vectors(record, tau, pins=False):
     time, enable, out = record(final=1.05, start=0.9, tau=tau)
-    return {"time": time, "v(en)": enable, "v(out)": out}
+    vectors = {"time": time, "v(en)": enable, "v(out)": out}
+    if pins:
+        vectors.update({"v(in)": np.full_like(time, 1.05), "v(vpre)": np.full_like(time, 0.9)})
+    return vectors
 
 
 @pytest.fixture
@@ -202,7 +205,7 @@ def runs(tmp_path, write_raw, record):
         write_raw(model / "wake_transistor.raw", wake_vectors(record, 0.2e-6))
         write_raw(model / "wake_model.raw", wake_vectors(record, 0.22e-6))
         (spec / "wake" / corner).mkdir(parents=True)
-        write_raw(spec / "wake" / corner / "wake.raw", wake_vectors(record, 0.2e-6))
+        write_raw(spec / "wake" / corner / "wake.raw", wake_vectors(record, 0.2e-6, pins=True))
     for sample, offset in enumerate(OFFSETS, 1):
         folder = spec / "offset" / f"tt_sample_{sample}"
         folder.mkdir(parents=True)
@@ -223,7 +226,8 @@ def runs(tmp_path, write_raw, record):
 
 
 OUTPUTS = ("datasheet_tables.rst", "datasheet_figures.rst", "datasheet_wake.png",
-           "datasheet_loop.png", "datasheet_offset.png", "datasheet_common_mode.png")
+           "datasheet_pins.png", "datasheet_loop.png", "datasheet_offset.png",
+           "datasheet_common_mode.png")
 
 
 def table_rows(text):
@@ -267,8 +271,9 @@ def test_datasheet(runs, run):
     assert rows["Offset sigma"][0][3] == f"{sigma():.5g}"
 
     figures = (runs["doc"] / "datasheet_figures.rst").read_text()
-    assert figures.count("at commit 1a2b3c4") == 4
+    assert figures.count("at commit 1a2b3c4") == 5
     assert "behavioural model (dashed)" in figures
+    assert "The wake testbench at ss_cold." in figures
 
 
 def test_without_model(runs, run):
@@ -336,6 +341,19 @@ def test_missing_raw(runs, run, name):
         path = runs["main"] / "spec" / "model" / "ff_hot" / name
     path.unlink()
     check_refused(run("datasheet.py", *runs["arguments"]), runs, f"{name}: no such file")
+
+
+def test_slowest_wake_without_vpre(runs, run, write_raw, record):
+    print("pins figure: the slowest wake run wrote no VPRE, which must fail")
+    write_raw(runs["main"] / "spec" / "wake" / "ss_cold" / "wake.raw", wake_vectors(record, 0.2e-6))
+    check_refused(run("datasheet.py", *runs["arguments"]), runs, "v(in)")
+
+
+def test_slowest_wake_is_read_from_its_own_folder(runs, run, write_raw, record):
+    print("pins figure: the fastest corner's record is broken, the slowest is read")
+    write_raw(runs["main"] / "spec" / "wake" / "ff_hot" / "wake.raw", wake_vectors(record, 0.2e-6))
+    result = run("datasheet.py", *runs["arguments"])
+    assert result.returncode == 0, result.stderr
 
 
 def test_offset_samples_disagree(runs, run):
