@@ -40,7 +40,7 @@ OpenROAD flow.
       VSS ──────────┴──────────────────────────────────────┘
 
   replica (OUT on both inputs) ─ BIASR ── M8 ── G7 ── M9 (diode)    bias of M7
-  pb_kick:  KICK after EN rises, joins STG1 to BIAS, brief pull-down on BIAS
+  pb_kick:  KICK after EN rises, joins STG1 and BIASR to BIAS, brief pull-down on BIAS
   pb_sleep: pull-ups on BIAS, BIASR and STG1, footers, OUT held at VPRE
 ```
 
@@ -49,23 +49,25 @@ OpenROAD flow.
 | `punch_buffer` | `netlist/punch_buffer.spice` | top level, wiring only |
 | `pb_core` | `netlist/pb_core.spice` | pair, mirror, tail, output stage, bias replica and M7 mirror, Miller network |
 | `pb_sleep` | `netlist/pb_sleep.spice` | enable inverters, pull-ups, footers, output hold |
-| `pb_kick` | `netlist/pb_kick.spice` | one-shot KICK, STG1 to BIAS switch, BIAS pull-down |
+| `pb_kick` | `netlist/pb_kick.spice` | one-shot KICK, STG1 and BIASR to BIAS switches, BIAS pull-down |
 
 ## Pins
 
 | Pin | Direction | Range | Note |
 |---|---|---|---|
-| IN | input | 0.9 to 1.2 V | sensor node, source impedance up to 10 kOhm |
+| IN | input | 0.9 to 1.2 V | sensor node; at most 50 fC drawn over a wake or a sleep entry |
 | OUT | output | 0.9 to 1.2 V | 4 pF ADC sampling capacitance, held at VPRE while EN is low |
 | EN | input | 0 or VDD | active high, CMOS levels, edges of a few ns |
-| VPRE | input | 0.9 V | precharge level, driven by the system |
+| VPRE | input | 0.9 V | precharge level, driven through up to 1 kOhm with 10 pF; see the datasheet for its charge |
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 
 EN must stay low for at least 20 ns between conversions, so that the KICK
 timing capacitor is emptied and the next wake-up gets a full KICK. The convert
-testbench sleeps for exactly 20 ns between its conversions. The hold switch
-is weak at the slow cold corners, so after so short a sleep OUT starts the
-next wake-up above VPRE there (see the datasheet).
+testbench sleeps for exactly 20 ns between its conversions. After EN falls,
+OUT needs up to 0.8 us behind the VPRE drive above to return within 1 mV of
+VPRE, so after a shorter sleep the next wake-up starts above VPRE. The
+function rows hold after 20 ns sleeps, but the excursion row is judged after
+a long sleep (see the datasheet).
 
 ## Results
 
@@ -187,6 +189,7 @@ OUT, with its load, and the INM input of the core, inside the closed follower.
 | `offset` | follower output minus input at 1.05 V, one mismatch sample a run |
 | `sleep` | average supply current with EN low, from a transient |
 | `convert` | three conversions at 1.2, 0.9 and 1.05 V, each from sleep, output sampled 2 us after EN, lowest output |
+| `vpre` | one conversion at 1.2 V, largest running charge through the VPRE pin over the wake and over the sleep entry, peak VPRE current, and the time that OUT needs after EN falls to return within 1 mV of VPRE |
 | `sensor` | five conversions with IN behind 100 kOhm and 10 pF and VPRE behind 1 kOhm and 10 pF, largest running charge through the IN pin over each wake and each sleep entry, sensor node and OUT error at each sampling instant |
 | `startup` | output error 5 us after a supply ramp of `tramp` with EN tied high |
 | `core_ac` | open-loop gain of pb_core alone at `vcm`, closed at DC only, with kit footers and the 4 pF load |
@@ -225,8 +228,9 @@ M1 M2 M2 M1 over M2 M1 M1 M2, with the four units of the replica pair MR1 in a
 third row. The PMOS devices share one finger width of 8 um and the mirror
 length, in one N-well tied to VDD. M3 and M4 are interdigitated in one row with
 MR3 and M8 beside them, and M6 fills the two rows above. M5, MR5, M7 and M9 are
-placed in the bottom row, M7 as ten fingers of M9's width so that the sink
-mirror keeps its ratio. Every row has a dummy at each end, whose gate and
+placed in the bottom row, each as its own short row of fingers, M7 as ten
+fingers of M9's width so that the sink mirror keeps its ratio. Every row,
+these four included, has a dummy at each end, whose gate and
 strips are tied to the net at the row end, so it carries no current and LVS
 drops it. The substrate is tapped to VSS alone. Each net runs in metal 2 to a
 metal 3 trunk right of the rows, and the ports are labelled on their trunks.
@@ -242,12 +246,16 @@ be two instances in the netlist as well.
 
 `signoff run signoff/pb_core.toml` checks the layout with both DRC decks, LVS,
 the extraction, the core_gain row and the planted layout fault, a Miller
-capacitor drawn with its plates the other way round, which LVS catches. Two
+capacitor drawn with its plates the other way round, which LVS catches. Three
 circuit faults are planted in the whole buffer. The first removes the reset of
 the KICK timing capacitor. The buffer then still settles in time, but OUT falls
 far below VPRE after the enable edge, which the output_dip row catches. The
-second draws the Miller capacitor at half its value, which moves the model's
-fitted Cc and unity-gain frequency, and the phase_margin row catches it.
+second leaves the sink bias out of the kick: without the switches that join
+BIASR to BIAS, G7 is still low when the hold of OUT opens at ss_cold_low, and
+OUT rises about 100 mV above VPRE with no input step, which the
+wake_excursion row catches. The third draws the Miller capacitor at half its
+value, which moves the model's fitted Cc and unity-gain frequency, and the
+phase_margin row catches it.
 
 The datasheet for integrators is `doc/datasheet.rst`. Its tables and figures
 are generated by `make datasheet` after `signoff run` of both configurations,
