@@ -21,9 +21,11 @@ MODEL_SOURCE = ROOT / "model" / "punch_buffer.va"
 DECKS = ROOT / "bench" / "model"
 WAKE_DECK = ROOT / "bench" / "wake.spice"
 
-# Step windows of the step decks, in seconds
-RISE_WINDOW = (1e-6, 4e-6)
-FALL_WINDOW = (4e-6, 7e-6)
+# Step windows of the step decks, in seconds. Each starts 10 ns after its input edge,
+# because the edge couples into OUT through the pair's gates, and at ss_cold that 2 ns
+# spike is steeper than the slew that follows it.
+RISE_WINDOW = (1.01e-6, 4e-6)
+FALL_WINDOW = (4.01e-6, 7e-6)
 SLEW_ITERATIONS = 6
 
 # Lines of an ngspice log that void a run
@@ -34,7 +36,8 @@ FAILURE_PATTERNS = re.compile(
 
 # Parameters of the model card, in the order they are written
 CARD_ORDER = (
-    "t_kick", "tau_tail", "tail_kick", "i_mirror", "t_sink", "tau_sink", "t_sink_off",
+    "t_kick", "tau_tail", "tail_kick", "i_mirror", "t_sink", "tau_sink", "t_sink_off", "i_sink_kick",
+    "g_replica", "tau_replica", "sink_curvature",
     "i_slew_rise", "v_rise", "i_slew_fall", "gm1", "tau_pair", "c_gate", "c_gd", "g1", "v_offset", "gain_error",
     "cc", "rz", "c1", "v_slope", "ic6", "i_sink", "i6_kick", "c_out", "g2", "v_balance",
     "g_hold", "q_release", "i_bias", "i_sleep",
@@ -43,7 +46,9 @@ CARD_ORDER = (
 # Figures printed for a reader, with their scale and unit suffix
 FIGURES = (
     ("kick_ns", "t_kick", 1e9), ("sink_delay_ns", "t_sink", 1e9),
-    ("sink_rise_ns", "tau_sink", 1e9), ("tail_kick_pct", "tail_kick", 100),
+    ("sink_rise_ns", "tau_sink", 1e9), ("sink_kick_current_ua", "i_sink_kick", 1e6),
+    ("replica_gm_us", "g_replica", 1e6), ("replica_pole_ns", "tau_replica", 1e9),
+    ("sink_curvature_ua_v2", "sink_curvature", 1e6), ("tail_kick_pct", "tail_kick", 100),
     ("tail_recovery_ns", "tau_tail", 1e9),
     ("mirror_release_ua", "i_mirror", 1e6),
     ("slew_current_rise_ua", "i_slew_rise", 1e6), ("pair_expansion_mv", "v_rise", 1e3),
@@ -226,6 +231,7 @@ def fit_transistors(folder, settings):
         raise BenchError(f"follower currents are not sane: tail {tail_final:.4g} A, "
                          f"sink {sink_final:.4g} A, supply {supply:.4g} A")
     parameters["i_sink"] = sink_final
+    parameters["sink_curvature"] = modelfit.sink_curvature(static["v(out)"], static["i(sink_current)"])
     parameters["i_bias"] = supply - sink_final
     parameters["i_sleep"] = print_value(log, "sleep_current")
     if parameters["i_sleep"] <= 0:
@@ -239,8 +245,9 @@ def fit_transistors(folder, settings):
     time = enable.scale
     edge, release = modelfit.kick_timing(time, enable["v(en)"], enable["v(kick)"], vdd)
     parameters["t_kick"] = release - edge
+    parameters["i_sink_kick"] = modelfit.kick_sink(time, enable["i(vsink)"], release)
     parameters["t_sink"], parameters["tau_sink"] = modelfit.sink_ramp(
-        time, enable["i(vsink)"], edge, sink_final)
+        time, enable["i(vsink)"], edge, parameters["i_sink_kick"])
     parameters["tail_kick"], parameters["tau_tail"] = modelfit.tail_recovery(
         time, enable["i(vtail)"], release, tail_final)
     parameters["i6_kick"], parameters["g_hold"] = modelfit.release_state(
@@ -254,21 +261,24 @@ def fit_transistors(folder, settings):
              DECKS / "loop.spice", ["loop.raw"])
     loop = rawfile.read_raw(folder / "loop.raw")
     frequency = np.real(loop.scale)
+    parameters["g_replica"], parameters["tau_replica"] = modelfit.replica_path(frequency, loop["replica"])
+    replica = {"g_replica": parameters["g_replica"], "tau_replica": parameters["tau_replica"]}
     fitted = modelfit.fit_stages(frequency, loop["first_stage"], loop["open_loop"],
-                                 gm6, parameters["cc"], parameters["rz"])
+                                 gm6, parameters["cc"], parameters["rz"], **replica)
     stages = {name: fitted[name] for name in modelfit.STAGE_PARAMETERS}
     parameters.update(stages)
     parameters["ic6"] = sink_final / modelfit.M6_SPECIFIC_CURRENT
     parameters["v_slope"] = modelfit.output_stage(sink_final, gm6, parameters["ic6"])
 
-    # Take the loop's own finite gain out of the static line
-    finite_gain = parameters["gm1"] * gm6 / (parameters["g1"] * parameters["g2"])
+    # Take the follower's own finite gain out of the static line. The replica follows OUT,
+    # so its transconductance loads OUT like g2.
+    finite_gain = parameters["gm1"] * gm6 / (parameters["g1"] * (parameters["g2"] + parameters["g_replica"]))
     parameters["v_balance"] = static["v(in)"][middle]
     parameters["v_offset"] -= parameters["v_balance"] / finite_gain
     parameters["gain_error"] -= 1 / finite_gain
     unity, margin = modelfit.unity_crossing(frequency, loop["loop_gain"])
     _, model_loop = modelfit.model_nodes(frequency, gm6=gm6, rz=parameters["rz"],
-                                         cc=parameters["cc"], probe=False, **stages)
+                                         cc=parameters["cc"], probe=False, **replica, **stages)
     model_unity, model_margin = modelfit.unity_crossing(frequency, model_loop)
     loop_figures = {"gm6_ms": gm6 * 1e3, "model_gain_db": 20 * np.log10(finite_gain), "kick_shift_mv": stage_shift * 1e3,
                     "fu_mhz": unity / 1e6, "pm_deg": margin,

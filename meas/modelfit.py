@@ -18,6 +18,9 @@ BAND_BELOW = 1000.0
 BAND_ABOVE = 20.0
 
 
+# Starting values of the pair pole for the loop fit, as fractions of a unity-gain period
+START_PAIR_POLE = (0.05, 0.01)
+
 # Parameters that the loop fit gives, named as model_nodes takes them
 STAGE_PARAMETERS = ("gm1", "c1", "c_out", "g1", "g2", "tau_pair", "c_gate", "c_gd")
 
@@ -81,6 +84,25 @@ def sink_ramp(time, sink, edge, final):
     if upper <= half:
         raise FitError("sink current reaches 88% before it last passes 50%")
     return half - edge, upper - half
+
+
+def kick_sink(time, sink, release, lead=1e-9):
+    """Return M7's current just before KICK ends, set by BIAS while BIASR is joined to it."""
+    level = np.interp(release - lead, time, sink)
+    if not np.isfinite(level) or level <= 0:
+        raise FitError(f"sink current at KICK end is {level:.4g} A")
+    return float(level)
+
+
+def sink_curvature(out, sink):
+    """Return the curvature of M7's current over OUT's level in the static follower, in A/V^2."""
+    out = np.asarray(out, dtype=float)
+    sink = np.asarray(sink, dtype=float)
+    if out.size < 3 or out.shape != sink.shape or np.ptp(out) <= 0:
+        raise FitError("the sink curve needs three OUT levels or more")
+    if not (np.all(np.isfinite(sink)) and np.all(sink > 0)):
+        raise FitError("the static sink current is not positive at every level")
+    return float(np.polyfit(out, sink, 2)[0])
 
 
 def tail_recovery(time, tail, release, final):
@@ -171,12 +193,38 @@ def output_stage(current, gm, inversion):
     return current / gm * output_gm(1.0, 1.0, inversion)
 
 
+def replica_path(frequency, replica):
+    """Return the replica's transconductance from INM to M7's current and the time
+    constant of each of its two poles, BIASR and G7.
+
+    Two equal poles turn the phase through -90 degrees where omega tau is one.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    replica = np.asarray(replica, dtype=complex)
+    if frequency.size < 2 or frequency.shape != replica.shape or not np.all(np.isfinite(replica)):
+        raise FitError("the replica admittance is not a finite record over frequency")
+    low = replica[0]
+    if low.real <= 0 or abs(np.angle(low)) > np.pi / 4:
+        raise FitError(f"M7's current does not rise with INM at {frequency[0]:.4g} Hz "
+                       f"({low.real * 1e6:.4g} uS, {np.degrees(np.angle(low)):.4g} deg)")
+    phase = np.unwrap(np.angle(replica))
+    past = np.flatnonzero(phase <= -np.pi / 2)
+    if past.size == 0 or past[0] == 0:
+        raise FitError("the replica path never turns through -90 degrees")
+    index = past[0] - 1
+    fraction = (-np.pi / 2 - phase[index]) / (phase[index + 1] - phase[index])
+    corner = frequency[index] * (frequency[index + 1] / frequency[index]) ** fraction
+    return low.real, 1 / (2 * np.pi * corner)
+
+
 def model_nodes(frequency, gm1, gm6, c1, c_out, g1, g2, rz, cc, tau_pair=0.0, c_gate=0.0,
-                c_gd=0.0, load=LOAD_CAP, probe=True):
+                c_gd=0.0, g_replica=0.0, tau_replica=0.0, load=LOAD_CAP, probe=True):
     """Return STG1 and OUT of the model for a unit input error, linearised at balance.
 
     The pair current reaches STG1 through a pole of time constant tau_pair, and c_gd
-    joins STG1 to OUT directly, as M6's gate-drain capacitance does. With probe,
+    joins STG1 to OUT directly, as M6's gate-drain capacitance does. The replica, gated
+    from INM, moves M7's current by g_replica through two poles of tau_replica, so a
+    positive error lowers the sink current into OUT. With probe,
     the loop is broken as in the loop-gain deck: the feedback gate's capacitance c_gate
     is fed from OUT through the probe, so it injects s c_gate into OUT and loads it not;
     without probe it is part of OUT's load, as in the closed follower.
@@ -192,12 +240,14 @@ def model_nodes(frequency, gm1, gm6, c1, c_out, g1, g2, rz, cc, tau_pair=0.0, c_
             [-1 / rz, 1 / rz + s * cc, -s * cc],
             [gm6 - s * c_gd, -s * cc, s * (out_load + c_gd) + g2],
         ])
-        drive = np.array([-gm1 / (1 + s * tau_pair), 0, s * c_gate if probe else 0])
+        replica = g_replica / (1 + s * tau_replica) ** 2
+        drive = np.array([-gm1 / (1 + s * tau_pair), 0, replica + (s * c_gate if probe else 0)])
         stage[index], _, out[index] = np.linalg.solve(matrix, drive)
     return stage, out
 
 
-def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, load=LOAD_CAP):
+def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, g_replica=0.0, tau_replica=0.0,
+               load=LOAD_CAP):
     """Fit the first stage, its pole, both stages' capacitances and output conductances,
     the pair's gate capacitance and the STG1 to OUT capacitance to the STG1 and OUT
     responses of the loop probe, and return them by the names of STAGE_PARAMETERS."""
@@ -209,23 +259,31 @@ def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, load=LOAD_CAP):
     if band.sum() < 10:
         raise FitError("fewer than ten points in the fit band")
     target = np.concatenate([np.log(first_stage[band]), np.log(open_loop[band])])
-    # Start from the Miller estimates, in log space
-    start = np.log([2 * np.pi * unity * cc, 3e-12, 1e-12, 1e-6, gm6 / 100,
-                    0.05 / unity, 0.1e-12, 0.1e-12])
     lower = np.log([1e-7, 1e-14, 1e-16, 1e-10, 1e-10, 1e-12, 1e-16, 1e-16])
     upper = np.log([1e-2, 1e-10, 1e-10, 1e-3, 1e-2, 1e-6, 1e-11, 1e-10])
 
     def residual(values):
-        stage, out = model_nodes(frequency[band], gm6=gm6, rz=rz, cc=cc, load=load,
+        stage, out = model_nodes(frequency[band], gm6=gm6, rz=rz, cc=cc, g_replica=g_replica,
+                                 tau_replica=tau_replica, load=load,
                                  **dict(zip(STAGE_PARAMETERS, np.exp(values))))
         difference = np.log(np.concatenate([stage, out])) - target
 
         # Wrap the phase difference and weigh one radian like one neper
         return np.concatenate([difference.real, np.angle(np.exp(1j * difference.imag))])
 
-    result = least_squares(residual, start, bounds=(lower, upper), max_nfev=2000)
-    if not result.success:
-        raise FitError(f"stage fit failed: {result.message}")
+    # Start from the Miller estimates, in log space, with a slow and a fast pair pole, and
+    # keep the better fit. From the slow one alone the fit at ss_cold_low stops in a
+    # local minimum with c_gd at its lower bound.
+    best = None
+    for pole in START_PAIR_POLE:
+        start = np.log([2 * np.pi * unity * cc, 3e-12, 1e-12, 1e-6, gm6 / 100,
+                        pole / unity, 0.1e-12, 0.1e-12])
+        result = least_squares(residual, start, bounds=(lower, upper), max_nfev=2000)
+        if not result.success:
+            raise FitError(f"stage fit failed: {result.message}")
+        if best is None or result.cost < best.cost:
+            best = result
+    result = best
     at_bound = np.isclose(result.x, lower) | np.isclose(result.x, upper)
     if at_bound.any():
         raise FitError("stage fit ends at a bound of " + ", ".join(

@@ -13,6 +13,9 @@ electrical stg1, zero, pair;
 // KICK timer, tail bias, sink ramp and M4 release states, in volts of 0 to 1
 electrical kick_timer, tail, ramp, mirror;
 
+// replica bias BIASR and M7's gate G7, as M7's current in units of i_unit
+electrical biasr, gate7;
+
 // KICK and bias ramps
 parameter real t_kick = 211n from (0:inf);
 parameter real t_reset = 3n from (0:inf);
@@ -22,6 +25,12 @@ parameter real i_mirror = 0;
 parameter real t_sink = 120n from (0:inf);
 parameter real tau_sink = 20n from (0:inf);
 parameter real t_sink_off = 50n from (0:inf);
+parameter real i_sink_kick = 40u from [0:inf);
+
+// replica, gated from INM, so from OUT
+parameter real g_replica = 0 from [0:inf);
+parameter real tau_replica = 10n from (0:inf);
+parameter real sink_curvature = 0;
 
 // first stage
 parameter real i_slew_rise = 10u from (0:inf);
@@ -62,10 +71,11 @@ parameter real g_clamp = 10m from (0:inf);
 localparam real kick_level = 0.5;
 localparam real ramp_max = 4.0;
 localparam real i_unit = 10u;
+localparam real common_range = 0.3;
 
 real vdd, enable, kick, hold, tail_target, sink_bias;
 real error, rising, i1, stg1_kick, i6, ramp_level, ramp_width;
-real t_timer;
+real t_timer, common, sink_level;
 
 analog function real inversion;
     input v;
@@ -146,7 +156,16 @@ analog begin
     // one-sided output stage: M6 from weak into strong inversion, M7 sinks at most its bias
     i6 = enable * i_sink * inversion(pinch(ic6) - V(stg1, VSS) / v_slope) / ic6;
     I(VDD, OUT) <+ i6;
-    I(OUT, VSS) <+ sink_bias * enable * i_sink;
+    // M7's current level: BIASR joined to BIAS during KICK, then the replica's level at
+    // OUT, each reaching M7 through the poles of BIASR and G7
+    common = min(max(V(OUT, VSS) - v_balance, -common_range), common_range);
+    sink_level = kick * i_sink_kick
+        + (1.0 - kick) * (i_sink + g_replica * common + sink_curvature * common * common);
+    I(biasr) <+ ddt(V(biasr)) * 1n;
+    I(biasr) <+ -1n * (sink_level / i_unit - V(biasr)) / tau_replica;
+    I(gate7) <+ ddt(V(gate7)) * 1n;
+    I(gate7) <+ -1n * (V(biasr) - V(gate7)) / tau_replica;
+    I(OUT, VSS) <+ sink_bias * enable * V(gate7) * i_unit;
     I(OUT, VSS) <+ enable * g2 * (V(OUT, VSS) - v_balance);
     I(OUT, VSS) <+ ddt(c_out * V(OUT, VSS));
     // M6's gate-drain capacitance, with what else of the stage the loop fit lumps there

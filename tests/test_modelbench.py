@@ -1,5 +1,7 @@
 # Tests of the model testbench's own parts
 
+import re
+
 import pytest
 
 from meas import modelbench
@@ -106,3 +108,14 @@ def test_environment_refuses_a_garbled_supply(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(modelbench.BenchError):
         modelbench.environment()
+
+
+def test_card_names_every_model_parameter():
+    print("model card: every parameter of the Verilog-A model is fitted and written, and no other")
+    source = modelbench.MODEL_SOURCE.read_text()
+    declared = set(re.findall(r"^\s*parameter\s+real\s+(\w+)", source, re.MULTILINE))
+    edges = {"w_enable", "w_kick", "g_clamp", "t_reset"}
+    assert set(modelbench.CARD_ORDER) == declared - edges
+    assert {"g_replica", "tau_replica", "sink_curvature", "i_sink_kick"} <= set(modelbench.CARD_ORDER)
+    figures = {key for _, key, _ in modelbench.FIGURES}
+    assert figures <= set(modelbench.CARD_ORDER)

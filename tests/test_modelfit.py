@@ -57,6 +57,58 @@ def test_sink_ramp_refuses_a_bad_final():
         modelfit.sink_ramp(time, np.zeros_like(time), 0.0, 0.0)
 
 
+def test_kick_sink_reads_the_level_before_release():
+    print("kick sink: 43 uA until KICK ends at 400 ns, 54 uA after")
+    time = ramp_record()
+    sink = np.where(time < 400e-9, 43e-6, 54e-6)
+    assert modelfit.kick_sink(time, sink, 400e-9) == pytest.approx(43e-6)
+
+
+def test_kick_sink_refuses_a_dead_sink():
+    print("kick sink: no current at KICK end must fail")
+    time = ramp_record()
+    with pytest.raises(modelfit.FitError):
+        modelfit.kick_sink(time, np.zeros_like(time), 400e-9)
+
+
+def test_sink_curvature_of_a_parabola():
+    print("sink curvature: 54 uA at 1.05 V, 83 uS, -82 uA/V^2")
+    out = np.array([0.9, 1.05, 1.2])
+    sink = 54e-6 + 83e-6 * (out - 1.05) - 82e-6 * (out - 1.05) ** 2
+    assert modelfit.sink_curvature(out, sink) == pytest.approx(-82e-6, rel=1e-6)
+
+
+def test_sink_curvature_refuses_two_levels_or_a_negative_sink():
+    print("sink curvature: two levels, or a sink current below zero, must fail")
+    with pytest.raises(modelfit.FitError):
+        modelfit.sink_curvature([0.9, 1.2], [40e-6, 65e-6])
+    with pytest.raises(modelfit.FitError):
+        modelfit.sink_curvature([0.9, 1.05, 1.2], [-40e-6, 54e-6, 65e-6])
+
+
+def test_replica_path_of_two_poles():
+    print("replica path: 83 uS through two poles of 13 ns")
+    frequency = np.logspace(0, 9, 361)
+    replica = 83e-6 / (1 + 2j * np.pi * frequency * 13e-9) ** 2
+    conductance, tau = modelfit.replica_path(frequency, replica)
+    assert conductance == pytest.approx(83e-6, rel=1e-6)
+    assert tau == pytest.approx(13e-9, rel=1e-2)
+
+
+def test_replica_path_refuses_a_swapped_sign_or_garbage():
+    print("replica path: a sink that falls as INM rises, or a nan, must fail")
+    frequency = np.logspace(0, 9, 361)
+    replica = 83e-6 / (1 + 2j * np.pi * frequency * 13e-9) ** 2
+    with pytest.raises(modelfit.FitError):
+        modelfit.replica_path(frequency, -replica)
+    garbled = replica.copy()
+    garbled[100] = np.nan
+    with pytest.raises(modelfit.FitError):
+        modelfit.replica_path(frequency, garbled)
+    with pytest.raises(modelfit.FitError):
+        modelfit.replica_path(frequency[:200], replica[:200] * 0 + 83e-6)
+
+
 def test_tail_recovery_of_an_exponential():
     print("tail recovery: 80% at KICK end, back with 7 ns")
     time = ramp_record()
@@ -180,19 +232,49 @@ def test_model_nodes_asymptotes():
     assert abs(middle[0]) == pytest.approx(gm1 / (2 * np.pi * 1e5 * cc), rel=0.05)
 
 
-def test_fit_stages_recovers_known_parameters():
-    print("stage fit: recover gm1, the capacitances, the conductances and the pair pole")
+def test_model_nodes_replica_adds_to_the_gain():
+    print("model nodes: the replica adds g_replica/g2 to the DC gain, and turns with its poles")
+    gm1, gm6, c1, c_out, g1, g2, rz, cc = 30e-6, 1e-3, 8e-12, 2e-12, 1e-6, 10e-6, 7e3, 2.8e-12
+    _, low = modelfit.model_nodes([1e-3], gm1, gm6, c1, c_out, g1, g2, rz, cc,
+                                  g_replica=80e-6, tau_replica=13e-9)
+    assert low[0].real == pytest.approx((gm1 * gm6 / g1 + 80e-6) / g2, rel=1e-3)
+
+    # Far above f_u the replica alone drives OUT, one part in (1 + s tau)^2
+    _, with_replica = modelfit.model_nodes([3e6], gm1, gm6, c1, c_out, g1, g2, rz, cc,
+                                           g_replica=80e-6, tau_replica=13e-9)
+    _, without = modelfit.model_nodes([3e6], gm1, gm6, c1, c_out, g1, g2, rz, cc)
+    assert abs(with_replica[0]) > 1.05 * abs(without[0])
+
+
+@pytest.mark.parametrize("g_replica", [0.0, 83e-6])
+def test_fit_stages_recovers_known_parameters(g_replica):
+    print(f"stage fit: recover gm1, the capacitances, the conductances and the pair pole "
+          f"beside a replica of {g_replica * 1e6:.4g} uS")
     known = {"gm1": 30e-6, "c1": 3e-12, "c_out": 1.2e-12, "g1": 1e-6, "g2": 8e-6,
              "tau_pair": 15e-9, "c_gate": 0.25e-12, "c_gd": 0.3e-12}
     gm6, rz, cc = 0.9e-3, 6.9e3, 2.8e-12
     frequency = np.logspace(0, 9, 361)
     stage, out = modelfit.model_nodes(frequency, known["gm1"], gm6, known["c1"],
                                       known["c_out"], known["g1"], known["g2"], rz, cc,
-                                      known["tau_pair"], known["c_gate"], known["c_gd"])
-    fitted = modelfit.fit_stages(frequency, stage, out, gm6, cc, rz)
+                                      known["tau_pair"], known["c_gate"], known["c_gd"],
+                                      g_replica, 13e-9)
+    fitted = modelfit.fit_stages(frequency, stage, out, gm6, cc, rz, g_replica, 13e-9)
     for name, value in known.items():
         assert fitted[name] == pytest.approx(value, rel=1e-2), name
     assert fitted["fit_rms"] < 1e-3
+
+
+def test_fit_stages_misses_a_replica_of_the_wrong_sign():
+    print("stage fit: a response with the replica's sign swapped must not fit as well")
+    known = (30e-6, 0.9e-3, 3e-12, 1.2e-12, 1e-6, 8e-6, 6.9e3, 2.8e-12, 15e-9, 0.25e-12, 0.3e-12)
+    frequency = np.logspace(0, 9, 361)
+    stage, out = modelfit.model_nodes(frequency, *known, 83e-6, 13e-9)
+    right = modelfit.fit_stages(frequency, stage, out, 0.9e-3, 2.8e-12, 6.9e3, 83e-6, 13e-9)
+    try:
+        wrong = modelfit.fit_stages(frequency, stage, out, 0.9e-3, 2.8e-12, 6.9e3, -83e-6, 13e-9)
+    except modelfit.FitError:
+        return
+    assert wrong["fit_rms"] > 10 * right["fit_rms"]
 
 
 def test_model_nodes_probe_feeds_the_gate_capacitance_through():

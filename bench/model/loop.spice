@@ -1,10 +1,6 @@
 punch-buffer model fit, loop gain at 1.05 V
-* leaf blocks wired as the top level, with INM brought out to break the loop and STG1 to probe it
-.subckt buffer_split IN OUT INM STG1 EN VPRE VDD VSS
-xcore IN INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS pb_core
-xsleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS pb_sleep
-xkick EN KICK BIAS BIASR STG1 VDD VSS pb_kick
-.ends buffer_split
+* leaf blocks wired as the top level, with INM brought out to break the loop, STG1 to probe
+* it and an ammeter in M7's return
 
 * supplies
 vdd vdd 0 {vdd}
@@ -22,7 +18,10 @@ rsrc src in 10k
 cadc out 0 4p
 vprobe inm out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
-xloop in out inm stg1 en vpre vdd 0 buffer_split
+xcore in inm out bias biasr stg1 tail sinkc vdd 0 pb_core
+vsink sinkc sink 0
+xsleep en kick vpre out bias biasr stg1 tail sink vdd 0 pb_sleep
+xkick en kick bias biasr stg1 vdd 0 pb_kick
 
 .option reltol=1e-4
 .control
@@ -44,6 +43,11 @@ let loop_gain = (return_voltage*return_current - 1)/(return_voltage + return_cur
 * keep the stage responses to the input error of the voltage injection
 let first_stage = -ac1.v(stg1)/ac1.v(inm)
 let open_loop = -ac1.v(out)/ac1.v(inm)
-write loop.raw loop_gain first_stage open_loop
+
+* split M7's current between INM, through the replica, and OUT, on its drain; the two
+* injections move INM and OUT in different ratios
+let crossed = ac1.v(inm)*ac2.v(out) - ac2.v(inm)*ac1.v(out)
+let replica = (ac1.i(vsink)*ac2.v(out) - ac2.i(vsink)*ac1.v(out))/crossed
+write loop.raw loop_gain first_stage open_loop replica
 .endc
 .end
