@@ -247,7 +247,7 @@ def fit_transistors(folder, settings):
     parameters["t_kick"] = release - edge
     parameters["i_sink_kick"] = modelfit.kick_sink(time, enable["i(vsink)"], release)
     parameters["t_sink"], parameters["tau_sink"] = modelfit.sink_ramp(
-        time, enable["i(vsink)"], edge, parameters["i_sink_kick"])
+        time, enable["i(vsink)"], edge, parameters["i_sink_kick"], release)
     parameters["tail_kick"], parameters["tau_tail"] = modelfit.tail_recovery(
         time, enable["i(vtail)"], release, tail_final)
     parameters["i6_kick"], parameters["g_hold"] = modelfit.release_state(

@@ -71,14 +71,17 @@ def settled_rise(time, signal, level, after):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def sink_ramp(time, sink, edge, final):
+def sink_ramp(time, sink, edge, final, end=None):
     """Return the delay to half the final sink current and the time on to 88%, in seconds.
 
     The sink footer closing at the enable edge gives a short spike, so the last rise
-    through each level counts.
+    through each level before end counts.
     """
     if final <= 0:
         raise FitError(f"final sink current {final:.4g} A is not positive")
+    if end is not None:
+        kept = np.asarray(time) <= end
+        time, sink = np.asarray(time)[kept], np.asarray(sink)[kept]
     half = settled_rise(time, sink, 0.5 * final, edge)
     upper = settled_rise(time, sink, 0.5 * (1 + np.tanh(1.0)) * final, edge)
     if upper <= half:

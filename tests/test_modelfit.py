@@ -50,6 +50,17 @@ def test_sink_ramp_skips_the_footer_spike():
     assert rise == pytest.approx(25e-9, rel=2e-2)
 
 
+def test_sink_ramp_stops_at_kick_end():
+    print("sink ramp: a rise to 43 uA during KICK, a dip below 88% after it is ignored")
+    time = ramp_record()
+    edge, release, final = 100e-9, 400e-9, 43e-6
+    sink = final * 0.5 * (1 + np.tanh((time - edge - 100e-9) / 30e-9))
+    sink[time > release] = 0.8 * final + 0.2 * final * (time[time > release] - release) / 600e-9
+    delay, rise = modelfit.sink_ramp(time, sink, edge, final, release)
+    assert delay == pytest.approx(100e-9, rel=1e-2)
+    assert rise == pytest.approx(30e-9, rel=2e-2)
+
+
 def test_sink_ramp_refuses_a_bad_final():
     print("sink ramp: a zero final current must fail")
     time = ramp_record()
