@@ -306,8 +306,14 @@ The model is written as the circuit works:
 
 - The tail bias is a first-order state that KICK holds at ``tail_kick`` of its
   value and that settles with ``tau_tail`` after KICK.
-- The sink bias of M7 ramps through half its current ``t_sink`` after EN, with
-  a tanh edge of ``tau_sink``, and decays with ``t_sink_off`` in sleep.
+- M7's current follows two first-order states, BIASR and G7, each with the
+  time constant ``tau_replica``. During KICK, while BIASR is joined to BIAS,
+  their target ramps through half of ``i_sink_kick`` ``t_sink`` after EN, with
+  a tanh edge of ``tau_sink``. After KICK the target is the replica's level at
+  OUT, because the replica pair is gated from INM: ``i_sink`` at 1.05 V, with
+  the slope ``g_replica`` and the curvature ``sink_curvature`` over OUT's
+  level. The replica thus gives the loop a second path from the input error
+  into OUT's current.
 - The pair current into STG1 is a tanh of the input error, limited by
   ``i_slew_fall`` for a negative error. For a positive error it may grow
   faster than ``gm1`` times the error, up to ``i_slew_rise``, as the starved
@@ -339,12 +345,14 @@ the transistors (pb_core extracted, pb_sleep and pb_kick from their netlists):
    * - Miller devices of the netlist under test, simulated alone
      - ``rz``, ``cc``
    * - static follower at 0.9, 1.05 and 1.2 V, load steps of 0.5 uA each way on OUT, and sleep
-     - ``v_offset``, ``gain_error``, ``i_sink``, ``i_bias``, M6's slope, ``i_sleep``
+     - ``v_offset``, ``gain_error``, ``i_sink``, ``sink_curvature``, ``i_bias``, M6's slope, ``i_sleep``
    * - enable transient with ammeters in the tail, sink, hold and KICK switch
-     - ``t_kick``, ``t_sink``, ``tau_sink``, ``tail_kick``, ``tau_tail``, ``i6_kick``, ``g_hold``
-   * - loop gain, with STG1 and OUT against the input error, from f_u/1000 to 20 f_u
+     - ``t_kick``, ``i_sink_kick``, ``t_sink``, ``tau_sink``, ``tail_kick``, ``tau_tail``, ``i6_kick``, ``g_hold``
+   * - loop gain with an ammeter in M7's return: M7's current against INM, split from its drain part by the two injections
+     - ``g_replica``, and ``tau_replica`` where its phase passes -90 degrees
+   * - loop gain, with STG1 and OUT against the input error, from f_u/1000 to 20 f_u, the replica path included
      - ``gm1``, ``tau_pair``, ``c_gate``, ``c1``, ``c_gd``, ``c_out``, ``g1``, ``g2``
-   * - 300 mV rising and falling steps of the awake follower
+   * - 150 mV rising and falling steps of the awake follower, between 0.9 and 1.05 V, from 10 ns after each edge
      - ``v_rise``, ``i_slew_fall``
    * - the model against STG1 and OUT of the enable transient, over a tenth of a unity-gain period after KICK
      - ``i_mirror``, ``q_release``

@@ -305,6 +305,7 @@ def match_slew(folder, settings, osdi, parameters, target, tail):
     """
     low, high = SLEW_RANGE[0] * tail, SLEW_RANGE[1] * tail
     parameters["i_slew_rise"] = high
+    history = []
     for iteration in range(SLEW_ITERATIONS):
         run_deck(folder, "step_model", "punch-buffer model, step",
                  model_prelude(settings, osdi, parameters), DECKS / "step_model.spice",
@@ -315,7 +316,15 @@ def match_slew(folder, settings, osdi, parameters, target, tail):
             f"V/us against {target[0] / 1e6:.4g} and {target[1] / 1e6:.4g}")
         if iteration == SLEW_ITERATIONS - 1:
             break
-        rise = min(max((slopes[0] / target[0]) ** 3, 1 / SLEW_STEP ** 2), SLEW_STEP ** 2)
+
+        # Step the expansion voltage by a secant of log slope over log v_rise, which near
+        # a linear pair is flat, or by the cube of the slope ratio until there are two passes
+        history.append((np.log(parameters["v_rise"]), np.log(slopes[0])))
+        rise = (slopes[0] / target[0]) ** 3
+        if len(history) > 1 and history[-1][1] != history[-2][1]:
+            (x0, y0), (x1, y1) = history[-2:]
+            rise = np.exp((np.log(target[0]) - y1) * (x1 - x0) / (y1 - y0))
+        rise = min(max(rise, 1 / SLEW_STEP ** 2), SLEW_STEP ** 2)
         parameters["v_rise"] = min(max(parameters["v_rise"] * rise, EXPANSION_RANGE[0]), EXPANSION_RANGE[1])
         fall = min(max(target[1] / slopes[1], 1 / SLEW_STEP), SLEW_STEP)
         parameters["i_slew_fall"] = min(max(parameters["i_slew_fall"] * fall, low), high)

@@ -117,7 +117,7 @@ analog begin
     I(tail) <+ ddt(V(tail)) * 1n;
     I(tail) <+ -1n * (tail_target - V(tail)) / tau_tail;
 
-    // sink bias: a ramp that crosses half current at t_sink after EN
+    // BIAS ramp that sets M7 during KICK, crossing half current at t_sink after EN
     I(ramp) <+ ddt(V(ramp)) * 1n;
     I(ramp) <+ -1n * (enable * (ramp_max - V(ramp)) / (ramp_max * t_sink) - (1.0 - enable) * V(ramp) / t_sink_off);
     ramp_level = ramp_max * (1.0 - exp(-1.0 / ramp_max));
@@ -156,16 +156,16 @@ analog begin
     // one-sided output stage: M6 from weak into strong inversion, M7 sinks at most its bias
     i6 = enable * i_sink * inversion(pinch(ic6) - V(stg1, VSS) / v_slope) / ic6;
     I(VDD, OUT) <+ i6;
-    // M7's current level: BIASR joined to BIAS during KICK, then the replica's level at
-    // OUT, each reaching M7 through the poles of BIASR and G7
+    // M7's current level: the ramp of BIAS while KICK joins BIASR to it, then the
+    // replica's level at OUT, each reaching M7 through the poles of BIASR and G7
     common = min(max(V(OUT, VSS) - v_balance, -common_range), common_range);
-    sink_level = kick * i_sink_kick
-        + (1.0 - kick) * (i_sink + g_replica * common + sink_curvature * common * common);
+    sink_level = enable * (kick * sink_bias * i_sink_kick
+        + (1.0 - kick) * (i_sink + g_replica * common + sink_curvature * common * common));
     I(biasr) <+ ddt(V(biasr)) * 1n;
     I(biasr) <+ -1n * (sink_level / i_unit - V(biasr)) / tau_replica;
     I(gate7) <+ ddt(V(gate7)) * 1n;
     I(gate7) <+ -1n * (V(biasr) - V(gate7)) / tau_replica;
-    I(OUT, VSS) <+ sink_bias * enable * V(gate7) * i_unit;
+    I(OUT, VSS) <+ enable * V(gate7) * i_unit;
     I(OUT, VSS) <+ enable * g2 * (V(OUT, VSS) - v_balance);
     I(OUT, VSS) <+ ddt(c_out * V(OUT, VSS));
     // M6's gate-drain capacitance, with what else of the stage the loop fit lumps there

@@ -11,8 +11,8 @@ vpre_src pre 0 0.9
 rpre pre vpre 1k
 cpre vpre 0 10p
 
-* input steps over the whole range behind 10 kOhm, 2 ns edges
-vsrc src 0 pwl(0 0.9 1u 0.9 1.002u 1.2 4u 1.2 4.002u 0.9)
+* input steps from VPRE's level to the wake testbench's input and back behind 10 kOhm, 2 ns edges
+vsrc src 0 pwl(0 0.9 1u 0.9 1.002u 1.05 4u 1.05 4.002u 0.9)
 rsrc src in 10k
 
 xdut in out en vpre vdd 0 punch_buffer
