@@ -227,7 +227,7 @@ def model_nodes(frequency, gm1, gm6, c1, c_out, g1, g2, rz, cc, tau_pair=0.0, c_
     The pair current reaches STG1 through a pole of time constant tau_pair, and c_gd
     joins STG1 to OUT directly, as M6's gate-drain capacitance does. The replica, gated
     from INM, moves M7's current by g_replica through two poles of tau_replica, so a
-    positive error lowers the sink current into OUT. With probe,
+    positive error, which is INM falling, lowers the current that M7 draws from OUT. With probe,
     the loop is broken as in the loop-gain deck: the feedback gate's capacitance c_gate
     is fed from OUT through the probe, so it injects s c_gate into OUT and loads it not;
     without probe it is part of OUT's load, as in the closed follower.
@@ -253,7 +253,8 @@ def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, g_replica=0.0, ta
                load=LOAD_CAP):
     """Fit the first stage, its pole, both stages' capacitances and output conductances,
     the pair's gate capacitance and the STG1 to OUT capacitance to the STG1 and OUT
-    responses of the loop probe, and return them by the names of STAGE_PARAMETERS."""
+    responses of the loop probe, beside the replica path that replica_path has read, and
+    return them by the names of STAGE_PARAMETERS."""
     frequency = np.asarray(frequency, dtype=float)
     first_stage = np.asarray(first_stage, dtype=complex)
     open_loop = np.asarray(open_loop, dtype=complex)
