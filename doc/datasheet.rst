@@ -363,7 +363,8 @@ every fitted parameter. ``t_sink_off`` is not fitted and stays at 50 ns, so
 the model's recovery from sleeps shorter than about 200 ns is not checked
 against the transistors. The model carries no mismatch and no noise.
 
-The sign-off run on commit c431d05 gives these figures.
+``signoff sim signoff/punch_buffer.toml model --corner C`` on the circuit of
+commit 124e102 gives these figures.
 
 .. list-table::
    :header-rows: 1
@@ -375,38 +376,41 @@ The sign-off run on commit c431d05 gives these figures.
      - f_u, transistors and model (MHz)
      - Phase margin, transistors and model (deg)
    * - tt
-     - 0.534
-     - 0.521
-     - 2.5
-     - 1.75, 1.77
-     - 79.7, 79.1
+     - 0.907
+     - 0.893
+     - 1.5
+     - 1.61, 1.69
+     - 94.3, 93.8
    * - ss_cold
-     - 1.003
-     - 1.021
-     - 1.8
-     - 0.73, 0.73
-     - 65.7, 65.1
+     - 1.068
+     - 1.160
+     - 8.5
+     - 0.64, 0.64
+     - 71.9, 71.4
    * - ff_hot
-     - 0.289
-     - 0.315
-     - 9.0
-     - 2.01, 2.03
-     - 79.8, 79.2
+     - 0.795
+     - 0.802
+     - 0.9
+     - 1.92, 2.01
+     - 98.0, 98.3
    * - ss_cold_low
-     - 1.057
-     - 1.090
-     - 3.1
-     - 0.87, 0.87
-     - 57.9, 57.3
+     - 1.035
+     - 1.052
+     - 1.6
+     - 0.77, 0.77
+     - 65.0, 64.3
 
-The agreement row holds at every corner. The model wakes late at ff_hot, by 26
-ns. There the release fit, over the 50 ns after KICK, leaves 5.5 mV rms
-between the model and the transistors: after KICK the model's OUT reaches 1.06
-V 3.4 ns before the transistors' and peaks 1.1 mV above theirs. The loop fit
-reaches 20 f_u with a pole of 14 to 20 ns on the pair current, 0.19 to 0.27 pF
-of gate capacitance, and ``c_gd`` of 0.12 pF at ff_hot to 1.2 pF at
-ss_cold_low, which is more than M6's overlap at the cold corners and stands
-for what else the three-node model lumps between STG1 and OUT.
+The agreement row holds at every corner. The replica carries 83 uS from INM
+to M7's current at tt and 141 uS at ff_hot, through two poles of 12 to 13 ns.
+At the cold corners it carries 0.9 uS and hardly counts. Without the replica
+path the loop fit ends at a bound at the cold corners and misses f_u by 30%
+at tt. The loop fit leaves 0.05 rms at tt and ff_hot, where the model's f_u reads 5%
+high, and 0.02 at the cold corners. The model wakes late at ss_cold, by 92
+ns. There the transistors' tail current stays 10 to 40% above its static
+value for a microsecond after KICK, which the model's tail state, back at its
+static value 1 ns after KICK, leaves out. At tt the 150 mV rising step of
+the model is 3% steeper than the transistors' even with a linear pair, so
+the expansion voltage ends at the top of its range (10 V).
 
 ``make conversions`` runs the fitted model through 1000 duty-cycled
 conversions at each corner, with inputs drawn from 0.9 to 1.2 V and sleeps

@@ -196,16 +196,17 @@ the core, inside the closed follower.
 the whole buffer (pins IN, OUT, EN, VPRE, VDD and VSS), compiled with OpenVAF.
 It writes the KICK timer, the bias ramps after EN, the pair current into STG1
 with its slew limits and the pole of the mirror node, the pair's gate
-capacitance, the Miller network, the one-sided output stage, M7's current as
-the replica's level at OUT through the poles of BIASR and G7 (set by BIAS
-during KICK), the hold of OUT at VPRE, the static offset and gain error, and
-the supply and sleep currents, as continuous equations. `doc/datasheet.rst` describes it.
+capacitance, the Miller network, the one-sided output stage, M7's current
+(set by BIAS during KICK and by the replica's level at OUT after it, through
+the poles of BIASR and G7), the hold of OUT at VPRE, the static offset and
+gain error, and the supply and sleep currents, as continuous equations.
+`doc/datasheet.rst` describes it.
 
 The `model` testbench is a command (`meas/modelbench.py`). At each corner it
 simulates the transistors in short runs (the Miller devices, the static
 follower and sleep, the enable transient, the loop gain with M7's current
-against INM, and a step), fits the
-model's parameters from them with `meas/modelfit.py`, runs the transistors and
+against INM, and a step), fits the model's parameters from them with
+`meas/modelfit.py`, runs the transistors and
 the model in the conditions of the wake testbench, and prints
 `wake_error_pct` with every fitted parameter. The fitted card is left in the
 run folder as `model_card.spice`.
