@@ -306,8 +306,14 @@ The model is written as the circuit works:
 
 - The tail bias is a first-order state that KICK holds at ``tail_kick`` of its
   value and that settles with ``tau_tail`` after KICK.
-- The sink bias of M7 ramps through half its current ``t_sink`` after EN, with
-  a tanh edge of ``tau_sink``, and decays with ``t_sink_off`` in sleep.
+- M7's current follows two first-order states, BIASR and G7, each with the
+  time constant ``tau_replica``. During KICK, while BIASR is joined to BIAS,
+  their target ramps through half of ``i_sink_kick`` ``t_sink`` after EN, with
+  a tanh edge of ``tau_sink``. After KICK the target is the replica's level at
+  OUT, because the replica pair is gated from INM: ``i_sink`` at 1.05 V, with
+  the slope ``g_replica`` and the curvature ``sink_curvature`` over OUT's
+  level. The replica thus gives the loop a second path from the input error
+  into OUT's current.
 - The pair current into STG1 is a tanh of the input error, limited by
   ``i_slew_fall`` for a negative error. For a positive error it may grow
   faster than ``gm1`` times the error, up to ``i_slew_rise``, as the starved
@@ -339,12 +345,14 @@ the transistors (pb_core extracted, pb_sleep and pb_kick from their netlists):
    * - Miller devices of the netlist under test, simulated alone
      - ``rz``, ``cc``
    * - static follower at 0.9, 1.05 and 1.2 V, load steps of 0.5 uA each way on OUT, and sleep
-     - ``v_offset``, ``gain_error``, ``i_sink``, ``i_bias``, M6's slope, ``i_sleep``
+     - ``v_offset``, ``gain_error``, ``i_sink``, ``sink_curvature``, ``i_bias``, M6's slope, ``i_sleep``
    * - enable transient with ammeters in the tail, sink, hold and KICK switch
-     - ``t_kick``, ``t_sink``, ``tau_sink``, ``tail_kick``, ``tau_tail``, ``i6_kick``, ``g_hold``
-   * - loop gain, with STG1 and OUT against the input error, from f_u/1000 to 20 f_u
+     - ``t_kick``, ``i_sink_kick``, ``t_sink``, ``tau_sink``, ``tail_kick``, ``tau_tail``, ``i6_kick``, ``g_hold``
+   * - loop gain with an ammeter in M7's return: M7's current against INM, split from its drain part by the two injections
+     - ``g_replica``, and ``tau_replica`` where its phase passes -90 degrees
+   * - loop gain, with STG1 and OUT against the input error, from f_u/1000 to 20 f_u, the replica path included
      - ``gm1``, ``tau_pair``, ``c_gate``, ``c1``, ``c_gd``, ``c_out``, ``g1``, ``g2``
-   * - 300 mV rising and falling steps of the awake follower
+   * - 150 mV rising and falling steps of the awake follower, between 0.9 and 1.05 V, from 10 ns after each edge
      - ``v_rise``, ``i_slew_fall``
    * - the model against STG1 and OUT of the enable transient, over a tenth of a unity-gain period after KICK
      - ``i_mirror``, ``q_release``
@@ -355,7 +363,8 @@ every fitted parameter. ``t_sink_off`` is not fitted and stays at 50 ns, so
 the model's recovery from sleeps shorter than about 200 ns is not checked
 against the transistors. The model carries no mismatch and no noise.
 
-The sign-off run on commit c431d05 gives these figures.
+``signoff sim signoff/punch_buffer.toml model --corner C`` on the circuit of
+commit 124e102 gives these figures.
 
 .. list-table::
    :header-rows: 1
@@ -367,38 +376,41 @@ The sign-off run on commit c431d05 gives these figures.
      - f_u, transistors and model (MHz)
      - Phase margin, transistors and model (deg)
    * - tt
-     - 0.534
-     - 0.521
-     - 2.5
-     - 1.75, 1.77
-     - 79.7, 79.1
+     - 0.907
+     - 0.893
+     - 1.5
+     - 1.61, 1.69
+     - 94.3, 93.8
    * - ss_cold
-     - 1.003
-     - 1.021
-     - 1.8
-     - 0.73, 0.73
-     - 65.7, 65.1
+     - 1.068
+     - 1.160
+     - 8.5
+     - 0.64, 0.64
+     - 71.9, 71.4
    * - ff_hot
-     - 0.289
-     - 0.315
-     - 9.0
-     - 2.01, 2.03
-     - 79.8, 79.2
+     - 0.795
+     - 0.802
+     - 0.9
+     - 1.92, 2.01
+     - 98.0, 98.3
    * - ss_cold_low
-     - 1.057
-     - 1.090
-     - 3.1
-     - 0.87, 0.87
-     - 57.9, 57.3
+     - 1.035
+     - 1.052
+     - 1.6
+     - 0.77, 0.77
+     - 65.0, 64.3
 
-The agreement row holds at every corner. The model wakes late at ff_hot, by 26
-ns. There the release fit, over the 50 ns after KICK, leaves 5.5 mV rms
-between the model and the transistors: after KICK the model's OUT reaches 1.06
-V 3.4 ns before the transistors' and peaks 1.1 mV above theirs. The loop fit
-reaches 20 f_u with a pole of 14 to 20 ns on the pair current, 0.19 to 0.27 pF
-of gate capacitance, and ``c_gd`` of 0.12 pF at ff_hot to 1.2 pF at
-ss_cold_low, which is more than M6's overlap at the cold corners and stands
-for what else the three-node model lumps between STG1 and OUT.
+The agreement row holds at every corner. The replica carries 83 uS from INM
+to M7's current at tt and 141 uS at ff_hot, through two poles of 12 to 13 ns.
+At the cold corners it carries 0.9 uS and hardly counts. Without the replica
+path the loop fit ends at a bound at the cold corners and misses f_u by 30%
+at tt. The loop fit leaves 0.05 rms at tt and ff_hot, where the model's f_u reads 5%
+high, and 0.02 at the cold corners. The model wakes late at ss_cold, by 92
+ns. There the transistors' tail current stays 10 to 40% above its static
+value for a microsecond after KICK, which the model's tail state, back at its
+static value 1 ns after KICK, leaves out. At tt the 150 mV rising step of
+the model is 3% steeper than the transistors' even with a linear pair, so
+the expansion voltage ends at the top of its range (10 V).
 
 ``make conversions`` runs the fitted model through 1000 duty-cycled
 conversions at each corner, with inputs drawn from 0.9 to 1.2 V and sleeps
