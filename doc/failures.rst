@@ -438,3 +438,38 @@ Wake-up of 1.0 to 1.3 us at the slow cold corners against the 1 us stretch row (
   1.2 V). The replica, now gated from OUT, also moves M7's bias while OUT
   slews, which adds a slow part to the settling: 0.91 us at tt with IN at
   1.05 V against 0.53 us before.
+
+Model agreement of 36 % at tt, and no fit at the slow cold corners, after the replica moved to INM
+  With the replica gated from INM, M7's bias follows OUT, a second path from
+  the input error into OUT's current that the model did not have. The loop
+  fit error rose from 0.01 to 0.51 at tt (f_u 1.61 against 1.15 MHz), the
+  wake-up error read 35.9 % at tt and 21.5 % at ff_hot, and at ss_cold and
+  ss_cold_low the stage fit ended at the lower bound of ``c_gd`` (model
+  testbench on the circuit of commit dbebcbf). The model now carries
+  BIASR and G7 as two first-order states with ``tau_replica``, whose target
+  is the sink ramp during KICK and afterwards the replica's level at OUT's
+  common mode, ``g_replica`` and ``sink_curvature``. The loop deck reads M7's
+  current through an ammeter, so ``g_replica`` and ``tau_replica`` are
+  measured rather than fitted; fitted inside the loop fit, ``g_replica``
+  ran to its lower bound at the cold corners, where it is under 1 uS.
+  Attempts on that circuit (model testbench, one corner at a time): the
+  sink ramp scaling the whole sink current, 15.1 % at ss_cold and 47.2 % at
+  ss_cold_low, where ``tau_sink`` read 907 ns from the dip of the sink
+  after KICK; slope windows that start 10 ns after each input edge, to skip
+  the edge's coupling spike, 15.9 % at ss_cold; the ramp read and applied
+  only within KICK, 10.2 % at ss_cold; slopes matched on a 150 mV step, the
+  wake-up's own swing, 9.8 %; then a secant step for ``v_rise``, 8.5 %.
+
+  On the final circuit (smaller pair, 1.9 pF timer) two more failures came
+  up. At ss_cold_low M6 and M7 balance so well at the end of KICK that the
+  hold switch carries 0.05 uA, and its conductance could not be read there,
+  so it is now read where the switch carries most current during KICK. At
+  ss_cold the stage fit put all of OUT's extra load into ``c_out`` and ended
+  at the floor of ``c_gd``; a stray capacitance may now vanish at its floor,
+  while any other bound still fails the fit. The model then woke 26.3 % late
+  at ss_cold: its overshoot after the step was 1.2 mV against the
+  transistors' 0.9 mV, just over the 1 mV band, because a fit band up to
+  20 f_u left its phase margin at 68.9 against 70.6 degrees. With the band
+  to 5 f_u the margins agree within 0.4 degrees at every corner and the row
+  reads 1.6 % at tt, 8.1 % at ss_cold, 2.5 % at ff_hot and 1.7 % at
+  ss_cold_low (``signoff sim`` of the model testbench at each corner).

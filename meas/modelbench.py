@@ -251,7 +251,8 @@ def fit_transistors(folder, settings):
     parameters["tail_kick"], parameters["tau_tail"] = modelfit.tail_recovery(
         time, enable["i(vtail)"], release, tail_final)
     parameters["i6_kick"], parameters["g_hold"] = modelfit.release_state(
-        time, enable["v(out)"], enable["i(vsink)"], enable["i(vpre)"], release, enable["v(vpre)"])
+        time, enable["v(out)"], enable["i(vsink)"], enable["i(vpre)"], release, enable["v(vpre)"],
+        edge=edge)
     stage_shift = np.interp(release - 1e-9, time, enable["v(stg1)"]) - stage_final
     recovery = (time, enable["v(stg1)"] - stage_final, enable["v(out)"], edge, release)
 

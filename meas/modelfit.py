@@ -11,11 +11,12 @@ LOAD_CAP = 4e-12
 PRECHARGE = 0.9
 
 
-# Fit band around the unity-gain frequency. The pole of the first stage's current and
-# the pair's gate capacitance on the loop probe set the response up to twenty times f_u;
-# above that the wiring poles that the model leaves out take over
+# Fit band around the unity-gain frequency. Above five times f_u the replica path and the
+# wiring poles that the three-node model leaves out take over, and a wider band trades the
+# phase at f_u for them: to 20 f_u the margin at ss_cold fitted 1.7 degrees low, enough
+# to push the model's overshoot over the 1 mV band
 BAND_BELOW = 1000.0
-BAND_ABOVE = 20.0
+BAND_ABOVE = 5.0
 
 
 # Starting values of the pair pole for the loop fit, as fractions of a unity-gain period
@@ -23,6 +24,10 @@ START_PAIR_POLE = (0.05, 0.01)
 
 # Parameters that the loop fit gives, named as model_nodes takes them
 STAGE_PARAMETERS = ("gm1", "c1", "c_out", "g1", "g2", "tau_pair", "c_gate", "c_gd")
+
+# Stray capacitances that a corner may not need: at ss_cold the fit puts all of OUT's
+# extra load in c_out and none between STG1 and OUT
+VANISHING_CAPACITANCES = ("c_out", "c_gd")
 
 
 class FitError(ValueError):
@@ -120,19 +125,31 @@ def tail_recovery(time, tail, release, final):
     return fraction, max(crossing(time, tail, level, rising=True, after=release) - release, 1e-9)
 
 
-def release_state(time, out, sink, hold, release, precharge=PRECHARGE, load=LOAD_CAP, lead=1e-9):
-    """Return the M6 current and the hold conductance just before KICK ends.
+def release_state(time, out, sink, hold, release, precharge=PRECHARGE, load=LOAD_CAP, lead=1e-9,
+                  edge=None):
+    """Return the M6 current just before KICK ends and the hold conductance.
 
-    precharge is the VPRE pin's level, a constant or a record over time.
+    precharge is the VPRE pin's level, a constant or a record over time. With edge, the
+    conductance is read where the hold switch carries most current between the enable
+    edge and the end of KICK, because M6 and M7 may balance so well by then that the
+    switch carries almost nothing.
     """
     instant = release - lead
-    out_level = np.interp(instant, time, out)
+    time = np.asarray(time, dtype=float)
+    pin = np.broadcast_to(precharge, np.shape(time))
     slope = np.interp(instant, time, np.gradient(out, time))
-    hold_current = np.interp(instant, time, hold)
-    source = np.interp(instant, time, sink) + hold_current + load * slope
+    source = np.interp(instant, time, sink) + np.interp(instant, time, hold) + load * slope
     if source <= 0:
         raise FitError(f"M6 current at KICK end is {source:.4g} A")
-    lift = out_level - np.interp(instant, time, np.broadcast_to(precharge, np.shape(time)))
+
+    # Read the switch where its current is largest, or at KICK end
+    if edge is not None:
+        window = np.flatnonzero((time >= edge) & (time <= instant))
+        if window.size == 0:
+            raise FitError("no record between the enable edge and the end of KICK")
+        instant = time[window[np.argmax(np.abs(np.asarray(hold)[window]))]]
+    hold_current = np.interp(instant, time, hold)
+    lift = np.interp(instant, time, out) - np.interp(instant, time, pin)
     if abs(lift) < 1e-4 or hold_current / lift <= 0:
         raise FitError(f"hold switch conductance cannot be read: OUT {lift * 1e3:.4g} mV "
                        f"above VPRE with {hold_current * 1e6:.4g} uA")
@@ -288,7 +305,10 @@ def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, g_replica=0.0, ta
         if best is None or result.cost < best.cost:
             best = result
     result = best
-    at_bound = np.isclose(result.x, lower) | np.isclose(result.x, upper)
+
+    # A stray capacitance may fit to its floor, which stands for none; any other bound is a failed fit
+    may_vanish = np.array([name in VANISHING_CAPACITANCES for name in STAGE_PARAMETERS])
+    at_bound = (np.isclose(result.x, lower) & ~may_vanish) | np.isclose(result.x, upper)
     if at_bound.any():
         raise FitError("stage fit ends at a bound of " + ", ".join(
             name for name, hit in zip(STAGE_PARAMETERS, at_bound) if hit))

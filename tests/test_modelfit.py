@@ -154,6 +154,19 @@ def test_release_state_reads_the_pin_level():
     assert conductance == pytest.approx(10e-3)
 
 
+def test_release_state_reads_the_switch_at_its_largest_current():
+    print("release state: 200 uA through the switch early in KICK, none at its end")
+    time = ramp_record()
+    hold = np.where(time < 100e-9, 200e-6, 0.0)
+    out = modelfit.PRECHARGE + hold / 20e-3
+    sink = np.full_like(time, 48e-6)
+    source, conductance = modelfit.release_state(time, out, sink, hold, 500e-9, edge=0.0)
+    assert source == pytest.approx(48e-6)
+    assert conductance == pytest.approx(20e-3)
+    with pytest.raises(modelfit.FitError):
+        modelfit.release_state(time, out, sink, hold, 500e-9)
+
+
 def test_release_state_refuses_an_unreadable_switch():
     print("release state: OUT exactly at VPRE must fail")
     time = ramp_record()
@@ -273,6 +286,30 @@ def test_fit_stages_recovers_known_parameters(g_replica):
     for name, value in known.items():
         assert fitted[name] == pytest.approx(value, rel=1e-2), name
     assert fitted["fit_rms"] < 1e-3
+
+
+def test_fit_stages_lets_a_stray_capacitance_vanish():
+    print("stage fit: a response with no STG1 to OUT capacitance fits with c_gd at its floor")
+    known = {"gm1": 15e-6, "c1": 5e-12, "c_out": 1.5e-12, "g1": 0.3e-6, "g2": 2.5e-6,
+             "tau_pair": 10e-9, "c_gate": 0.1e-12}
+    gm6, rz, cc = 0.22e-3, 7.4e3, 3.2e-12
+    frequency = np.logspace(0, 9, 361)
+    stage, out = modelfit.model_nodes(frequency, known["gm1"], gm6, known["c1"], known["c_out"],
+                                      known["g1"], known["g2"], rz, cc, known["tau_pair"],
+                                      known["c_gate"], 0.0, 0.9e-6, 8e-9)
+    fitted = modelfit.fit_stages(frequency, stage, out, gm6, cc, rz, 0.9e-6, 8e-9)
+    assert fitted["c_gd"] < 1e-15
+    for name, value in known.items():
+        assert fitted[name] == pytest.approx(value, rel=2e-2), name
+
+
+def test_fit_stages_refuses_another_parameter_at_its_floor():
+    print("stage fit: no gate capacitance on the probe is a failed fit, not a vanishing one")
+    known = (30e-6, 0.9e-3, 3e-12, 1.2e-12, 1e-6, 8e-6, 6.9e3, 2.8e-12, 15e-9, 0.0, 0.3e-12)
+    frequency = np.logspace(0, 9, 361)
+    stage, out = modelfit.model_nodes(frequency, *known)
+    with pytest.raises(modelfit.FitError, match="bound of c_gate"):
+        modelfit.fit_stages(frequency, stage, out, 0.9e-3, 2.8e-12, 6.9e3)
 
 
 def test_fit_stages_misses_a_replica_of_the_wrong_sign():
