@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-This record was written by ``make corners`` on 2026-12-25 at commit 1fcfd77. The runs simulated pb_sleep, pb_kick from their netlists, and every other block from its extracted layout. A row verdict is listed under Misses only at the corners where the row holds.
+This record was written by ``make corners`` on 2026-12-25 at commit 30d15a6. The runs simulated pb_sleep, pb_kick from their netlists, and every other block from its extracted layout. A row verdict is listed under Misses only at the corners where the row holds.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -53,85 +53,85 @@ Follower operating point, IN from 0.9 to 1.2 V
      - STG1 - BIAS (mV)
      - supply (uA)
    * - tt
-     - 24.724 to 32.695
-     - 24.931 to 32.967
-     - 5.356 to 7.039
-     - 53.714 to 87.390
+     - 25.276 to 33.116
+     - 25.201 to 33.108
+     - -1.928 to -0.205
+     - 56.470 to 94.429
    * - ss_cold
-     - 10.666 to 23.362
-     - 10.701 to 23.570
-     - 0.692 to 4.186
-     - 13.680 to 14.330
+     - 11.413 to 24.138
+     - 11.144 to 24.040
+     - -5.404 to -1.964
+     - 14.999 to 15.742
    * - ff_hot
-     - 32.430 to 37.845
-     - 32.655 to 38.097
-     - 6.946 to 7.776
-     - 72.086 to 129.830
+     - 32.598 to 37.992
+     - 32.570 to 37.999
+     - -0.867 to 0.209
+     - 77.560 to 140.770
    * - ss_cold_low
-     - 10.666 to 23.362
-     - 10.701 to 23.570
-     - 0.692 to 4.186
-     - 13.680 to 14.330
+     - 11.413 to 24.138
+     - 11.144 to 24.040
+     - -5.404 to -1.964
+     - 14.999 to 15.742
    * - ss_cold_nom
-     - 10.666 to 23.362
-     - 10.701 to 23.570
-     - 0.692 to 4.186
-     - 13.680 to 14.330
+     - 11.413 to 24.138
+     - 11.144 to 24.040
+     - -5.404 to -1.964
+     - 14.999 to 15.742
    * - ss_hot
-     - 18.025 to 24.962
-     - 18.189 to 25.187
-     - 5.077 to 6.939
-     - 39.303 to 59.274
+     - 18.753 to 25.517
+     - 18.677 to 25.506
+     - -2.342 to -0.344
+     - 40.625 to 63.895
    * - ff_hot_lowv
-     - 18.789 to 25.402
-     - 18.947 to 25.624
-     - 4.888 to 6.825
-     - 54.554 to 84.155
+     - 18.983 to 25.569
+     - 18.897 to 25.552
+     - -2.662 to -0.536
+     - 58.894 to 91.789
    * - ff_cold
-     - 34.083 to 44.092
-     - 34.295 to 44.391
-     - 4.273 to 6.007
-     - 74.699 to 128.360
+     - 34.460 to 44.377
+     - 34.373 to 44.366
+     - -1.748 to -0.216
+     - 79.947 to 139.650
    * - tt_low
-     - 24.724 to 32.695
-     - 24.931 to 32.967
-     - 5.356 to 7.039
-     - 53.714 to 87.390
+     - 25.276 to 33.116
+     - 25.201 to 33.108
+     - -1.928 to -0.205
+     - 56.470 to 94.429
    * - tt_high
-     - 24.724 to 32.695
-     - 24.931 to 32.967
-     - 5.356 to 7.039
-     - 53.714 to 87.390
+     - 25.276 to 33.116
+     - 25.201 to 33.108
+     - -1.928 to -0.205
+     - 56.470 to 94.429
    * - ff_hot_nom
-     - 32.430 to 37.845
-     - 32.655 to 38.097
-     - 6.946 to 7.776
-     - 72.086 to 129.830
+     - 32.598 to 37.992
+     - 32.570 to 37.999
+     - -0.867 to 0.209
+     - 77.560 to 140.770
    * - ff_hot_high
-     - 32.430 to 37.845
-     - 32.655 to 38.097
-     - 6.946 to 7.775
-     - 72.086 to 129.830
+     - 32.598 to 37.992
+     - 32.570 to 37.999
+     - -0.867 to 0.209
+     - 77.560 to 140.770
    * - sf_cold
-     - 7.059 to 19.659
-     - 7.059 to 19.839
-     - 0.007 to 3.603
-     - 17.355 to 18.138
+     - 7.435 to 20.050
+     - 7.131 to 19.922
+     - -6.104 to -2.571
+     - 19.066 to 19.933
    * - fs_cold
-     - 14.553 to 27.211
-     - 14.617 to 27.448
-     - 1.272 to 4.753
-     - 20.825 to 22.059
+     - 15.246 to 27.915
+     - 15.002 to 27.841
+     - -4.889 to -1.475
+     - 22.720 to 24.227
    * - sf_hot
-     - 29.883 to 35.477
-     - 30.104 to 35.726
-     - 6.815 to 7.676
-     - 67.808 to 119.200
+     - 30.229 to 35.743
+     - 30.196 to 35.746
+     - -1.017 to 0.090
+     - 71.790 to 127.770
    * - fs_hot
-     - 34.332 to 39.752
-     - 34.568 to 40.008
-     - 7.278 to 7.920
-     - 57.585 to 109.430
+     - 34.806 to 40.130
+     - 34.787 to 40.142
+     - -0.569 to 0.365
+     - 59.388 to 115.580
 
 Loop gain, margin and rejection
 -------------------------------
@@ -145,294 +145,294 @@ Loop gain, margin and rejection
      - f_u (MHz)
      - CMRR (dB)
      - PSRR+ 100 kHz (dB)
-   * - tt vcm=1.05
-     - 70.565
-     - 79.683
-     - 1.753
-     - 71.714
-     - 26.763
    * - tt vcm=0.9
-     - 71.697
-     - 75.611
-     - 1.480
-     - 69.088
-     - 24.856
+     - 71.616
+     - 95.866
+     - 1.582
+     - 76.530
+     - 24.398
+   * - tt vcm=1.05
+     - 70.402
+     - 94.026
+     - 1.794
+     - 79.537
+     - 26.263
    * - tt vcm=1.2
-     - 69.391
-     - 82.282
-     - 1.935
-     - 74.254
-     - 28.342
-   * - ss_cold vcm=1.05
-     - 73.930
-     - 65.675
-     - 0.732
-     - 89.907
-     - 25.694
+     - 69.126
+     - 91.781
+     - 1.926
+     - 88.618
+     - 27.747
    * - ss_cold vcm=0.9
-     - 74.692
-     - 65.406
-     - 0.721
-     - 95.870
-     - 25.480
+     - 74.479
+     - 70.816
+     - 0.696
+     - 114.700
+     - 24.967
+   * - ss_cold vcm=1.05
+     - 73.665
+     - 70.563
+     - 0.705
+     - 87.429
+     - 25.250
    * - ss_cold vcm=1.2
-     - 69.903
-     - 65.773
-     - 0.731
-     - 77.424
-     - 25.590
-   * - ff_hot vcm=1.05
-     - 68.573
-     - 79.802
-     - 2.011
-     - 66.185
-     - 26.933
+     - 69.775
+     - 70.786
+     - 0.707
+     - 60.979
+     - 25.198
    * - ff_hot vcm=0.9
-     - 69.783
-     - 75.966
-     - 1.686
-     - 65.098
-     - 25.344
+     - 69.792
+     - 98.314
+     - 1.919
+     - 72.134
+     - 25.266
+   * - ff_hot vcm=1.05
+     - 68.538
+     - 97.890
+     - 2.199
+     - 72.856
+     - 26.831
    * - ff_hot vcm=1.2
-     - 67.437
-     - 82.661
-     - 2.295
-     - 67.254
-     - 28.165
-   * - ss_cold_low vcm=1.05
-     - 73.930
-     - 57.886
-     - 0.867
-     - 89.907
-     - 28.857
+     - 67.364
+     - 97.613
+     - 2.447
+     - 74.036
+     - 28.031
    * - ss_cold_low vcm=0.9
-     - 74.693
-     - 57.612
-     - 0.855
-     - 95.870
-     - 28.618
+     - 74.479
+     - 63.827
+     - 0.829
+     - 114.700
+     - 28.031
+   * - ss_cold_low vcm=1.05
+     - 73.665
+     - 63.529
+     - 0.842
+     - 87.429
+     - 28.356
    * - ss_cold_low vcm=1.2
-     - 69.903
-     - 57.990
-     - 0.866
-     - 77.424
-     - 28.715
-   * - ss_cold_nom vcm=1.05
-     - 73.930
-     - 61.986
-     - 0.796
-     - 89.907
-     - 27.173
+     - 69.775
+     - 63.778
+     - 0.844
+     - 60.979
+     - 28.285
    * - ss_cold_nom vcm=0.9
-     - 74.692
-     - 61.702
-     - 0.784
-     - 95.870
-     - 26.949
+     - 74.479
+     - 67.500
+     - 0.759
+     - 114.700
+     - 26.403
+   * - ss_cold_nom vcm=1.05
+     - 73.665
+     - 67.224
+     - 0.770
+     - 87.429
+     - 26.705
    * - ss_cold_nom vcm=1.2
-     - 69.903
-     - 62.089
-     - 0.795
-     - 77.424
-     - 27.053
-   * - ss_hot vcm=1.05
-     - 70.367
-     - 77.121
-     - 1.240
-     - 72.059
-     - 24.128
+     - 69.775
+     - 67.461
+     - 0.772
+     - 60.979
+     - 26.645
    * - ss_hot vcm=0.9
-     - 71.788
-     - 73.910
-     - 1.082
-     - 69.527
-     - 22.385
+     - 71.616
+     - 92.042
+     - 1.099
+     - 77.585
+     - 21.679
+   * - ss_hot vcm=1.05
+     - 70.064
+     - 89.703
+     - 1.221
+     - 81.613
+     - 23.398
    * - ss_hot vcm=1.2
-     - 68.544
-     - 79.064
-     - 1.331
-     - 72.279
-     - 25.592
-   * - ff_hot_lowv vcm=1.05
-     - 68.181
-     - 80.761
-     - 1.539
-     - 69.644
-     - 25.551
+     - 68.106
+     - 86.977
+     - 1.283
+     - 92.223
+     - 24.809
    * - ff_hot_lowv vcm=0.9
-     - 69.625
-     - 77.500
-     - 1.339
-     - 67.866
-     - 23.952
+     - 69.582
+     - 95.310
+     - 1.452
+     - 75.864
+     - 23.853
+   * - ff_hot_lowv vcm=1.05
+     - 68.055
+     - 93.689
+     - 1.609
+     - 79.554
+     - 25.398
    * - ff_hot_lowv vcm=1.2
-     - 66.195
-     - 82.897
-     - 1.669
-     - 68.457
-     - 26.868
-   * - ff_cold vcm=1.05
-     - 70.907
-     - 85.441
-     - 2.751
-     - 72.812
-     - 30.197
+     - 65.955
+     - 91.700
+     - 1.701
+     - 86.352
+     - 26.636
    * - ff_cold vcm=0.9
-     - 71.853
-     - 79.796
-     - 2.229
-     - 70.060
-     - 28.104
+     - 71.870
+     - 101.170
+     - 2.512
+     - 76.745
+     - 27.825
+   * - ff_cold vcm=1.05
+     - 70.861
+     - 100.360
+     - 2.924
+     - 79.775
+     - 29.836
    * - ff_cold vcm=1.2
-     - 70.048
-     - 88.935
-     - 3.109
-     - 76.666
-     - 31.899
-   * - tt_low vcm=1.05
-     - 70.565
-     - 75.282
-     - 1.921
-     - 71.714
-     - 27.803
+     - 69.921
+     - 98.714
+     - 3.169
+     - 87.162
+     - 31.377
    * - tt_low vcm=0.9
-     - 71.697
-     - 71.295
-     - 1.621
-     - 69.088
-     - 25.856
+     - 71.616
+     - 92.354
+     - 1.748
+     - 76.530
+     - 25.388
+   * - tt_low vcm=1.05
+     - 70.402
+     - 90.414
+     - 1.973
+     - 79.537
+     - 27.285
    * - tt_low vcm=1.2
-     - 69.391
-     - 77.847
-     - 2.119
-     - 74.254
-     - 29.447
-   * - tt_high vcm=1.05
-     - 70.565
-     - 83.668
-     - 1.605
-     - 71.714
-     - 25.786
+     - 69.126
+     - 88.012
+     - 2.113
+     - 88.618
+     - 28.817
    * - tt_high vcm=0.9
-     - 71.697
-     - 79.518
-     - 1.354
-     - 69.088
-     - 23.913
+     - 71.616
+     - 98.963
+     - 1.442
+     - 76.530
+     - 23.465
+   * - tt_high vcm=1.05
+     - 70.402
+     - 97.286
+     - 1.642
+     - 79.537
+     - 25.302
    * - tt_high vcm=1.2
-     - 69.391
-     - 86.326
-     - 1.772
-     - 74.254
-     - 27.312
-   * - ff_hot_nom vcm=1.05
-     - 68.573
-     - 84.056
-     - 1.837
-     - 66.185
-     - 25.965
+     - 69.126
+     - 95.215
+     - 1.762
+     - 88.618
+     - 26.746
    * - ff_hot_nom vcm=0.9
-     - 69.783
-     - 80.114
-     - 1.535
-     - 65.098
-     - 24.386
+     - 69.792
+     - 101.660
+     - 1.736
+     - 72.134
+     - 24.312
+   * - ff_hot_nom vcm=1.05
+     - 68.538
+     - 101.390
+     - 1.998
+     - 72.856
+     - 25.868
    * - ff_hot_nom vcm=1.2
-     - 67.437
-     - 87.049
-     - 2.099
-     - 67.254
-     - 27.185
-   * - ff_hot_high vcm=1.05
-     - 68.573
-     - 87.943
-     - 1.683
-     - 66.185
-     - 25.049
+     - 67.364
+     - 101.310
+     - 2.232
+     - 74.036
+     - 27.060
    * - ff_hot_high vcm=0.9
-     - 69.783
-     - 83.871
-     - 1.402
-     - 65.097
-     - 23.479
+     - 69.792
+     - 104.630
+     - 1.578
+     - 72.134
+     - 23.408
+   * - ff_hot_high vcm=1.05
+     - 68.538
+     - 104.580
+     - 1.831
+     - 72.856
+     - 24.956
    * - ff_hot_high vcm=1.2
-     - 67.437
-     - 91.084
-     - 1.929
-     - 67.254
-     - 26.259
-   * - sf_cold vcm=1.05
-     - 71.949
-     - 64.040
-     - 0.940
-     - 78.653
-     - 28.204
+     - 67.364
+     - 104.730
+     - 2.054
+     - 74.036
+     - 26.140
    * - sf_cold vcm=0.9
-     - 73.772
-     - 63.857
-     - 0.931
-     - 90.760
-     - 28.094
+     - 73.568
+     - 69.112
+     - 0.913
+     - 95.695
+     - 27.686
+   * - sf_cold vcm=1.05
+     - 71.601
+     - 69.067
+     - 0.922
+     - 71.275
+     - 27.829
    * - sf_cold vcm=1.2
-     - 55.535
-     - 66.330
-     - 0.849
-     - 88.363
-     - 27.024
-   * - fs_cold vcm=1.05
-     - 73.069
-     - 66.449
-     - 1.064
-     - 92.531
-     - 28.617
+     - 55.213
+     - 71.149
+     - 0.850
+     - 34.896
+     - 26.455
    * - fs_cold vcm=0.9
-     - 73.666
-     - 65.799
-     - 1.040
-     - 90.910
-     - 27.863
+     - 73.519
+     - 73.037
+     - 1.019
+     - 101.020
+     - 27.162
+   * - fs_cold vcm=1.05
+     - 72.869
+     - 71.433
+     - 1.039
+     - 94.372
+     - 28.143
    * - fs_cold vcm=1.2
-     - 71.200
-     - 66.635
-     - 1.070
-     - 83.081
-     - 28.627
-   * - sf_hot vcm=1.05
-     - 69.574
-     - 82.811
-     - 1.737
-     - 67.370
-     - 25.620
+     - 70.978
+     - 71.530
+     - 1.046
+     - 72.403
+     - 28.184
    * - sf_hot vcm=0.9
-     - 70.753
-     - 79.106
-     - 1.464
-     - 66.194
-     - 24.073
+     - 70.670
+     - 99.820
+     - 1.592
+     - 73.457
+     - 23.753
+   * - sf_hot vcm=1.05
+     - 69.439
+     - 99.357
+     - 1.828
+     - 74.343
+     - 25.285
    * - sf_hot vcm=1.2
-     - 68.447
-     - 85.589
-     - 1.968
-     - 68.443
-     - 26.821
-   * - fs_hot vcm=1.05
-     - 69.553
-     - 81.712
-     - 1.607
-     - 66.241
-     - 24.872
+     - 68.258
+     - 99.061
+     - 2.028
+     - 75.820
+     - 26.464
    * - fs_hot vcm=0.9
-     - 70.872
-     - 77.544
-     - 1.327
-     - 65.136
-     - 23.170
+     - 70.903
+     - 100.460
+     - 1.456
+     - 72.531
+     - 22.745
+   * - fs_hot vcm=1.05
+     - 69.510
+     - 99.806
+     - 1.694
+     - 73.087
+     - 24.459
    * - fs_hot vcm=1.2
-     - 68.359
-     - 84.772
-     - 1.851
-     - 67.409
-     - 26.166
+     - 68.259
+     - 99.470
+     - 1.905
+     - 74.072
+     - 25.750
 
 Wake-up
 -------
@@ -442,202 +442,524 @@ Wake-up
 
    * - corner
      - wake (us)
+     - excursion (mV)
+     - VPRE charge (pC)
      - OUT min (V)
+     - BIASR at release (mV)
      - G7 at release (mV)
-     - G7 at 2 us (mV)
      - supply (uA)
-   * - tt
-     - 0.534
-     - 0.894
-     - 0.507
-     - 0.000
-     - 73.041
+   * - tt vin=0.9
+     - 0.672
+     - 3.539
+     - 1.183
+     - 0.851
+     - -0.357
+     - -0.641
+     - 56.471
+   * - tt vin=1.05
+     - 0.945
+     - 0.020
+     - 1.175
+     - 0.851
+     - 12.174
+     - -45.720
+     - 77.937
    * - tt vin=1.2
-     - 0.622
-     - 0.894
-     - 0.794
-     - 0.000
-     - 87.390
-   * - ss_cold
-     - 1.003
-     - 0.831
-     - -51.456
-     - 0.000
-     - 14.040
-   * - ss_cold vin=1.2
-     - 1.121
-     - 0.831
-     - -21.716
-     - 0.000
-     - 14.330
-   * - ff_hot
-     - 0.289
-     - 0.897
-     - 0.534
-     - 0.000
-     - 101.080
-   * - ff_hot vin=1.2
-     - 0.507
-     - 0.897
-     - 1.171
-     - 0.000
-     - 129.830
-   * - ss_cold_low
-     - 1.057
-     - 0.831
-     - -434.350
-     - 0.000
-     - 14.040
-   * - ss_cold_low vin=1.2
-     - 1.294
-     - 0.831
-     - -334.620
-     - 0.000
-     - 14.330
-   * - ss_cold_nom
-     - 1.020
-     - 0.831
-     - -222.780
-     - 0.000
-     - 14.040
-   * - ss_cold_nom vin=1.2
-     - 1.023
-     - 0.831
-     - -134.850
-     - 0.000
-     - 14.330
-   * - ss_hot
-     - 0.693
-     - 0.883
-     - -2.412
-     - 0.000
-     - 51.359
-   * - ss_hot vin=1.2
-     - 0.765
-     - 0.883
-     - -0.502
-     - 0.000
-     - 59.274
-   * - ff_hot_lowv
-     - 0.600
-     - 0.892
-     - 0.671
-     - 0.000
-     - 71.388
-   * - ff_hot_lowv vin=1.2
-     - 0.703
-     - 0.892
-     - 0.787
-     - 0.000
-     - 84.155
-   * - ff_cold
-     - 0.449
-     - 0.897
-     - 0.634
-     - 0.000
-     - 105.300
-   * - ff_cold vin=1.2
-     - 0.516
-     - 0.897
-     - 0.380
-     - 0.000
-     - 128.360
-   * - tt_low
-     - 0.416
-     - 0.894
-     - -8.726
-     - 0.000
-     - 73.041
-   * - tt_low vin=1.2
-     - 0.492
-     - 0.894
-     - -0.125
-     - 0.000
-     - 87.390
-   * - tt_high
-     - 0.670
-     - 0.894
-     - 0.599
-     - 0.000
-     - 73.041
-   * - tt_high vin=1.2
-     - 0.760
-     - 0.894
+     - 0.945
+     - 0.020
+     - 1.462
+     - 0.851
+     - 17.855
+     - -69.965
+     - 94.430
+   * - tt
+     - 0.945
+     - 0.020
+     - 1.175
+     - 0.851
+     - 12.174
+     - -45.720
+     - 77.937
+   * - ss_cold vin=0.9
+     - 0.810
+     - 4.447
+     - 1.649
      - 0.818
-     - 0.000
-     - 87.390
-   * - ff_hot_nom
-     - 0.452
-     - 0.897
-     - 1.032
-     - 0.000
-     - 101.080
-   * - ff_hot_nom vin=1.2
-     - 0.650
-     - 0.897
-     - -0.782
-     - 0.000
-     - 129.830
-   * - ff_hot_high
-     - 0.607
-     - 0.897
-     - 0.955
-     - 0.000
-     - 101.080
-   * - ff_hot_high vin=1.2
-     - 0.774
-     - 0.897
-     - 0.929
-     - 0.000
-     - 129.830
-   * - sf_cold
-     - 0.837
-     - 0.880
-     - -172.610
-     - 0.000
-     - 17.781
-   * - sf_cold vin=1.2
-     - 0.918
-     - 0.880
-     - -101.730
-     - 0.000
-     - 18.138
-   * - fs_cold
-     - 0.711
-     - 0.832
-     - -12.678
-     - 0.000
-     - 21.608
-   * - fs_cold vin=1.2
+     - -0.245
+     - -0.705
+     - 15.002
+   * - ss_cold vin=1.05
+     - 1.052
+     - 4.223
+     - 1.644
+     - 0.818
+     - 0.260
+     - -1.590
+     - 15.424
+   * - ss_cold vin=1.2
+     - 1.309
+     - 4.154
+     - 1.643
+     - 0.818
+     - 0.479
+     - -1.992
+     - 15.745
+   * - ss_cold
+     - 1.052
+     - 4.223
+     - 1.644
+     - 0.818
+     - 0.260
+     - -1.590
+     - 15.424
+   * - ff_hot vin=0.9
+     - 0.680
+     - 9.122
+     - 0.842
+     - 0.860
+     - -0.510
+     - -0.476
+     - 77.560
+   * - ff_hot vin=1.05
+     - 0.809
+     - 0.024
+     - 1.265
+     - 0.860
+     - 13.650
+     - -61.267
+     - 109.260
+   * - ff_hot vin=1.2
+     - 0.816
+     - 0.023
+     - 2.649
+     - 0.860
+     - 22.911
+     - -108.300
+     - 140.770
+   * - ff_hot
+     - 0.809
+     - 0.024
+     - 1.265
+     - 0.860
+     - 13.650
+     - -61.267
+     - 109.260
+   * - ss_cold_low vin=0.9
      - 0.799
-     - 0.832
-     - -3.878
-     - 0.000
-     - 22.059
-   * - sf_hot
-     - 0.509
-     - 0.896
-     - 0.292
-     - 0.000
-     - 93.872
+     - 6.936
+     - 1.673
+     - 0.818
+     - -5.171
+     - 11.576
+     - 14.999
+   * - ss_cold_low vin=1.05
+     - 1.073
+     - 7.286
+     - 1.668
+     - 0.818
+     - -4.592
+     - 10.335
+     - 15.421
+   * - ss_cold_low vin=1.2
+     - 1.133
+     - 11.864
+     - 1.666
+     - 0.818
+     - -4.254
+     - 9.725
+     - 15.742
+   * - ss_cold_low
+     - 1.073
+     - 7.286
+     - 1.668
+     - 0.818
+     - -4.592
+     - 10.335
+     - 15.421
+   * - ss_cold_nom vin=0.9
+     - 0.579
+     - 4.143
+     - 1.670
+     - 0.818
+     - -1.300
+     - 1.947
+     - 15.000
+   * - ss_cold_nom vin=1.05
+     - 1.205
+     - 4.008
+     - 1.666
+     - 0.818
+     - -0.757
+     - 0.955
+     - 15.421
+   * - ss_cold_nom vin=1.2
+     - 1.280
+     - 5.220
+     - 1.664
+     - 0.818
+     - -0.498
+     - 0.477
+     - 15.742
+   * - ss_cold_nom
+     - 1.205
+     - 4.008
+     - 1.666
+     - 0.818
+     - -0.757
+     - 0.955
+     - 15.421
+   * - ss_hot vin=0.9
+     - 0.733
+     - 2.666
+     - 1.258
+     - 0.854
+     - -0.147
+     - -1.212
+     - 40.627
+   * - ss_hot vin=1.05
+     - 1.141
+     - 0.023
+     - 1.252
+     - 0.854
+     - 12.352
+     - -46.754
+     - 54.288
+   * - ss_hot vin=1.2
+     - 1.144
+     - 0.023
+     - 1.523
+     - 0.854
+     - 18.224
+     - -71.081
+     - 63.896
+   * - ss_hot
+     - 1.141
+     - 0.023
+     - 1.252
+     - 0.854
+     - 12.352
+     - -46.754
+     - 54.288
+   * - ff_hot_lowv vin=0.9
+     - 0.715
+     - 2.989
+     - 1.013
+     - 0.860
+     - -0.371
+     - -0.574
+     - 58.895
+   * - ff_hot_lowv vin=1.05
+     - 1.024
+     - 0.021
+     - 1.006
+     - 0.860
+     - 10.902
+     - -42.682
+     - 77.516
+   * - ff_hot_lowv vin=1.2
+     - 1.039
+     - 0.021
+     - 1.659
+     - 0.861
+     - 16.493
+     - -66.397
+     - 91.791
+   * - ff_hot_lowv
+     - 1.024
+     - 0.021
+     - 1.006
+     - 0.860
+     - 10.902
+     - -42.682
+     - 77.516
+   * - ff_cold vin=0.9
+     - 0.566
+     - 4.825
+     - 1.305
+     - 0.842
+     - -0.475
+     - -0.565
+     - 79.948
+   * - ff_cold vin=1.05
+     - 0.771
+     - 1.756
+     - 1.106
+     - 0.843
+     - 10.263
+     - -43.431
+     - 113.710
+   * - ff_cold vin=1.2
+     - 0.774
+     - 0.017
+     - 1.095
+     - 0.843
+     - 14.404
+     - -64.410
+     - 139.650
+   * - ff_cold
+     - 0.771
+     - 1.756
+     - 1.106
+     - 0.843
+     - 10.263
+     - -43.431
+     - 113.710
+   * - tt_low vin=0.9
+     - 0.571
+     - 3.532
+     - 1.225
+     - 0.850
+     - -0.367
+     - -0.591
+     - 56.470
+   * - tt_low vin=1.05
+     - 0.772
+     - 0.026
+     - 1.215
+     - 0.850
+     - 12.174
+     - -45.772
+     - 77.936
+   * - tt_low vin=1.2
+     - 0.768
+     - 0.026
+     - 1.452
+     - 0.850
+     - 17.832
+     - -70.066
+     - 94.429
+   * - tt_low
+     - 0.772
+     - 0.026
+     - 1.215
+     - 0.850
+     - 12.174
+     - -45.772
+     - 77.936
+   * - tt_high vin=0.9
+     - 0.786
+     - 3.525
+     - 1.402
+     - 0.853
+     - -0.389
+     - -0.518
+     - 56.475
+   * - tt_high vin=1.05
+     - 1.134
+     - 0.016
+     - 1.132
+     - 0.853
+     - 12.166
+     - -45.616
+     - 77.941
+   * - tt_high vin=1.2
+     - 1.139
+     - 0.015
+     - 1.545
+     - 0.853
+     - 17.873
+     - -69.879
+     - 94.434
+   * - tt_high
+     - 1.134
+     - 0.016
+     - 1.132
+     - 0.853
+     - 12.166
+     - -45.616
+     - 77.941
+   * - ff_hot_nom vin=0.9
+     - 0.808
+     - 9.268
+     - 0.800
+     - 0.861
+     - -0.527
+     - -0.436
+     - 77.562
+   * - ff_hot_nom vin=1.05
+     - 0.989
+     - 0.019
+     - 1.188
+     - 0.862
+     - 13.640
+     - -61.199
+     - 109.270
+   * - ff_hot_nom vin=1.2
+     - 0.998
+     - 0.018
+     - 3.084
+     - 0.862
+     - 22.920
+     - -108.230
+     - 140.770
+   * - ff_hot_nom
+     - 0.989
+     - 0.019
+     - 1.188
+     - 0.862
+     - 13.640
+     - -61.199
+     - 109.270
+   * - ff_hot_high vin=0.9
+     - 0.946
+     - 9.319
+     - 0.757
+     - 0.864
+     - -0.553
+     - -0.301
+     - 77.568
+   * - ff_hot_high vin=1.05
+     - 1.186
+     - 0.015
+     - 1.172
+     - 0.863
+     - 13.642
+     - -61.156
+     - 109.270
+   * - ff_hot_high vin=1.2
+     - 1.199
+     - 0.014
+     - 3.645
+     - 0.864
+     - 22.938
+     - -108.190
+     - 140.770
+   * - ff_hot_high
+     - 1.186
+     - 0.015
+     - 1.172
+     - 0.863
+     - 13.642
+     - -61.156
+     - 109.270
+   * - sf_cold vin=0.9
+     - 0.612
+     - 4.574
+     - 1.702
+     - 0.836
+     - -0.262
+     - -1.180
+     - 19.067
+   * - sf_cold vin=1.05
+     - 0.991
+     - 3.899
+     - 1.705
+     - 0.836
+     - 0.153
+     - -1.964
+     - 19.543
+   * - sf_cold vin=1.2
+     - 1.016
+     - 3.897
+     - 1.695
+     - 0.836
+     - 0.350
+     - -2.287
+     - 19.933
+   * - sf_cold
+     - 0.991
+     - 3.899
+     - 1.705
+     - 0.836
+     - 0.153
+     - -1.964
+     - 19.543
+   * - fs_cold vin=0.9
+     - 0.598
+     - 4.082
+     - 1.407
+     - 0.818
+     - -0.334
+     - -0.345
+     - 22.721
+   * - fs_cold vin=1.05
+     - 0.838
+     - 3.286
+     - 1.401
+     - 0.818
+     - 0.719
+     - -2.538
+     - 23.724
+   * - fs_cold vin=1.2
+     - 0.875
+     - 2.910
+     - 1.397
+     - 0.818
+     - 1.013
+     - -3.112
+     - 24.228
+   * - fs_cold
+     - 0.838
+     - 3.286
+     - 1.401
+     - 0.818
+     - 0.719
+     - -2.538
+     - 23.724
+   * - sf_hot vin=0.9
+     - 0.766
+     - 7.184
+     - 0.970
+     - 0.857
+     - -0.477
+     - -0.572
+     - 71.792
+   * - sf_hot vin=1.05
+     - 0.977
+     - 0.386
+     - 0.970
+     - 0.857
+     - 13.272
+     - -59.886
+     - 100.090
    * - sf_hot vin=1.2
-     - 0.631
-     - 0.896
-     - 0.882
-     - 0.000
-     - 119.200
-   * - fs_hot
-     - 0.565
-     - 0.897
-     - 1.278
-     - 0.000
-     - 83.511
+     - 0.987
+     - 0.019
+     - 2.109
+     - 0.858
+     - 22.162
+     - -104.990
+     - 127.770
+   * - sf_hot
+     - 0.977
+     - 0.386
+     - 0.970
+     - 0.857
+     - 13.272
+     - -59.886
+     - 100.090
+   * - fs_hot vin=0.9
+     - 0.923
+     - 9.188
+     - 0.824
+     - 0.863
+     - -0.495
+     - -0.150
+     - 59.390
+   * - fs_hot vin=1.05
+     - 1.105
+     - 0.019
+     - 1.363
+     - 0.863
+     - 15.157
+     - -65.649
+     - 87.363
    * - fs_hot vin=1.2
-     - 0.687
-     - 0.897
-     - 0.996
-     - 0.000
-     - 109.430
+     - 1.104
+     - 0.018
+     - 3.325
+     - 0.863
+     - 25.218
+     - -116.610
+     - 115.580
+   * - fs_hot
+     - 1.105
+     - 0.019
+     - 1.363
+     - 0.863
+     - 15.157
+     - -65.649
+     - 87.363
 
 Power-down current
 ------------------
@@ -648,37 +970,37 @@ Power-down current
    * - corner
      - sleep current (nA)
    * - tt
-     - 0.991
+     - 0.780
    * - ss_cold
-     - 0.817
+     - 0.541
    * - ff_hot
-     - 1.413
+     - 1.207
    * - ss_cold_low
-     - 0.816
+     - 0.543
    * - ss_cold_nom
-     - 0.819
+     - 0.541
    * - ss_hot
-     - 1.153
+     - 0.921
    * - ff_hot_lowv
-     - 1.247
+     - 1.038
    * - ff_cold
-     - 0.932
+     - 0.689
    * - tt_low
-     - 0.992
+     - 0.781
    * - tt_high
-     - 0.992
+     - 0.781
    * - ff_hot_nom
-     - 1.413
+     - 1.211
    * - ff_hot_high
-     - 1.418
+     - 1.206
    * - sf_cold
-     - 0.800
+     - 0.541
    * - fs_cold
-     - 0.804
+     - 0.550
    * - sf_hot
-     - 1.447
+     - 1.247
    * - fs_hot
-     - 1.305
+     - 1.087
 
 Three conversions
 -----------------
@@ -689,37 +1011,95 @@ Three conversions
    * - corner
      - worst error (mV)
    * - tt
-     - 0.193
+     - 0.052
    * - ss_cold
-     - 0.072
+     - 0.107
    * - ff_hot
-     - 0.298
+     - 0.025
    * - ss_cold_low
-     - 0.070
+     - 0.101
    * - ss_cold_nom
-     - 0.059
+     - 0.108
    * - ss_hot
-     - 0.189
+     - 0.057
    * - ff_hot_lowv
-     - 0.217
+     - 0.092
    * - ff_cold
-     - 0.165
+     - 0.054
    * - tt_low
-     - 0.193
+     - 0.053
    * - tt_high
-     - 0.193
+     - 0.050
    * - ff_hot_nom
-     - 0.298
+     - 0.028
    * - ff_hot_high
-     - 0.299
+     - 0.032
    * - sf_cold
-     - 0.067
+     - 0.750
    * - fs_cold
-     - 0.090
+     - 0.088
    * - sf_hot
-     - 0.273
+     - 0.026
    * - fs_hot
-     - 0.296
+     - 0.040
+
+Sensor node behind 100 kOhm
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IN charge (fC)
+     - node error (mV)
+   * - tt
+     - 30.907
+     - 0.269
+   * - ss_cold
+     - 28.055
+     - 0.087
+   * - ff_hot
+     - 33.411
+     - 0.333
+   * - ss_cold_low
+     - 28.129
+     - 0.132
+   * - ss_cold_nom
+     - 28.090
+     - 0.111
+   * - ss_hot
+     - 30.128
+     - 0.243
+   * - ff_hot_lowv
+     - 31.097
+     - 0.263
+   * - ff_cold
+     - 31.639
+     - 0.282
+   * - tt_low
+     - 30.949
+     - 0.282
+   * - tt_high
+     - 30.872
+     - 0.253
+   * - ff_hot_nom
+     - 33.361
+     - 0.320
+   * - ff_hot_high
+     - 33.324
+     - 0.304
+   * - sf_cold
+     - 29.513
+     - 0.130
+   * - fs_cold
+     - 27.755
+     - 0.127
+   * - sf_hot
+     - 33.808
+     - 0.326
+   * - fs_hot
+     - 31.876
+     - 0.298
 
 Wake-up under mismatch
 ----------------------
@@ -732,56 +1112,76 @@ Wake-up under mismatch
      - least (us)
      - greatest (us)
      - sigma (us)
-   * - ss_cold_low
+   * - ss_cold_low vin=0.9
      - 20
-     - 1.025
-     - 1.203
-     - 0.056
+     - 0.581
+     - 1.110
+     - 0.126
+   * - ss_cold_low vin=1.05
+     - 20
+     - 1.048
+     - 1.105
+     - 0.014
    * - ss_cold_low vin=1.2
      - 20
-     - 0.962
-     - 1.349
-     - 0.127
-   * - ss_cold
+     - 1.108
+     - 1.364
+     - 0.071
+   * - ss_cold vin=0.9
      - 20
-     - 0.899
-     - 1.050
-     - 0.042
+     - 0.521
+     - 1.075
+     - 0.175
+   * - ss_cold vin=1.05
+     - 20
+     - 1.040
+     - 1.363
+     - 0.109
    * - ss_cold vin=1.2
      - 20
-     - 1.070
-     - 1.167
-     - 0.022
+     - 1.100
+     - 1.461
+     - 0.106
 
 Loop gain, CMRR and headroom over the input range
 -------------------------------------------------
 
 The gain and CMRR limits, and 5 Ut of drain-source voltage for each pair device, are held here at every common mode of the ac testbench and every input of the follower run, where the rows judge only some of them.
 
-- The loop gain is 55.53 dB at sf_cold vcm=1.2, against at least 66 dB.
+- The loop gain is 65.95 dB at ff_hot_lowv vcm=1.2, against at least 66 dB.
+- The loop gain is 55.21 dB at sf_cold vcm=1.2, against at least 66 dB.
+- The CMRR is 34.90 dB at sf_cold vcm=1.2, against at least 46 dB.
 
 Misses
 ------
 
-- Stretch row psrr_100k was missed by ac at tt: 26.76287 dB (at least 30) at tt vcm=1.05.
-- Stretch row psrr_100k was missed by ac at ss_cold: 25.69373 dB (at least 30) at ss_cold vcm=1.05.
-- Stretch row wake_time_stretch was missed by wake at ss_cold (--samples 0): 1.002667 us (at most 1) at ss_cold.
-- Stretch row psrr_100k was missed by ac at ff_hot: 26.93259 dB (at least 30) at ff_hot vcm=1.05.
-- Stretch row psrr_100k was missed by ac at ss_cold_low: 28.85693 dB (at least 30) at ss_cold_low vcm=1.05.
-- Stretch row wake_time_stretch was missed by wake at ss_cold_low (--samples 0): 1.056777 us (at most 1) at ss_cold_low.
-- Stretch row psrr_100k was missed by ac at ss_cold_nom: 27.17304 dB (at least 30) at ss_cold_nom vcm=1.05.
-- Stretch row wake_time_stretch was missed by wake at ss_cold_nom (--samples 0): 1.019497 us (at most 1) at ss_cold_nom.
-- Stretch row psrr_100k was missed by ac at ss_hot: 24.12794 dB (at least 30) at ss_hot vcm=1.05.
-- Stretch row psrr_100k was missed by ac at ff_hot_lowv: 25.55147 dB (at least 30) at ff_hot_lowv vcm=1.05.
-- Stretch row psrr_100k was missed by ac at tt_low: 27.80304 dB (at least 30) at tt_low vcm=1.05.
-- Stretch row psrr_100k was missed by ac at tt_high: 25.78564 dB (at least 30) at tt_high vcm=1.05.
-- Stretch row psrr_100k was missed by ac at ff_hot_nom: 25.96495 dB (at least 30) at ff_hot_nom vcm=1.05.
-- Stretch row psrr_100k was missed by ac at ff_hot_high: 25.04894 dB (at least 30) at ff_hot_high vcm=1.05.
-- Stretch row psrr_100k was missed by ac at sf_cold: 28.20399 dB (at least 30) at sf_cold vcm=1.05.
-- Stretch row psrr_100k was missed by ac at fs_cold: 28.61682 dB (at least 30) at fs_cold vcm=1.05.
-- Stretch row psrr_100k was missed by ac at sf_hot: 25.61952 dB (at least 30) at sf_hot vcm=1.05.
-- Stretch row psrr_100k was missed by ac at fs_hot: 24.87245 dB (at least 30) at fs_hot vcm=1.05.
-- Stretch row wake_time_stretch was missed by wake at ss_cold_low (--samples 20): 1.056777 us (at most 1) at ss_cold_low.
-- Stretch row wake_time_stretch was missed by wake at ss_cold_low (--at vin=1.2 --samples 20): 1.293752 us (at most 1) at ss_cold_low vin=1.2.
-- Stretch row wake_time_stretch was missed by wake at ss_cold (--samples 20): 1.002667 us (at most 1) at ss_cold.
-- Stretch row wake_time_stretch was missed by wake at ss_cold (--at vin=1.2 --samples 20): 1.120785 us (at most 1) at ss_cold vin=1.2.
+- Stretch row psrr_100k was missed by ac at tt: 24.39824 dB (at least 30) at tt vcm=0.9; 3 values from 24.398 to 27.747, 3 outside.
+- Stretch row psrr_100k was missed by ac at ss_cold: 24.96672 dB (at least 30) at ss_cold vcm=0.9; 3 values from 24.967 to 25.25, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ss_cold (--samples 0): 1.308918 us (at most 1) at ss_cold vin=1.2; 3 values from 0.8099 to 1.3089, 2 outside.
+- Stretch row psrr_100k was missed by ac at ff_hot: 25.26641 dB (at least 30) at ff_hot vcm=0.9; 3 values from 25.266 to 28.031, 3 outside.
+- Stretch row psrr_100k was missed by ac at ss_cold_low: 28.03085 dB (at least 30) at ss_cold_low vcm=0.9; 3 values from 28.031 to 28.356, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ss_cold_low (--samples 0): 1.133405 us (at most 1) at ss_cold_low vin=1.2; 3 values from 0.79853 to 1.1334, 2 outside.
+- Stretch row psrr_100k was missed by ac at ss_cold_nom: 26.40341 dB (at least 30) at ss_cold_nom vcm=0.9; 3 values from 26.403 to 26.705, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ss_cold_nom (--samples 0): 1.280497 us (at most 1) at ss_cold_nom vin=1.2; 3 values from 0.5787 to 1.2805, 2 outside.
+- Stretch row psrr_100k was missed by ac at ss_hot: 21.6794 dB (at least 30) at ss_hot vcm=0.9; 3 values from 21.679 to 24.809, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ss_hot (--samples 0): 1.14381 us (at most 1) at ss_hot vin=1.2; 3 values from 0.73341 to 1.1438, 2 outside.
+- Row dc_gain was missed by ac at ff_hot_lowv: 65.9548 dB (at least 66) at ff_hot_lowv vcm=1.2; 3 values from 65.955 to 69.582, 1 outside.
+- Stretch row psrr_100k was missed by ac at ff_hot_lowv: 23.85283 dB (at least 30) at ff_hot_lowv vcm=0.9; 3 values from 23.853 to 26.636, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ff_hot_lowv (--samples 0): 1.038986 us (at most 1) at ff_hot_lowv vin=1.2; 3 values from 0.71484 to 1.039, 2 outside.
+- Stretch row psrr_100k was missed by ac at ff_cold: 27.8249 dB (at least 30) at ff_cold vcm=0.9; 3 values from 27.825 to 31.377, 2 outside.
+- Stretch row psrr_100k was missed by ac at tt_low: 25.38785 dB (at least 30) at tt_low vcm=0.9; 3 values from 25.388 to 28.817, 3 outside.
+- Stretch row psrr_100k was missed by ac at tt_high: 23.46481 dB (at least 30) at tt_high vcm=0.9; 3 values from 23.465 to 26.746, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at tt_high (--samples 0): 1.138986 us (at most 1) at tt_high vin=1.2; 3 values from 0.7858 to 1.139, 2 outside.
+- Stretch row psrr_100k was missed by ac at ff_hot_nom: 24.3116 dB (at least 30) at ff_hot_nom vcm=0.9; 3 values from 24.312 to 27.06, 3 outside.
+- Stretch row psrr_100k was missed by ac at ff_hot_high: 23.40764 dB (at least 30) at ff_hot_high vcm=0.9; 3 values from 23.408 to 26.14, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ff_hot_high (--samples 0): 1.199403 us (at most 1) at ff_hot_high vin=1.2; 3 values from 0.94599 to 1.1994, 2 outside.
+- Row dc_gain was missed by ac at sf_cold: 55.21288 dB (at least 66) at sf_cold vcm=1.2; 3 values from 55.213 to 73.568, 1 outside.
+- Row cmrr was missed by ac at sf_cold: 34.89582 dB (at least 46) at sf_cold vcm=1.2; 3 values from 34.896 to 95.695, 1 outside.
+- Stretch row psrr_100k was missed by ac at sf_cold: 26.45544 dB (at least 30) at sf_cold vcm=1.2; 3 values from 26.455 to 27.829, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at sf_cold (--samples 0): 1.016329 us (at most 1) at sf_cold vin=1.2; 3 values from 0.61198 to 1.0163, 1 outside.
+- Stretch row psrr_100k was missed by ac at fs_cold: 27.16246 dB (at least 30) at fs_cold vcm=0.9; 3 values from 27.162 to 28.184, 3 outside.
+- Stretch row psrr_100k was missed by ac at sf_hot: 23.75256 dB (at least 30) at sf_hot vcm=0.9; 3 values from 23.753 to 26.464, 3 outside.
+- Stretch row psrr_100k was missed by ac at fs_hot: 22.74486 dB (at least 30) at fs_hot vcm=0.9; 3 values from 22.745 to 25.75, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at fs_hot (--samples 0): 1.104818 us (at most 1) at fs_hot vin=1.05; 3 values from 0.9227 to 1.1048, 2 outside.
+- Stretch row wake_time_stretch was missed by wake at ss_cold_low (--samples 20): 1.133405 us (at most 1) at ss_cold_low vin=1.2; 3 values from 0.79853 to 1.1334, 2 outside.
+- Stretch row wake_time_stretch was missed by wake at ss_cold (--samples 20): 1.308918 us (at most 1) at ss_cold vin=1.2; 3 values from 0.8099 to 1.3089, 2 outside.

@@ -14,6 +14,7 @@ from meas.oprecord import (RecordError, add_stamp_arguments, check_stamp, finite
 RUN_LINE = re.compile(r"^== run (\S+) (\S+)((?: --\S+ \S+)*)\s*$")
 SAMPLES = re.compile(r"--samples (\d+)")
 EXIT_LINE = re.compile(r"^== exit (-?\d+)\s*$")
+ELIDED = re.compile(r"\s+and \d+ more$")
 FIGURE_LINE = re.compile(r"^(\S+) (\S+)(?: (\S+=\S+))?( mismatch)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\S+), (.+?): (.*)$")
 NETLIST_LINE = re.compile(r"^Not a sign-off\. Schematic of (.+?);")
@@ -39,8 +40,7 @@ COLUMNS = {
              ("g7_release_mv", "G7 at release (mV)"), ("idd_ua", "supply (uA)")],
     "sleep": [("ipd_na", "sleep current (nA)")],
     "convert": [("error_mv", "worst error (mV)")],
-    "sensor": [("in_charge_fc", "IN charge (fC)"), ("node_error_mv", "node error (mV)"),
-               ("out_error_mv", "OUT error (mV)")],
+    "sensor": [("in_charge_fc", "IN charge (fC)"), ("node_error_mv", "node error (mV)")],
 }
 TITLES = {
     "op_follower": "Follower operating point, IN from 0.9 to 1.2 V",
@@ -76,8 +76,10 @@ def parse_value(text, where):
 
 
 def parse_figures(text, where):
+    # A long summary line ends in "and N more" where figures were left out of it
     figures = {}
-    for item in re.split(r",\s*(?=[A-Za-z_]\w*=)", text.strip()):
+    text = ELIDED.sub("", text.strip())
+    for item in re.split(r",\s*(?=[A-Za-z_]\w*=)", text):
         name, sign, value = item.partition("=")
         if not sign or not re.fullmatch(r"[A-Za-z_]\w*", name):
             raise RecordError(f"{where}: cannot parse figure '{item[:40]}'")

@@ -177,6 +177,24 @@ def test_row_missed_where_it_does_not_hold_is_not_listed(tmp_path):
             "     - 0.200\n     - 1.300") in text
 
 
+def test_summary_line_with_left_out_figures(tmp_path):
+    print("crossing record: a summary line that ends in 'and 1 more' keeps the figures it shows")
+    sensor = run("sensor", "tt", "\n".join([
+        "sensor tt: wake1_fc=30.9, sleep1_fc=21.4, in_charge_fc=30.907, node_error_mv=0.269 and 1 more",
+        "row input_charge, met on the schematic: 30.90747 fC (at most 50) at tt",
+    ]))
+    status, text = record(tmp_path, sensor)
+    assert status == 0
+    assert "   * - tt\n     - 30.907\n     - 0.269\n" in text
+
+
+def test_summary_line_without_a_shown_figure_fails(tmp_path):
+    print("crossing record: a column whose figure the summary left out must fail")
+    sensor = run("sensor", "tt", "sensor tt: wake1_fc=30.9, in_charge_fc=30.907 and 1 more")
+    status, _ = record(tmp_path, sensor)
+    assert status == 1
+
+
 def test_stretch_row_is_marked(tmp_path):
     stretched = AC_SF.replace("row cmrr, missed", "row psrr_100k, missed")
     status, text = record(tmp_path, stretched)
