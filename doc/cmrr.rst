@@ -53,7 +53,7 @@ and one of the replica, so M5 sees 2/3 of its conductance and M5R 1/3.
 Equation against the ac testbench
 ---------------------------------
 
-This record was written by ``make cmrr`` on 2026-12-25 at commit 4860e97, from the follower operating points and the ac testbench on the schematic. The difference is the equation less the simulation.
+This record was written by ``make cmrr`` on 2026-12-25 at commit b92d6fc, from the follower operating points and the ac testbench on the schematic. The difference is the equation less the simulation.
 
 .. list-table::
    :header-rows: 1
@@ -68,147 +68,147 @@ This record was written by ``make cmrr`` on 2026-12-25 at commit 4860e97, from t
      - difference (dB)
    * - tt
      - 0.9
-     - 2.25
-     - 71.8
-     - 71.7
-     - 69.4
-     - 69.3
-     - 0.2
+     - 2.24
+     - 71.6
+     - 71.6
+     - 77.1
+     - 76.7
+     - 0.4
    * - tt
      - 1.05
-     - 2.30
-     - 70.6
-     - 70.6
-     - 72.1
-     - 71.9
-     - 0.2
+     - 2.29
+     - 70.4
+     - 70.4
+     - 80.3
+     - 79.8
+     - 0.5
    * - tt
      - 1.2
-     - 2.36
-     - 69.4
-     - 69.4
-     - 74.6
-     - 74.5
-     - 0.1
+     - 2.35
+     - 69.2
+     - 69.1
+     - 90.5
+     - 89.8
+     - 0.7
    * - ss_cold
      - 0.9
-     - 3.11
-     - 74.7
-     - 74.7
-     - 96.2
-     - 96.2
-     - -0.1
+     - 3.10
+     - 74.5
+     - 74.5
+     - 111.7
+     - 112.4
+     - -0.7
    * - ss_cold
      - 1.05
      - 3.12
-     - 74.0
-     - 73.9
-     - 90.3
-     - 90.2
-     - 0.1
+     - 73.7
+     - 73.7
+     - 86.9
+     - 86.9
+     - 0.0
    * - ss_cold
      - 1.2
      - 3.11
-     - 69.7
      - 69.6
-     - 79.4
-     - 79.4
+     - 69.5
+     - 60.0
+     - 60.0
      - 0.0
    * - ff_hot
      - 0.9
      - 2.12
-     - 69.9
      - 69.8
-     - 65.4
-     - 65.2
+     - 69.8
+     - 72.4
+     - 72.2
      - 0.2
    * - ff_hot
      - 1.05
      - 2.14
      - 68.6
      - 68.6
-     - 66.5
-     - 66.3
-     - 0.1
+     - 73.2
+     - 73.0
+     - 0.2
    * - ff_hot
      - 1.2
      - 2.15
-     - 67.5
-     - 67.5
-     - 67.6
      - 67.4
-     - 0.2
+     - 67.4
+     - 74.5
+     - 74.2
+     - 0.3
    * - ss_cold_low
      - 0.9
-     - 3.11
-     - 74.7
-     - 74.7
-     - 96.2
-     - 96.2
-     - -0.1
+     - 3.10
+     - 74.5
+     - 74.5
+     - 111.7
+     - 112.4
+     - -0.7
    * - ss_cold_low
      - 1.05
      - 3.12
-     - 74.0
-     - 73.9
-     - 90.3
-     - 90.2
-     - 0.1
+     - 73.7
+     - 73.7
+     - 86.9
+     - 86.9
+     - 0.0
    * - ss_cold_low
      - 1.2
      - 3.11
-     - 69.7
      - 69.6
-     - 79.4
-     - 79.4
+     - 69.5
+     - 60.0
+     - 60.0
      - 0.0
    * - sf_cold
      - 0.9
      - 3.05
-     - 73.8
-     - 73.8
-     - 90.9
-     - 90.9
-     - 0.0
+     - 73.6
+     - 73.6
+     - 95.0
+     - 95.1
+     - -0.1
    * - sf_cold
      - 1.05
      - 3.05
-     - 71.9
-     - 71.9
-     - 78.9
-     - 78.9
+     - 71.5
+     - 71.5
+     - 70.6
+     - 70.6
      - 0.0
    * - sf_cold
      - 1.2
      - 3.05
-     - 54.6
-     - 54.6
-     - 65.1
-     - 65.1
-     - 0.0
+     - 54.2
+     - 54.4
+     - 33.7
+     - 33.8
+     - -0.2
    * - fs_cold
      - 0.9
-     - 2.93
-     - 73.7
-     - 73.7
-     - 92.2
-     - 92.0
-     - 0.1
+     - 2.91
+     - 73.6
+     - 73.6
+     - 103.7
+     - 103.2
+     - 0.4
    * - fs_cold
      - 1.05
      - 2.96
-     - 73.1
-     - 73.1
-     - 92.9
-     - 92.9
-     - 0.0
+     - 72.9
+     - 72.9
+     - 93.6
+     - 93.6
+     - -0.1
    * - fs_cold
      - 1.2
      - 2.96
-     - 71.1
-     - 71.1
-     - 84.1
-     - 84.1
+     - 70.9
+     - 70.9
+     - 71.4
+     - 71.4
      - 0.0
 
 Small-signal values
@@ -255,289 +255,289 @@ Each group sums its parallel units (uS).
      - FS gm/gds
    * - tt
      - 0.9
-     - 31.29/0.215
-     - 31.27/0.214
-     - 88.82/0.610
-     - 88.74/0.612
-     - 22.54/60.699
-     - 638.01/4.242
-     - 194.47/2.011
-     - 63.47/0.410
-     - 19.46/0.210
-     - 31.27/0.215
-     - 88.76/0.610
-     - 11.26/30.358
-     - 8.16/6307.580
-     - 15.47/31793.300
+     - 29.77/0.216
+     - 29.77/0.216
+     - 85.03/0.584
+     - 85.03/0.584
+     - 21.14/62.762
+     - 689.24/4.592
+     - 202.81/2.131
+     - 69.25/0.449
+     - 20.31/0.222
+     - 29.77/0.216
+     - 85.03/0.584
+     - 10.57/31.381
+     - 7.80/6308.960
+     - 16.81/31787.000
    * - tt
      - 1.05
-     - 36.53/0.270
-     - 36.51/0.269
-     - 119.07/0.817
-     - 118.98/0.819
-     - 36.29/41.972
-     - 848.08/6.049
-     - 227.13/2.349
-     - 84.36/0.559
-     - 22.68/0.255
-     - 36.52/0.269
-     - 119.01/0.817
-     - 18.14/20.995
-     - 11.14/6296.430
-     - 20.97/31767.500
+     - 35.02/0.278
+     - 35.03/0.278
+     - 115.67/0.794
+     - 115.68/0.794
+     - 34.47/44.332
+     - 930.52/6.648
+     - 238.62/2.513
+     - 93.31/0.623
+     - 23.85/0.272
+     - 35.02/0.278
+     - 115.67/0.794
+     - 17.23/22.167
+     - 10.81/6297.660
+     - 23.13/31757.400
    * - tt
      - 1.2
-     - 39.86/0.339
-     - 39.85/0.337
-     - 141.18/0.967
-     - 141.10/0.968
-     - 52.49/22.120
-     - 1002.34/7.805
-     - 248.53/2.534
-     - 99.50/0.670
-     - 24.75/0.285
-     - 39.85/0.339
-     - 141.13/0.967
-     - 26.24/11.069
-     - 13.32/6288.290
-     - 25.01/31748.600
+     - 38.47/0.358
+     - 38.48/0.359
+     - 138.95/0.952
+     - 138.98/0.951
+     - 50.36/24.638
+     - 1114.19/8.689
+     - 262.74/2.729
+     - 111.41/0.758
+     - 26.20/0.306
+     - 38.47/0.358
+     - 138.96/0.952
+     - 25.18/12.320
+     - 13.10/6289.090
+     - 27.93/31734.900
    * - ss_cold
      - 0.9
-     - 17.11/0.119
-     - 17.10/0.119
-     - 25.66/0.156
-     - 25.65/0.156
-     - 28.81/0.742
-     - 184.20/1.213
-     - 103.70/0.887
-     - 18.01/0.109
-     - 10.25/0.092
-     - 17.11/0.119
-     - 25.66/0.156
-     - 14.40/0.371
-     - 3.24/6340.480
-     - 7.22/32828.800
+     - 16.41/0.120
+     - 16.41/0.120
+     - 25.58/0.156
+     - 25.58/0.156
+     - 28.61/0.897
+     - 207.47/1.369
+     - 111.42/0.959
+     - 20.45/0.125
+     - 11.03/0.099
+     - 16.41/0.120
+     - 25.58/0.156
+     - 14.30/0.448
+     - 3.23/6340.510
+     - 8.18/32825.600
    * - ss_cold
      - 1.05
-     - 17.37/0.137
-     - 17.36/0.136
-     - 26.07/0.159
-     - 26.06/0.159
-     - 29.49/0.382
-     - 189.59/1.356
-     - 105.63/0.886
-     - 18.29/0.111
-     - 10.35/0.092
-     - 17.37/0.137
-     - 26.06/0.159
-     - 14.74/0.191
-     - 3.30/6340.320
-     - 7.45/32828.000
+     - 16.67/0.137
+     - 16.67/0.138
+     - 26.02/0.158
+     - 26.03/0.158
+     - 29.44/0.396
+     - 213.80/1.533
+     - 113.52/0.958
+     - 20.80/0.127
+     - 11.14/0.100
+     - 16.67/0.137
+     - 26.03/0.158
+     - 14.72/0.198
+     - 3.29/6340.330
+     - 8.44/32824.700
    * - ss_cold
      - 1.2
-     - 17.42/0.297
-     - 17.43/0.295
-     - 26.35/0.160
-     - 26.35/0.160
-     - 29.78/0.327
-     - 194.16/1.565
-     - 107.26/0.886
-     - 18.49/0.112
-     - 10.42/0.093
-     - 17.42/0.297
-     - 26.35/0.160
-     - 14.89/0.163
-     - 3.33/6340.200
-     - 7.64/32827.400
+     - 16.74/0.269
+     - 16.73/0.288
+     - 26.31/0.160
+     - 26.33/0.160
+     - 29.75/0.330
+     - 218.93/1.769
+     - 115.23/0.956
+     - 21.03/0.128
+     - 11.22/0.101
+     - 16.75/0.269
+     - 26.32/0.160
+     - 14.87/0.165
+     - 3.33/6340.210
+     - 8.65/32824.000
    * - ff_hot
      - 0.9
-     - 32.13/0.216
-     - 32.12/0.216
-     - 110.79/0.857
-     - 110.68/0.860
-     - 13.92/103.114
-     - 822.32/5.439
-     - 211.57/2.474
-     - 81.76/0.533
-     - 21.20/0.263
-     - 32.12/0.216
-     - 110.69/0.856
-     - 6.96/51.565
-     - 6.22/6249.280
-     - 8.73/27914.000
+     - 31.62/0.225
+     - 31.62/0.225
+     - 108.44/0.839
+     - 108.44/0.839
+     - 13.54/103.750
+     - 904.12/6.002
+     - 222.87/2.695
+     - 91.14/0.597
+     - 22.36/0.282
+     - 31.62/0.225
+     - 108.44/0.839
+     - 6.77/51.875
+     - 6.08/6250.000
+     - 9.69/27905.800
    * - ff_hot
      - 1.05
-     - 37.91/0.269
-     - 37.90/0.268
-     - 152.11/1.179
-     - 151.97/1.183
-     - 21.49/91.502
-     - 1114.96/7.838
-     - 250.66/2.950
-     - 110.97/0.747
-     - 25.08/0.329
-     - 37.90/0.268
-     - 152.00/1.179
-     - 10.74/45.760
-     - 8.81/6236.020
-     - 12.22/27884.500
+     - 37.39/0.284
+     - 37.39/0.284
+     - 149.66/1.160
+     - 149.67/1.160
+     - 21.02/92.192
+     - 1232.55/8.693
+     - 264.79/3.226
+     - 124.23/0.844
+     - 26.54/0.354
+     - 37.39/0.284
+     - 149.66/1.160
+     - 10.51/46.096
+     - 8.66/6236.790
+     - 13.64/27872.500
    * - ff_hot
      - 1.2
-     - 42.83/0.323
-     - 42.82/0.322
-     - 192.87/1.496
-     - 192.71/1.500
-     - 30.43/79.231
-     - 1399.64/10.568
-     - 284.42/3.323
-     - 139.38/0.966
-     - 28.42/0.388
-     - 42.82/0.323
-     - 192.75/1.495
-     - 15.21/39.625
-     - 11.41/6222.780
-     - 15.68/27855.400
+     - 42.31/0.348
+     - 42.31/0.348
+     - 190.44/1.477
+     - 190.46/1.476
+     - 29.87/79.975
+     - 1553.16/11.764
+     - 300.95/3.637
+     - 156.48/1.097
+     - 30.12/0.420
+     - 42.31/0.348
+     - 190.45/1.477
+     - 14.93/39.988
+     - 11.26/6223.540
+     - 17.55/27839.600
    * - ss_cold_low
      - 0.9
-     - 17.11/0.119
-     - 17.10/0.119
-     - 25.66/0.156
-     - 25.65/0.156
-     - 28.81/0.742
-     - 184.20/1.213
-     - 103.70/0.887
-     - 18.01/0.109
-     - 10.25/0.092
-     - 17.11/0.119
-     - 25.66/0.156
-     - 14.40/0.371
-     - 3.24/6340.480
-     - 7.22/32828.800
+     - 16.41/0.120
+     - 16.41/0.120
+     - 25.58/0.156
+     - 25.58/0.156
+     - 28.61/0.897
+     - 207.47/1.369
+     - 111.42/0.959
+     - 20.45/0.125
+     - 11.03/0.099
+     - 16.41/0.120
+     - 25.58/0.156
+     - 14.30/0.448
+     - 3.23/6340.510
+     - 8.18/32825.600
    * - ss_cold_low
      - 1.05
-     - 17.37/0.137
-     - 17.36/0.136
-     - 26.07/0.159
-     - 26.06/0.159
-     - 29.49/0.382
-     - 189.59/1.356
-     - 105.63/0.886
-     - 18.29/0.111
-     - 10.35/0.092
-     - 17.37/0.137
-     - 26.06/0.159
-     - 14.74/0.191
-     - 3.30/6340.320
-     - 7.45/32828.000
+     - 16.67/0.137
+     - 16.67/0.138
+     - 26.02/0.158
+     - 26.03/0.158
+     - 29.44/0.396
+     - 213.80/1.533
+     - 113.52/0.958
+     - 20.80/0.127
+     - 11.14/0.100
+     - 16.67/0.137
+     - 26.03/0.158
+     - 14.72/0.198
+     - 3.29/6340.330
+     - 8.44/32824.700
    * - ss_cold_low
      - 1.2
-     - 17.42/0.297
-     - 17.43/0.295
-     - 26.35/0.160
-     - 26.35/0.160
-     - 29.78/0.327
-     - 194.16/1.565
-     - 107.26/0.886
-     - 18.49/0.112
-     - 10.42/0.093
-     - 17.42/0.297
-     - 26.35/0.160
-     - 14.89/0.163
-     - 3.33/6340.200
-     - 7.64/32827.400
+     - 16.74/0.269
+     - 16.73/0.288
+     - 26.31/0.160
+     - 26.33/0.160
+     - 29.75/0.330
+     - 218.93/1.769
+     - 115.23/0.956
+     - 21.03/0.128
+     - 11.22/0.101
+     - 16.75/0.269
+     - 26.32/0.160
+     - 14.87/0.165
+     - 3.33/6340.210
+     - 8.65/32824.000
    * - sf_cold
      - 0.9
-     - 20.26/0.150
-     - 20.26/0.149
-     - 32.41/0.204
-     - 32.40/0.205
-     - 34.46/0.767
-     - 233.59/1.615
-     - 125.96/1.123
-     - 22.76/0.143
-     - 12.41/0.118
-     - 20.26/0.150
-     - 32.41/0.204
-     - 17.23/0.384
-     - 3.66/7499.430
-     - 7.05/41550.000
+     - 19.75/0.154
+     - 19.75/0.155
+     - 32.36/0.204
+     - 32.37/0.204
+     - 34.38/0.821
+     - 263.95/1.827
+     - 135.33/1.215
+     - 25.89/0.163
+     - 13.36/0.127
+     - 19.75/0.154
+     - 32.37/0.204
+     - 17.19/0.411
+     - 3.66/7499.440
+     - 8.00/41545.700
    * - sf_cold
      - 1.05
-     - 20.49/0.224
-     - 20.49/0.222
-     - 32.88/0.207
+     - 19.97/0.229
+     - 19.97/0.236
+     - 32.85/0.207
      - 32.87/0.207
-     - 35.14/0.455
-     - 240.16/1.800
-     - 128.16/1.120
-     - 23.08/0.145
-     - 12.51/0.119
-     - 20.49/0.224
-     - 32.88/0.207
-     - 17.57/0.228
-     - 3.72/7499.240
-     - 7.26/41549.000
+     - 35.11/0.462
+     - 271.39/2.037
+     - 137.66/1.210
+     - 26.27/0.166
+     - 13.47/0.129
+     - 19.97/0.229
+     - 32.85/0.207
+     - 17.56/0.231
+     - 3.71/7499.250
+     - 8.24/41544.600
    * - sf_cold
      - 1.2
-     - 18.99/2.492
-     - 18.98/2.505
-     - 33.22/0.210
-     - 33.22/0.210
-     - 35.46/0.396
-     - 245.87/2.073
-     - 130.07/1.118
-     - 23.32/0.147
-     - 12.59/0.120
-     - 18.99/2.493
-     - 33.22/0.210
-     - 17.73/0.198
-     - 3.76/7499.110
-     - 7.44/41548.200
+     - 18.69/2.158
+     - 18.39/2.603
+     - 33.19/0.209
+     - 33.22/0.209
+     - 35.45/0.398
+     - 277.74/2.343
+     - 139.63/1.207
+     - 26.55/0.168
+     - 13.55/0.130
+     - 18.69/2.159
+     - 33.20/0.209
+     - 17.72/0.199
+     - 3.75/7499.110
+     - 8.44/41543.700
    * - fs_cold
      - 0.9
-     - 22.29/0.152
-     - 22.28/0.152
-     - 38.48/0.249
-     - 38.46/0.249
-     - 36.29/2.505
-     - 274.39/1.895
-     - 137.40/1.244
-     - 27.05/0.175
-     - 13.63/0.128
-     - 22.28/0.152
-     - 38.47/0.249
-     - 18.15/1.254
-     - 4.84/6710.900
-     - 9.09/37243.800
+     - 21.60/0.155
+     - 21.61/0.156
+     - 38.20/0.247
+     - 38.21/0.247
+     - 35.50/3.336
+     - 308.35/2.131
+     - 146.75/1.339
+     - 30.56/0.198
+     - 14.58/0.138
+     - 21.60/0.155
+     - 38.20/0.247
+     - 17.75/1.668
+     - 4.81/6711.010
+     - 10.25/37238.900
    * - fs_cold
      - 1.05
-     - 22.74/0.168
-     - 22.73/0.168
-     - 39.49/0.256
-     - 39.47/0.256
-     - 38.54/0.656
-     - 285.03/2.135
-     - 140.54/1.246
-     - 27.75/0.179
-     - 13.83/0.130
-     - 22.74/0.168
-     - 39.48/0.256
-     - 19.27/0.328
-     - 4.97/6710.490
-     - 9.46/37242.300
+     - 22.11/0.173
+     - 22.11/0.174
+     - 39.41/0.255
+     - 39.43/0.255
+     - 38.45/0.702
+     - 321.90/2.413
+     - 150.45/1.345
+     - 31.51/0.204
+     - 14.83/0.141
+     - 22.11/0.173
+     - 39.42/0.255
+     - 19.23/0.351
+     - 4.97/6710.510
+     - 10.71/37236.900
    * - fs_cold
      - 1.2
-     - 22.92/0.245
-     - 22.92/0.243
-     - 39.96/0.259
-     - 39.95/0.259
-     - 39.06/0.482
-     - 292.02/2.460
-     - 142.61/1.244
-     - 28.07/0.181
-     - 13.92/0.131
-     - 22.92/0.245
-     - 39.96/0.259
-     - 19.53/0.241
-     - 5.04/6710.300
-     - 9.70/37241.300
+     - 22.30/0.243
+     - 22.30/0.250
+     - 39.90/0.258
+     - 39.93/0.258
+     - 39.02/0.490
+     - 329.84/2.781
+     - 152.63/1.341
+     - 31.90/0.207
+     - 14.93/0.142
+     - 22.30/0.243
+     - 39.91/0.258
+     - 19.51/0.245
+     - 5.03/6710.310
+     - 10.98/37235.800

@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-This record was written by ``make corners`` on 2026-12-25 at commit 30d15a6. The runs simulated pb_sleep, pb_kick from their netlists, and every other block from its extracted layout. A row verdict is listed under Misses only at the corners where the row holds.
+This record was written by ``make corners`` on 2026-12-25 at commit a6eeb31. The runs simulated pb_sleep, pb_kick from their netlists, and every other block from its extracted layout. A row verdict is listed under Misses only at the corners where the row holds.
 
 .. list-table:: Corners
    :header-rows: 1

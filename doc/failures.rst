@@ -473,3 +473,17 @@ Model agreement of 36 % at tt, and no fit at the slow cold corners, after the re
   to 5 f_u the margins agree within 0.4 degrees at every corner and the row
   reads 1.6 % at tt, 8.1 % at ss_cold, 2.5 % at ff_hot and 1.7 % at
   ss_cold_low (``signoff sim`` of the model testbench at each corner).
+
+CMRR of 34.9 dB and loop gain of 65.95 dB at 1.62 V with IN at 1.2 V (unmet crossing)
+  With M8 an exact tenth of M6, STG1 settles at BIAS instead of 4 to 7 mV
+  above it, so M2 loses that much drain-source voltage where the pair is
+  already near triode. At sf, 1.62 V, -40 C with IN at 1.2 V the CMRR fell
+  from 88 to 34.9 dB, the loop gain from 55.5 to 55.2 dB, and at ff, 1.62 V,
+  85 C the loop gain from 66.20 to 65.95 dB (crossing records at commits
+  1fcfd77 and a6eeb31). The error of the three conversions at sf, -40 C
+  rose from 0.07 to 0.75 mV against 3 mV. Attempts (ac testbench at sf,
+  -40 C, schematic core): M8 at 0.0875 of M6, 65.1 dB, but the zero-step
+  excursion at ff_hot returns to 25 mV; M8 at 0.094 of M6, 39.7 dB with
+  the excursion at 16.8 mV; a quarter-size replica gated from IN, 30.8 dB
+  with 38 fC drawn from IN. M8 stays at a tenth of M6, and the miss is
+  listed in ``signoff/pending``.
