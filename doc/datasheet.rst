@@ -2,8 +2,9 @@ punch-buffer datasheet
 ======================
 
 punch-buffer is a unity-gain buffer for the input of a 10-bit SAR ADC on the
-SKY130 PDK. It drives the 4 pF sampling capacitor of the ADC from a sensor node
-of up to 10 kOhm. The buffer is duty-cycled. Between conversions it draws no
+SKY130 PDK. It drives the 4 pF sampling capacitor of the ADC from a
+high-impedance sensor node, from which each wake draws at most 34 fC. The
+buffer is duty-cycled. Between conversions it draws no
 bias current and holds its output at VPRE, and it needs no reference to wake.
 When you raise EN, it settles to within 1 mV of its input within 2 us.
 
@@ -36,7 +37,7 @@ Block diagram
       VSS ──────────┴──────────────────────────────────────┘
 
   replica (OUT on both inputs) ─ BIASR ── M8 ── G7 ── M9 (diode)    bias of M7
-  pb_kick:  KICK after EN rises, joins STG1 to BIAS, brief pull-down on BIAS
+  pb_kick:  KICK after EN rises, joins STG1 and BIASR to BIAS, brief pull-down on BIAS
   pb_sleep: pull-ups on BIAS, BIASR and STG1, footers, OUT held at VPRE
 
 .. list-table:: Blocks
@@ -56,7 +57,7 @@ Block diagram
      - enable inverters, pull-ups, footers, output hold
    * - ``pb_kick``
      - ``netlist/pb_kick.spice``
-     - one-shot KICK, STG1 to BIAS switch, BIAS pull-down
+     - one-shot KICK, STG1 and BIASR to BIAS switches, BIAS pull-down
 
 Pins
 ----
@@ -71,7 +72,7 @@ Pins
    * - IN
      - input
      - 0.9 to 1.2 V
-     - sensor node, source impedance up to 10 kOhm
+     - sensor node, see Sensor input
    * - OUT
      - output
      - 0.9 to 1.2 V
@@ -83,7 +84,7 @@ Pins
    * - VPRE
      - input
      - 0.9 V
-     - precharge level, driven by the system
+     - precharge level, see Precharge input
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V
@@ -105,11 +106,11 @@ testbenches drive EN with 2 ns edges through 200 Ohm.
    * - Temperature
      - -40 to 85 C
    * - Input IN
-     - 0.9 to 1.2 V, behind up to 10 kOhm
+     - 0.9 to 1.2 V
    * - Load on OUT
      - 4 pF
    * - Precharge VPRE
-     - 0.9 V
+     - 0.9 V, through up to 1 kOhm with 10 pF
    * - Time with EN low between conversions
      - at least 20 ns
 
@@ -123,43 +124,164 @@ Operation
 
 Raise EN to wake the buffer. The inverters of pb_sleep release the pull-ups on
 BIAS, BIASR and STG1 and close the footers of the tail and of M7. pb_kick then
-asserts KICK for about 210 ns at tt, which joins STG1 to BIAS so that the
-self-biased loop starts, and pulls BIAS down while it sits above the level of
-a copy of the bias loop. The hold on OUT stays closed until KICK ends. The
-follower then slews from VPRE to IN and settles. Sample OUT 2 us after the EN edge, as the
-convert testbench does.
+asserts KICK for about 415 ns at tt (315 ns at ss_cold_low, 515 ns at
+ss_cold). KICK joins STG1 and the replica node BIASR to BIAS, so the
+self-biased loop, the gate of M6 and the bias of M7 start together, and it
+pulls BIAS down until a copy of the bias loop stops it short of the loop's
+own level. The hold on OUT stays closed until KICK ends, and M7 sinks what M6
+sources meanwhile. The follower then slews from VPRE to IN and settles. Sample
+OUT 2 us after the EN edge, as the convert testbench does.
 
 Lower EN to put the buffer to sleep. KICK ends at once, OUT is held at VPRE
-again, and no bias current flows. The supply current in sleep is 1.4 nA at
-ff_hot against a limit of 200 nA (``signoff run signoff/punch_buffer.toml`` at
-commit 2d91343, like every figure of this section and the next).
+again, and no bias current flows. The supply current in sleep is
+1.2 nA at ff_hot against a limit of 200 nA.
 
 EN must stay low for at least 20 ns between conversions. The KICK timing
 capacitor is emptied while EN is low, and a shorter low time gives the next
 wake-up a short KICK. The convert testbench sleeps for exactly 20 ns between
-its three conversions.
+its three conversions. OUT does not return to VPRE within so short a sleep
+(see Precharge input), so the next wake-up starts above VPRE, and the
+conversion error rows are still met at every corner.
 
-The hold switch is weak at the slow cold corners, so OUT does not reach VPRE
-within the shortest sleep. After the 20 ns sleep that follows the 1.2 V
-conversion of the convert testbench at ss_cold_low, OUT was still at 1.058 V
-when EN rose (that testbench run by hand at commit 045641b, with a write of OUT
-added). The next wake-up starts from there, and the conversion error rows are
-met at every corner.
+While awake, the buffer draws 78 uA at tt with IN at 1.05 V. The current
+rises with the input, and the crossing record below reads up to 141 uA at
+ff_hot with nominal passives and IN at 1.2 V. Only the tt figure is bound by
+the specification.
 
-While awake, the buffer draws 73 uA at tt with IN at 1.05 V. The current rises
-with the input, and the crossing record below reads up to 129.8 uA at ff_hot
-with IN at 1.2 V. Only the tt figure is bound by the specification.
+Unless another run is named, the figures of this section and the next come
+from ``signoff run signoff/punch_buffer.toml`` at commit 1e763ba.
+
+Sensor input
+------------
+
+The pair's channel charge comes from IN when the tail footer closes, and goes
+back when it opens. The replica pair is gated from INM, which OUT drives, so
+only M2 draws from the sensor. The sensor testbench feeds IN from 1.05 V
+through 100 kOhm with 10 pF on the node and runs five conversions of 2 us
+awake and 2 us asleep. Each figure is the largest magnitude of the running
+integral of the pin current over its window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Charge per wake, worst (fC)
+     - Charge per sleep entry, worst (fC)
+     - Node error at the sampling instant (mV)
+   * - tt
+     - 30.9
+     - 21.4
+     - 0.269
+   * - ss_cold
+     - 28.1
+     - 14.3
+     - 0.087
+   * - ff_hot
+     - 33.4
+     - 24.8
+     - 0.333
+   * - ss_cold_low
+     - 28.1
+     - 14.1
+     - 0.132
+
+The limits are 50 fC and 0.5 mV. For a node of resistance R and capacitance C
+whose time constant is long beside the nanoseconds that the charge takes, the
+node is pulled down by Q/C at the edge and recovers with RC, so its error at
+the sampling instant is about (Q/C) exp(-2 us/RC). With Q = 34 fC this gives
+the table below, which you can use to judge a sensor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - RC
+     - Error at the sampling instant (mV)
+   * - 10 kOhm, 10 pF
+     - 0.1 us
+     - below 0.001
+   * - 100 kOhm, 10 pF
+     - 1 us
+     - 0.46
+   * - 100 kOhm, 100 pF
+     - 10 us
+     - 0.28
+   * - 1 MOhm, 20 pF
+     - 20 us
+     - 1.5
+   * - 1 MOhm, 100 pF
+     - 100 us
+     - 0.33
+
+The charge that a sleep entry returns lowers the error of the next wake, which
+is why the testbench reads less than the first line of its table would give.
+
+Precharge input
+---------------
+
+VPRE is the level at which OUT rests while the buffer sleeps. Every
+testbench drives it at 0.9 V through 1 kOhm with 10 pF to ground. While KICK
+lasts, STG1 falls from VDD to BIAS with OUT held, so the Miller capacitor
+recharges through the hold gate and OUT dips (0.818 V at ss_cold_low, held
+above 0.75 V by the output_dip row). At sleep entry OUT and Cc give their
+charge back. The VPRE testbench runs one conversion at 1.2 V, the input that
+returns the most charge, and reads the drive that VPRE needs
+(``signoff sim signoff/punch_buffer.toml vpre`` at commit b92d6fc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Charge per wake (pC)
+     - Charge per sleep entry (pC)
+     - Peak current (uA)
+     - OUT within 1 mV of VPRE after EN falls (ns)
+   * - tt
+     - 1.46
+     - 6.31
+     - 693
+     - 373
+   * - ss_cold
+     - 1.64
+     - 6.30
+     - 262
+     - 795
+   * - ff_hot
+     - 2.65
+     - 5.69
+     - 1377
+     - 286
+   * - ss_cold_low
+     - 1.67
+     - 5.48
+     - 260
+     - 682
+
+The peak current flows at sleep entry, when the hold gate joins OUT at 1.2 V
+to VPRE, and most of it comes from the 10 pF beside the pin. The wake testbench
+holds the charge per wake to 4 pC at every corner and input, and reads at
+most 2.65 pC. Drive VPRE from a source of 1 kOhm or less with at least
+10 pF at the pin, and allow OUT about 0.8 us of sleep to return to VPRE if
+the next wake-up must start from it. The function rows are met with sleeps
+of 20 ns, and the excursion row below is judged after a long sleep.
 
 Wake-up behaviour
 -----------------
 
-At tt, OUT enters the 1 mV band 0.53 us after the EN edge for a 1.05 V input.
-The slowest sign-off corner is ss_cold_low, at 1.06 us for 1.05 V and 1.29 us
-for 1.2 V, and up to 1.20 us over ten mismatch samples. The hold cannot keep
-OUT at VPRE while KICK starts the loop, and OUT dips to 0.83 V at ss_cold and
-ss_cold_low, so the ADC input must accept that level while it is not
-sampling. The error of OUT at the sampling instant, 2 us after each of three
-edges, is at most 0.30 mV.
+At tt, OUT enters the 1 mV band 0.67 us after the EN edge with IN at 0.9 V
+and 0.94 us with IN at 1.05 V. The slowest sign-off point is ss_cold with IN
+at 1.2 V, at 1.31 us, and over ten mismatch samples at ss_cold_low the
+wake-up reads up to 1.36 us. After a sleep long enough for OUT to rest
+at VPRE, OUT stays within 11.9 mV of the band from VPRE to its final value
+from the end of KICK on, against 20 mV. The error of OUT at the sampling
+instant, 2 us after each of three edges, is at most 0.11 mV.
+
+At the end of KICK with IN at 0.9 V, BIASR is within 1 mV and G7 within 3 mV
+of their settled values at tt, ss_cold and ff_hot. At ss_cold_low, where KICK
+is shortest, BIASR ends 5 mV low and G7 12 mV high, which is listed in
+``signoff/pending``. With IN at 1.05 and 1.2 V the replica follows OUT as it
+slews, so the release figures of the wake testbench also carry that
+common-mode shift.
 
 Sign-off results
 ----------------
@@ -167,8 +289,12 @@ Sign-off results
 .. include:: datasheet_tables.rst
 
 Every locked row is met, the model row too (see Behavioural model), and both
-stretch rows are missed. The wake-up reads 1.06 us at ss_cold_low against
-1 us, and PSRR+ at 100 kHz reads 25.7 dB at ss_cold against 30 dB.
+stretch rows are missed. The wake-up reads 1.31 us at ss_cold with IN at
+1.2 V against 1 us, and PSRR+ at 100 kHz reads 24.4 dB at tt with the common
+mode at 0.9 V against 30 dB. The offset sigma reads 3.85 mV over its 30
+samples against 4 mV. The input pair was made four times smaller for the
+sensor's sake, and the mirror, at a gm/Id about four times the pair's, sets
+most of the offset.
 
 Figures
 -------
@@ -178,64 +304,76 @@ Figures
 Crossings and mismatch
 ----------------------
 
-``make corners`` ran the wake, ac, sleep, convert and follower operating-point
-testbenches at sixteen corners, with 20 mismatch samples of the wake-up at
-ss_cold and ss_cold_low, at commit 1fcfd77. The whole record is in
-``doc/crossings.rst``, and the table below gives its extremes.
+``make corners`` ran the wake, ac, sleep, convert, sensor and follower
+operating-point testbenches at sixteen corners, with 20 mismatch samples of
+the wake-up at ss_cold and ss_cold_low, at commit a6eeb31. The whole record is
+in ``doc/crossings.rst``, and the table below gives its extremes.
 
-.. list-table:: Extremes over sixteen corners, ``make corners`` at commit 1fcfd77
+.. list-table:: Extremes over sixteen corners, ``make corners`` at commit a6eeb31
    :header-rows: 1
 
    * - Figure
      - Extreme
      - Where
    * - Wake-up, no mismatch
-     - 1.294 us
-     - ss_cold_low, IN at 1.2 V
+     - 1.309 us
+     - ss_cold, IN at 1.2 V
    * - Wake-up, 20 mismatch samples
-     - 1.349 us
+     - 1.461 us
+     - ss_cold, IN at 1.2 V
+   * - Excursion of OUT after KICK
+     - 11.9 mV
      - ss_cold_low, IN at 1.2 V
+   * - VPRE charge per wake
+     - 3.65 pC
+     - ff_hot_high, IN at 1.2 V
+   * - IN charge
+     - 33.8 fC
+     - sf_hot
+   * - Sensor node error
+     - 0.333 mV
+     - ff_hot
    * - Phase margin
-     - 57.6 deg
-     - ss_cold_low, vcm 0.9 V
+     - 63.5 deg
+     - ss_cold_low, vcm 1.05 V
    * - DC loop gain
-     - 55.5 dB
+     - 55.2 dB
      - sf_cold, vcm 1.2 V
    * - CMRR at DC
-     - 65.1 dB
-     - ff_hot and ff_hot_high, vcm 0.9 V
+     - 34.9 dB
+     - sf_cold, vcm 1.2 V
    * - PSRR+ at 100 kHz
-     - 22.4 dB
+     - 21.7 dB
      - ss_hot, vcm 0.9 V
    * - Power-down current
-     - 1.45 nA
+     - 1.25 nA
      - sf_hot
    * - Error at the sampling instant
-     - 0.299 mV
-     - ff_hot_high
+     - 0.750 mV
+     - sf_cold
 
-Note that the loop gain falls to 55.5 dB at sf (1.62 V, -40 C) with IN at
-1.2 V, because the input pair is pushed toward triode. The locked gain row is
-read at 1.05 V and is met at every corner, and the miss is listed in
-``signoff/pending``. Every other crossing point holds the gain and CMRR
-limits.
+Note that at 1.62 V with IN at 1.2 V the input pair is pushed toward triode.
+The loop gain falls to 55.2 dB at sf, -40 C and to 65.95 dB at ff, 85 C, and
+the CMRR to 34.9 dB at sf, -40 C, so the error of a conversion at 1.2 V rises
+to 0.75 mV there. The locked gain and CMRR rows are met at every sign-off
+corner and common mode, and these misses are listed in ``signoff/pending``.
 
 ``make cmrr`` compares an equation for the CMRR of the self-biased stage with
-the ac testbench at six corners, at commit 4860e97 (``doc/cmrr.rst``). The
-equation and the simulation agree within 0.2 dB at every corner and common
-mode.
+the ac testbench at six corners, at commit b92d6fc (``doc/cmrr.rst``). The
+equation and the simulation agree within 0.1 dB at every corner and common
+mode, the sf, -40 C point with IN at 1.2 V included.
 
 Noise
 -----
 
 ``make noise`` runs a small-signal noise analysis of the active follower at tt,
-ss_cold and ff_hot, and ``doc/noise.rst`` holds the record of commit 26a545c.
+ss_cold and ff_hot, and ``doc/noise.rst`` holds the record of commit 1e763ba.
 The output noise is integrated from 1 Hz to 1 GHz, more than a hundred times
 the closed-loop -3 dB frequency, because the ADC samples the whole band. The
 figures are referred to the LSB of a 10-bit ADC on an assumed 1.8 V full
 scale (1.76 mV), since the buffer does not set the ADC reference.
 
-.. list-table:: Output noise estimate, ``make noise`` at commit 26a545c
+.. list-table:: Output noise estimate, ``make noise`` at commit 1e763ba
    :header-rows: 1
 
    * - Corner
@@ -246,50 +384,52 @@ scale (1.76 mV), since the buffer does not set the ADC reference.
      - Rz (uV rms)
      - Source 10 kOhm (uV rms)
    * - tt
-     - 2.06
-     - 87.0
-     - 187
-     - 0.107
-     - 36.3
-     - 21.0
+     - 1.51
+     - 88.4
+     - 182
+     - 0.103
+     - 35.7
+     - 20.4
    * - ss_cold
-     - 1.25
-     - 90.3
-     - 154
-     - 0.088
-     - 19.8
-     - 13.5
+     - 1.09
+     - 81.1
+     - 150
+     - 0.085
+     - 20.3
+     - 12.7
    * - ff_hot
-     - 2.35
-     - 107
-     - 222
-     - 0.126
-     - 41.5
-     - 24.5
+     - 1.66
+     - 105
+     - 213
+     - 0.121
+     - 40.7
+     - 24.0
 
 The noise is below 0.13 LSB at every corner. The sink mirror M8 and M9
-contributes about 40 % of the noise power at tt, because the gate of M7 is not
+contributes about 37 % of the noise power at tt, because the gate of M7 is not
 filtered and their noise modulates the output sink directly. The poly resistor
-Rz adds 20 to 41 uV rms. This is an estimate only, because ngspice devices make no noise in a
-transient analysis and the noise of the wake-up itself is not simulated.
+Rz adds 20 to 41 uV rms. This is an estimate only, because ngspice devices make
+no noise in a transient analysis and the noise of the wake-up itself is not
+simulated.
 
 Layout
 ------
 
 pb_core is drawn by ``layout/pb_core.py`` (``make layout``). Its bounding box
-measures 187.37 x 60.545 um, 11,344 um2, in the GDS that the sign-off runs at
-commit 2d91343 read.
+measures 187.37 x 60.20 um, 11,280 um2, in the GDS that the sign-off runs at
+commit 1e763ba read.
 ``signoff run signoff/pb_core.toml`` passes DRC in KLayout's deck and Magic's,
 LVS and the extracted gain row.
 
 .. figure:: pb_core_layout.png
    :alt: pb_core layout
 
-   The drawn pb_core, from ``make layout-png`` at commit 86a20ec.
+   The drawn pb_core, from ``make layout-png`` with the layout script of commit a6eeb31.
 
-The input pair is a common-centroid array of four units a side in two rows,
-with the replica pair in a third row. Rz and the two MIM capacitors of Cc are
-placed at the right, with the top plates on ZERO.
+The input pair is a common-centroid array of four units of 0.6/5 a side in two
+rows, with the replica pair in a third row. Every row, the short rows of M5,
+MR5, M7 and M9 included, has a dummy at each end. Rz and the two MIM
+capacitors of Cc are placed at the right, with the top plates on ZERO.
 
 Behavioural model
 -----------------
@@ -350,7 +490,7 @@ the transistors (pb_core extracted, pb_sleep and pb_kick from their netlists):
      - ``t_kick``, ``i_sink_kick``, ``t_sink``, ``tau_sink``, ``tail_kick``, ``tau_tail``, ``i6_kick``, ``g_hold``
    * - loop gain with an ammeter in M7's return: M7's current against INM, split from its drain part by the two injections
      - ``g_replica``, and ``tau_replica`` where its phase passes -90 degrees
-   * - loop gain, with STG1 and OUT against the input error, from f_u/1000 to 20 f_u, the replica path included
+   * - loop gain, with STG1 and OUT against the input error, from f_u/1000 to 5 f_u, the replica path included
      - ``gm1``, ``tau_pair``, ``c_gate``, ``c1``, ``c_gd``, ``c_out``, ``g1``, ``g2``
    * - 150 mV rising and falling steps of the awake follower, between 0.9 and 1.05 V, from 10 ns after each edge
      - ``v_rise``, ``i_slew_fall``
@@ -363,8 +503,7 @@ every fitted parameter. ``t_sink_off`` is not fitted and stays at 50 ns, so
 the model's recovery from sleeps shorter than about 200 ns is not checked
 against the transistors. The model carries no mismatch and no noise.
 
-``signoff sim signoff/punch_buffer.toml model --corner C`` on the circuit of
-commit 124e102 gives these figures.
+The sign-off run on commit 1e763ba gives these figures.
 
 .. list-table::
    :header-rows: 1
@@ -376,50 +515,47 @@ commit 124e102 gives these figures.
      - f_u, transistors and model (MHz)
      - Phase margin, transistors and model (deg)
    * - tt
-     - 0.907
-     - 0.893
-     - 1.5
-     - 1.61, 1.69
-     - 94.3, 93.8
-   * - ss_cold
-     - 1.068
-     - 1.160
-     - 8.5
-     - 0.64, 0.64
-     - 71.9, 71.4
-   * - ff_hot
-     - 0.795
-     - 0.802
-     - 0.9
-     - 1.92, 2.01
-     - 98.0, 98.3
-   * - ss_cold_low
-     - 1.035
-     - 1.052
+     - 0.945
+     - 0.960
      - 1.6
-     - 0.77, 0.77
-     - 65.0, 64.3
+     - 1.79, 1.79
+     - 94.0, 93.7
+   * - ss_cold
+     - 1.052
+     - 1.137
+     - 8.1
+     - 0.71, 0.70
+     - 70.6, 70.3
+   * - ff_hot
+     - 0.809
+     - 0.830
+     - 2.5
+     - 2.20, 2.19
+     - 97.9, 97.5
+   * - ss_cold_low
+     - 1.073
+     - 1.092
+     - 1.7
+     - 0.84, 0.84
+     - 63.6, 63.3
 
-The agreement row holds at every corner. The replica carries 83 uS from INM
-to M7's current at tt and 141 uS at ff_hot, through two poles of 12 to 13 ns.
+The agreement row holds at every corner. The replica carries 86 uS from INM
+to M7's current at tt and 141 uS at ff_hot, through two poles of 9 to 10 ns.
 At the cold corners it carries 0.9 uS and hardly counts. Without the replica
 path the loop fit ends at a bound at the cold corners and misses f_u by 30%
-at tt. The loop fit leaves 0.05 rms at tt and ff_hot, where the model's f_u reads 5%
-high, and 0.02 at the cold corners. The model wakes late at ss_cold, by 92
-ns. There the transistors' tail current stays 10 to 40% above its static
-value for a microsecond after KICK, which the model's tail state, back at its
-static value 1 ns after KICK, leaves out. At tt the 150 mV rising step of
-the model is 3% steeper than the transistors' even with a linear pair, so
-the expansion voltage ends at the top of its range (10 V).
+at tt. The loop fit leaves 0.004 to 0.006 rms up to five times f_u, where the
+three-node model stops following the transistors. At ss_cold ``c_gd`` fits
+to its floor, and the fit takes a stray capacitance there as none. The model
+wakes late at ss_cold, by 85 ns. There the transistors' tail current stays 10
+to 40% above its static value for a microsecond after KICK, which the model's
+tail state, back at its static value 1 ns after KICK, leaves out.
 
 ``make conversions`` runs the fitted model through 1000 duty-cycled
 conversions at each corner, with inputs drawn from 0.9 to 1.2 V and sleeps
 from 20 ns to 10 us, and records them in ``doc/conversions.rst``. The worst
-error at the sampling instant is 0.19 mV at tt, 0.07 mV at ss_cold, 0.30 mV at
-ff_hot and 0.13 mV at ss_cold_low, against 3 mV. It is mostly the static
-error that the transistors show in their own three conversions; at
-ss_cold_low a settling remainder of up to 59 uV adds to it, in the worst
-conversion after 628 ns of sleep (record at commit 46c5f60).
+error at the sampling instant is 0.14 mV at tt, 0.13 mV at ss_cold, 0.14 mV at
+ff_hot and 0.12 mV at ss_cold_low, against 3 mV, and it is almost all the
+static error of the follower (record at commit 30d15a6).
 
 Not covered
 -----------
@@ -432,3 +568,7 @@ The following are not covered by this datasheet:
   kit gives the poly resistors no 1/f noise.
 - The wake-up misses the 1 us stretch target at the slow cold corners, and
   PSRR+ at 100 kHz misses its 30 dB stretch target at every sign-off corner.
+- At 1.62 V with IN at 1.2 V the loop gain and the CMRR fall below their
+  limits at two crossings (see Crossings and mismatch).
+- Keeping the Miller capacitor's charge across sleep, which would take the
+  charge per wake from VPRE below 1 pC, is not built.

@@ -1,7 +1,7 @@
 Output noise estimate
 =====================
 
-This record was written by ``make noise`` on 2026-12-25 at commit 26a545c, from ``signoff sim signoff/punch_buffer.toml noise`` at each corner. It is generated, so edit ``meas/noise.py`` rather than this file.
+This record was written by ``make noise`` on 2026-12-25 at commit 1e763ba, from ``signoff sim signoff/punch_buffer.toml noise`` at each corner. It is generated, so edit ``meas/noise.py`` rather than this file.
 
 The noise testbench holds the follower active with EN high, IN at 1.05 V behind the 10 kOhm source resistor and 4 pF on OUT, and runs a small-signal noise analysis at OUT from 1 Hz to 1 GHz. pb_core is simulated from its extracted layout, and pb_sleep and pb_kick from their netlists. The output noise density is integrated over the whole sweep, which ends more than a hundred times above the closed-loop -3 dB frequency, and also up to that frequency alone. The -3 dB frequency is where the gain from the source to OUT, with the source resistor and the load, falls 3 dB below its low-frequency value. The ADC samples the whole band, so the first figure is the one that adds to its own noise.
 
@@ -19,29 +19,29 @@ These figures are an estimate. ngspice devices make no noise in a transient anal
      - Rz (uV rms)
      - source 10 kOhm (uV rms)
    * - tt
-     - 2.059
-     - 87.02
-     - 187.45
-     - 0.1066
-     - 60.6
-     - 36.29
-     - 21.02
+     - 1.505
+     - 88.36
+     - 181.80
+     - 0.1034
+     - 65.4
+     - 35.71
+     - 20.44
    * - ss_cold
-     - 1.251
-     - 90.29
-     - 153.85
-     - 0.0875
-     - 60.8
-     - 19.82
-     - 13.49
+     - 1.086
+     - 81.12
+     - 149.73
+     - 0.0852
+     - 63.0
+     - 20.33
+     - 12.67
    * - ff_hot
-     - 2.348
-     - 107.07
-     - 221.82
-     - 0.1262
-     - 71.5
-     - 41.45
-     - 24.54
+     - 1.657
+     - 105.46
+     - 213.35
+     - 0.1214
+     - 76.0
+     - 40.74
+     - 23.99
 
 Rz is the poly resistor of the Miller network (``res_high_po_0p35``). It is found in the extracted core by its model, whatever number extraction gives it, and the estimate is refused when it makes no noise. The source resistor belongs to the sensor, not the buffer, and is listed to show what the buffer adds to it.
 
@@ -56,56 +56,56 @@ tt (tt, 1.8 V, 27 C)
    * - source
      - uV rms
      - share of power (%)
-   * - M9
-     - 84.07
-     - 20.1
    * - M8
-     - 83.56
-     - 19.9
-   * - MR3
-     - 58.45
-     - 9.7
-   * - M1
-     - 54.72
-     - 8.5
+     - 78.97
+     - 18.9
+   * - M9
+     - 77.74
+     - 18.3
    * - M2
-     - 53.52
-     - 8.2
+     - 59.79
+     - 10.8
+   * - M1
+     - 59.47
+     - 10.7
+   * - MR3
+     - 56.67
+     - 9.7
    * - M4
-     - 52.39
-     - 7.8
+     - 48.28
+     - 7.1
    * - M3
-     - 50.36
-     - 7.2
-   * - MR5
-     - 37.99
-     - 4.1
-   * - Rz
-     - 36.29
-     - 3.7
+     - 45.72
+     - 6.3
    * - M6
-     - 36.14
-     - 3.7
+     - 36.40
+     - 4.0
+   * - Rz
+     - 35.71
+     - 3.9
    * - M7
-     - 35.94
-     - 3.7
+     - 35.42
+     - 3.8
+   * - MR5
+     - 34.54
+     - 3.6
    * - MR1
-     - 25.03
-     - 1.8
+     - 21.93
+     - 1.5
    * - source resistor
-     - 21.02
+     - 20.44
      - 1.3
    * - M5
-     - 8.87
+     - 7.36
      - 0.2
    * - pb_sleep
-     - 3.19
+     - 3.06
      - 0.0
    * - pb_kick
-     - 0.96
+     - 1.63
      - 0.0
    * - dummies
-     - 0.06
+     - 0.03
      - 0.0
 
 ss_cold (ss, 1.62 V, -40 C, res high, cap high)
@@ -118,55 +118,55 @@ ss_cold (ss, 1.62 V, -40 C, res high, cap high)
      - uV rms
      - share of power (%)
    * - M9
-     - 94.13
-     - 37.4
+     - 88.93
+     - 35.3
    * - M8
-     - 62.52
-     - 16.5
+     - 60.59
+     - 16.4
    * - MR5
-     - 48.08
-     - 9.8
+     - 47.61
+     - 10.1
    * - M1
-     - 42.82
-     - 7.7
+     - 43.52
+     - 8.4
    * - M2
-     - 41.00
-     - 7.1
+     - 43.04
+     - 8.3
    * - M7
-     - 35.04
+     - 34.06
      - 5.2
    * - MR3
-     - 32.18
-     - 4.4
+     - 32.29
+     - 4.7
    * - M4
-     - 26.80
-     - 3.0
+     - 26.74
+     - 3.2
    * - M3
-     - 26.33
-     - 2.9
+     - 25.96
+     - 3.0
    * - M6
-     - 23.64
-     - 2.4
+     - 23.49
+     - 2.5
    * - Rz
-     - 19.82
-     - 1.7
+     - 20.33
+     - 1.8
    * - source resistor
-     - 13.49
-     - 0.8
-   * - MR1
-     - 13.14
+     - 12.67
      - 0.7
    * - M5
-     - 8.50
-     - 0.3
+     - 7.42
+     - 0.2
+   * - MR1
+     - 6.15
+     - 0.2
    * - pb_sleep
-     - 2.34
+     - 2.33
      - 0.0
    * - pb_kick
-     - 0.33
+     - 0.57
      - 0.0
    * - dummies
-     - 0.03
+     - 0.02
      - 0.0
 
 ff_hot (ff, 1.98 V, 85 C, res low, cap low)
@@ -179,53 +179,53 @@ ff_hot (ff, 1.98 V, 85 C, res low, cap low)
      - uV rms
      - share of power (%)
    * - M8
-     - 98.86
-     - 19.9
+     - 93.14
+     - 19.1
    * - M9
-     - 88.69
-     - 16.0
+     - 81.70
+     - 14.7
    * - MR3
-     - 73.88
+     - 70.97
      - 11.1
-   * - M4
-     - 70.95
-     - 10.2
-   * - M3
-     - 67.94
-     - 9.4
-   * - M1
-     - 63.92
-     - 8.3
    * - M2
-     - 63.78
-     - 8.3
+     - 70.11
+     - 10.8
+   * - M1
+     - 69.05
+     - 10.5
+   * - M4
+     - 63.42
+     - 8.8
+   * - M3
+     - 59.75
+     - 7.8
    * - M6
-     - 44.23
-     - 4.0
+     - 44.86
+     - 4.4
    * - Rz
-     - 41.45
-     - 3.5
+     - 40.74
+     - 3.6
    * - M7
-     - 39.02
-     - 3.1
+     - 38.85
+     - 3.3
    * - MR1
-     - 35.40
-     - 2.5
+     - 32.78
+     - 2.4
    * - MR5
-     - 33.65
-     - 2.3
+     - 30.66
+     - 2.1
    * - source resistor
-     - 24.54
-     - 1.2
+     - 23.99
+     - 1.3
    * - M5
-     - 8.83
-     - 0.2
+     - 7.02
+     - 0.1
    * - pb_sleep
-     - 3.67
+     - 3.54
      - 0.0
    * - pb_kick
-     - 1.26
+     - 2.17
      - 0.0
    * - dummies
-     - 0.07
+     - 0.03
      - 0.0
