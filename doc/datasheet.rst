@@ -80,7 +80,7 @@ Pins
    * - EN
      - input
      - 0 or VDD
-     - active high, CMOS levels, edges of a few ns
+     - active high, CMOS levels, edges of a few ns; low for at least 20 ns, and up to 0.8 us for OUT to return to VPRE (see Precharge input)
    * - VPRE
      - input
      - 0.9 V

@@ -57,7 +57,7 @@ OpenROAD flow.
 |---|---|---|---|
 | IN | input | 0.9 to 1.2 V | sensor node; at most 50 fC drawn over a wake or a sleep entry |
 | OUT | output | 0.9 to 1.2 V | 4 pF ADC sampling capacitance, held at VPRE while EN is low |
-| EN | input | 0 or VDD | active high, CMOS levels, edges of a few ns |
+| EN | input | 0 or VDD | active high, CMOS levels, edges of a few ns; low for at least 20 ns, and up to 0.8 us for OUT to return to VPRE |
 | VPRE | input | 0.9 V | precharge level, driven through up to 1 kOhm with 10 pF; see the datasheet for its charge |
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 
