@@ -317,10 +317,10 @@ def slowest_wake(run):
     name = corner + (f"_{point.replace('=', '_')}" if point else "")
     path = run.folder / "spec" / "wake" / name / "wake.raw"
     try:
-        plot = rawfile.read_raw(path, PIN_SIGNALS)
-    except rawfile.RawError as error:
+        time, *signals = wake.load_signals(path, PIN_SIGNALS)
+    except (rawfile.RawError, wake.WakeError) as error:
         raise DatasheetError(str(error)) from None
-    return where, plot.scale, [plot[signal] for signal in PIN_SIGNALS]
+    return where, time, signals
 
 
 # Tables
