@@ -85,7 +85,9 @@ the table gives the circuit as it now stands.
      - With the first sizes (16 um2 a side) the offset sigma is 3.0 mV, and
        a 30-sample estimate can read 3.8 mV.
      - moderate
-     - The pair has 48 um2 and the mirror 160 um2 a side.
+     - The pair went to 48 um2 a side. The third cut took it back to
+       12 um2 for the sensor's charge (row 21), and the offset row reads
+       3.85 mV over its 30 samples.
      - offset_sigma with 30 samples.
    * - 8
      - At the start of KICK, BIAS7 is still near VDD, so M7 briefly sinks
@@ -161,12 +163,14 @@ runs. The cases below were found that way and fixed in the second cut.
        voltage at ss and about 3 Ut at sf, where the loop gain fell to 43 dB
        and CMRR to 34 dB.
      - serious
-     - The pair is four units of 1.2/10 a side and the mirror 320 um a
-       side, which gives 6.8 Ut at sf. The replica bias raised CMRR there
-       to 65 dB on the schematic and 88 dB on the extracted core. The loop gain at sf, 1.62 V, -40 C and 1.2 V is still
-       about 55 dB, because the pair is in moderate inversion and needs
-       more drain-source voltage than the PMOS threshold leaves. It is
-       listed as unmet.
+     - The pair is four units a side at W/L = 0.12 (0.6/5 since the third
+       cut) and the mirror 320 um a side, which gives 7.1 Ut at sf. The
+       loop gain at sf, 1.62 V, -40 C and 1.2 V is still about 55 dB,
+       because the pair is in moderate inversion and needs more
+       drain-source voltage than the PMOS threshold leaves. The replica
+       bias had raised the CMRR there to 88 dB on the extracted core, but
+       with M8 an exact tenth of M6 (row 20) STG1 settles at BIAS and the
+       CMRR reads 34.9 dB. Both are listed as unmet.
      - The follower operating-point run and the ac testbench at every
        common mode in the crossing record, and signoff/pending.
    * - 14
