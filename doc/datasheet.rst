@@ -544,8 +544,9 @@ to M7's current at tt and 141 uS at ff_hot, through two poles of 9 to 10 ns.
 At the cold corners it carries 0.9 uS and hardly counts. Without the replica
 path the loop fit ends at a bound at the cold corners and misses f_u by 30%
 at tt. The loop fit leaves 0.004 to 0.006 rms up to five times f_u, where the
-three-node model stops following the transistors. At ss_cold ``c_gd`` fits
-to its floor, and the fit takes a stray capacitance there as none. The model
+three-node model stops following the transistors. ``c_gd`` fits to 0.15 to
+0.24 pF and ``c_out`` to 1.1 to 1.3 pF. The fit would take either at its
+floor as none, but no sign-off corner needs that. The model
 wakes late at ss_cold, by 85 ns. There the transistors' tail current stays 10
 to 40% above its static value for a microsecond after KICK, which the model's
 tail state, back at its static value 1 ns after KICK, leaves out.

@@ -472,7 +472,9 @@ Model agreement of 36 % at tt, and no fit at the slow cold corners, after the re
   20 f_u left its phase margin at 68.9 against 70.6 degrees. With the band
   to 5 f_u the margins agree within 0.4 degrees at every corner and the row
   reads 1.6 % at tt, 8.1 % at ss_cold, 2.5 % at ff_hot and 1.7 % at
-  ss_cold_low (``signoff sim`` of the model testbench at each corner).
+  ss_cold_low (``signoff sim`` of the model testbench at each corner). With
+  that band ``c_gd`` fits to 0.15 to 0.24 pF at every corner, so the floor
+  allowance is not used in the sign-off run on commit 1e763ba.
 
 CMRR of 34.9 dB and loop gain of 65.95 dB at 1.62 V with IN at 1.2 V (unmet crossing)
   With M8 an exact tenth of M6, STG1 settles at BIAS instead of 4 to 7 mV

@@ -25,8 +25,9 @@ START_PAIR_POLE = (0.05, 0.01)
 # Parameters that the loop fit gives, named as model_nodes takes them
 STAGE_PARAMETERS = ("gm1", "c1", "c_out", "g1", "g2", "tau_pair", "c_gate", "c_gd")
 
-# Stray capacitances that a corner may not need: at ss_cold the fit puts all of OUT's
-# extra load in c_out and none between STG1 and OUT
+# Stray capacitances that a corner may not need. With the band to 20 f_u the fit at
+# ss_cold put all of OUT's extra load in c_out and none between STG1 and OUT; to 5 f_u
+# every sign-off corner fits both above their floors
 VANISHING_CAPACITANCES = ("c_out", "c_gd")
 
 
