@@ -215,13 +215,15 @@ class Cell:
     def trunk_columns(self, x, nets):
         return {net: x + TRUNK_PITCH * k + TRUNK_W / 2 for k, net in enumerate(nets)}
 
-    # Trunks in metal 3 with a via at each wire. Port trunks run down to the cell's bottom edge,
+    # Trunks in metal 3 with a via at each wire. Port trunks run on to the cell's edge at y = edge,
     # where the macro meets them, and carry the port's label.
     def trunks(self, trunk_x, ports, edge):
         for net, x in trunk_x.items():
             ys = [y for name, end, y, via in self.wires if name == net]
-            low = edge if net in ports else min(ys) - 0.5
-            self.box(M3, x - TRUNK_W / 2, low, x + TRUNK_W / 2, max(ys) + 0.5)
+            low, high = min(ys) - 0.5, max(ys) + 0.5
+            if net in ports:
+                low, high = min(low, edge), max(high, edge)
+            self.box(M3, x - TRUNK_W / 2, low, x + TRUNK_W / 2, high)
         for net, x, y, via in self.wires:
             if x < trunk_x[net]:
                 self.box(M2, x - 0.16, y - 0.16, trunk_x[net] + 0.19, y + 0.16)
