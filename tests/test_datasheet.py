@@ -118,6 +118,72 @@ at = {vcm = 1.05}
 about = "DC open-loop gain of the core"
 """
 
+MACRO = """kind = "analog"
+kit = "sky130"
+
+[library]
+cells = ["punch_buffer", "pb_core", "pb_sleep", "pb_kick"]
+layout = "build/layout/{cell}.gds"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "macro_wake_time"
+figure = "wake.wake_us"
+max = 2.0
+unit = "us"
+about = "Wake-up of the whole buffer drawn and extracted"
+"""
+
+MACRO_VALUES = """row,where,value,unit,netlist
+macro_wake_time,tt vin=0.9,0.81,us,layout
+macro_wake_time,tt vin=1.2,0.62,us,layout
+"""
+
+MACRO_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Wake-up of the whole buffer drawn and extracted | at most 2.0 | 0.81 | us | tt vin=0.9 | 0.62 | 0.81 | met |
+"""
+
+# Two pins, one on each side, and one across the macro
+LEF = """MACRO punch_buffer
+  CLASS BLOCK ;
+  SIZE 190.000 BY 110.000 ;
+  PIN IN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 150.000 60.000 190.000 60.800 ;
+    END
+  END IN
+  PIN EN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 0.000 40.000 70.000 40.800 ;
+    END
+  END EN
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met4 ;
+        RECT 0.000 50.000 190.000 53.000 ;
+    END
+  END VSS
+  OBS
+      LAYER met1 ;
+        RECT 0.000 0.000 190.000 110.000 ;
+  END
+END punch_buffer
+"""
+
 # Wake-up times that rise, fall and rise again over the corners, so that the least and
 # the greatest are neither the first nor the last line
 WAKE = {"tt": 0.9, "ss_cold": 1.7, "ff_hot": 0.4}
@@ -218,11 +284,23 @@ def runs(tmp_path, write_raw, record):
     (core / "spec" / "table.md").write_text(CORE_TABLE)
     (core / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": {}}))
 
+    # Drawn macro
+    macro_config = tmp_path / "pb_macro.toml"
+    macro_config.write_text(MACRO)
+    macro = tmp_path / "run" / "pb_macro"
+    (macro / "spec").mkdir(parents=True)
+    (macro / "spec" / "values.csv").write_text(MACRO_VALUES)
+    (macro / "spec" / "table.md").write_text(MACRO_TABLE)
+    (macro / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": {}}))
+    lef = tmp_path / "punch_buffer.lef"
+    lef.write_text(LEF)
+
     doc = tmp_path / "doc"
     doc.mkdir()
     arguments = [main, "--config", main_config, "--core-run", core, "--core-config", core_config,
+                 "--macro-run", macro, "--macro-config", macro_config, "--lef", lef,
                  "--doc", doc, "--date", "2025-06-02", "--commit", "1a2b3c4"]
-    return {"main": main, "core": core, "doc": doc, "arguments": arguments}
+    return {"main": main, "core": core, "lef": lef, "doc": doc, "arguments": arguments}
 
 
 OUTPUTS = ("datasheet_tables.rst", "datasheet_figures.rst", "datasheet_wake.png",
@@ -269,6 +347,15 @@ def test_datasheet(runs, run):
         "Model wake-up time against the transistors", "at most 15", "", "", "", "%", "model",
         "not measured"]]
     assert rows["Offset sigma"][0][3] == f"{sigma():.5g}"
+
+    assert rows["Wake-up of the whole buffer drawn and extracted"][0][-2:] == [
+        "extracted macro", "met"]
+
+    # Pin, direction, use, side, metal, width
+    assert "The macro measures 190 by 110 um." in text
+    assert rows["IN"] == [["IN", "input", "signal", "east", "met4", "0.8"]]
+    assert rows["EN"] == [["EN", "input", "signal", "west", "met4", "0.8"]]
+    assert rows["VSS"] == [["VSS", "inout", "ground", "west and east", "met4", "3"]]
 
     figures = (runs["doc"] / "datasheet_figures.rst").read_text()
     assert figures.count("at commit 1a2b3c4") == 5
@@ -367,3 +454,20 @@ def test_stale_run(runs, run, tmp_path):
     digest = hashlib.sha256(b"an older testbench").hexdigest()
     report.write_text(json.dumps({"verdict": "OPEN", "inputs": {"bench/ac.spice": digest}}))
     check_refused(run("datasheet.py", *runs["arguments"]), runs, "has changed since the run")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("size", "no SIZE line"),
+    ("layer", "lacks a direction, use, layer or rectangle"),
+    ("inner", "reaches no side"),
+])
+def test_garbled_lef(runs, run, case, message):
+    text = runs["lef"].read_text()
+    if case == "size":
+        text = text.replace("SIZE 190.000 BY 110.000 ;", "")
+    elif case == "layer":
+        text = text.replace("LAYER met4 ;\n        RECT 150.000", "RECT 150.000")
+    else:
+        text = text.replace("RECT 150.000 60.000 190.000", "RECT 150.000 60.000 189.000")
+    runs["lef"].write_text(text)
+    check_refused(run("datasheet.py", *runs["arguments"]), runs, message)
