@@ -89,6 +89,7 @@ CROSS_CORNERS := tt ss_cold ff_hot ss_cold_low ss_cold_nom ss_hot ff_hot_lowv ff
   tt_low tt_high ff_hot_nom ff_hot_high sf_cold fs_cold sf_hot fs_hot
 MISMATCH_CORNERS := ss_cold_low ss_cold
 MISMATCH_SAMPLES := 20
+OFFSET_SAMPLES := 300
 
 corners:
 	@mkdir -p build
@@ -106,7 +107,8 @@ corners:
 	done; \
 	for corner in $(MISMATCH_CORNERS); do \
 	  cross wake $$corner --samples $(MISMATCH_SAMPLES); \
-	done
+	done; \
+	cross offset tt --samples $(OFFSET_SAMPLES)
 	$(PYTHON) -m meas.crossrecord $(CROSSINGS) build/corners.log doc/crossings.rst \
 	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git describe --always --dirty)"
 

@@ -42,6 +42,11 @@ COLUMNS = {
     "convert": [("error_mv", "worst error (mV)")],
     "sensor": [("in_charge_fc", "IN charge (fC)"), ("node_error_mv", "node error (mV)")],
 }
+# Figure spread under mismatch for each testbench, with its heading and unit
+MISMATCH = {
+    "wake": ("wake_us", "Wake-up under mismatch", "us"),
+    "offset": ("offset_mv", "Input offset under mismatch", "mV"),
+}
 TITLES = {
     "op_follower": "Follower operating point, IN from 0.9 to 1.2 V",
     "ac": "Loop gain, margin and rejection",
@@ -228,21 +233,22 @@ def bench_section(bench, runs):
     return heading(TITLES[bench], "-") + list_table(header, rows)
 
 
-def mismatch_section(runs):
-    lines = heading("Wake-up under mismatch", "-")
+def mismatch_section(bench, runs):
+    name, title, unit = MISMATCH[bench]
+    lines = heading(title, "-")
     rows = []
     for run in runs:
         points = run.points.items() if not failed(run) else [("", {})]
         for at, figures in points:
             label = f"{run.corner} {at}".strip()
-            spread = figures.get("wake_us")
+            spread = figures.get(name)
             if not isinstance(spread, tuple) or len(spread) != 3:
                 rows.append([label, str(run.samples), "failed", "failed", "failed"])
                 continue
             rows.append([label, str(run.samples), fixed(spread[0], 3), fixed(spread[1], 3),
                          fixed(spread[2], 3)])
-    return lines + list_table(["corner", "samples", "least (us)", "greatest (us)", "sigma (us)"],
-                              rows)
+    header = ["corner", "samples"] + [f"{word} ({unit})" for word in ("least", "greatest", "sigma")]
+    return lines + list_table(header, rows)
 
 
 def input_range_misses(runs):
@@ -298,8 +304,8 @@ def render(runs, corners, rows, date, commit, command):
     for bench in dict.fromkeys(run.bench for run in plain):
         lines += bench_section(bench, [run for run in plain if run.bench == bench])
     sampled = [run for run in runs if run.samples]
-    if sampled:
-        lines += mismatch_section(sampled)
+    for bench in dict.fromkeys(run.bench for run in sampled):
+        lines += mismatch_section(bench, [run for run in sampled if run.bench == bench])
 
     lines += heading("Loop gain, CMRR and headroom over the input range", "-")
     lines += ["The gain and CMRR limits, and 5 Ut of drain-source voltage for each pair "
@@ -337,9 +343,9 @@ def main(argv=None):
         unknown = sorted({run.corner for run in runs} - set(corners))
         if unknown:
             raise RecordError(f"corners not in {arguments.config}: {', '.join(unknown)}")
-        for bench in {run.bench for run in runs}:
-            if bench not in COLUMNS:
-                raise RecordError(f"no columns for testbench {bench}")
+        for run in runs:
+            if run.bench not in (MISMATCH if run.samples else COLUMNS):
+                raise RecordError(f"no columns for testbench {run.bench}")
         for run in runs:
             state = "failed" if failed(run) else f"{len(run.points)} points"
             print(f"crossrecord.py: {run.bench} {run.corner}: {state}", file=sys.stderr)

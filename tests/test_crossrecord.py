@@ -117,6 +117,24 @@ def test_mismatch_spread_in_both_orders(tmp_path):
         assert "   * - ss_cold\n     - 20\n     - 0.610\n     - 1.720\n     - 0.250" in text
 
 
+OFFSET_SPREAD = run("offset", "tt", "\n".join([
+    "offset tt mismatch: offset_mv=-7.31..6.02(sigma 2.45)",
+    "row offset_sigma, met on the schematic: 2.45 mV (at most 4) at tt, sigma of 300 samples",
+]), options="--samples 300")
+
+
+def test_offset_spread_has_its_own_section(tmp_path):
+    status, text = record(tmp_path, WAKE_SPREAD, OFFSET_SPREAD)
+    assert status == 0
+    assert "Input offset under mismatch" in text and "sigma (mV)" in text
+    assert "   * - tt\n     - 300\n     - -7.310\n     - 6.020\n     - 2.450" in text
+
+
+def test_plain_offset_run_has_no_columns(tmp_path):
+    status, _ = record(tmp_path, run("offset", "tt", "offset tt: offset_mv=0.1"))
+    assert status == 1
+
+
 def test_crashed_run_is_a_failure(tmp_path):
     crashed = run("wake", "tt", "SIGNOFF ERROR: the deck of bench wake never uses {vin}",
                   status=2, options="--at vin=1.2")
