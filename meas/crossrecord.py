@@ -17,7 +17,8 @@ EXIT_LINE = re.compile(r"^== exit (-?\d+)\s*$")
 ELIDED = re.compile(r"\s+and \d+ more$")
 FIGURE_LINE = re.compile(r"^(\S+) (\S+)(?: (\S+=\S+))?( mismatch)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\S+), (.+?): (.*)$")
-NETLIST_LINE = re.compile(r"^Not a sign-off\. Schematic of (.+?);")
+NETLIST_LINE = re.compile(r"^Not a sign-off\. (?:Schematic of (.+?)|Extracted netlists);")
+EXTRACTED = "every block"
 SPREAD = re.compile(r"^(\S+?)\.\.(\S+?)\(sigma (\S+)\)$")
 RANGE = re.compile(r"^(\S+?)\.\.(\S+)$")
 
@@ -134,7 +135,7 @@ def read_runs(text):
             continue
         match = NETLIST_LINE.match(line)
         if match:
-            current.schematic = match.group(1)
+            current.schematic = match.group(1) or EXTRACTED
             continue
         match = FIGURE_LINE.match(line)
         if match and match.group(1) == current.bench:
@@ -293,10 +294,14 @@ def render(runs, corners, rows, date, commit, command):
     netlists = sorted({run.schematic for run in runs if run.schematic})
     if not netlists:
         raise RecordError("no run says which blocks it simulated from their netlists")
+    if netlists == [EXTRACTED]:
+        simulated = "The runs simulated every block from its extracted layout."
+    else:
+        simulated = (f"The runs simulated {' and '.join(netlists)} from their netlists, and "
+                     "every other block from its extracted layout.")
     lines += [f"This record was written by ``{command}`` on {date} at commit {commit}. "
-              f"The runs simulated {' and '.join(netlists)} from their netlists, and every "
-              "other block from its extracted layout. A row verdict is listed under Misses "
-              "only at the corners where the row holds.", ""]
+              f"{simulated} A row verdict is listed under Misses only at the corners where "
+              "the row holds.", ""]
     lines += corner_table({run.corner for run in runs}, corners)
 
     # Tabulate each testbench in the order of the log

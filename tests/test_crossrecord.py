@@ -244,6 +244,13 @@ def test_netlist_note_names_the_schematic_blocks(tmp_path):
     assert "simulated pb_sleep, pb_kick from their netlists" in text
 
 
+def test_netlist_note_of_extracted_blocks(tmp_path):
+    extracted = AC_TT.replace("Schematic of pb_sleep, pb_kick;", "Extracted netlists;")
+    status, text = record(tmp_path, extracted)
+    assert status == 0
+    assert "simulated every block from its extracted layout" in text
+
+
 def test_input_range_points_below_the_limits_are_listed(tmp_path):
     status, text = record(tmp_path, AC_TT, AC_SF)
     assert status == 0
