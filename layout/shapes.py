@@ -83,12 +83,13 @@ class Cell:
         # Poly contacts stand 0.32 um off the diffusion, since Magic wants 0.235 um to P diffusion (licon.9).
         # A dummy's gate and both strips are tied in li to the row-end net, so it carries no current and LVS drops it.
         contacts = {"top": y1 + 0.32, "bottom": y0 - 0.32}
-        bars, pads = {}, []
+        bars, pads, heads = {}, [], []
         for k, (net, zone) in enumerate(gates):
             if net is None:
                 neighbour = gates[1] if k == 0 else gates[k - 1]
                 zone = "bottom" if neighbour[1] == "top" else "top"
             x, y = centres[k] + pitch / 2, contacts[zone]
+            heads.append((zone, net, x))
             low = y0 - (0.485 if zone == "bottom" else 0.13)
             high = y1 + (0.485 if zone == "top" else 0.13)
             self.box(POLY, x - l / 2, low, x + l / 2, high)
@@ -107,6 +108,25 @@ class Cell:
         assert len(zones) == len(set(zones)), "a wide row has one gate net a zone"
         for (zone, net), xs in bars.items():
             self.box(LI, xs[0] - 0.165, contacts[zone] - 0.085, xs[-1] + 0.165, contacts[zone] + 0.085)
+
+        # Widen gates shorter than a contact into one poly head for each run of a net, and cover each zone in one
+        # piece of npc, since lone heads and npc squares at this pitch stand closer than their spacing.
+        # Neighbouring gates of two nets in one zone need L of at least 0.25 um.
+        if l < 0.27:
+            for zone in dict.fromkeys(zone for zone, net, x in heads):
+                xs = [x for name, net, x in heads if name == zone]
+                y = contacts[zone]
+                self.box(NPC, xs[0] - 0.185, y - 0.185, xs[-1] + 0.185, y + 0.185)
+            runs = []
+            for zone, net, x in heads:
+                if runs and runs[-1][:2] == [zone, net] and x - runs[-1][3] < pitch + 0.01:
+                    runs[-1][3] = x
+                else:
+                    runs.append([zone, net, x, x])
+            for zone, net, first, last in runs:
+                y = contacts[zone]
+                self.box(POLY, first - 0.135, y - 0.165, last + 0.135, y + 0.165)
+                self.box(LI, first - 0.165, y - 0.085, last + 0.165, y + 0.085)
 
         # keep the strips that reach metal, since a dummy's outer strip is tied in li
         ends = {0, len(strips) - 1} if gates[0][0] is None else set()

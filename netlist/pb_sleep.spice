@@ -29,12 +29,4 @@ XM14 SINK ENA VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58
 XM15 OUT HOLD VPRE VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low threshold, still only about 15 kOhm at 0.9 V at ss_cold
 XM16 OUT ACT VPRE VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ takes M6 current during KICK as OUT rises
 
-* estimate wire loads
-CW1 ENA VSS 3f $ wire-load estimate
-CW2 ACT VSS 3f $ wire-load estimate
-CW3 HOLD VSS 3f $ wire-load estimate
-CW4 OUT VSS 5f $ wire-load estimate
-CW5 TAIL VSS 2f $ wire-load estimate
-CW6 SINK VSS 3f $ wire-load estimate
-
 .ends pb_sleep
