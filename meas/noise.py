@@ -40,7 +40,8 @@ MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet\w*$", re.IGNORECASE)
 TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
 SOLVER_LINE = re.compile(r"^Using (.+?) as Direct Linear Solver", re.MULTILINE)
 SHOWN_UV = 0.01
-EXTRACTED_CORE = re.compile(r"^\* pb_core, extracted", re.MULTILINE)
+EXTRACTED_BLOCK = re.compile(r"^\* (pb_\w+), extracted", re.MULTILINE)
+BLOCKS = ("pb_core", "pb_sleep", "pb_kick")
 
 
 class NoiseError(ValueError):
@@ -58,7 +59,7 @@ class Estimate:
     density_100k: float
     poly: float
     source: float
-    extracted: bool
+    extracted: tuple
     groups: dict = field(default_factory=dict)
 
     def figures(self):
@@ -338,7 +339,7 @@ def estimate(raw, cells, log, schematic=SCHEMATIC):
         total=rms(output), in_band=rms(output, bandwidth),
         density_100k=float(log_interpolate(frequency, output, 1e5)),
         poly=math.sqrt(poly_power), source=rms(densities[source_name]),
-        extracted=bool(EXTRACTED_CORE.search(cells_text)),
+        extracted=tuple(block for block in BLOCKS if block in EXTRACTED_BLOCK.findall(cells_text)),
         groups={name: math.sqrt(power) for name, power in groups.items()})
 
 
@@ -360,12 +361,20 @@ def record(folder, corners, date, commit):
 
 def render(results, date, commit):
     lsb = lsb_volts()
-    if all(result.extracted for _, _, result in results):
-        core = "pb_core is simulated from its extracted layout"
-    elif not any(result.extracted for _, _, result in results):
-        core = "pb_core is simulated from its netlist"
-    else:
-        raise NoiseError("some corners simulated pb_core from its layout and some from its netlist")
+    extracted = {result.extracted for _, _, result in results}
+    if len(extracted) != 1:
+        raise NoiseError("the corners simulated different blocks from their layouts")
+    drawn = extracted.pop()
+    netlists = [block for block in BLOCKS if block not in drawn]
+    parts = []
+    if drawn:
+        parts.append(f"{' and '.join(drawn)} {'is' if len(drawn) == 1 else 'are'} simulated "
+                     f"from {'its' if len(drawn) == 1 else 'their'} extracted "
+                     f"layout{'' if len(drawn) == 1 else 's'}")
+    if netlists:
+        parts.append(f"{' and '.join(netlists)} from {'its' if len(netlists) == 1 else 'their'} "
+                     f"netlist{'' if len(netlists) == 1 else 's'}")
+    core = ", and ".join(parts)
     lines = heading("Output noise estimate", "=")
     lines += [
         f"This record was written by ``make noise`` on {date} at commit {commit}, from "
@@ -374,8 +383,7 @@ def render(results, date, commit):
         "The noise testbench holds the follower active with EN high, IN at 1.05 V behind "
         "the 10 kOhm source resistor and 4 pF on OUT, and runs a small-signal noise analysis "
         f"at OUT from {results[0][2].start:g} Hz to "
-        f"{results[0][2].stop / 1e9:g} GHz. {core}, and pb_sleep and pb_kick from their "
-        "netlists. The output noise density is integrated "
+        f"{results[0][2].stop / 1e9:g} GHz. {core[0].upper()}{core[1:]}. The output noise density is integrated "
         "over the whole sweep, which ends more than a hundred times above the closed-loop "
         "-3 dB frequency, and also up to that frequency alone. The -3 dB frequency is where "
         "the gain from the source to OUT, with the source resistor and the load, falls 3 dB "
