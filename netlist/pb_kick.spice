@@ -58,14 +58,4 @@ XM24 PULL SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.24 as=0.24 pd
 * stops short of that level and does not act twice. The loop makes the last approach itself.
 XM25 BIAS PULL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 uA, limits the overshoot below the loop level
 
-* estimate wire loads
-CW1 KICK VSS 5f $ wire-load estimate
-CW2 KICKB VSS 3f $ wire-load estimate
-CW3 BIAS VSS 5f $ wire-load estimate
-CW4 STG1 VSS 3f $ wire-load estimate
-CW5 TIME VSS 2f $ wire-load estimate
-CW6 ENB VSS 2f $ wire-load estimate
-CW7 SENSE VSS 2f $ wire-load estimate
-CW8 BIASR VSS 3f $ wire-load estimate
-
 .ends pb_kick
