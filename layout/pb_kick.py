@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from shapes import M2, M4, NWELL, POLY, TAP_H, TRACK, Cell, column
+from shapes import M2, M4, NWELL, TAP_H, TRACK, Cell, column
 
 # devices: drain, gate, source, W of a unit, L (um), units, lvt
 # A 2 um device is two 1 um units, since a 2 um row brings its drain metal 0.13 um from the gate contact.
@@ -72,11 +72,6 @@ def device_rows(name, x, y0):
     for unit in range(units):
         rows.append(cell.finger_row(x, y0, w, l, [drain, source], [(gate, "top")], pmos, True, lvt))
         x = rows[-1]["x1"] + ROW_GAP
-
-        # Widen a short gate under its contact, since the poly must enclose the licon by 0.08 um.
-        if l < 0.33:
-            for net, pad_x, pad_y in rows[-1]["pads"]:
-                cell.square(POLY, pad_x, pad_y, 0.33)
     return rows
 
 
