@@ -43,14 +43,20 @@ build/model/punch_buffer.osdi: model/punch_buffer.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# core layout, drawn with klayout.db
+# block and macro layouts with the macro's LEF, drawn with klayout.db
+BLOCKS := pb_core pb_sleep pb_kick
+
 layout:
 	@mkdir -p build/layout
-	$(LAYOUT_PYTHON) layout/pb_core.py build/layout/pb_core.gds
+	@set -e; for block in $(BLOCKS); do \
+	  $(LAYOUT_PYTHON) layout/$$block.py build/layout/$$block.gds; \
+	done
+	$(LAYOUT_PYTHON) layout/punch_buffer.py build/layout
 
-# picture of the core layout for doc/
+# pictures of the core and the macro for doc/
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/pb_core.gds doc/pb_core_layout.png
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/punch_buffer.gds doc/punch_buffer_layout.png
 
 # operating-point runs, recorded under doc/
 op: op-follower op-sleep op-loop

@@ -239,7 +239,7 @@ class Cell:
     # where the macro meets them, and carry the port's label.
     def trunks(self, trunk_x, ports, edge):
         for net, x in trunk_x.items():
-            ys = [y for name, end, y, via in self.wires if name == net]
+            ys = [y for name, end, y, via in self.wires if name == net] or [edge]
             low, high = min(ys) - 0.5, max(ys) + 0.5
             if net in ports:
                 low, high = min(low, edge), max(high, edge)
@@ -250,7 +250,7 @@ class Cell:
             if via:
                 self.via2(trunk_x[net], y)
         for net in ports:
-            ys = [y for name, end, y, via in self.wires if name == net]
+            ys = [y for name, end, y, via in self.wires if name == net] or [edge]
             label = db.DText(net, trunk_x[net], snap(sum(ys) / len(ys)))
             self.top.shapes(self.layout.layer(*M3_LABEL)).insert(label)
 
