@@ -77,16 +77,21 @@ def settled_rise(time, signal, level, after):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+# KICK's falling edge couples into the drawn SINK wire for a few ns before it crosses half
+# VDD, so M7's current at KICK end is read this long before the crossing.
+KICK_LEAD = 10e-9
+
+
 def sink_ramp(time, sink, edge, final, end=None):
     """Return the delay to half the final sink current and the time on to 88%, in seconds.
 
     The sink footer closing at the enable edge gives a short spike, so the last rise
-    through each level before end counts.
+    through each level before end, less KICK_LEAD, counts.
     """
     if final <= 0:
         raise FitError(f"final sink current {final:.4g} A is not positive")
     if end is not None:
-        kept = np.asarray(time) <= end
+        kept = np.asarray(time) <= end - KICK_LEAD
         time, sink = np.asarray(time)[kept], np.asarray(sink)[kept]
     half = settled_rise(time, sink, 0.5 * final, edge)
     upper = settled_rise(time, sink, 0.5 * (1 + np.tanh(1.0)) * final, edge)
@@ -95,7 +100,7 @@ def sink_ramp(time, sink, edge, final, end=None):
     return half - edge, upper - half
 
 
-def kick_sink(time, sink, release, lead=1e-9):
+def kick_sink(time, sink, release, lead=KICK_LEAD):
     """Return M7's current just before KICK ends, set by BIAS while BIASR is joined to it."""
     level = np.interp(release - lead, time, sink)
     if not np.isfinite(level) or level <= 0:

@@ -61,6 +61,19 @@ def test_sink_ramp_stops_at_kick_end():
     assert rise == pytest.approx(30e-9, rel=2e-2)
 
 
+def test_kick_edge_coupling_is_left_out():
+    print("sink ramp: 43 uA during KICK, bounced by 20% in the last 5 ns before KICK ends")
+    time = ramp_record()
+    edge, release, final = 100e-9, 400e-9, 43e-6
+    sink = final * 0.5 * (1 + np.tanh((time - edge - 100e-9) / 30e-9))
+    bounce = (time > release - 5e-9) & (time <= release)
+    sink[bounce] *= np.where(np.arange(bounce.sum()) % 2, 0.8, 1.2)
+    level = modelfit.kick_sink(time, sink, release)
+    assert level == pytest.approx(final, rel=1e-3)
+    delay, rise = modelfit.sink_ramp(time, sink, edge, level, release)
+    assert delay == pytest.approx(100e-9, rel=1e-2)
+
+
 def test_sink_ramp_refuses_a_bad_final():
     print("sink ramp: a zero final current must fail")
     time = ramp_record()
