@@ -415,21 +415,39 @@ simulated.
 Layout
 ------
 
-pb_core is drawn by ``layout/pb_core.py`` (``make layout``). Its bounding box
-measures 187.37 x 60.20 um, 11,280 um2, in the GDS that the sign-off runs at
-commit 1e763ba read.
-``signoff run signoff/pb_core.toml`` passes DRC in KLayout's deck and Magic's,
-LVS and the extracted gain row.
+The buffer is one macro of 197.81 x 120.45 um (``make layout``), with pb_core
+at the top and pb_kick and pb_sleep below it, joined by straight wires in a
+channel between them. ``layout/punch_buffer.py`` places the three blocks, which
+``layout/pb_core.py``, ``layout/pb_sleep.py`` and ``layout/pb_kick.py`` draw,
+and writes ``build/layout/punch_buffer.gds`` and its LEF,
+``build/layout/punch_buffer.lef``. The LEF is CLASS BLOCK, with obstructions
+over li1 to metal 3 across the whole macro and over every piece of metal 4
+that is not a pin. The pin table under Sign-off results is read from it. You
+connect to the pins on metal 4 at the sides of the macro. The N-wells and the
+substrate are tied inside.
+
+``signoff run signoff/pb_macro.toml`` passes DRC in KLayout's deck and Magic's
+and LVS for the macro and each block, the LEF check, and the wake row on the
+whole buffer extracted flat. ``signoff run signoff/pb_core.toml`` holds the
+core's own gain row.
+
+.. figure:: punch_buffer_layout.png
+   :alt: punch_buffer macro layout
+
+   The macro, from ``make layout-png``.
 
 .. figure:: pb_core_layout.png
    :alt: pb_core layout
 
-   The drawn pb_core, from ``make layout-png`` with the layout script of commit a6eeb31.
+   The drawn pb_core, from ``make layout-png``.
 
 The input pair is a common-centroid array of four units of 0.6/5 a side in two
 rows, with the replica pair in a third row. Every row, the short rows of M5,
 MR5, M7 and M9 included, has a dummy at each end. Rz and the two MIM
-capacitors of Cc are placed at the right, with the top plates on ZERO.
+capacitors of Cc are placed at the right, with the top plates on ZERO. The
+KICK timer of pb_kick is ten straight res_high_po_0p35 segments of 40 um
+joined in metal 1, and the hold gate of pb_sleep ends beside the OUT and VPRE
+trunks.
 
 Behavioural model
 -----------------
@@ -475,7 +493,7 @@ The model is written as the circuit works:
   supply draws ``i_bias`` with the tail and ``i_sleep`` in sleep.
 
 The ``model`` testbench fits these parameters at each corner from short runs of
-the transistors (pb_core extracted, pb_sleep and pb_kick from their netlists):
+the transistors (every block simulated from its own extracted layout):
 
 .. list-table::
    :header-rows: 1
@@ -563,8 +581,10 @@ Not covered
 
 The following are not covered by this datasheet:
 
-- pb_sleep and pb_kick are not drawn. They are simulated from their netlists,
-  with estimated wire loads, and the buffer has no layout as a whole.
+- The rows of the whole buffer run on the three blocks extracted one by one
+  and joined by the top-level netlist, and only the wake row runs on the
+  macro extracted flat with the wires between the blocks. Wire resistance is
+  not extracted.
 - The noise estimate is small-signal at the active operating point, and the
   kit gives the poly resistors no 1/f noise.
 - The wake-up misses the 1 us stretch target at the slow cold corners, and

@@ -293,8 +293,9 @@ rows 25 to 29.
      - serious
      - The configuration of the whole buffer keeps the leaves listed, and
        the macro gets its own configuration with the locked wake row.
-     - ``signoff/pb_macro.toml``, whose row is pending until the macro is
-       drawn.
+     - the macro's configuration, whose wake row runs on the whole buffer
+       extracted flat, and the planted missing wire between pb_kick and
+       pb_sleep, which LVS of the macro catches.
    * - 27
      - At sleep entry (4 pF + Cc)(OUT - VPRE) + Cc (VDD - BIAS) goes back
        into VPRE, and behind 1 kOhm with 10 pF OUT cannot return to VPRE
@@ -317,3 +318,43 @@ rows 25 to 29.
      - Every charge figure is the largest magnitude of the running
        integral over its window.
      - the wake, sensor and VPRE testbenches.
+
+Drawing of the whole buffer
+---------------------------
+
+Drawing pb_sleep and pb_kick, and placing the three blocks into the macro,
+was checked by extracting each block and the macro and rerunning the wake
+testbench at every corner. These cases were found that way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - On the first drawing of pb_kick, KICK lasted 677 ns at ss_cold
+       against 513 ns on the schematic. The weak first inverter of the
+       end-of-ramp detector drove 34 fF of wire, and the MIM's top plate
+       adds 100 fF of fringe to the timing node.
+     - moderate
+     - The detector sits next to the trunks. KICK is 9 to 19 % longer than
+       on the schematic, and the timer is not retuned.
+     - the wake rows on the extracted blocks, and macro_wake_time on the
+       extracted macro.
+   * - 31
+     - The LVT half of the hold gate in 2.5 um fingers raised the output
+       excursion at ss_cold_low from 7.0 to 12.4 mV.
+     - minor
+     - It is drawn in 5 um fingers.
+     - wake_excursion.
+   * - 32
+     - The two kick faults edited the netlist alone, which the drawn block
+       no longer follows.
+     - moderate
+     - Each fault takes its device out of the layout script as well, and
+       LVS matches with each of them.
+     - the faults check of the whole buffer.

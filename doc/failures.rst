@@ -489,3 +489,35 @@ CMRR of 34.9 dB and loop gain of 65.95 dB at 1.62 V with IN at 1.2 V (unmet cros
   the excursion at 16.8 mV; a quarter-size replica gated from IN, 30.8 dB
   with 38 fC drawn from IN. M8 stays at a tenth of M6, and the miss is
   listed in ``signoff/pending``.
+
+KICK 32 % longer on the first drawing of pb_kick
+  With the first floorplan of pb_kick, the extracted KICK lasted 677 ns at
+  ss_cold against 513 ns on the schematic, and the wake-up of the extracted
+  macro rose to 1.58 us with IN at 1.2 V. The resistor segments and the
+  MIM extract exactly as drawn; deleting every wiring capacitor of the
+  extracted block gave 513 ns again. The end-of-ramp detector's first
+  inverter (L = 1 um, W = 0.42 and 0.84 um) is weak where its input ramps
+  slowly, and its output TIMEB ran to a trunk across the block: 34 fF on
+  TIMEB and 12 fF from TIME to TIMEB. Magic also gives the MIM's top plate
+  100 fF of fringe to VSS, 5 % of the timing capacitor. The detector now
+  sits at the end of the lower band next to the trunks, which brings KICK
+  to 374 ns at ss_cold_low (315 ns on the schematic), 456 ns at tt and
+  595 ns at ss_cold. The timer is not retuned.
+
+Output excursion of 12.4 mV with the hold gate's LVT device in narrow fingers
+  XM15, the nfet_01v8_lvt half of the hold gate, first drawn as 16 fingers
+  of 2.5 um, raised the excursion at ss_cold_low with IN at 0.9 V from
+  7.0 to 12.4 mV. With every wiring capacitor deleted it still read
+  12.1 mV, so the cause is the device: the narrow LVT fingers shift the
+  threshold and so the charge that the gate returns to OUT against the
+  pfet's at the release. XM15 is eight fingers of 5 um, which gives
+  7.3 mV.
+
+Short gates failing DRC in the finger rows
+  At L = 0.15 and 0.25 um the poly is narrower than its contact, and single
+  heads or npc squares at the finger pitch stand closer than their spacing,
+  so every short gate of pb_sleep and pb_kick failed DRC. The finger rows
+  now widen such gates into one poly head for each run of a net and cover
+  each gate zone in one piece of npc. Two gate nets side by side in one zone
+  need L of at least 0.25 um, so pb_kick draws its L = 0.15 um devices as
+  rows of one gate each.

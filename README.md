@@ -176,9 +176,9 @@ SIGNOFF PASS is signed off.
 | `make sim` | runs the wake-up testbench at tt, prints the wake-up time and writes `build/wake_tt.png` |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make op` | runs the three operating-point runs at tt, ss_cold and ff_hot and records them in `doc/` |
-| `make layout` | draws pb_core into `build/layout/pb_core.gds` |
-| `make layout-png` | draws pb_core and writes its picture to `doc/pb_core_layout.png` |
-| `make corners` | runs the crossing corners, with 20 mismatch samples of the wake-up at two slow ones over its three inputs, and records them in `doc/crossings.rst` (about an hour, outside CI) |
+| `make layout` | draws pb_core, pb_sleep and pb_kick into `build/layout/`, places them into the macro `build/layout/punch_buffer.gds` and writes its LEF `build/layout/punch_buffer.lef` |
+| `make layout-png` | draws the layouts and writes the pictures of pb_core and of the macro to `doc/` |
+| `make corners` | runs the crossing corners, with 20 mismatch samples of the wake-up at two slow ones over its three inputs and 300 offset samples at tt, and records them in `doc/crossings.rst` (more than an hour, outside CI) |
 | `make cmrr` | compares the CMRR equation with the ac testbench at six corners and records it in `doc/cmrr.rst` |
 | `make model` | compiles `model/punch_buffer.va` with OpenVAF into `build/model/punch_buffer.osdi` |
 | `make noise` | runs the noise testbench at tt, ss_cold and ff_hot and records the output noise estimate in `doc/noise.rst` |
@@ -186,8 +186,8 @@ SIGNOFF PASS is signed off.
 | `make conversions` | fits the model at tt, ss_cold, ff_hot and ss_cold_low, runs it through 1000 duty-cycled conversions at each and records the error at the sampling instant in `doc/conversions.rst` (about 8 minutes, outside CI) |
 
 Continuous integration runs `bash .ci/run`, which installs the pinned Python
-packages and calls `make test`. `make test` draws the core first, because the
-sign-off runs read its GDS.
+packages and calls `make test`. `make test` draws the layouts first, because the
+sign-off runs read their GDS.
 
 ## Verification
 
@@ -240,10 +240,41 @@ run folder as `model_card.spice`.
 
 ## Layout
 
-pb_core is drawn by `layout/pb_core.py`, a klayout.db script run with the
-Python of `$PYTHON_EXE`, which has the klayout module. Every device size and
-unit count is in the table at the top of the script, and the rows are redrawn
-from it. The drawn core measures 187.4 x 60.2 um.
+The whole buffer is one macro of 197.81 x 120.45 um, drawn in four klayout.db
+scripts run with the Python of `$PYTHON_EXE`, which has the klayout module:
+`layout/pb_core.py`, `layout/pb_sleep.py` and `layout/pb_kick.py` draw the
+blocks, and `layout/punch_buffer.py` places them and writes the macro's GDS
+and LEF. The drawing primitives that the block scripts share (finger rows,
+taps, vias, trunks, the poly resistor and the MIM) are in `layout/shapes.py`.
+Every device size and unit count is in the table at the top of each block's
+script, and the rows are redrawn from it.
+
+![punch_buffer macro layout](doc/punch_buffer_layout.png)
+
+pb_core sits at the top, and pb_kick (136.69 x 32.24 um) and pb_sleep
+(59.12 x 23.98 um) below it. Each block brings every port out on a vertical
+metal 3 trunk that runs to the edge facing a channel between them, where one
+metal 4 track a net joins the trunks with straight metal 3 stubs. The macro
+joins pb_core's INM to OUT in that channel. EN and KICK, which switch rail to
+rail, run below the VDD track, and IN runs at the top of the channel beside
+VSS. Each block ties its own N-wells to VDD and its substrate to VSS. The
+pins are metal 4 tracks that end on the sides of the macro, as the LEF that
+`make layout` writes gives them:
+
+| Pin | Direction | Use | Side | Metal | Width (um) |
+|---|---|---|---|---|---|
+| IN | input | signal | east | met4 | 0.8 |
+| OUT | output | signal | east | met4 | 2 |
+| EN | input | signal | west | met4 | 0.8 |
+| VPRE | input | signal | west | met4 | 0.8 |
+| VDD | inout | power | west and east | met4 | 3 |
+| VSS | inout | ground | west and east | met4 | 3 |
+
+The LEF is CLASS BLOCK, with every other piece of metal under an obstruction:
+li1 to metal 3 over the whole macro, and metal 4 where the core's Miller
+capacitors, pb_kick's timing capacitor and the inner tracks are.
+
+pb_core measures 187.4 x 60.2 um.
 
 ![pb_core layout](doc/pb_core_layout.png)
 
@@ -266,13 +297,29 @@ A straight res_high_po segment of W = 0.35 um is extracted as
 The netlist uses that model and length for Rz, which is then simulated as
 drawn (7.25 kOhm at tt, against 6.79 kOhm for the generic model). Note that
 each segment adds its own head resistance, so an Rz drawn in two segments must
-be two instances in the netlist as well.
+be two instances in the netlist as well. The KICK timer of pb_kick is ten such
+segments of 40 um, drawn side by side under its trunks and joined in metal 1,
+and the netlist has ten instances of that length.
 
-`signoff run signoff/pb_core.toml` checks the layout with both DRC decks, LVS,
+pb_sleep has the hold gate at its bottom and top, the nfet_01v8_lvt half as
+eight fingers of 5 um and the pfet half as sixteen of 2.5 um, with both rows
+ending beside the OUT and VPRE trunks. The TAIL and SINK footers end their row
+next to their own trunks. pb_kick has its logic and switches in two bands of
+single-gate rows, the comparator copy XM19 and XM20 with a dummy at each end,
+and the end-of-ramp detector next to the trunks, because its weak first
+inverter slows with every femtofarad on its output. The 1.9 pF timing
+capacitor is at its right.
+
+`signoff run signoff/pb_core.toml` checks the core with both DRC decks, LVS,
 the extraction, the core_gain row and the planted layout fault, a Miller
-capacitor drawn with its plates the other way round, which LVS catches. Three
-circuit faults are planted in the whole buffer. The first removes the reset of
-the KICK timing capacitor. The buffer then still settles in time, but OUT falls
+capacitor drawn with its plates the other way round, which LVS catches.
+`signoff run signoff/pb_macro.toml` checks the macro and each block with both
+DRC decks and LVS, the LEF against the layout, and macro_wake_time on the
+whole buffer extracted flat. Its planted fault leaves out the wire that
+carries KICK from pb_kick to pb_sleep, which LVS of the macro catches. Three
+circuit faults are planted in the whole buffer, each in the netlist and the
+layout script alike. The first removes the reset of the KICK timing
+capacitor. The buffer then still settles in time, but OUT falls
 far below VPRE after the enable edge, which the output_dip row catches. The
 second leaves the sink bias out of the kick: without the switches that join
 BIASR to BIAS, G7 is still low when the hold of OUT opens at ss_cold_low, and
@@ -282,7 +329,7 @@ value, which moves the model's fitted Cc and unity-gain frequency, and the
 phase_margin row catches it.
 
 The datasheet for integrators is `doc/datasheet.rst`. Its tables and figures
-are generated by `make datasheet` after `signoff run` of both configurations,
+are generated by `make datasheet` after `signoff run` of the three configurations,
 and the script fails while a run folder, a column of `values.csv` or a raw
 file is missing, which includes the wake-up raw files of the model testbench.
 
