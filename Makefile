@@ -125,9 +125,10 @@ cmrr:
 	@mkdir -p build/cmrr
 	@set -e; for corner in $(CMRR_CORNERS); do \
 	  echo "cmrr: $$corner"; \
-	  signoff sim $(CROSSINGS) op_follower --corner $$corner --schematic > /dev/null; \
+	  signoff sim $(CROSSINGS) op_follower --corner $$corner > /dev/null; \
 	  cp $(call SIMDIR,crossings,op_follower)/$$corner/run.log build/cmrr/op_$$corner.log; \
-	  signoff sim $(CROSSINGS) ac --corner $$corner --schematic > build/cmrr/ac_$$corner.txt || true; \
+	  cp $(call SIMDIR,crossings,op_follower)/$$corner/cells.spice build/cmrr/cells_$$corner.spice; \
+	  signoff sim $(CROSSINGS) ac --corner $$corner > build/cmrr/ac_$$corner.txt || true; \
 	done
 	$(PYTHON) -m meas.cmrr $(CROSSINGS) build/cmrr doc/cmrr.rst --corners "$(CMRR_CORNERS)" \
 	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git describe --always --dirty)"

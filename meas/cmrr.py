@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from meas.crossrecord import FIGURE_LINE, corner_table, parse_figures, read_corners
+from meas.noise import EXTRACTED_BLOCK, core_labels
 from meas.oprecord import (RecordError, add_stamp_arguments, check_stamp, fixed, heading,
                            list_table, read_log, read_show, write_atomic)
 
@@ -18,6 +19,8 @@ LABELS = ("gm", "gds", "gmbs", "id")
 REPLICA = re.compile(r"^xcore\.xmr(\d)[a-z]*$")
 MAIN = re.compile(r"^xcore\.xm(\d)[a-z]*$")
 FOOTERS = {"xsleep.xm13": "FT", "xsleep.xm14": "FS"}
+BLOCKS = {"xcore": "pb_core", "xsleep": "pb_sleep"}
+NETLISTS = Path(__file__).resolve().parent.parent / "netlist"
 GROUPS = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M1R", "M3R", "M5R", "FT", "FS")
 
 DERIVATION = """\
@@ -100,8 +103,24 @@ def group_of(name):
     return None
 
 
-def read_operating_points(text, corner):
-    """Return {vin: {group: {label: sum}}} from a follower operating-point log."""
+def device_names(cells, corner):
+    """Return {simulated device: hand-written device} of the core and the power-down
+    block, matched by their nets, since extraction renumbers the devices."""
+    names = {}
+    for prefix, block in BLOCKS.items():
+        schematic = read_log(NETLISTS / f"{block}.spice")
+        labels = core_labels(cells, schematic, block)
+        if not labels:
+            raise RecordError(f"{corner}: the simulated cells hold no devices of {block}")
+        names.update({f"{prefix}.{name}": f"{prefix}.x{label.lower()}"
+                      for name, label in labels.items() if label[0] == "M"})
+    return names
+
+
+def read_operating_points(text, corner, names=None):
+    """Return {vin: {group: {label: sum}}} from a follower operating-point log, with the
+    simulated devices renamed by names."""
+    names = names or {}
     blocks = {}
     current = None
     for number, line in enumerate(text.splitlines(), 1):
@@ -124,7 +143,7 @@ def read_operating_points(text, corner):
     for vin, lines in blocks.items():
         groups = {}
         for name, values in read_show(lines, corner, LABELS):
-            group = group_of(name)
+            group = group_of(names.get(name, name))
             if group is None:
                 continue
             sums = groups.setdefault(group, dict.fromkeys(LABELS, 0.0))
@@ -223,12 +242,12 @@ def compare(corner, operating, ac):
     return points
 
 
-def render(points, corners, date, commit):
+def render(points, corners, date, commit, extracted):
     lines = heading("CMRR of the self-biased stage", "=")
     lines += DERIVATION.splitlines() + [""]
     lines += heading("Equation against the ac testbench", "-")
     lines += [f"This record was written by ``make cmrr`` on {date} at commit {commit}, from "
-              "the follower operating points and the ac testbench on the schematic. The "
+              f"the follower operating points and the ac testbench, with {extracted}. The "
               "difference is the equation less the simulation.", ""]
     rows = []
     for point in points:
@@ -273,12 +292,15 @@ def main(argv=None):
             raise RecordError("no corner given")
 
         # Read every corner before anything is written
-        points = []
+        points, drawn = [], set()
         folder = Path(arguments.folder)
         for corner in names:
             if corner not in corners:
                 raise RecordError(f"corner {corner} is not in {arguments.config}")
-            operating = read_operating_points(read_log(folder / f"op_{corner}.log"), corner)
+            cells = read_log(folder / f"cells_{corner}.spice")
+            drawn.add(tuple(EXTRACTED_BLOCK.findall(cells)))
+            operating = read_operating_points(read_log(folder / f"op_{corner}.log"), corner,
+                                              device_names(cells, corner))
             ac = read_ac(read_log(folder / f"ac_{corner}.txt"), corner)
             for point in compare(corner, operating, ac):
                 print(f"cmrr.py: {corner} vcm {point.vcm:g}: equation "
@@ -286,8 +308,13 @@ def main(argv=None):
                       f"{fixed(point.simulated['cmrr_db'], 1)} dB", file=sys.stderr)
                 points.append(point)
 
+        if len(drawn) != 1:
+            raise RecordError("the corners simulated different blocks from their layouts")
+        blocks = drawn.pop()
+        extracted = (f"{', '.join(blocks)} simulated from their extracted layouts" if blocks
+                     else "every block simulated from its netlist")
         write_atomic(arguments.record, render(points, corners, arguments.date,
-                                              arguments.commit.strip()))
+                                              arguments.commit.strip(), extracted))
     except RecordError as error:
         print(f"cmrr.py: error: {error}", file=sys.stderr)
         return 1

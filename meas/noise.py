@@ -198,10 +198,10 @@ def instances(text, subcircuit="pb_core"):
     return found
 
 
-def schematic_labels(text):
-    """Return {(model, gate, drain and source): device} from the hand-written core."""
+def schematic_labels(text, subcircuit="pb_core"):
+    """Return {(model, gate, drain and source): device} from a hand-written block."""
     labels = {}
-    for name, nets, model in instances(text):
+    for name, nets, model in instances(text, subcircuit):
         match = re.fullmatch(r"x(m\w*?\d+)[a-z]*", name)
         if MOS_MODEL.match(model) and match and len(nets) == 4:
             key = (model, nets[1], frozenset((nets[0], nets[2])))
@@ -211,12 +211,12 @@ def schematic_labels(text):
     return labels
 
 
-def core_labels(cells, schematic):
-    """Return {instance: label} for the simulated core, matched to the hand-written
-    devices by their nets, since extraction renumbers the devices."""
-    known = schematic_labels(schematic)
+def core_labels(cells, schematic, subcircuit="pb_core"):
+    """Return {instance: label} for a simulated block, the core unless named, matched to
+    the hand-written devices by their nets, since extraction renumbers the devices."""
+    known = schematic_labels(schematic, subcircuit)
     labels = {}
-    for name, nets, model in instances(cells):
+    for name, nets, model in instances(cells, subcircuit):
         if MOS_MODEL.match(model) and len(nets) == 4:
             key = (model, nets[1], frozenset((nets[0], nets[2])))
             labels[name] = known.get(key, "dummies")

@@ -1,6 +1,7 @@
 # CMRR equation tests
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -155,7 +156,29 @@ def show_table(devices):
     return lines
 
 
-def operating_log(vins, values=VALUES, split=False):
+NETLISTS = Path(__file__).resolve().parent.parent / "netlist"
+
+
+def renumbered_cells():
+    """Return the core and power-down netlists with every instance renumbered, as
+    extraction leaves them, and {hand-written device: renumbered device}."""
+    text = "".join((NETLISTS / f"{block}.spice").read_text() for block in ("pb_core", "pb_sleep"))
+    renamed, lines = {}, []
+    block = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            block = {"pb_core": "xcore", "pb_sleep": "xsleep"}[words[1]]
+        if words and words[0][0] in "Xx" and block:
+            new = f"X{len(renamed)}"
+            renamed[f"{block}.{words[0].lower()}"] = f"{block}.{new.lower()}"
+            line = " ".join([new] + words[1:])
+        lines.append(line)
+    return "\n".join(lines) + "\n", renamed
+
+
+def operating_log(vins, values=VALUES, split=False, renamed=None):
+    renamed = renamed or {}
     footers = {group: name for name, group in cmrr.FOOTERS.items()}
     lines = []
     for vin in vins:
@@ -163,13 +186,15 @@ def operating_log(vins, values=VALUES, split=False):
         devices = []
         for group, (gm, gds, gmbs) in values.items():
             if group in footers:
-                devices.append((footers[group], {"gm": gm, "gds": gds, "gmbs": gmbs, "id": 1e-6}))
+                name = renamed.get(footers[group], footers[group])
+                devices.append((name, {"gm": gm, "gds": gds, "gmbs": gmbs, "id": 1e-6}))
                 continue
             prefix = "xcore.xmr" if group.endswith("R") else "xcore.xm"
             units = ("a", "b") if split else ("a",)
             for unit in units:
                 share = 1 / len(units)
-                devices.append((f"{prefix}{group[1]}{unit}",
+                name = f"{prefix}{group[1]}{unit}"
+                devices.append((renamed.get(name, name),
                                 {"gm": gm * share, "gds": gds * share, "gmbs": gmbs * share,
                                  "id": 1e-6}))
         lines += show_table(devices)
@@ -180,6 +205,17 @@ def test_parallel_units_are_summed():
     points = cmrr.read_operating_points(operating_log([1.05], split=True), "tt")
     assert points[1.05]["M6"]["gm"] == pytest.approx(120e-6, rel=1e-5)
     assert points[1.05]["M5R"]["gds"] == pytest.approx(12.1e-6, rel=1e-5)
+
+
+def test_extracted_devices_are_matched_by_nets():
+    print("operating point: renumbered devices grouped by their nets in the cells")
+    cells, renamed = renumbered_cells()
+    text = operating_log([1.05], renamed=renamed)
+    assert "xcore.xm6a" not in text
+    points = cmrr.read_operating_points(text, "tt", cmrr.device_names(cells, "tt"))
+    assert points[1.05]["M6"]["gm"] == pytest.approx(120e-6, rel=1e-5)
+    assert points[1.05]["M5R"]["gds"] == pytest.approx(12.1e-6, rel=1e-5)
+    assert points[1.05]["FS"]["gds"] == pytest.approx(3e-2, rel=1e-5)
 
 
 def test_missing_group_fails():
@@ -208,6 +244,8 @@ def write_case(tmp_path, corner, vins, cmrr_values):
     config = tmp_path / "config.toml"
     config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
     (tmp_path / f"op_{corner}.log").write_text(operating_log(vins))
+    (tmp_path / f"cells_{corner}.spice").write_text(
+        "".join((NETLISTS / f"{block}.spice").read_text() for block in ("pb_core", "pb_sleep")))
     (tmp_path / f"ac_{corner}.txt").write_text(ac_text(corner, cmrr_values))
     return config
 
