@@ -118,20 +118,10 @@ at = {vcm = 1.05}
 about = "DC open-loop gain of the core"
 """
 
-MACRO = """kind = "analog"
-kit = "sky130"
-
-[library]
-cells = ["punch_buffer", "pb_core", "pb_sleep", "pb_kick"]
-layout = "build/layout/{cell}.gds"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.8
-temp = 27
-
-[[spec]]
+# The drawn core's configuration with the macro's cells and row
+MACRO = CORE.replace('cells = ["pb_core"]', 'cells = ["punch_buffer", "pb_core", "pb_sleep", "pb_kick"]')
+MACRO = MACRO.replace("pb_core.gds", "{cell}.gds")
+MACRO = MACRO[:MACRO.index("[[spec]]")] + """[[spec]]
 name = "macro_wake_time"
 figure = "wake.wake_us"
 max = 2.0
@@ -239,6 +229,14 @@ def wake_vectors(record, tau, pins=False):
     return vectors
 
 
+def drawn_run(folder, values, table):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(values)
+    (folder / "spec" / "table.md").write_text(table)
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": {}}))
+    return folder
+
+
 @pytest.fixture
 def runs(tmp_path, write_raw, record):
     """Write two configurations and their run folders, and return the arguments."""
@@ -277,21 +275,11 @@ def runs(tmp_path, write_raw, record):
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"No. of Data Rows : 1\noffset_mv = {offset:.9e}\n")
 
-    # Drawn core
-    core = tmp_path / "run" / "pb_core"
-    (core / "spec").mkdir(parents=True)
-    (core / "spec" / "values.csv").write_text(CORE_VALUES)
-    (core / "spec" / "table.md").write_text(CORE_TABLE)
-    (core / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": {}}))
-
-    # Drawn macro
+    # Drawn core and macro
+    core = drawn_run(tmp_path / "run" / "pb_core", CORE_VALUES, CORE_TABLE)
     macro_config = tmp_path / "pb_macro.toml"
     macro_config.write_text(MACRO)
-    macro = tmp_path / "run" / "pb_macro"
-    (macro / "spec").mkdir(parents=True)
-    (macro / "spec" / "values.csv").write_text(MACRO_VALUES)
-    (macro / "spec" / "table.md").write_text(MACRO_TABLE)
-    (macro / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": {}}))
+    macro = drawn_run(tmp_path / "run" / "pb_macro", MACRO_VALUES, MACRO_TABLE)
     lef = tmp_path / "punch_buffer.lef"
     lef.write_text(LEF)
 
