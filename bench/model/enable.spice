@@ -24,7 +24,9 @@ xsleep en kick vpre out bias biasr stg1 tail sink vdd 0 pb_sleep
 xkick en kick bias biasr stg1k vdd 0 pb_kick
 vswitch stg1 stg1k 0
 
-.option reltol=1e-4
+* Gear integration, since trapezoidal steps make the ammeter currents between the
+* extracted blocks' wiring capacitance alternate from step to step
+.option reltol=1e-4 method=gear
 .control
 set num_threads=1
 save v(en) v(kick) v(out) v(vpre) v(stg1) i(vtail) i(vsink) i(vpre) i(vswitch)
