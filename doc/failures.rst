@@ -521,3 +521,17 @@ Short gates failing DRC in the finger rows
   each gate zone in one piece of npc. Two gate nets side by side in one zone
   need L of at least 0.25 um, so pb_kick draws its L = 0.15 um devices as
   rows of one gate each.
+
+Model fit failing at ss_cold and ss_cold_low on the drawn blocks
+  With pb_sleep and pb_kick extracted, the model testbench stopped at
+  ss_cold_low, and after the first fix at ss_cold, with "signal ends below"
+  while it read M7's current ramp during KICK. The ammeter between pb_core's
+  SINK port and pb_sleep's footer now sits between two extracted wiring
+  capacitances, and trapezoidal integration made its current alternate by
+  about 30 % from one step to the next. KICK's falling edge also starts
+  10 to 15 ns before it crosses half VDD and couples into the SINK wire.
+  The enable run of the model testbench is now integrated with Gear, and
+  M7's current at the end of KICK is read 10 ns before the crossing. The
+  model's wake-up then differs from the transistors' by 2.2, 11.4, 3.4 and
+  1.6 % at tt, ss_cold, ff_hot and ss_cold_low, against 1.6, 8.1, 2.5 and
+  1.7 % with the blocks from their netlists.
