@@ -533,5 +533,7 @@ Model fit failing at ss_cold and ss_cold_low on the drawn blocks
   The enable run of the model testbench is now integrated with Gear, and
   M7's current at the end of KICK is read 10 ns before the crossing. The
   model's wake-up then differs from the transistors' by 2.2, 11.4, 3.4 and
-  1.6 % at tt, ss_cold, ff_hot and ss_cold_low, against 1.6, 8.1, 2.5 and
-  1.7 % with the blocks from their netlists.
+  1.6 % at tt, ss_cold, ff_hot and ss_cold_low (``signoff sim`` of the
+  model testbench at each corner), against 1.6, 8.1, 2.5 and 1.7 % with
+  pb_sleep and pb_kick from their netlists (sign-off run on commit
+  1e763ba).
