@@ -124,8 +124,8 @@ Operation
 
 Raise EN to wake the buffer. The inverters of pb_sleep release the pull-ups on
 BIAS, BIASR and STG1 and close the footers of the tail and of M7. pb_kick then
-asserts KICK for about 415 ns at tt (315 ns at ss_cold_low, 515 ns at
-ss_cold). KICK joins STG1 and the replica node BIASR to BIAS, so the
+asserts KICK for about 456 ns at tt (374 ns at ss_cold_low, 595 ns at
+ss_cold, with the drawn block). KICK joins STG1 and the replica node BIASR to BIAS, so the
 self-biased loop, the gate of M6 and the bias of M7 start together, and it
 pulls BIAS down until a copy of the bias loop stops it short of the loop's
 own level. The hold on OUT stays closed until KICK ends, and M7 sinks what M6
@@ -134,7 +134,7 @@ OUT 2 us after the EN edge, as the convert testbench does.
 
 Lower EN to put the buffer to sleep. KICK ends at once, OUT is held at VPRE
 again, and no bias current flows. The supply current in sleep is
-1.2 nA at ff_hot against a limit of 200 nA.
+1.3 nA at ff_hot against a limit of 200 nA.
 
 EN must stay low for at least 20 ns between conversions. The KICK timing
 capacitor is emptied while EN is low, and a shorter low time gives the next
@@ -149,7 +149,8 @@ ff_hot with nominal passives and IN at 1.2 V. Only the tt figure is bound by
 the specification.
 
 Unless another run is named, the figures of this section and the next come
-from ``signoff run signoff/punch_buffer.toml`` at commit 1e763ba.
+from ``signoff run signoff/punch_buffer.toml`` at commit 7b5aab2, with every
+block simulated from its own extracted layout.
 
 Sensor input
 ------------
@@ -169,21 +170,21 @@ integral of the pin current over its window.
      - Charge per sleep entry, worst (fC)
      - Node error at the sampling instant (mV)
    * - tt
-     - 30.9
-     - 21.4
-     - 0.269
+     - 31.4
+     - 21.0
+     - 0.253
    * - ss_cold
-     - 28.1
-     - 14.3
-     - 0.087
+     - 28.2
+     - 14.2
+     - 0.067
    * - ff_hot
-     - 33.4
-     - 24.8
-     - 0.333
+     - 34.2
+     - 24.2
+     - 0.319
    * - ss_cold_low
-     - 28.1
+     - 28.2
      - 14.1
-     - 0.132
+     - 0.119
 
 The limits are 50 fC and 0.5 mV. For a node of resistance R and capacitance C
 whose time constant is long beside the nanoseconds that the charge takes, the
@@ -226,7 +227,8 @@ recharges through the hold gate and OUT dips (0.818 V at ss_cold_low, held
 above 0.75 V by the output_dip row). At sleep entry OUT and Cc give their
 charge back. The VPRE testbench runs one conversion at 1.2 V, the input that
 returns the most charge, and reads the drive that VPRE needs
-(``signoff sim signoff/punch_buffer.toml vpre`` at commit b92d6fc).
+(``signoff sim signoff/punch_buffer.toml vpre`` at commit 7b5aab2, every block
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -237,30 +239,30 @@ returns the most charge, and reads the drive that VPRE needs
      - Peak current (uA)
      - OUT within 1 mV of VPRE after EN falls (ns)
    * - tt
-     - 1.46
-     - 6.31
-     - 693
-     - 373
-   * - ss_cold
-     - 1.64
+     - 1.83
      - 6.30
-     - 262
-     - 795
+     - 657
+     - 375
+   * - ss_cold
+     - 1.71
+     - 6.31
+     - 267
+     - 809
    * - ff_hot
-     - 2.65
-     - 5.69
-     - 1377
-     - 286
+     - 2.84
+     - 5.67
+     - 1116
+     - 288
    * - ss_cold_low
-     - 1.67
-     - 5.48
-     - 260
-     - 682
+     - 1.69
+     - 5.49
+     - 270
+     - 695
 
 The peak current flows at sleep entry, when the hold gate joins OUT at 1.2 V
 to VPRE, and most of it comes from the 10 pF beside the pin. The wake testbench
 holds the charge per wake to 4 pC at every corner and input, and reads at
-most 2.65 pC. Drive VPRE from a source of 1 kOhm or less with at least
+most 2.84 pC. Drive VPRE from a source of 1 kOhm or less with at least
 10 pF at the pin, and allow OUT about 0.8 us of sleep to return to VPRE if
 the next wake-up must start from it. The function rows are met with sleeps
 of 20 ns, and the excursion row below is judged after a long sleep.
@@ -268,17 +270,20 @@ of 20 ns, and the excursion row below is judged after a long sleep.
 Wake-up behaviour
 -----------------
 
-At tt, OUT enters the 1 mV band 0.67 us after the EN edge with IN at 0.9 V
-and 0.94 us with IN at 1.05 V. The slowest sign-off point is ss_cold with IN
-at 1.2 V, at 1.31 us, and over ten mismatch samples at ss_cold_low the
-wake-up reads up to 1.36 us. After a sleep long enough for OUT to rest
-at VPRE, OUT stays within 11.9 mV of the band from VPRE to its final value
+At tt, OUT enters the 1 mV band 0.77 us after the EN edge with IN at 0.9 V
+and 0.98 us with IN at 1.05 V. The slowest sign-off point is ss_cold with IN
+at 1.2 V, at 1.47 us, and over ten mismatch samples at ss_cold_low the
+wake-up reads up to 1.49 us. After a sleep long enough for OUT to rest
+at VPRE, OUT stays within 13.5 mV of the band from VPRE to its final value
 from the end of KICK on, against 20 mV. The error of OUT at the sampling
-instant, 2 us after each of three edges, is at most 0.11 mV.
+instant, 2 us after each of three edges, is at most 0.094 mV. On the whole
+macro, extracted flat with the wires between the blocks, the wake-up reads
+at most 1.49 us, at ss_cold with IN at 1.2 V (``signoff run
+signoff/pb_macro.toml`` at commit 42b1cda).
 
-At the end of KICK with IN at 0.9 V, BIASR is within 1 mV and G7 within 3 mV
+At the end of KICK with IN at 0.9 V, BIASR is within 2 mV and G7 within 1 mV
 of their settled values at tt, ss_cold and ff_hot. At ss_cold_low, where KICK
-is shortest, BIASR ends 5 mV low and G7 12 mV high, which is listed in
+is shortest, BIASR ends 6.3 mV low and G7 12.1 mV high, which is listed in
 ``signoff/pending``. With IN at 1.05 and 1.2 V the replica follows OUT as it
 slews, so the release figures of the wake testbench also carry that
 common-mode shift.
@@ -289,8 +294,8 @@ Sign-off results
 .. include:: datasheet_tables.rst
 
 Every locked row is met, the model row too (see Behavioural model), and both
-stretch rows are missed. The wake-up reads 1.31 us at ss_cold with IN at
-1.2 V against 1 us, and PSRR+ at 100 kHz reads 24.4 dB at tt with the common
+stretch rows are missed. The wake-up reads 1.47 us at ss_cold with IN at
+1.2 V against 1 us, and PSRR+ at 100 kHz reads 24.5 dB at tt with the common
 mode at 0.9 V against 30 dB. The offset sigma reads 3.85 mV over its 30
 samples against 4 mV. The input pair was made four times smaller for the
 sensor's sake, and the mirror, at a gm/Id about four times the pair's, sets
@@ -521,7 +526,8 @@ every fitted parameter. ``t_sink_off`` is not fitted and stays at 50 ns, so
 the model's recovery from sleeps shorter than about 200 ns is not checked
 against the transistors. The model carries no mismatch and no noise.
 
-The sign-off run on commit 1e763ba gives these figures.
+The sign-off run on commit 7b5aab2, with every block extracted, gives these
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -533,41 +539,42 @@ The sign-off run on commit 1e763ba gives these figures.
      - f_u, transistors and model (MHz)
      - Phase margin, transistors and model (deg)
    * - tt
-     - 0.945
-     - 0.960
-     - 1.6
-     - 1.79, 1.79
-     - 94.0, 93.7
+     - 0.975
+     - 0.997
+     - 2.2
+     - 1.79, 1.78
+     - 93.6, 93.3
    * - ss_cold
-     - 1.052
-     - 1.137
-     - 8.1
-     - 0.71, 0.70
-     - 70.6, 70.3
+     - 1.356
+     - 1.202
+     - 11.4
+     - 0.70, 0.70
+     - 70.1, 69.8
    * - ff_hot
-     - 0.809
      - 0.830
-     - 2.5
-     - 2.20, 2.19
-     - 97.9, 97.5
+     - 0.858
+     - 3.4
+     - 2.19, 2.19
+     - 97.5, 97.1
    * - ss_cold_low
-     - 1.073
-     - 1.092
-     - 1.7
-     - 0.84, 0.84
-     - 63.6, 63.3
+     - 1.141
+     - 1.159
+     - 1.6
+     - 0.84, 0.83
+     - 63.0, 62.7
 
-The agreement row holds at every corner. The replica carries 86 uS from INM
-to M7's current at tt and 141 uS at ff_hot, through two poles of 9 to 10 ns.
+The agreement row holds at every corner. The replica carries 85 uS from INM
+to M7's current at tt and 141 uS at ff_hot, through two poles of 8 to 10 ns.
 At the cold corners it carries 0.9 uS and hardly counts. Without the replica
 path the loop fit ends at a bound at the cold corners and misses f_u by 30%
-at tt. The loop fit leaves 0.004 to 0.006 rms up to five times f_u, where the
-three-node model stops following the transistors. ``c_gd`` fits to 0.15 to
-0.24 pF and ``c_out`` to 1.1 to 1.3 pF. The fit would take either at its
+at tt. The loop fit leaves 0.004 to 0.007 rms up to five times f_u, where the
+three-node model stops following the transistors. ``c_gd`` fits to 0.09 to
+0.24 pF and ``c_out`` to 1.1 to 1.4 pF. The fit would take either at its
 floor as none, but no sign-off corner needs that. The model
-wakes late at ss_cold, by 85 ns. There the transistors' tail current stays 10
-to 40% above its static value for a microsecond after KICK, which the model's
-tail state, back at its static value 1 ns after KICK, leaves out.
+wakes early at ss_cold, by 154 ns, where it woke 85 ns late with pb_sleep and
+pb_kick from their netlists (commit 1e763ba). Its fitted KICK follows the drawn
+block's 595 ns, so the difference lies in the settling after KICK, which has
+not been traced yet. The row holds at 11.4 % against 15 %.
 
 ``make conversions`` runs the fitted model through 1000 duty-cycled
 conversions at each corner, with inputs drawn from 0.9 to 1.2 V and sleeps
