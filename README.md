@@ -72,45 +72,46 @@ a long sleep (see the datasheet).
 ## Results
 
 The table below was copied from `spec/table.md` of
-`signoff run signoff/punch_buffer.toml` on commit 1e763ba, which ends in
-SIGNOFF PASS. pb_core is simulated from its drawn layout, extracted with
-capacitance, and pb_sleep and pb_kick from their netlists, which is why the
-tool calls the figures schematic. The corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low
-resistors and capacitors) and ss_cold_low (ss, 1.62 V, -40 C, low resistors
-and capacitors), the slowest slow cold crossing, where the mismatch row runs.
-The rows from the mismatch wake-up on are the project's own.
+`signoff run signoff/punch_buffer.toml` on commit 7b5aab2, which ends in
+SIGNOFF PASS. Every block, pb_core, pb_sleep and pb_kick, is simulated from
+its own drawn layout, extracted with capacitance, and the top-level netlist
+joins them. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
+resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and
+capacitors) and ss_cold_low (ss, 1.62 V, -40 C, low resistors and
+capacitors), the slowest slow cold crossing, where the mismatch row runs. The
+rows from the mismatch wake-up on are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wake-up from enable to within 1 mV of final value, input 0.9 to 1.2 V | at most 2 | 1.3089 | us | ss_cold vin=1.2 | 0.67181 | 1.3089 | met on the schematic |
-| DC open-loop gain, common mode 0.9 to 1.2 V | at least 66 | 67.364 | dB | ff_hot vcm=1.2 | 67.364 | 74.479 | met on the schematic |
-| Phase margin in unity gain with 4 pF load | at least 55 | 63.529 | deg | ss_cold_low vcm=1.05 | 63.529 | 98.314 | met on the schematic |
-| Untrimmed input offset sigma, typical corner, mismatch | at most 4 | 3.8498 | mV | tt, sigma of 30 samples | 3.8498 | 3.8498 | met on the schematic |
-| CMRR at DC, common mode 0.9 to 1.2 V | at least 46 | 60.979 | dB | ss_cold_low vcm=1.2 | 60.979 | 114.7 | met on the schematic |
-| Active supply current | at most 120 | 77.937 | uA | tt | 77.937 | 77.937 | met on the schematic |
-| Power-down current, fast corner, 1.98 V, 85 C | at most 200 | 1.2071 | nA | ff_hot | 1.2071 | 1.2071 | met on the schematic |
-| Output error at the sampling instant, three conversions, typical corner | at most 3 | 0.052 | mV | tt | 0.052 | 0.052 | met on the schematic |
-| Output error at the sampling instant, three conversions | at most 3 | 0.107 | mV | ss_cold | 0.0253 | 0.107 | met on the schematic |
-| Output error 5 us after a supply ramp, enable high | at most 3 | 0.066 | mV | ss_cold tramp=0.001 | 0.01 | 0.066 | met on the schematic |
-| Model wake-up time against the transistors | at most 15 | 8.0543 | % | ss_cold | 1.6453 | 8.0543 | met on the schematic |
-| Wake-up in 1 us or less, input 0.9 to 1.2 V | at most 1 | 1.3089 | us | ss_cold vin=1.2 | 0.67181 | 1.3089 | missed on the schematic (stretch) |
-| PSRR+ at 100 kHz, common mode 0.9 to 1.2 V | at least 30 | 24.398 | dB | tt vcm=0.9 | 24.398 | 28.356 | missed on the schematic (stretch) |
-| Wake-up with mismatch, input 0.9 to 1.2 V | at most 2 | 1.364 | us | ss_cold_low vin=1.2 sample 1 | 0.64893 | 1.364 | met on the schematic |
-| Excursion of the output outside the band from VPRE to its final value, from the end of KICK | at most 20 | 11.864 | mV | ss_cold_low vin=1.2 | 0.019688 | 11.864 | met on the schematic |
-| Largest running charge through VPRE within 2 us of the enable edge | at most 4 | 2.6493 | pC | ff_hot vin=1.2 | 0.84176 | 2.6493 | met on the schematic |
-| Lowest output from the first enable edge, three conversions | at least 0.75 | 0.81762 | V | ss_cold_low | 0.81762 | 0.8596 | met on the schematic |
-| Charge through the IN pin over a wake and over a sleep entry, sensor behind 100 kOhm with 10 pF | at most 50 | 33.411 | fC | ff_hot | 28.055 | 33.411 | met on the schematic |
-| Sensor node error at the sampling instant, five conversions behind 100 kOhm with 10 pF | at most 0.5 | 0.333 | mV | ff_hot | 0.087 | 0.333 | met on the schematic |
+| Wake-up from enable to within 1 mV of final value, input 0.9 to 1.2 V | at most 2 | 1.4701 | us | ss_cold vin=1.2 | 0.74751 | 1.4701 | met |
+| DC open-loop gain, common mode 0.9 to 1.2 V | at least 66 | 67.363 | dB | ff_hot vcm=1.2 | 67.363 | 74.481 | met |
+| Phase margin in unity gain with 4 pF load | at least 55 | 62.981 | deg | ss_cold_low vcm=1.05 | 62.981 | 97.896 | met |
+| Untrimmed input offset sigma, typical corner, mismatch | at most 4 | 3.8489 | mV | tt, sigma of 30 samples | 3.8489 | 3.8489 | met |
+| CMRR at DC, common mode 0.9 to 1.2 V | at least 46 | 61.039 | dB | ss_cold vcm=1.2 | 61.039 | 115.53 | met |
+| Active supply current | at most 120 | 77.817 | uA | tt | 77.817 | 77.817 | met |
+| Power-down current, fast corner, 1.98 V, 85 C | at most 200 | 1.3135 | nA | ff_hot | 1.3135 | 1.3135 | met |
+| Output error at the sampling instant, three conversions, typical corner | at most 3 | 0.04 | mV | tt | 0.04 | 0.04 | met |
+| Output error at the sampling instant, three conversions | at most 3 | 0.094 | mV | ss_cold | 0.0348 | 0.094 | met |
+| Output error 5 us after a supply ramp, enable high | at most 3 | 0.065 | mV | ss_cold tramp=0.001 | 0.009 | 0.065 | met |
+| Model wake-up time against the transistors | at most 15 | 11.364 | % | ss_cold | 1.6216 | 11.364 | met |
+| Wake-up in 1 us or less, input 0.9 to 1.2 V | at most 1 | 1.4701 | us | ss_cold vin=1.2 | 0.74751 | 1.4701 | missed (stretch) |
+| PSRR+ at 100 kHz, common mode 0.9 to 1.2 V | at least 30 | 24.456 | dB | tt vcm=0.9 | 24.456 | 28.38 | missed (stretch) |
+| Wake-up with mismatch, input 0.9 to 1.2 V | at most 2 | 1.489 | us | ss_cold_low vin=1.2 sample 1 | 0.71608 | 1.489 | met |
+| Excursion of the output outside the band from VPRE to its final value, from the end of KICK | at most 20 | 13.521 | mV | ss_cold_low vin=1.2 | 0.035804 | 13.521 | met |
+| Largest running charge through VPRE within 2 us of the enable edge | at most 4 | 2.8423 | pC | ff_hot vin=1.2 | 0.9232 | 2.8423 | met |
+| Lowest output from the first enable edge, three conversions | at least 0.75 | 0.8173 | V | ss_cold_low | 0.8173 | 0.86387 | met |
+| Charge through the IN pin over a wake and over a sleep entry, sensor behind 100 kOhm with 10 pF | at most 50 | 34.19 | fC | ff_hot | 28.239 | 34.19 | met |
+| Sensor node error at the sampling instant, five conversions behind 100 kOhm with 10 pF | at most 0.5 | 0.319 | mV | ff_hot | 0.067 | 0.319 | met |
 
 Every locked row is met at every corner and input, the model row too: the
-model's wake-up differs from the transistors' by 1.6 % at tt, 8.1 % at
-ss_cold, 2.5 % at ff_hot and 1.7 % at ss_cold_low. The offset sigma reads
+model's wake-up differs from the transistors' by 2.2 % at tt, 11.4 % at
+ss_cold, 3.4 % at ff_hot and 1.6 % at ss_cold_low. The offset sigma reads
 3.85 mV against 4 mV, because the input pair was made four times smaller so
 that each wake draws at most 34 fC from the sensor. Both stretch rows are
-missed: the wake-up reads 1.31 us at ss_cold with IN at 1.2 V against 1 us,
-and PSRR+ 24.4 dB at tt against 30 dB. They gate nothing and are listed in
-`signoff/pending`.
+missed: the wake-up reads 1.47 us at ss_cold with IN at 1.2 V against 1 us,
+and PSRR+ 24.5 dB at tt against 30 dB. They gate nothing and are listed in
+`signoff/pending`. Drawing pb_kick lengthened KICK by 9 to 19 %, which moved
+the slowest wake-up from 1.31 to 1.47 us (see `doc/failures.rst`).
 
 The sign-off run of the whole buffer ends as follows; the lines marked N/A
 and the notes of the spec item other than the two stretch rows are left out
@@ -118,32 +119,38 @@ here:
 
 ```
 PASS  lock         2 of 2 items passed, 0 s
-PASS  spec         17 of 17 items passed, 221 s
-        note: stretch row wake_time_stretch, missed on the schematic: 1.308918 us (at most 1) at ss_cold vin=1.2; 12 values from 0.67181 to 1.3089, 4 outside
-        note: stretch row psrr_100k, missed on the schematic: 24.39824 dB (at least 30) at tt vcm=0.9; 12 values from 24.398 to 28.356, 12 outside
-PASS  faults       3 of 3 items passed, 100 s
+PASS  spec         17 of 17 items passed, 281 s
+        note: stretch row wake_time_stretch, missed: 1.470131 us (at most 1) at ss_cold vin=1.2; 12 values from 0.74751 to 1.4701, 4 outside
+        note: stretch row psrr_100k, missed: 24.456 dB (at least 30) at tt vcm=0.9; 12 values from 24.456 to 28.38, 12 outside
+PASS  faults       3 of 3 items passed, 140 s
 SIGNOFF PASS punch_buffer: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
+`signoff run signoff/pb_macro.toml` on commit 42b1cda ends in SIGNOFF PASS:
+zero DRC errors in KLayout's deck and Magic's for the macro and each block,
+LVS matches for all four, the LEF check, the planted missing wire caught by
+LVS, and the locked wake row on the whole buffer extracted flat from the
+macro, with the wires between the blocks:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Wake-up from enable to within 1 mV of final value, input 0.9 to 1.2 V, whole buffer drawn and extracted | at most 2 | 1.4907 | us | ss_cold vin=1.2 | 0.74882 | 1.4907 | met |
+
 `signoff run signoff/pb_core.toml` on the same commit ends in SIGNOFF PASS:
-zero DRC errors in KLayout's deck and Magic's, an LVS match, the planted
-layout fault caught, and this row on the extracted core alone.
+zero DRC errors, an LVS match, the planted layout fault caught, and this row
+on the extracted core alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | DC open-loop gain of the extracted amplifier and compensation core | at least 66 | 68.538 | dB | ff_hot vcm=1.05 | 68.538 | 73.665 | met |
 
-`signoff run signoff/pb_macro.toml` ends in SIGNOFF OPEN, because the whole
-buffer is not drawn as one macro yet. Its one row, the wake-up at tt, ss_cold
-and ff_hot for inputs of 0.9, 1.05 and 1.2 V, runs on the schematic and is
-listed in `signoff/pending` with the parts that the macro still needs.
-
 ![Wake-up at tt, ss_cold and ff_hot](doc/datasheet_wake.png)
 
 The plot shows the wake-up at tt, ss_cold and ff_hot, transistors and model,
-from the model testbench of the sign-off run on commit 1e763ba (`make
-datasheet`). OUT is held at VPRE until KICK ends, then rises to the 1.05 V
-input and enters the 1 mV band 0.94 us after the EN edge at tt.
+from the model testbench of the sign-off run on commit 7b5aab2 (`make
+datasheet`), every block extracted. OUT is held at VPRE until KICK ends, then
+rises to the 1.05 V input and enters the 1 mV band 0.98 us after the EN edge
+at tt.
 
 ![OUT, IN and VPRE over the slowest wake-up](doc/datasheet_pins.png)
 
@@ -159,8 +166,8 @@ compares the CMRR equation of the self-biased stage with the ac testbench in
 at 1.2 V, where the pair is pushed toward triode: the loop gain reads 55.2 dB
 at sf, -40 C and 65.95 dB at ff, 85 C against 66 dB, and the CMRR 34.9 dB at
 sf, -40 C against 46 dB. The bias at the end of KICK is a third: BIASR and G7
-land within 1 and 3 mV of their levels at tt, ss_cold and ff_hot, but 5 and
-12 mV off at ss_cold_low. All three are listed in `signoff/pending`, and the
+land within 2 and 1 mV of their levels at tt, ss_cold and ff_hot, but 6.3 and
+12.1 mV off at ss_cold_low. All three are listed in `signoff/pending`, and the
 attempts are in `doc/failures.rst`.
 
 ## Use
