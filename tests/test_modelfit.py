@@ -39,11 +39,16 @@ def test_kick_timing_reads_edge_and_end():
     assert end - edge == pytest.approx(210e-9, abs=0.5e-9)
 
 
+def sink_record(final, delay, rise, edge=100e-9):
+    """Return a time record and a tanh rise of the sink current after the enable edge."""
+    time = ramp_record()
+    return time, final * 0.5 * (1 + np.tanh((time - edge - delay) / rise))
+
+
 def test_sink_ramp_skips_the_footer_spike():
     print("sink ramp: a spike at the edge, then a tanh rise to 50 uA")
-    time = ramp_record()
     edge, final = 100e-9, 50e-6
-    sink = final * 0.5 * (1 + np.tanh((time - edge - 150e-9) / 25e-9))
+    time, sink = sink_record(final, 150e-9, 25e-9)
     sink[(time > edge) & (time < edge + 2e-9)] = 2 * final
     delay, rise = modelfit.sink_ramp(time, sink, edge, final)
     assert delay == pytest.approx(150e-9, rel=1e-2)
@@ -52,9 +57,8 @@ def test_sink_ramp_skips_the_footer_spike():
 
 def test_sink_ramp_stops_at_kick_end():
     print("sink ramp: a rise to 43 uA during KICK, a dip below 88% after it is ignored")
-    time = ramp_record()
     edge, release, final = 100e-9, 400e-9, 43e-6
-    sink = final * 0.5 * (1 + np.tanh((time - edge - 100e-9) / 30e-9))
+    time, sink = sink_record(final, 100e-9, 30e-9)
     sink[time > release] = 0.8 * final + 0.2 * final * (time[time > release] - release) / 600e-9
     delay, rise = modelfit.sink_ramp(time, sink, edge, final, release)
     assert delay == pytest.approx(100e-9, rel=1e-2)
@@ -63,9 +67,8 @@ def test_sink_ramp_stops_at_kick_end():
 
 def test_kick_edge_coupling_is_left_out():
     print("sink ramp: 43 uA during KICK, bounced by 20% in the last 5 ns before KICK ends")
-    time = ramp_record()
     edge, release, final = 100e-9, 400e-9, 43e-6
-    sink = final * 0.5 * (1 + np.tanh((time - edge - 100e-9) / 30e-9))
+    time, sink = sink_record(final, 100e-9, 30e-9)
     bounce = (time > release - 5e-9) & (time <= release)
     sink[bounce] *= np.where(np.arange(bounce.sum()) % 2, 0.8, 1.2)
     level = modelfit.kick_sink(time, sink, release)
