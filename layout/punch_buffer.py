@@ -46,19 +46,21 @@ def block(name):
 
 
 def place(cell, box, x, y):
-    macro.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x - box.left), snap(y - box.bottom))))
-    return x - box.left, y - box.bottom
+    dx, dy = snap(x - box.left), snap(y - box.bottom)
+    macro.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
+    return dx, dy
 
 
 # kick and sleep side by side, clear of the core's trunk columns, which come down across the channel
 core, core_box, core_ports = block("pb_core")
-core_xs = [x for xs in core_ports.values() for x in xs]
+core_xs = [x - core_box.left for xs in core_ports.values() for x in xs]
+band = (min(core_xs) - 2 * TRUNK_W, max(core_xs) + 2 * TRUNK_W)
 stubs, cursor, lower_top = [], 0.0, 0.0
 for name in ("pb_kick", "pb_sleep"):
     cell, box, ports = block(name)
     xs = [x - box.left for trunk in ports.values() for x in trunk]
-    if cursor + max(xs) > min(core_xs) - core_box.left - 2 * TRUNK_W and cursor + min(xs) < max(core_xs) - core_box.left + 2 * TRUNK_W:
-        cursor = max(core_xs) - core_box.left + 2 * TRUNK_W - min(xs)
+    if cursor + max(xs) > band[0] and cursor + min(xs) < band[1]:
+        cursor = band[1] - min(xs)
     dx, dy = place(cell, box, cursor, 0.0)
     stubs += [(net, x + dx, box.top + dy) for net, trunk in ports.items() for x in trunk]
     lower_top = max(lower_top, box.height())
