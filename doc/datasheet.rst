@@ -372,7 +372,12 @@ Noise
 -----
 
 ``make noise`` runs a small-signal noise analysis of the active follower at tt,
-ss_cold and ff_hot, and ``doc/noise.rst`` holds the record of commit 1e763ba.
+ss_cold and ff_hot, and ``doc/noise.rst`` holds the record of commit 1e763ba,
+with pb_core extracted and pb_sleep and pb_kick from their netlists. A rerun
+with every block extracted (``make noise`` at commit 8fffdf2) stops at ss_cold, where
+ngspice gives a non-finite flicker noise for a dummy of pb_core's bottom row,
+whose terminals are all on TAIL, and ``meas/noise.py`` refuses the record.
+That is not traced yet.
 The output noise is integrated from 1 Hz to 1 GHz, more than a hundred times
 the closed-loop -3 dB frequency, because the ADC samples the whole band. The
 figures are referred to the LSB of a 10-bit ADC on an assumed 1.8 V full
