@@ -17,7 +17,7 @@ EXIT_LINE = re.compile(r"^== exit (-?\d+)\s*$")
 ELIDED = re.compile(r"\s+and \d+ more$")
 FIGURE_LINE = re.compile(r"^(\S+) (\S+)(?: (\S+=\S+))?( mismatch)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\S+), (.+?): (.*)$")
-NETLIST_LINE = re.compile(r"^Not a sign-off\. (?:Schematic of (.+?)|Extracted netlists);")
+NETLIST_LINE = re.compile(r"^Not a sign-off\. (?:Schematic of (.+?)|Extracted netlists|Configured netlists);")
 EXTRACTED = "every block"
 SPREAD = re.compile(r"^(\S+?)\.\.(\S+?)\(sigma (\S+)\)$")
 RANGE = re.compile(r"^(\S+?)\.\.(\S+)$")
@@ -156,10 +156,10 @@ def read_runs(text):
 
 
 def read_configuration(path):
-    """Return ({corner: conditions}, {row: (corners or None, stretch)}) of a configuration
-    and its includes."""
+    """Return ({corner: conditions}, {row: (corners or None, stretch)}, cells without a
+    layout) of a configuration and its includes."""
     corners, rows = {}, {}
-    seen = set()
+    cells, drawn, seen = set(), set(), set()
 
     def visit(file):
         file = Path(file)
@@ -179,9 +179,14 @@ def read_configuration(path):
                                        f"{corner['temp']:g} C{passives}")
         for row in data.get("spec", []):
             rows[row["name"]] = (row.get("corners"), bool(row.get("stretch", False)))
+        library = data.get("library", {})
+        cells.update(library.get("cells", []))
+        if library.get("layout"):
+            drawn.update(library.get("cells", []))
+        drawn.update(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
 
     visit(path)
-    return corners, rows
+    return corners, rows, cells - drawn
 
 
 def read_corners(path):
@@ -343,8 +348,11 @@ def main(argv=None):
         check_stamp(arguments)
 
         # Read every run before anything is written
-        corners, rows = read_configuration(arguments.config)
+        corners, rows, undrawn = read_configuration(arguments.config)
         runs = read_runs(read_log(arguments.log))
+        if undrawn and any(run.schematic == EXTRACTED for run in runs):
+            raise RecordError(f"a run simulated every block from its layout, but "
+                              f"{', '.join(sorted(undrawn))} has none in {arguments.config}")
         unknown = sorted({run.corner for run in runs} - set(corners))
         if unknown:
             raise RecordError(f"corners not in {arguments.config}: {', '.join(unknown)}")

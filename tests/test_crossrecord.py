@@ -251,6 +251,20 @@ def test_netlist_note_of_extracted_blocks(tmp_path):
     assert "simulated every block from its extracted layout" in text
 
 
+def test_configured_netlists_need_every_cell_drawn(tmp_path):
+    configured = AC_TT.replace("Schematic of pb_sleep, pb_kick;", "Configured netlists;")
+    config, log = write_case(tmp_path, configured)
+    output = tmp_path / "crossings.rst"
+    arguments = [str(config), str(log), str(output), "--date", "2026-01-02", "--commit", "abc1234"]
+    config.write_text(config.read_text() + '\n[library]\ncells = ["pb_core", "pb_kick"]\n'
+                      'layout = "build/layout/{cell}.gds"\n')
+    assert crossrecord.main(arguments) == 0
+    assert "simulated every block from its extracted layout" in output.read_text()
+    config.write_text(config.read_text().replace('layout = "build/layout/{cell}.gds"',
+                                                 '[[cell]]\nname = "pb_core"\nlayout = "x.gds"'))
+    assert crossrecord.main(arguments) == 1
+
+
 def test_input_range_points_below_the_limits_are_listed(tmp_path):
     status, text = record(tmp_path, AC_TT, AC_SF)
     assert status == 0
