@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-This record was written by ``make corners`` on 2026-12-25 at commit a6eeb31. The runs simulated pb_sleep, pb_kick from their netlists, and every other block from its extracted layout. A row verdict is listed under Misses only at the corners where the row holds.
+This record was written by ``make corners`` on 2026-12-25 at commit 42b1cda. The runs simulated every block from its extracted layout. A row verdict is listed under Misses only at the corners where the row holds.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -53,85 +53,85 @@ Follower operating point, IN from 0.9 to 1.2 V
      - STG1 - BIAS (mV)
      - supply (uA)
    * - tt
-     - 25.276 to 33.116
-     - 25.201 to 33.108
-     - -1.928 to -0.205
-     - 56.470 to 94.429
+     - 25.270 to 33.113
+     - 25.198 to 33.107
+     - -1.878 to -0.167
+     - 56.394 to 94.265
    * - ss_cold
-     - 11.413 to 24.138
-     - 11.144 to 24.040
-     - -5.404 to -1.964
-     - 14.999 to 15.742
+     - 11.413 to 24.137
+     - 11.145 to 24.041
+     - -5.373 to -1.934
+     - 14.984 to 15.725
    * - ff_hot
-     - 32.598 to 37.992
-     - 32.570 to 37.999
-     - -0.867 to 0.209
-     - 77.560 to 140.770
+     - 32.596 to 37.991
+     - 32.566 to 37.996
+     - -0.932 to 0.163
+     - 77.583 to 140.830
    * - ss_cold_low
-     - 11.413 to 24.138
-     - 11.144 to 24.040
-     - -5.404 to -1.964
-     - 14.999 to 15.742
+     - 11.413 to 24.137
+     - 11.145 to 24.041
+     - -5.373 to -1.934
+     - 14.984 to 15.725
    * - ss_cold_nom
-     - 11.413 to 24.138
-     - 11.144 to 24.040
-     - -5.404 to -1.964
-     - 14.999 to 15.742
+     - 11.413 to 24.137
+     - 11.145 to 24.041
+     - -5.373 to -1.934
+     - 14.984 to 15.725
    * - ss_hot
-     - 18.753 to 25.517
-     - 18.677 to 25.506
-     - -2.342 to -0.344
-     - 40.625 to 63.895
+     - 18.743 to 25.512
+     - 18.671 to 25.504
+     - -2.231 to -0.258
+     - 40.506 to 63.654
    * - ff_hot_lowv
-     - 18.983 to 25.569
-     - 18.897 to 25.552
-     - -2.662 to -0.536
-     - 58.894 to 91.789
+     - 18.980 to 25.567
+     - 18.893 to 25.550
+     - -2.667 to -0.540
+     - 58.857 to 91.717
    * - ff_cold
-     - 34.460 to 44.377
-     - 34.373 to 44.366
-     - -1.748 to -0.216
-     - 79.947 to 139.650
+     - 34.454 to 44.374
+     - 34.373 to 44.368
+     - -1.617 to -0.114
+     - 79.770 to 139.240
    * - tt_low
-     - 25.276 to 33.116
-     - 25.201 to 33.108
-     - -1.928 to -0.205
-     - 56.470 to 94.429
+     - 25.270 to 33.113
+     - 25.198 to 33.107
+     - -1.878 to -0.167
+     - 56.394 to 94.265
    * - tt_high
-     - 25.276 to 33.116
-     - 25.201 to 33.108
-     - -1.928 to -0.205
-     - 56.470 to 94.429
+     - 25.270 to 33.113
+     - 25.198 to 33.107
+     - -1.878 to -0.167
+     - 56.394 to 94.265
    * - ff_hot_nom
-     - 32.598 to 37.992
-     - 32.570 to 37.999
-     - -0.867 to 0.209
-     - 77.560 to 140.770
+     - 32.596 to 37.991
+     - 32.566 to 37.996
+     - -0.932 to 0.163
+     - 77.583 to 140.830
    * - ff_hot_high
-     - 32.598 to 37.992
-     - 32.570 to 37.999
-     - -0.867 to 0.209
-     - 77.560 to 140.770
+     - 32.596 to 37.991
+     - 32.566 to 37.996
+     - -0.932 to 0.163
+     - 77.583 to 140.830
    * - sf_cold
-     - 7.435 to 20.050
-     - 7.131 to 19.922
-     - -6.104 to -2.571
-     - 19.066 to 19.933
+     - 7.434 to 20.050
+     - 7.132 to 19.923
+     - -6.074 to -2.542
+     - 19.055 to 19.920
    * - fs_cold
-     - 15.246 to 27.915
-     - 15.002 to 27.841
-     - -4.889 to -1.475
-     - 22.720 to 24.227
+     - 15.245 to 27.914
+     - 15.004 to 27.843
+     - -4.838 to -1.426
+     - 22.691 to 24.194
    * - sf_hot
-     - 30.229 to 35.743
-     - 30.196 to 35.746
-     - -1.017 to 0.090
-     - 71.790 to 127.770
+     - 30.223 to 35.739
+     - 30.191 to 35.743
+     - -0.977 to 0.119
+     - 71.699 to 127.570
    * - fs_hot
-     - 34.806 to 40.130
-     - 34.787 to 40.142
-     - -0.569 to 0.365
-     - 59.388 to 115.580
+     - 34.796 to 40.126
+     - 34.780 to 40.139
+     - -0.496 to 0.412
+     - 59.271 to 115.280
 
 Loop gain, margin and rejection
 -------------------------------
@@ -146,293 +146,293 @@ Loop gain, margin and rejection
      - CMRR (dB)
      - PSRR+ 100 kHz (dB)
    * - tt vcm=0.9
-     - 71.616
-     - 95.866
-     - 1.582
-     - 76.530
-     - 24.398
+     - 71.620
+     - 95.402
+     - 1.575
+     - 76.383
+     - 24.456
    * - tt vcm=1.05
-     - 70.402
-     - 94.026
-     - 1.794
-     - 79.537
-     - 26.263
+     - 70.406
+     - 93.606
+     - 1.788
+     - 79.355
+     - 26.319
    * - tt vcm=1.2
-     - 69.126
-     - 91.781
-     - 1.926
-     - 88.618
-     - 27.747
+     - 69.131
+     - 91.391
+     - 1.921
+     - 88.154
+     - 27.801
    * - ss_cold vcm=0.9
-     - 74.479
-     - 70.816
-     - 0.696
-     - 114.700
-     - 24.967
+     - 74.481
+     - 70.325
+     - 0.693
+     - 115.530
+     - 24.985
    * - ss_cold vcm=1.05
-     - 73.665
-     - 70.563
-     - 0.705
-     - 87.429
-     - 25.250
+     - 73.667
+     - 70.075
+     - 0.703
+     - 87.519
+     - 25.265
    * - ss_cold vcm=1.2
-     - 69.775
-     - 70.786
-     - 0.707
-     - 60.979
-     - 25.198
+     - 69.780
+     - 70.305
+     - 0.705
+     - 61.039
+     - 25.212
    * - ff_hot vcm=0.9
-     - 69.792
-     - 98.314
-     - 1.919
-     - 72.134
-     - 25.266
+     - 69.791
+     - 97.896
+     - 1.911
+     - 72.279
+     - 25.342
    * - ff_hot vcm=1.05
      - 68.538
-     - 97.890
-     - 2.199
-     - 72.856
-     - 26.831
+     - 97.511
+     - 2.192
+     - 73.019
+     - 26.907
    * - ff_hot vcm=1.2
-     - 67.364
-     - 97.613
-     - 2.447
-     - 74.036
-     - 28.031
+     - 67.363
+     - 97.264
+     - 2.441
+     - 74.225
+     - 28.108
    * - ss_cold_low vcm=0.9
-     - 74.479
-     - 63.827
-     - 0.829
-     - 114.700
-     - 28.031
+     - 74.481
+     - 63.276
+     - 0.826
+     - 115.530
+     - 28.058
    * - ss_cold_low vcm=1.05
-     - 73.665
-     - 63.529
-     - 0.842
-     - 87.429
-     - 28.356
+     - 73.667
+     - 62.981
+     - 0.838
+     - 87.519
+     - 28.380
    * - ss_cold_low vcm=1.2
-     - 69.775
-     - 63.778
-     - 0.844
-     - 60.979
-     - 28.285
+     - 69.780
+     - 63.236
+     - 0.840
+     - 61.039
+     - 28.307
    * - ss_cold_nom vcm=0.9
-     - 74.479
-     - 67.500
-     - 0.759
-     - 114.700
-     - 26.403
+     - 74.481
+     - 66.978
+     - 0.757
+     - 115.530
+     - 26.425
    * - ss_cold_nom vcm=1.05
-     - 73.665
-     - 67.224
-     - 0.770
-     - 87.429
-     - 26.705
+     - 73.667
+     - 66.705
+     - 0.768
+     - 87.519
+     - 26.724
    * - ss_cold_nom vcm=1.2
-     - 69.775
-     - 67.461
-     - 0.772
-     - 60.979
-     - 26.645
+     - 69.780
+     - 66.949
+     - 0.769
+     - 61.039
+     - 26.662
    * - ss_hot vcm=0.9
-     - 71.616
-     - 92.042
-     - 1.099
-     - 77.585
-     - 21.679
+     - 71.625
+     - 91.580
+     - 1.094
+     - 77.237
+     - 21.733
    * - ss_hot vcm=1.05
-     - 70.064
-     - 89.703
-     - 1.221
-     - 81.613
-     - 23.398
+     - 70.075
+     - 89.280
+     - 1.216
+     - 81.118
+     - 23.449
    * - ss_hot vcm=1.2
-     - 68.106
-     - 86.977
-     - 1.283
-     - 92.223
-     - 24.809
+     - 68.119
+     - 86.585
+     - 1.278
+     - 94.634
+     - 24.855
    * - ff_hot_lowv vcm=0.9
-     - 69.582
-     - 95.310
-     - 1.452
-     - 75.864
-     - 23.853
+     - 69.584
+     - 94.893
+     - 1.446
+     - 75.882
+     - 23.916
    * - ff_hot_lowv vcm=1.05
-     - 68.055
-     - 93.689
-     - 1.609
-     - 79.554
-     - 25.398
+     - 68.058
+     - 93.308
+     - 1.604
+     - 79.581
+     - 25.460
    * - ff_hot_lowv vcm=1.2
-     - 65.955
-     - 91.700
-     - 1.701
-     - 86.352
-     - 26.636
+     - 65.958
+     - 91.347
+     - 1.697
+     - 86.284
+     - 26.697
    * - ff_cold vcm=0.9
-     - 71.870
-     - 101.170
-     - 2.512
-     - 76.745
-     - 27.825
+     - 71.874
+     - 100.640
+     - 2.499
+     - 76.332
+     - 27.885
    * - ff_cold vcm=1.05
-     - 70.861
-     - 100.360
-     - 2.924
-     - 79.775
-     - 29.836
+     - 70.866
+     - 99.876
+     - 2.912
+     - 79.273
+     - 29.894
    * - ff_cold vcm=1.2
-     - 69.921
-     - 98.714
-     - 3.169
-     - 87.162
-     - 31.377
+     - 69.926
+     - 98.276
+     - 3.159
+     - 86.267
+     - 31.432
    * - tt_low vcm=0.9
-     - 71.616
-     - 92.354
-     - 1.748
-     - 76.530
-     - 25.388
+     - 71.620
+     - 91.862
+     - 1.739
+     - 76.383
+     - 25.453
    * - tt_low vcm=1.05
-     - 70.402
-     - 90.414
-     - 1.973
-     - 79.537
-     - 27.285
+     - 70.406
+     - 89.962
+     - 1.966
+     - 79.355
+     - 27.348
    * - tt_low vcm=1.2
-     - 69.126
-     - 88.012
-     - 2.113
-     - 88.618
-     - 28.817
+     - 69.131
+     - 87.593
+     - 2.107
+     - 88.154
+     - 28.878
    * - tt_high vcm=0.9
-     - 71.616
-     - 98.963
-     - 1.442
-     - 76.530
-     - 23.465
+     - 71.620
+     - 98.530
+     - 1.436
+     - 76.383
+     - 23.517
    * - tt_high vcm=1.05
-     - 70.402
-     - 97.286
-     - 1.642
-     - 79.537
-     - 25.302
+     - 70.406
+     - 96.893
+     - 1.637
+     - 79.355
+     - 25.352
    * - tt_high vcm=1.2
-     - 69.126
-     - 95.215
-     - 1.762
-     - 88.618
-     - 26.746
+     - 69.131
+     - 94.853
+     - 1.758
+     - 88.154
+     - 26.793
    * - ff_hot_nom vcm=0.9
-     - 69.792
-     - 101.660
-     - 1.736
-     - 72.134
-     - 24.312
+     - 69.791
+     - 101.270
+     - 1.730
+     - 72.279
+     - 24.379
    * - ff_hot_nom vcm=1.05
      - 68.538
-     - 101.390
-     - 1.998
-     - 72.856
-     - 25.868
+     - 101.040
+     - 1.993
+     - 73.019
+     - 25.936
    * - ff_hot_nom vcm=1.2
-     - 67.364
-     - 101.310
-     - 2.232
-     - 74.036
-     - 27.060
+     - 67.363
+     - 100.990
+     - 2.227
+     - 74.225
+     - 27.128
    * - ff_hot_high vcm=0.9
-     - 69.792
-     - 104.630
-     - 1.578
-     - 72.134
-     - 23.408
+     - 69.791
+     - 104.270
+     - 1.574
+     - 72.279
+     - 23.469
    * - ff_hot_high vcm=1.05
      - 68.538
-     - 104.580
-     - 1.831
-     - 72.856
-     - 24.956
+     - 104.250
+     - 1.827
+     - 73.019
+     - 25.017
    * - ff_hot_high vcm=1.2
-     - 67.364
-     - 104.730
-     - 2.054
-     - 74.036
-     - 26.140
+     - 67.363
+     - 104.430
+     - 2.050
+     - 74.225
+     - 26.202
    * - sf_cold vcm=0.9
-     - 73.568
-     - 69.112
-     - 0.913
-     - 95.695
-     - 27.686
+     - 73.570
+     - 68.602
+     - 0.909
+     - 95.848
+     - 27.718
    * - sf_cold vcm=1.05
-     - 71.601
-     - 69.067
-     - 0.922
-     - 71.275
-     - 27.829
+     - 71.603
+     - 68.561
+     - 0.919
+     - 71.341
+     - 27.859
    * - sf_cold vcm=1.2
-     - 55.213
-     - 71.149
-     - 0.850
-     - 34.896
-     - 26.455
+     - 55.222
+     - 70.693
+     - 0.847
+     - 34.943
+     - 26.486
    * - fs_cold vcm=0.9
-     - 73.519
-     - 73.037
-     - 1.019
-     - 101.020
-     - 27.162
+     - 73.522
+     - 72.516
+     - 1.015
+     - 100.540
+     - 27.193
    * - fs_cold vcm=1.05
-     - 72.869
-     - 71.433
-     - 1.039
-     - 94.372
-     - 28.143
+     - 72.871
+     - 70.922
+     - 1.035
+     - 94.574
+     - 28.166
    * - fs_cold vcm=1.2
-     - 70.978
-     - 71.530
-     - 1.046
-     - 72.403
-     - 28.184
+     - 70.982
+     - 71.023
+     - 1.042
+     - 72.507
+     - 28.206
    * - sf_hot vcm=0.9
-     - 70.670
-     - 99.820
-     - 1.592
-     - 73.457
-     - 23.753
+     - 70.674
+     - 99.409
+     - 1.585
+     - 73.369
+     - 23.815
    * - sf_hot vcm=1.05
-     - 69.439
-     - 99.357
-     - 1.828
-     - 74.343
-     - 25.285
+     - 69.443
+     - 98.980
+     - 1.822
+     - 74.244
+     - 25.346
    * - sf_hot vcm=1.2
-     - 68.258
-     - 99.061
-     - 2.028
-     - 75.820
-     - 26.464
+     - 68.263
+     - 98.710
+     - 2.022
+     - 75.702
+     - 26.525
    * - fs_hot vcm=0.9
-     - 70.903
-     - 100.460
-     - 1.456
-     - 72.531
-     - 22.745
+     - 70.909
+     - 100.020
+     - 1.448
+     - 72.383
+     - 22.803
    * - fs_hot vcm=1.05
-     - 69.510
-     - 99.806
-     - 1.694
-     - 73.087
-     - 24.459
+     - 69.517
+     - 99.401
+     - 1.688
+     - 72.925
+     - 24.516
    * - fs_hot vcm=1.2
-     - 68.259
-     - 99.470
-     - 1.905
-     - 74.072
-     - 25.750
+     - 68.267
+     - 99.095
+     - 1.899
+     - 73.892
+     - 25.807
 
 Wake-up
 -------
@@ -449,517 +449,517 @@ Wake-up
      - G7 at release (mV)
      - supply (uA)
    * - tt vin=0.9
-     - 0.672
-     - 3.539
-     - 1.183
-     - 0.851
-     - -0.357
-     - -0.641
-     - 56.471
+     - 0.772
+     - 3.871
+     - 1.250
+     - 0.854
+     - -1.498
+     - -0.972
+     - 56.397
    * - tt vin=1.05
-     - 0.945
-     - 0.020
-     - 1.175
-     - 0.851
-     - 12.174
-     - -45.720
-     - 77.937
+     - 0.975
+     - 0.037
+     - 1.257
+     - 0.854
+     - 11.407
+     - -45.858
+     - 77.817
    * - tt vin=1.2
-     - 0.945
-     - 0.020
-     - 1.462
-     - 0.851
-     - 17.855
-     - -69.965
-     - 94.430
+     - 0.978
+     - 0.036
+     - 1.831
+     - 0.855
+     - 17.428
+     - -69.919
+     - 94.267
    * - tt
-     - 0.945
-     - 0.020
-     - 1.175
-     - 0.851
-     - 12.174
-     - -45.720
-     - 77.937
+     - 0.975
+     - 0.037
+     - 1.257
+     - 0.854
+     - 11.407
+     - -45.858
+     - 77.817
    * - ss_cold vin=0.9
-     - 0.810
-     - 4.447
-     - 1.649
-     - 0.818
-     - -0.245
-     - -0.705
-     - 15.002
-   * - ss_cold vin=1.05
-     - 1.052
-     - 4.223
-     - 1.644
-     - 0.818
-     - 0.260
-     - -1.590
-     - 15.424
-   * - ss_cold vin=1.2
-     - 1.309
-     - 4.154
-     - 1.643
-     - 0.818
-     - 0.479
-     - -1.992
-     - 15.745
-   * - ss_cold
-     - 1.052
-     - 4.223
-     - 1.644
-     - 0.818
-     - 0.260
-     - -1.590
-     - 15.424
-   * - ff_hot vin=0.9
-     - 0.680
-     - 9.122
-     - 0.842
-     - 0.860
-     - -0.510
-     - -0.476
-     - 77.560
-   * - ff_hot vin=1.05
-     - 0.809
-     - 0.024
-     - 1.265
-     - 0.860
-     - 13.650
-     - -61.267
-     - 109.260
-   * - ff_hot vin=1.2
+     - 0.848
+     - 5.011
+     - 1.679
      - 0.816
-     - 0.023
-     - 2.649
-     - 0.860
-     - 22.911
-     - -108.300
-     - 140.770
-   * - ff_hot
-     - 0.809
-     - 0.024
-     - 1.265
-     - 0.860
-     - 13.650
-     - -61.267
-     - 109.260
-   * - ss_cold_low vin=0.9
-     - 0.799
-     - 6.936
-     - 1.673
+     - -1.517
+     - -0.434
+     - 14.989
+   * - ss_cold vin=1.05
+     - 1.356
+     - 3.821
+     - 1.688
+     - 0.817
+     - -0.952
+     - -1.354
+     - 15.409
+   * - ss_cold vin=1.2
+     - 1.470
+     - 3.740
+     - 1.705
      - 0.818
-     - -5.171
-     - 11.576
-     - 14.999
-   * - ss_cold_low vin=1.05
-     - 1.073
-     - 7.286
-     - 1.668
-     - 0.818
-     - -4.592
-     - 10.335
-     - 15.421
-   * - ss_cold_low vin=1.2
-     - 1.133
-     - 11.864
-     - 1.666
-     - 0.818
-     - -4.254
-     - 9.725
-     - 15.742
-   * - ss_cold_low
-     - 1.073
-     - 7.286
-     - 1.668
-     - 0.818
-     - -4.592
-     - 10.335
-     - 15.421
-   * - ss_cold_nom vin=0.9
-     - 0.579
-     - 4.143
-     - 1.670
-     - 0.818
-     - -1.300
-     - 1.947
-     - 15.000
-   * - ss_cold_nom vin=1.05
-     - 1.205
-     - 4.008
-     - 1.666
-     - 0.818
-     - -0.757
-     - 0.955
-     - 15.421
-   * - ss_cold_nom vin=1.2
-     - 1.280
-     - 5.220
-     - 1.664
-     - 0.818
-     - -0.498
-     - 0.477
-     - 15.742
-   * - ss_cold_nom
-     - 1.205
-     - 4.008
-     - 1.666
-     - 0.818
-     - -0.757
-     - 0.955
-     - 15.421
-   * - ss_hot vin=0.9
-     - 0.733
-     - 2.666
-     - 1.258
-     - 0.854
-     - -0.147
-     - -1.212
-     - 40.627
-   * - ss_hot vin=1.05
-     - 1.141
-     - 0.023
-     - 1.252
-     - 0.854
-     - 12.352
-     - -46.754
-     - 54.288
-   * - ss_hot vin=1.2
-     - 1.144
-     - 0.023
-     - 1.523
-     - 0.854
-     - 18.224
-     - -71.081
-     - 63.896
-   * - ss_hot
-     - 1.141
-     - 0.023
-     - 1.252
-     - 0.854
-     - 12.352
-     - -46.754
-     - 54.288
-   * - ff_hot_lowv vin=0.9
-     - 0.715
-     - 2.989
-     - 1.013
-     - 0.860
-     - -0.371
-     - -0.574
-     - 58.895
-   * - ff_hot_lowv vin=1.05
-     - 1.024
-     - 0.021
-     - 1.006
-     - 0.860
-     - 10.902
-     - -42.682
-     - 77.516
-   * - ff_hot_lowv vin=1.2
-     - 1.039
-     - 0.021
-     - 1.659
-     - 0.861
-     - 16.493
-     - -66.397
-     - 91.791
-   * - ff_hot_lowv
-     - 1.024
-     - 0.021
-     - 1.006
-     - 0.860
-     - 10.902
-     - -42.682
-     - 77.516
-   * - ff_cold vin=0.9
-     - 0.566
-     - 4.825
-     - 1.305
-     - 0.842
-     - -0.475
-     - -0.565
-     - 79.948
-   * - ff_cold vin=1.05
-     - 0.771
-     - 1.756
-     - 1.106
-     - 0.843
-     - 10.263
-     - -43.431
-     - 113.710
-   * - ff_cold vin=1.2
-     - 0.774
-     - 0.017
-     - 1.095
-     - 0.843
-     - 14.404
-     - -64.410
-     - 139.650
-   * - ff_cold
-     - 0.771
-     - 1.756
-     - 1.106
-     - 0.843
-     - 10.263
-     - -43.431
-     - 113.710
-   * - tt_low vin=0.9
-     - 0.571
-     - 3.532
-     - 1.225
-     - 0.850
-     - -0.367
-     - -0.591
-     - 56.470
-   * - tt_low vin=1.05
-     - 0.772
-     - 0.026
-     - 1.215
-     - 0.850
-     - 12.174
-     - -45.772
-     - 77.936
-   * - tt_low vin=1.2
-     - 0.768
-     - 0.026
-     - 1.452
-     - 0.850
-     - 17.832
-     - -70.066
-     - 94.429
-   * - tt_low
-     - 0.772
-     - 0.026
-     - 1.215
-     - 0.850
-     - 12.174
-     - -45.772
-     - 77.936
-   * - tt_high vin=0.9
-     - 0.786
-     - 3.525
-     - 1.402
-     - 0.853
-     - -0.389
-     - -0.518
-     - 56.475
-   * - tt_high vin=1.05
-     - 1.134
-     - 0.016
-     - 1.132
-     - 0.853
-     - 12.166
-     - -45.616
-     - 77.941
-   * - tt_high vin=1.2
-     - 1.139
-     - 0.015
-     - 1.545
-     - 0.853
-     - 17.873
-     - -69.879
-     - 94.434
-   * - tt_high
-     - 1.134
-     - 0.016
-     - 1.132
-     - 0.853
-     - 12.166
-     - -45.616
-     - 77.941
-   * - ff_hot_nom vin=0.9
-     - 0.808
-     - 9.268
-     - 0.800
-     - 0.861
-     - -0.527
-     - -0.436
-     - 77.562
-   * - ff_hot_nom vin=1.05
-     - 0.989
-     - 0.019
-     - 1.188
-     - 0.862
-     - 13.640
-     - -61.199
-     - 109.270
-   * - ff_hot_nom vin=1.2
-     - 0.998
-     - 0.018
-     - 3.084
-     - 0.862
-     - 22.920
-     - -108.230
-     - 140.770
-   * - ff_hot_nom
-     - 0.989
-     - 0.019
-     - 1.188
-     - 0.862
-     - 13.640
-     - -61.199
-     - 109.270
-   * - ff_hot_high vin=0.9
-     - 0.946
+     - -0.683
+     - -1.731
+     - 15.730
+   * - ss_cold
+     - 1.356
+     - 3.821
+     - 1.688
+     - 0.817
+     - -0.952
+     - -1.354
+     - 15.409
+   * - ff_hot vin=0.9
+     - 0.748
      - 9.319
-     - 0.757
-     - 0.864
-     - -0.553
-     - -0.301
-     - 77.568
-   * - ff_hot_high vin=1.05
-     - 1.186
-     - 0.015
-     - 1.172
-     - 0.863
-     - 13.642
-     - -61.156
-     - 109.270
-   * - ff_hot_high vin=1.2
-     - 1.199
-     - 0.014
-     - 3.645
-     - 0.864
-     - 22.938
-     - -108.190
-     - 140.770
-   * - ff_hot_high
-     - 1.186
-     - 0.015
-     - 1.172
-     - 0.863
-     - 13.642
-     - -61.156
-     - 109.270
-   * - sf_cold vin=0.9
-     - 0.612
-     - 4.574
-     - 1.702
-     - 0.836
-     - -0.262
-     - -1.180
-     - 19.067
-   * - sf_cold vin=1.05
-     - 0.991
-     - 3.899
-     - 1.705
-     - 0.836
-     - 0.153
-     - -1.964
-     - 19.543
-   * - sf_cold vin=1.2
-     - 1.016
-     - 3.897
-     - 1.695
-     - 0.836
-     - 0.350
-     - -2.287
-     - 19.933
-   * - sf_cold
-     - 0.991
-     - 3.899
-     - 1.705
-     - 0.836
-     - 0.153
-     - -1.964
-     - 19.543
-   * - fs_cold vin=0.9
-     - 0.598
-     - 4.082
-     - 1.407
-     - 0.818
-     - -0.334
-     - -0.345
-     - 22.721
-   * - fs_cold vin=1.05
-     - 0.838
-     - 3.286
-     - 1.401
-     - 0.818
-     - 0.719
-     - -2.538
-     - 23.724
-   * - fs_cold vin=1.2
-     - 0.875
-     - 2.910
-     - 1.397
-     - 0.818
-     - 1.013
-     - -3.112
-     - 24.228
-   * - fs_cold
-     - 0.838
-     - 3.286
-     - 1.401
-     - 0.818
-     - 0.719
-     - -2.538
-     - 23.724
-   * - sf_hot vin=0.9
-     - 0.766
-     - 7.184
-     - 0.970
-     - 0.857
-     - -0.477
-     - -0.572
-     - 71.792
-   * - sf_hot vin=1.05
-     - 0.977
-     - 0.386
-     - 0.970
-     - 0.857
-     - 13.272
-     - -59.886
-     - 100.090
-   * - sf_hot vin=1.2
-     - 0.987
-     - 0.019
-     - 2.109
-     - 0.858
-     - 22.162
-     - -104.990
-     - 127.770
-   * - sf_hot
-     - 0.977
-     - 0.386
-     - 0.970
-     - 0.857
-     - 13.272
-     - -59.886
-     - 100.090
-   * - fs_hot vin=0.9
      - 0.923
-     - 9.188
-     - 0.824
      - 0.863
-     - -0.495
-     - -0.150
-     - 59.390
+     - -1.785
+     - -0.820
+     - 77.584
+   * - ff_hot vin=1.05
+     - 0.830
+     - 0.045
+     - 1.430
+     - 0.864
+     - 12.526
+     - -61.630
+     - 109.300
+   * - ff_hot vin=1.2
+     - 0.841
+     - 0.042
+     - 2.842
+     - 0.864
+     - 21.968
+     - -108.600
+     - 140.830
+   * - ff_hot
+     - 0.830
+     - 0.045
+     - 1.430
+     - 0.864
+     - 12.526
+     - -61.630
+     - 109.300
+   * - ss_cold_low vin=0.9
+     - 0.876
+     - 7.487
+     - 1.679
+     - 0.816
+     - -6.326
+     - 12.139
+     - 14.984
+   * - ss_cold_low vin=1.05
+     - 1.141
+     - 8.275
+     - 1.684
+     - 0.816
+     - -5.674
+     - 10.770
+     - 15.405
+   * - ss_cold_low vin=1.2
+     - 1.200
+     - 13.521
+     - 1.691
+     - 0.817
+     - -5.294
+     - 10.064
+     - 15.726
+   * - ss_cold_low
+     - 1.141
+     - 8.275
+     - 1.684
+     - 0.816
+     - -5.674
+     - 10.770
+     - 15.405
+   * - ss_cold_nom vin=0.9
+     - 0.905
+     - 4.201
+     - 1.688
+     - 0.816
+     - -2.575
+     - 2.351
+     - 14.985
+   * - ss_cold_nom vin=1.05
+     - 1.292
+     - 4.070
+     - 1.694
+     - 0.817
+     - -1.954
+     - 1.325
+     - 15.406
+   * - ss_cold_nom vin=1.2
+     - 1.364
+     - 6.541
+     - 1.706
+     - 0.817
+     - -1.680
+     - 0.830
+     - 15.726
+   * - ss_cold_nom
+     - 1.292
+     - 4.070
+     - 1.694
+     - 0.817
+     - -1.954
+     - 1.325
+     - 15.406
+   * - ss_hot vin=0.9
+     - 0.901
+     - 3.030
+     - 1.321
+     - 0.858
+     - -1.263
+     - -1.187
+     - 40.508
+   * - ss_hot vin=1.05
+     - 1.175
+     - 0.040
+     - 1.331
+     - 0.859
+     - 11.309
+     - -46.717
+     - 54.105
+   * - ss_hot vin=1.2
+     - 1.182
+     - 0.040
+     - 1.853
+     - 0.861
+     - 17.325
+     - -70.966
+     - 63.656
+   * - ss_hot
+     - 1.175
+     - 0.040
+     - 1.331
+     - 0.859
+     - 11.309
+     - -46.717
+     - 54.105
+   * - ff_hot_lowv vin=0.9
+     - 0.830
+     - 4.059
+     - 1.105
+     - 0.864
+     - -1.415
+     - -0.864
+     - 58.860
+   * - ff_hot_lowv vin=1.05
+     - 1.058
+     - 0.037
+     - 1.120
+     - 0.865
+     - 10.073
+     - -42.874
+     - 77.463
+   * - ff_hot_lowv vin=1.2
+     - 1.075
+     - 0.035
+     - 1.845
+     - 0.866
+     - 15.958
+     - -66.528
+     - 91.720
+   * - ff_hot_lowv
+     - 1.058
+     - 0.037
+     - 1.120
+     - 0.865
+     - 10.073
+     - -42.874
+     - 77.463
+   * - ff_cold vin=0.9
+     - 0.638
+     - 4.618
+     - 1.170
+     - 0.844
+     - -1.556
+     - -0.978
+     - 79.772
+   * - ff_cold vin=1.05
+     - 0.800
+     - 0.768
+     - 1.171
+     - 0.844
+     - 9.696
+     - -43.585
+     - 113.410
+   * - ff_cold vin=1.2
+     - 0.805
+     - 0.032
+     - 1.175
+     - 0.844
+     - 14.263
+     - -64.395
+     - 139.250
+   * - ff_cold
+     - 0.800
+     - 0.768
+     - 1.171
+     - 0.844
+     - 9.696
+     - -43.585
+     - 113.410
+   * - tt_low vin=0.9
+     - 0.661
+     - 4.126
+     - 1.275
+     - 0.853
+     - -1.536
+     - -0.821
+     - 56.395
+   * - tt_low vin=1.05
+     - 0.796
+     - 0.048
+     - 1.284
+     - 0.853
+     - 11.405
+     - -45.862
+     - 77.816
+   * - tt_low vin=1.2
+     - 0.795
+     - 0.047
+     - 1.757
+     - 0.855
+     - 17.371
+     - -69.993
+     - 94.265
+   * - tt_low
+     - 0.796
+     - 0.048
+     - 1.284
+     - 0.853
+     - 11.405
+     - -45.862
+     - 77.816
+   * - tt_high vin=0.9
+     - 0.895
+     - 3.800
+     - 1.220
+     - 0.855
+     - -1.496
+     - -0.854
+     - 56.402
+   * - tt_high vin=1.05
+     - 1.170
+     - 0.029
+     - 1.225
+     - 0.856
+     - 11.539
+     - -45.776
+     - 77.823
+   * - tt_high vin=1.2
+     - 1.177
+     - 0.028
+     - 1.971
+     - 0.857
+     - 17.500
+     - -69.836
+     - 94.272
+   * - tt_high
+     - 1.170
+     - 0.029
+     - 1.225
+     - 0.856
+     - 11.539
+     - -45.776
+     - 77.823
+   * - ff_hot_nom vin=0.9
+     - 0.881
+     - 9.267
+     - 0.902
+     - 0.864
+     - -1.791
+     - -0.740
+     - 77.586
+   * - ff_hot_nom vin=1.05
+     - 1.015
+     - 0.036
+     - 1.375
+     - 0.865
+     - 12.543
+     - -61.552
+     - 109.310
+   * - ff_hot_nom vin=1.2
+     - 1.028
+     - 0.033
+     - 3.335
+     - 0.865
+     - 21.997
+     - -108.520
+     - 140.830
+   * - ff_hot_nom
+     - 1.015
+     - 0.036
+     - 1.375
+     - 0.865
+     - 12.543
+     - -61.552
+     - 109.310
+   * - ff_hot_high vin=0.9
+     - 1.028
+     - 9.384
+     - 0.871
+     - 0.866
+     - -1.809
+     - -0.670
+     - 77.594
+   * - ff_hot_high vin=1.05
+     - 1.218
+     - 0.029
+     - 1.375
+     - 0.866
+     - 12.565
+     - -61.491
+     - 109.310
+   * - ff_hot_high vin=1.2
+     - 1.234
+     - 0.026
+     - 3.937
+     - 0.866
+     - 22.040
+     - -108.470
+     - 140.840
+   * - ff_hot_high
+     - 1.218
+     - 0.029
+     - 1.375
+     - 0.866
+     - 12.565
+     - -61.491
+     - 109.310
+   * - sf_cold vin=0.9
+     - 0.627
+     - 4.919
+     - 1.758
+     - 0.838
+     - -1.626
+     - -0.710
+     - 19.056
+   * - sf_cold vin=1.05
+     - 1.080
+     - 3.528
+     - 1.768
+     - 0.839
+     - -1.155
+     - -1.473
+     - 19.532
+   * - sf_cold vin=1.2
+     - 1.135
+     - 3.488
+     - 1.784
+     - 0.840
+     - -0.920
+     - -1.863
+     - 19.921
+   * - sf_cold
+     - 1.080
+     - 3.528
+     - 1.768
+     - 0.839
+     - -1.155
+     - -1.473
+     - 19.532
+   * - fs_cold vin=0.9
+     - 0.657
+     - 4.265
+     - 1.431
+     - 0.814
+     - -1.376
+     - -0.710
+     - 22.692
+   * - fs_cold vin=1.05
+     - 0.886
+     - 2.462
+     - 1.432
+     - 0.815
+     - -0.225
+     - -2.844
+     - 23.693
+   * - fs_cold vin=1.2
+     - 0.919
+     - 2.097
+     - 1.445
+     - 0.816
+     - 0.068
+     - -3.442
+     - 24.195
+   * - fs_cold
+     - 0.886
+     - 2.462
+     - 1.432
+     - 0.815
+     - -0.225
+     - -2.844
+     - 23.693
+   * - sf_hot vin=0.9
+     - 0.855
+     - 8.140
+     - 1.065
+     - 0.861
+     - -1.747
+     - -0.877
+     - 71.702
+   * - sf_hot vin=1.05
+     - 1.000
+     - 0.038
+     - 1.087
+     - 0.861
+     - 12.267
+     - -60.129
+     - 99.944
+   * - sf_hot vin=1.2
+     - 1.014
+     - 0.035
+     - 2.414
+     - 0.862
+     - 21.474
+     - -105.110
+     - 127.570
+   * - sf_hot
+     - 1.000
+     - 0.038
+     - 1.087
+     - 0.861
+     - 12.267
+     - -60.129
+     - 99.944
+   * - fs_hot vin=0.9
+     - 0.996
+     - 8.570
+     - 0.904
+     - 0.865
+     - -1.709
+     - -0.710
+     - 59.274
    * - fs_hot vin=1.05
-     - 1.105
-     - 0.019
-     - 1.363
-     - 0.863
-     - 15.157
-     - -65.649
-     - 87.363
+     - 1.132
+     - 0.035
+     - 1.562
+     - 0.866
+     - 13.906
+     - -65.959
+     - 87.163
    * - fs_hot vin=1.2
-     - 1.104
-     - 0.018
-     - 3.325
-     - 0.863
-     - 25.218
-     - -116.610
-     - 115.580
+     - 1.136
+     - 0.033
+     - 3.600
+     - 0.866
+     - 23.983
+     - -116.850
+     - 115.280
    * - fs_hot
-     - 1.105
-     - 0.019
-     - 1.363
-     - 0.863
-     - 15.157
-     - -65.649
-     - 87.363
+     - 1.132
+     - 0.035
+     - 1.562
+     - 0.866
+     - 13.906
+     - -65.959
+     - 87.163
 
 Power-down current
 ------------------
@@ -970,37 +970,37 @@ Power-down current
    * - corner
      - sleep current (nA)
    * - tt
-     - 0.780
+     - 0.895
    * - ss_cold
-     - 0.541
+     - 0.637
    * - ff_hot
-     - 1.207
+     - 1.313
    * - ss_cold_low
-     - 0.543
+     - 0.637
    * - ss_cold_nom
-     - 0.541
+     - 0.637
    * - ss_hot
-     - 0.921
+     - 1.013
    * - ff_hot_lowv
-     - 1.038
+     - 1.117
    * - ff_cold
-     - 0.689
+     - 0.808
    * - tt_low
-     - 0.781
+     - 0.896
    * - tt_high
-     - 0.781
+     - 0.892
    * - ff_hot_nom
-     - 1.211
+     - 1.312
    * - ff_hot_high
-     - 1.206
+     - 1.309
    * - sf_cold
-     - 0.541
+     - 0.632
    * - fs_cold
-     - 0.550
+     - 0.657
    * - sf_hot
-     - 1.247
+     - 1.327
    * - fs_hot
-     - 1.087
+     - 1.232
 
 Three conversions
 -----------------
@@ -1011,37 +1011,37 @@ Three conversions
    * - corner
      - worst error (mV)
    * - tt
-     - 0.052
-   * - ss_cold
-     - 0.107
-   * - ff_hot
-     - 0.025
-   * - ss_cold_low
-     - 0.101
-   * - ss_cold_nom
-     - 0.108
-   * - ss_hot
-     - 0.057
-   * - ff_hot_lowv
-     - 0.092
-   * - ff_cold
-     - 0.054
-   * - tt_low
-     - 0.053
-   * - tt_high
-     - 0.050
-   * - ff_hot_nom
-     - 0.028
-   * - ff_hot_high
-     - 0.032
-   * - sf_cold
-     - 0.750
-   * - fs_cold
-     - 0.088
-   * - sf_hot
-     - 0.026
-   * - fs_hot
      - 0.040
+   * - ss_cold
+     - 0.094
+   * - ff_hot
+     - 0.035
+   * - ss_cold_low
+     - 0.076
+   * - ss_cold_nom
+     - 0.096
+   * - ss_hot
+     - 0.052
+   * - ff_hot_lowv
+     - 0.081
+   * - ff_cold
+     - 0.044
+   * - tt_low
+     - 0.044
+   * - tt_high
+     - 0.037
+   * - ff_hot_nom
+     - 0.041
+   * - ff_hot_high
+     - 0.049
+   * - sf_cold
+     - 0.732
+   * - fs_cold
+     - 0.074
+   * - sf_hot
+     - 0.042
+   * - fs_hot
+     - 0.061
 
 Sensor node behind 100 kOhm
 ---------------------------
@@ -1053,53 +1053,53 @@ Sensor node behind 100 kOhm
      - IN charge (fC)
      - node error (mV)
    * - tt
-     - 30.907
-     - 0.269
-   * - ss_cold
-     - 28.055
-     - 0.087
-   * - ff_hot
-     - 33.411
-     - 0.333
-   * - ss_cold_low
-     - 28.129
-     - 0.132
-   * - ss_cold_nom
-     - 28.090
-     - 0.111
-   * - ss_hot
-     - 30.128
-     - 0.243
-   * - ff_hot_lowv
-     - 31.097
-     - 0.263
-   * - ff_cold
-     - 31.639
-     - 0.282
-   * - tt_low
-     - 30.949
-     - 0.282
-   * - tt_high
-     - 30.872
+     - 31.393
      - 0.253
+   * - ss_cold
+     - 28.239
+     - 0.067
+   * - ff_hot
+     - 34.190
+     - 0.319
+   * - ss_cold_low
+     - 28.247
+     - 0.119
+   * - ss_cold_nom
+     - 28.239
+     - 0.095
+   * - ss_hot
+     - 30.539
+     - 0.223
+   * - ff_hot_lowv
+     - 31.654
+     - 0.246
+   * - ff_cold
+     - 32.433
+     - 0.270
+   * - tt_low
+     - 31.417
+     - 0.268
+   * - tt_high
+     - 31.377
+     - 0.235
    * - ff_hot_nom
-     - 33.361
-     - 0.320
+     - 34.158
+     - 0.305
    * - ff_hot_high
-     - 33.324
-     - 0.304
+     - 34.136
+     - 0.287
    * - sf_cold
-     - 29.513
-     - 0.130
+     - 29.702
+     - 0.115
    * - fs_cold
-     - 27.755
-     - 0.127
+     - 28.165
+     - 0.109
    * - sf_hot
-     - 33.808
-     - 0.326
+     - 34.621
+     - 0.311
    * - fs_hot
-     - 31.876
-     - 0.298
+     - 32.562
+     - 0.281
 
 Wake-up under mismatch
 ----------------------
@@ -1114,74 +1114,93 @@ Wake-up under mismatch
      - sigma (us)
    * - ss_cold_low vin=0.9
      - 20
-     - 0.581
-     - 1.110
-     - 0.126
+     - 0.716
+     - 1.194
+     - 0.113
    * - ss_cold_low vin=1.05
      - 20
-     - 1.048
-     - 1.105
-     - 0.014
+     - 1.112
+     - 1.170
+     - 0.015
    * - ss_cold_low vin=1.2
      - 20
-     - 1.108
-     - 1.364
-     - 0.071
+     - 1.172
+     - 1.489
+     - 0.096
    * - ss_cold vin=0.9
      - 20
-     - 0.521
-     - 1.075
-     - 0.175
+     - 0.592
+     - 1.166
+     - 0.147
    * - ss_cold vin=1.05
      - 20
-     - 1.040
-     - 1.363
-     - 0.109
+     - 1.120
+     - 1.478
+     - 0.118
    * - ss_cold vin=1.2
      - 20
-     - 1.100
-     - 1.461
-     - 0.106
+     - 1.196
+     - 1.572
+     - 0.116
+
+Input offset under mismatch
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - least (mV)
+     - greatest (mV)
+     - sigma (mV)
+   * - tt
+     - 300
+     - -8.821
+     - 11.383
+     - 3.130
 
 Loop gain, CMRR and headroom over the input range
 -------------------------------------------------
 
 The gain and CMRR limits, and 5 Ut of drain-source voltage for each pair device, are held here at every common mode of the ac testbench and every input of the follower run, where the rows judge only some of them.
 
-- The loop gain is 65.95 dB at ff_hot_lowv vcm=1.2, against at least 66 dB.
-- The loop gain is 55.21 dB at sf_cold vcm=1.2, against at least 66 dB.
-- The CMRR is 34.90 dB at sf_cold vcm=1.2, against at least 46 dB.
+- The loop gain is 65.96 dB at ff_hot_lowv vcm=1.2, against at least 66 dB.
+- The loop gain is 55.22 dB at sf_cold vcm=1.2, against at least 66 dB.
+- The CMRR is 34.94 dB at sf_cold vcm=1.2, against at least 46 dB.
 
 Misses
 ------
 
-- Stretch row psrr_100k was missed by ac at tt: 24.39824 dB (at least 30) at tt vcm=0.9; 3 values from 24.398 to 27.747, 3 outside.
-- Stretch row psrr_100k was missed by ac at ss_cold: 24.96672 dB (at least 30) at ss_cold vcm=0.9; 3 values from 24.967 to 25.25, 3 outside.
-- Stretch row wake_time_stretch was missed by wake at ss_cold (--samples 0): 1.308918 us (at most 1) at ss_cold vin=1.2; 3 values from 0.8099 to 1.3089, 2 outside.
-- Stretch row psrr_100k was missed by ac at ff_hot: 25.26641 dB (at least 30) at ff_hot vcm=0.9; 3 values from 25.266 to 28.031, 3 outside.
-- Stretch row psrr_100k was missed by ac at ss_cold_low: 28.03085 dB (at least 30) at ss_cold_low vcm=0.9; 3 values from 28.031 to 28.356, 3 outside.
-- Stretch row wake_time_stretch was missed by wake at ss_cold_low (--samples 0): 1.133405 us (at most 1) at ss_cold_low vin=1.2; 3 values from 0.79853 to 1.1334, 2 outside.
-- Stretch row psrr_100k was missed by ac at ss_cold_nom: 26.40341 dB (at least 30) at ss_cold_nom vcm=0.9; 3 values from 26.403 to 26.705, 3 outside.
-- Stretch row wake_time_stretch was missed by wake at ss_cold_nom (--samples 0): 1.280497 us (at most 1) at ss_cold_nom vin=1.2; 3 values from 0.5787 to 1.2805, 2 outside.
-- Stretch row psrr_100k was missed by ac at ss_hot: 21.6794 dB (at least 30) at ss_hot vcm=0.9; 3 values from 21.679 to 24.809, 3 outside.
-- Stretch row wake_time_stretch was missed by wake at ss_hot (--samples 0): 1.14381 us (at most 1) at ss_hot vin=1.2; 3 values from 0.73341 to 1.1438, 2 outside.
-- Row dc_gain was missed by ac at ff_hot_lowv: 65.9548 dB (at least 66) at ff_hot_lowv vcm=1.2; 3 values from 65.955 to 69.582, 1 outside.
-- Stretch row psrr_100k was missed by ac at ff_hot_lowv: 23.85283 dB (at least 30) at ff_hot_lowv vcm=0.9; 3 values from 23.853 to 26.636, 3 outside.
-- Stretch row wake_time_stretch was missed by wake at ff_hot_lowv (--samples 0): 1.038986 us (at most 1) at ff_hot_lowv vin=1.2; 3 values from 0.71484 to 1.039, 2 outside.
-- Stretch row psrr_100k was missed by ac at ff_cold: 27.8249 dB (at least 30) at ff_cold vcm=0.9; 3 values from 27.825 to 31.377, 2 outside.
-- Stretch row psrr_100k was missed by ac at tt_low: 25.38785 dB (at least 30) at tt_low vcm=0.9; 3 values from 25.388 to 28.817, 3 outside.
-- Stretch row psrr_100k was missed by ac at tt_high: 23.46481 dB (at least 30) at tt_high vcm=0.9; 3 values from 23.465 to 26.746, 3 outside.
-- Stretch row wake_time_stretch was missed by wake at tt_high (--samples 0): 1.138986 us (at most 1) at tt_high vin=1.2; 3 values from 0.7858 to 1.139, 2 outside.
-- Stretch row psrr_100k was missed by ac at ff_hot_nom: 24.3116 dB (at least 30) at ff_hot_nom vcm=0.9; 3 values from 24.312 to 27.06, 3 outside.
-- Stretch row psrr_100k was missed by ac at ff_hot_high: 23.40764 dB (at least 30) at ff_hot_high vcm=0.9; 3 values from 23.408 to 26.14, 3 outside.
-- Stretch row wake_time_stretch was missed by wake at ff_hot_high (--samples 0): 1.199403 us (at most 1) at ff_hot_high vin=1.2; 3 values from 0.94599 to 1.1994, 2 outside.
-- Row dc_gain was missed by ac at sf_cold: 55.21288 dB (at least 66) at sf_cold vcm=1.2; 3 values from 55.213 to 73.568, 1 outside.
-- Row cmrr was missed by ac at sf_cold: 34.89582 dB (at least 46) at sf_cold vcm=1.2; 3 values from 34.896 to 95.695, 1 outside.
-- Stretch row psrr_100k was missed by ac at sf_cold: 26.45544 dB (at least 30) at sf_cold vcm=1.2; 3 values from 26.455 to 27.829, 3 outside.
-- Stretch row wake_time_stretch was missed by wake at sf_cold (--samples 0): 1.016329 us (at most 1) at sf_cold vin=1.2; 3 values from 0.61198 to 1.0163, 1 outside.
-- Stretch row psrr_100k was missed by ac at fs_cold: 27.16246 dB (at least 30) at fs_cold vcm=0.9; 3 values from 27.162 to 28.184, 3 outside.
-- Stretch row psrr_100k was missed by ac at sf_hot: 23.75256 dB (at least 30) at sf_hot vcm=0.9; 3 values from 23.753 to 26.464, 3 outside.
-- Stretch row psrr_100k was missed by ac at fs_hot: 22.74486 dB (at least 30) at fs_hot vcm=0.9; 3 values from 22.745 to 25.75, 3 outside.
-- Stretch row wake_time_stretch was missed by wake at fs_hot (--samples 0): 1.104818 us (at most 1) at fs_hot vin=1.05; 3 values from 0.9227 to 1.1048, 2 outside.
-- Stretch row wake_time_stretch was missed by wake at ss_cold_low (--samples 20): 1.133405 us (at most 1) at ss_cold_low vin=1.2; 3 values from 0.79853 to 1.1334, 2 outside.
-- Stretch row wake_time_stretch was missed by wake at ss_cold (--samples 20): 1.308918 us (at most 1) at ss_cold vin=1.2; 3 values from 0.8099 to 1.3089, 2 outside.
+- Stretch row psrr_100k was missed by ac at tt: 24.456 dB (at least 30) at tt vcm=0.9; 3 values from 24.456 to 27.801, 3 outside.
+- Stretch row psrr_100k was missed by ac at ss_cold: 24.98462 dB (at least 30) at ss_cold vcm=0.9; 3 values from 24.985 to 25.265, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ss_cold (--samples 0): 1.470131 us (at most 1) at ss_cold vin=1.2; 3 values from 0.84846 to 1.4701, 2 outside.
+- Stretch row psrr_100k was missed by ac at ff_hot: 25.34163 dB (at least 30) at ff_hot vcm=0.9; 3 values from 25.342 to 28.108, 3 outside.
+- Stretch row psrr_100k was missed by ac at ss_cold_low: 28.05838 dB (at least 30) at ss_cold_low vcm=0.9; 3 values from 28.058 to 28.38, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ss_cold_low (--samples 0): 1.200211 us (at most 1) at ss_cold_low vin=1.2; 3 values from 0.87596 to 1.2002, 2 outside.
+- Stretch row psrr_100k was missed by ac at ss_cold_nom: 26.42541 dB (at least 30) at ss_cold_nom vcm=0.9; 3 values from 26.425 to 26.724, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ss_cold_nom (--samples 0): 1.364443 us (at most 1) at ss_cold_nom vin=1.2; 3 values from 0.90509 to 1.3644, 2 outside.
+- Stretch row psrr_100k was missed by ac at ss_hot: 21.7328 dB (at least 30) at ss_hot vcm=0.9; 3 values from 21.733 to 24.855, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ss_hot (--samples 0): 1.182036 us (at most 1) at ss_hot vin=1.2; 3 values from 0.9013 to 1.182, 2 outside.
+- Row dc_gain was missed by ac at ff_hot_lowv: 65.95795 dB (at least 66) at ff_hot_lowv vcm=1.2; 3 values from 65.958 to 69.584, 1 outside.
+- Stretch row psrr_100k was missed by ac at ff_hot_lowv: 23.91591 dB (at least 30) at ff_hot_lowv vcm=0.9; 3 values from 23.916 to 26.697, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ff_hot_lowv (--samples 0): 1.075439 us (at most 1) at ff_hot_lowv vin=1.2; 3 values from 0.83008 to 1.0754, 2 outside.
+- Stretch row psrr_100k was missed by ac at ff_cold: 27.88467 dB (at least 30) at ff_cold vcm=0.9; 3 values from 27.885 to 31.432, 2 outside.
+- Stretch row psrr_100k was missed by ac at tt_low: 25.45279 dB (at least 30) at tt_low vcm=0.9; 3 values from 25.453 to 28.878, 3 outside.
+- Stretch row psrr_100k was missed by ac at tt_high: 23.51652 dB (at least 30) at tt_high vcm=0.9; 3 values from 23.517 to 26.793, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at tt_high (--samples 0): 1.177479 us (at most 1) at tt_high vin=1.2; 3 values from 0.89529 to 1.1775, 2 outside.
+- Stretch row psrr_100k was missed by ac at ff_hot_nom: 24.37921 dB (at least 30) at ff_hot_nom vcm=0.9; 3 values from 24.379 to 27.128, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ff_hot_nom (--samples 0): 1.028474 us (at most 1) at ff_hot_nom vin=1.2; 3 values from 0.88131 to 1.0285, 2 outside.
+- Stretch row psrr_100k was missed by ac at ff_hot_high: 23.46878 dB (at least 30) at ff_hot_high vcm=0.9; 3 values from 23.469 to 26.202, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at ff_hot_high (--samples 0): 1.234445 us (at most 1) at ff_hot_high vin=1.2; 3 values from 1.0277 to 1.2344, 3 outside.
+- Row dc_gain was missed by ac at sf_cold: 55.22154 dB (at least 66) at sf_cold vcm=1.2; 3 values from 55.222 to 73.57, 1 outside.
+- Row cmrr was missed by ac at sf_cold: 34.94325 dB (at least 46) at sf_cold vcm=1.2; 3 values from 34.943 to 95.848, 1 outside.
+- Stretch row psrr_100k was missed by ac at sf_cold: 26.48579 dB (at least 30) at sf_cold vcm=1.2; 3 values from 26.486 to 27.859, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at sf_cold (--samples 0): 1.135296 us (at most 1) at sf_cold vin=1.2; 3 values from 0.62666 to 1.1353, 2 outside.
+- Stretch row psrr_100k was missed by ac at fs_cold: 27.19294 dB (at least 30) at fs_cold vcm=0.9; 3 values from 27.193 to 28.206, 3 outside.
+- Stretch row psrr_100k was missed by ac at sf_hot: 23.81475 dB (at least 30) at sf_hot vcm=0.9; 3 values from 23.815 to 26.525, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at sf_hot (--samples 0): 1.014302 us (at most 1) at sf_hot vin=1.2; 3 values from 0.85523 to 1.0143, 2 outside.
+- Stretch row psrr_100k was missed by ac at fs_hot: 22.8033 dB (at least 30) at fs_hot vcm=0.9; 3 values from 22.803 to 25.807, 3 outside.
+- Stretch row wake_time_stretch was missed by wake at fs_hot (--samples 0): 1.135742 us (at most 1) at fs_hot vin=1.2; 3 values from 0.99569 to 1.1357, 2 outside.
+- Stretch row wake_time_stretch was missed by wake at ss_cold_low (--samples 20): 1.200211 us (at most 1) at ss_cold_low vin=1.2; 3 values from 0.87596 to 1.2002, 2 outside.
+- Stretch row wake_time_stretch was missed by wake at ss_cold (--samples 20): 1.470131 us (at most 1) at ss_cold vin=1.2; 3 values from 0.84846 to 1.4701, 2 outside.
