@@ -145,7 +145,7 @@ conversion error rows are still met at every corner.
 
 While awake, the buffer draws 78 uA at tt with IN at 1.05 V. The current
 rises with the input, and the crossing record below reads up to 141 uA at
-ff_hot with nominal passives and IN at 1.2 V. Only the tt figure is bound by
+ff_hot with high passives and IN at 1.2 V. Only the tt figure is bound by
 the specification.
 
 Unless another run is named, the figures of this section and the next come
@@ -297,7 +297,7 @@ Every locked row is met, the model row too (see Behavioural model), and both
 stretch rows are missed. The wake-up reads 1.47 us at ss_cold with IN at
 1.2 V against 1 us, and PSRR+ at 100 kHz reads 24.5 dB at tt with the common
 mode at 0.9 V against 30 dB. The offset sigma reads 3.85 mV over its 30
-samples against 4 mV. The input pair was made four times smaller for the
+samples against 4 mV, and 3.13 mV over the 300 samples of ``make corners``. The input pair was made four times smaller for the
 sensor's sake, and the mirror, at a gm/Id about four times the pair's, sets
 most of the offset.
 
@@ -311,35 +311,36 @@ Crossings and mismatch
 
 ``make corners`` ran the wake, ac, sleep, convert, sensor and follower
 operating-point testbenches at sixteen corners, with 20 mismatch samples of
-the wake-up at ss_cold and ss_cold_low, at commit a6eeb31. The whole record is
-in ``doc/crossings.rst``, and the table below gives its extremes.
+the wake-up at ss_cold and ss_cold_low and 300 offset samples at tt, at commit
+42b1cda with every block extracted. The whole record is in
+``doc/crossings.rst``, and the table below gives its extremes.
 
-.. list-table:: Extremes over sixteen corners, ``make corners`` at commit a6eeb31
+.. list-table:: Extremes over sixteen corners, ``make corners`` at commit 42b1cda
    :header-rows: 1
 
    * - Figure
      - Extreme
      - Where
    * - Wake-up, no mismatch
-     - 1.309 us
+     - 1.470 us
      - ss_cold, IN at 1.2 V
    * - Wake-up, 20 mismatch samples
-     - 1.461 us
+     - 1.572 us
      - ss_cold, IN at 1.2 V
    * - Excursion of OUT after KICK
-     - 11.9 mV
+     - 13.5 mV
      - ss_cold_low, IN at 1.2 V
    * - VPRE charge per wake
-     - 3.65 pC
+     - 3.94 pC
      - ff_hot_high, IN at 1.2 V
    * - IN charge
-     - 33.8 fC
+     - 34.6 fC
      - sf_hot
    * - Sensor node error
-     - 0.333 mV
+     - 0.319 mV
      - ff_hot
    * - Phase margin
-     - 63.5 deg
+     - 63.0 deg
      - ss_cold_low, vcm 1.05 V
    * - DC loop gain
      - 55.2 dB
@@ -351,16 +352,23 @@ in ``doc/crossings.rst``, and the table below gives its extremes.
      - 21.7 dB
      - ss_hot, vcm 0.9 V
    * - Power-down current
-     - 1.25 nA
+     - 1.33 nA
      - sf_hot
    * - Error at the sampling instant
-     - 0.750 mV
+     - 0.732 mV
      - sf_cold
+   * - Input offset, 300 samples at tt
+     - sigma 3.13 mV, -8.8 to +11.4 mV
+     - tt, IN at 1.05 V
+
+The VPRE charge per wake reaches 3.94 pC at ff with high passives and IN at
+1.2 V, close to the 4 pC that the project holds at the sign-off corners, so
+allow 4 pC in the precharge driver's budget.
 
 Note that at 1.62 V with IN at 1.2 V the input pair is pushed toward triode.
-The loop gain falls to 55.2 dB at sf, -40 C and to 65.95 dB at ff, 85 C, and
+The loop gain falls to 55.2 dB at sf, -40 C and to 65.96 dB at ff, 85 C, and
 the CMRR to 34.9 dB at sf, -40 C, so the error of a conversion at 1.2 V rises
-to 0.75 mV there. The locked gain and CMRR rows are met at every sign-off
+to 0.73 mV there. The locked gain and CMRR rows are met at every sign-off
 corner and common mode, and these misses are listed in ``signoff/pending``.
 
 ``make cmrr`` compares an equation for the CMRR of the self-biased stage with

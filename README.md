@@ -159,12 +159,15 @@ The second plot shows OUT, the IN pin behind 10 kOhm and the VPRE pin behind
 IN at 1.2 V.
 
 Outside these corners, `make corners` runs the wake, ac, sleep, convert,
-sensor and follower operating-point testbenches at twelve more corners and
-records every figure in `doc/crossings.rst` (commit a6eeb31). `make cmrr`
+sensor and follower operating-point testbenches at twelve more corners, 20
+mismatch samples of the wake-up at two slow corners and 300 offset samples at
+tt, every block extracted, and records every figure in `doc/crossings.rst`
+(run on commit 42b1cda). The 300 offset samples give a sigma of 3.13 mV, from
+-8.8 to +11.4 mV, and the slowest mismatch sample wakes in 1.57 us. `make cmrr`
 compares the CMRR equation of the self-biased stage with the ac testbench in
 `doc/cmrr.rst`. Two design targets are missed there, both at 1.62 V with IN
 at 1.2 V, where the pair is pushed toward triode: the loop gain reads 55.2 dB
-at sf, -40 C and 65.95 dB at ff, 85 C against 66 dB, and the CMRR 34.9 dB at
+at sf, -40 C and 65.96 dB at ff, 85 C against 66 dB, and the CMRR 34.9 dB at
 sf, -40 C against 46 dB. The bias at the end of KICK is a third: BIASR and G7
 land within 2 and 1 mV of their levels at tt, ss_cold and ff_hot, but 6.3 and
 12.1 mV off at ss_cold_low. All three are listed in `signoff/pending`, and the
