@@ -53,7 +53,7 @@ and one of the replica, so M5 sees 2/3 of its conductance and M5R 1/3.
 Equation against the ac testbench
 ---------------------------------
 
-This record was written by ``make cmrr`` on 2026-12-25 at commit b92d6fc, from the follower operating points and the ac testbench on the schematic. The difference is the equation less the simulation.
+This record was written by ``make cmrr`` on 2026-12-25 at commit 18c973a, from the follower operating points and the ac testbench, with pb_core, pb_sleep, pb_kick simulated from their extracted layouts. The difference is the equation less the simulation.
 
 .. list-table::
    :header-rows: 1
@@ -71,144 +71,144 @@ This record was written by ``make cmrr`` on 2026-12-25 at commit b92d6fc, from t
      - 2.24
      - 71.6
      - 71.6
-     - 77.1
      - 76.7
-     - 0.4
+     - 76.4
+     - 0.3
    * - tt
      - 1.05
      - 2.29
      - 70.4
      - 70.4
-     - 80.3
      - 79.8
-     - 0.5
+     - 79.4
+     - 0.4
    * - tt
      - 1.2
      - 2.35
-     - 69.2
      - 69.1
-     - 90.5
-     - 89.8
-     - 0.7
+     - 69.1
+     - 89.1
+     - 88.2
+     - 0.9
    * - ss_cold
      - 0.9
-     - 3.10
+     - 3.08
      - 74.5
      - 74.5
-     - 111.7
-     - 112.4
-     - -0.7
+     - 114.9
+     - 115.5
+     - -0.6
    * - ss_cold
      - 1.05
-     - 3.12
+     - 3.10
      - 73.7
      - 73.7
-     - 86.9
-     - 86.9
+     - 87.6
+     - 87.5
      - 0.0
    * - ss_cold
      - 1.2
-     - 3.11
-     - 69.6
-     - 69.5
-     - 60.0
-     - 60.0
+     - 3.10
+     - 69.8
+     - 69.8
+     - 61.0
+     - 61.0
      - 0.0
    * - ff_hot
      - 0.9
      - 2.12
      - 69.8
      - 69.8
-     - 72.4
-     - 72.2
-     - 0.2
+     - 72.7
+     - 72.3
+     - 0.4
    * - ff_hot
      - 1.05
-     - 2.14
-     - 68.6
-     - 68.6
-     - 73.2
+     - 2.13
+     - 68.5
+     - 68.5
+     - 73.4
      - 73.0
-     - 0.2
+     - 0.4
    * - ff_hot
      - 1.2
      - 2.15
      - 67.4
      - 67.4
-     - 74.5
+     - 74.7
      - 74.2
-     - 0.3
+     - 0.5
    * - ss_cold_low
      - 0.9
+     - 3.08
+     - 74.5
+     - 74.5
+     - 114.9
+     - 115.5
+     - -0.6
+   * - ss_cold_low
+     - 1.05
      - 3.10
-     - 74.5
-     - 74.5
-     - 111.7
-     - 112.4
-     - -0.7
-   * - ss_cold_low
-     - 1.05
-     - 3.12
      - 73.7
      - 73.7
-     - 86.9
-     - 86.9
+     - 87.6
+     - 87.5
      - 0.0
    * - ss_cold_low
      - 1.2
-     - 3.11
-     - 69.6
-     - 69.5
-     - 60.0
-     - 60.0
+     - 3.10
+     - 69.8
+     - 69.8
+     - 61.0
+     - 61.0
      - 0.0
    * - sf_cold
      - 0.9
-     - 3.05
+     - 3.03
      - 73.6
      - 73.6
-     - 95.0
-     - 95.1
-     - -0.1
+     - 95.9
+     - 95.8
+     - 0.0
    * - sf_cold
      - 1.05
-     - 3.05
-     - 71.5
-     - 71.5
-     - 70.6
-     - 70.6
+     - 3.04
+     - 71.6
+     - 71.6
+     - 71.3
+     - 71.3
      - 0.0
    * - sf_cold
      - 1.2
-     - 3.05
-     - 54.2
-     - 54.4
-     - 33.7
-     - 33.8
+     - 3.04
+     - 55.1
+     - 55.2
+     - 34.8
+     - 34.9
      - -0.2
    * - fs_cold
      - 0.9
-     - 2.91
-     - 73.6
-     - 73.6
-     - 103.7
-     - 103.2
-     - 0.4
+     - 2.89
+     - 73.5
+     - 73.5
+     - 101.2
+     - 100.5
+     - 0.6
    * - fs_cold
      - 1.05
-     - 2.96
+     - 2.94
      - 72.9
      - 72.9
-     - 93.6
-     - 93.6
-     - -0.1
+     - 94.6
+     - 94.6
+     - 0.0
    * - fs_cold
      - 1.2
-     - 2.96
-     - 70.9
-     - 70.9
-     - 71.4
-     - 71.4
+     - 2.94
+     - 71.0
+     - 71.0
+     - 72.5
+     - 72.5
      - 0.0
 
 Small-signal values
@@ -255,289 +255,289 @@ Each group sums its parallel units (uS).
      - FS gm/gds
    * - tt
      - 0.9
-     - 29.77/0.216
-     - 29.77/0.216
-     - 85.03/0.584
-     - 85.03/0.584
-     - 21.14/62.762
-     - 689.24/4.592
-     - 202.81/2.131
-     - 69.25/0.449
-     - 20.31/0.222
-     - 29.77/0.216
-     - 85.03/0.584
-     - 10.57/31.381
-     - 7.80/6308.960
-     - 16.81/31787.000
+     - 29.85/0.217
+     - 29.85/0.217
+     - 85.47/0.589
+     - 85.47/0.589
+     - 20.95/63.847
+     - 692.57/4.614
+     - 202.90/2.133
+     - 69.64/0.452
+     - 20.33/0.222
+     - 29.85/0.217
+     - 85.47/0.589
+     - 10.47/31.924
+     - 9.25/5980.560
+     - 24.95/29970.400
    * - tt
      - 1.05
-     - 35.02/0.278
-     - 35.03/0.278
-     - 115.67/0.794
-     - 115.68/0.794
-     - 34.47/44.332
-     - 930.52/6.648
-     - 238.62/2.513
-     - 93.31/0.623
-     - 23.85/0.272
-     - 35.02/0.278
-     - 115.67/0.794
-     - 17.23/22.167
-     - 10.81/6297.660
-     - 23.13/31757.400
+     - 35.16/0.279
+     - 35.17/0.279
+     - 116.55/0.802
+     - 116.57/0.802
+     - 34.17/45.492
+     - 936.99/6.694
+     - 238.97/2.519
+     - 94.06/0.629
+     - 23.90/0.272
+     - 35.16/0.279
+     - 116.56/0.802
+     - 17.09/22.746
+     - 12.85/5969.160
+     - 34.39/29940.400
    * - tt
      - 1.2
-     - 38.47/0.358
-     - 38.48/0.359
-     - 138.95/0.952
-     - 138.98/0.951
-     - 50.36/24.638
-     - 1114.19/8.689
-     - 262.74/2.729
-     - 111.41/0.758
-     - 26.20/0.306
-     - 38.47/0.358
-     - 138.96/0.952
-     - 25.18/12.320
-     - 13.10/6289.090
-     - 27.93/31734.900
+     - 38.69/0.358
+     - 38.69/0.359
+     - 140.48/0.964
+     - 140.51/0.964
+     - 49.97/25.847
+     - 1125.34/8.775
+     - 263.53/2.741
+     - 112.66/0.767
+     - 26.29/0.307
+     - 38.69/0.358
+     - 140.49/0.964
+     - 24.98/12.924
+     - 15.63/5960.360
+     - 41.64/29917.400
    * - ss_cold
      - 0.9
-     - 16.41/0.120
-     - 16.41/0.120
-     - 25.58/0.156
-     - 25.58/0.156
-     - 28.61/0.897
-     - 207.47/1.369
-     - 111.42/0.959
-     - 20.45/0.125
-     - 11.03/0.099
-     - 16.41/0.120
-     - 25.58/0.156
-     - 14.30/0.448
-     - 3.23/6340.510
-     - 8.18/32825.600
+     - 16.79/0.122
+     - 16.79/0.122
+     - 26.54/0.162
+     - 26.55/0.162
+     - 29.19/0.993
+     - 214.99/1.419
+     - 113.56/0.978
+     - 21.22/0.129
+     - 11.25/0.101
+     - 16.79/0.122
+     - 26.54/0.162
+     - 14.59/0.496
+     - 3.73/5857.000
+     - 10.07/29308.800
    * - ss_cold
      - 1.05
-     - 16.67/0.137
-     - 16.67/0.138
-     - 26.02/0.158
-     - 26.03/0.158
-     - 29.44/0.396
-     - 213.80/1.533
-     - 113.52/0.958
-     - 20.80/0.127
-     - 11.14/0.100
-     - 16.67/0.137
-     - 26.03/0.158
-     - 14.72/0.198
-     - 3.29/6340.330
-     - 8.44/32824.700
+     - 17.07/0.140
+     - 17.07/0.141
+     - 27.02/0.165
+     - 27.03/0.164
+     - 30.11/0.413
+     - 221.64/1.589
+     - 115.73/0.976
+     - 21.60/0.132
+     - 11.37/0.102
+     - 17.07/0.140
+     - 27.02/0.165
+     - 15.05/0.207
+     - 3.80/5856.800
+     - 10.40/29308.000
    * - ss_cold
      - 1.2
-     - 16.74/0.269
-     - 16.73/0.288
-     - 26.31/0.160
-     - 26.33/0.160
-     - 29.75/0.330
-     - 218.93/1.769
-     - 115.23/0.956
-     - 21.03/0.128
-     - 11.22/0.101
-     - 16.75/0.269
-     - 26.32/0.160
-     - 14.87/0.165
-     - 3.33/6340.210
-     - 8.65/32824.000
+     - 17.15/0.265
+     - 17.14/0.283
+     - 27.32/0.166
+     - 27.34/0.166
+     - 30.43/0.341
+     - 226.92/1.835
+     - 117.44/0.975
+     - 21.84/0.133
+     - 11.45/0.103
+     - 17.15/0.265
+     - 27.33/0.166
+     - 15.21/0.170
+     - 3.84/5856.680
+     - 10.66/29307.200
    * - ff_hot
      - 0.9
-     - 31.62/0.225
-     - 31.62/0.225
-     - 108.44/0.839
-     - 108.44/0.839
-     - 13.54/103.750
-     - 904.12/6.002
-     - 222.87/2.695
-     - 91.14/0.597
+     - 31.66/0.225
+     - 31.66/0.225
+     - 108.74/0.844
+     - 108.74/0.844
+     - 13.43/104.586
+     - 907.70/6.024
+     - 222.87/2.699
+     - 91.44/0.599
      - 22.36/0.282
-     - 31.62/0.225
-     - 108.44/0.839
-     - 6.77/51.875
-     - 6.08/6250.000
-     - 9.69/27905.800
+     - 31.66/0.225
+     - 108.74/0.844
+     - 6.72/52.293
+     - 8.54/6304.320
+     - 23.78/31592.600
    * - ff_hot
      - 1.05
-     - 37.39/0.284
-     - 37.39/0.284
-     - 149.66/1.160
-     - 149.67/1.160
-     - 21.02/92.192
-     - 1232.55/8.693
-     - 264.79/3.226
-     - 124.23/0.844
+     - 37.45/0.284
+     - 37.45/0.284
+     - 150.16/1.168
+     - 150.17/1.168
+     - 20.86/93.079
+     - 1238.26/8.733
+     - 264.89/3.233
+     - 124.71/0.848
      - 26.54/0.354
-     - 37.39/0.284
-     - 149.66/1.160
-     - 10.51/46.096
-     - 8.66/6236.790
-     - 13.64/27872.500
+     - 37.45/0.284
+     - 150.16/1.168
+     - 10.43/46.540
+     - 12.17/6290.800
+     - 33.42/31556.400
    * - ff_hot
      - 1.2
-     - 42.31/0.348
-     - 42.31/0.348
-     - 190.44/1.477
-     - 190.46/1.476
-     - 29.87/79.975
-     - 1553.16/11.764
-     - 300.95/3.637
-     - 156.48/1.097
-     - 30.12/0.420
-     - 42.31/0.348
-     - 190.45/1.477
-     - 14.93/39.988
-     - 11.26/6223.540
-     - 17.55/27839.600
+     - 42.39/0.348
+     - 42.40/0.348
+     - 191.21/1.487
+     - 191.23/1.487
+     - 29.64/80.917
+     - 1561.49/11.826
+     - 301.18/3.646
+     - 157.19/1.103
+     - 30.13/0.420
+     - 42.39/0.348
+     - 191.22/1.488
+     - 14.82/40.459
+     - 15.82/6277.160
+     - 42.99/31520.600
    * - ss_cold_low
      - 0.9
-     - 16.41/0.120
-     - 16.41/0.120
-     - 25.58/0.156
-     - 25.58/0.156
-     - 28.61/0.897
-     - 207.47/1.369
-     - 111.42/0.959
-     - 20.45/0.125
-     - 11.03/0.099
-     - 16.41/0.120
-     - 25.58/0.156
-     - 14.30/0.448
-     - 3.23/6340.510
-     - 8.18/32825.600
+     - 16.79/0.122
+     - 16.79/0.122
+     - 26.54/0.162
+     - 26.55/0.162
+     - 29.19/0.993
+     - 214.99/1.419
+     - 113.56/0.978
+     - 21.22/0.129
+     - 11.25/0.101
+     - 16.79/0.122
+     - 26.54/0.162
+     - 14.59/0.496
+     - 3.73/5857.000
+     - 10.07/29308.800
    * - ss_cold_low
      - 1.05
-     - 16.67/0.137
-     - 16.67/0.138
-     - 26.02/0.158
-     - 26.03/0.158
-     - 29.44/0.396
-     - 213.80/1.533
-     - 113.52/0.958
-     - 20.80/0.127
-     - 11.14/0.100
-     - 16.67/0.137
-     - 26.03/0.158
-     - 14.72/0.198
-     - 3.29/6340.330
-     - 8.44/32824.700
+     - 17.07/0.140
+     - 17.07/0.141
+     - 27.02/0.165
+     - 27.03/0.164
+     - 30.11/0.413
+     - 221.64/1.589
+     - 115.73/0.976
+     - 21.60/0.132
+     - 11.37/0.102
+     - 17.07/0.140
+     - 27.02/0.165
+     - 15.05/0.207
+     - 3.80/5856.800
+     - 10.40/29308.000
    * - ss_cold_low
      - 1.2
-     - 16.74/0.269
-     - 16.73/0.288
-     - 26.31/0.160
-     - 26.33/0.160
-     - 29.75/0.330
-     - 218.93/1.769
-     - 115.23/0.956
-     - 21.03/0.128
-     - 11.22/0.101
-     - 16.75/0.269
-     - 26.32/0.160
-     - 14.87/0.165
-     - 3.33/6340.210
-     - 8.65/32824.000
+     - 17.15/0.265
+     - 17.14/0.283
+     - 27.32/0.166
+     - 27.34/0.166
+     - 30.43/0.341
+     - 226.92/1.835
+     - 117.44/0.975
+     - 21.84/0.133
+     - 11.45/0.103
+     - 17.15/0.265
+     - 27.33/0.166
+     - 15.21/0.170
+     - 3.84/5856.680
+     - 10.66/29307.200
    * - sf_cold
      - 0.9
-     - 19.75/0.154
-     - 19.75/0.155
-     - 32.36/0.204
-     - 32.37/0.204
-     - 34.38/0.821
-     - 263.95/1.827
-     - 135.33/1.215
-     - 25.89/0.163
-     - 13.36/0.127
-     - 19.75/0.154
-     - 32.37/0.204
-     - 17.19/0.411
-     - 3.66/7499.440
-     - 8.00/41545.700
+     - 20.12/0.157
+     - 20.12/0.158
+     - 33.39/0.211
+     - 33.40/0.211
+     - 34.97/0.879
+     - 271.93/1.883
+     - 137.43/1.235
+     - 26.71/0.169
+     - 13.57/0.130
+     - 20.12/0.157
+     - 33.39/0.211
+     - 17.48/0.439
+     - 4.10/7486.640
+     - 11.13/37463.000
    * - sf_cold
      - 1.05
-     - 19.97/0.229
-     - 19.97/0.236
-     - 32.85/0.207
-     - 32.87/0.207
-     - 35.11/0.462
-     - 271.39/2.037
-     - 137.66/1.210
-     - 26.27/0.166
-     - 13.47/0.129
-     - 19.97/0.229
-     - 32.85/0.207
-     - 17.56/0.231
-     - 3.71/7499.250
-     - 8.24/41544.600
+     - 20.36/0.230
+     - 20.36/0.236
+     - 33.90/0.214
+     - 33.92/0.214
+     - 35.76/0.477
+     - 279.63/2.100
+     - 139.78/1.230
+     - 27.11/0.171
+     - 13.69/0.131
+     - 20.36/0.230
+     - 33.90/0.214
+     - 17.88/0.238
+     - 4.16/7486.440
+     - 11.46/37462.000
    * - sf_cold
      - 1.2
-     - 18.69/2.158
-     - 18.39/2.603
-     - 33.19/0.209
-     - 33.22/0.209
-     - 35.45/0.398
-     - 277.74/2.343
-     - 139.63/1.207
-     - 26.55/0.168
-     - 13.55/0.130
-     - 18.69/2.159
-     - 33.20/0.209
-     - 17.72/0.199
-     - 3.75/7499.110
-     - 8.44/41543.700
+     - 19.18/2.008
+     - 18.90/2.408
+     - 34.26/0.216
+     - 34.28/0.216
+     - 36.10/0.408
+     - 286.14/2.415
+     - 141.76/1.226
+     - 27.40/0.173
+     - 13.77/0.132
+     - 19.18/2.009
+     - 34.26/0.216
+     - 18.05/0.204
+     - 4.21/7486.280
+     - 11.73/37461.000
    * - fs_cold
      - 0.9
-     - 21.60/0.155
-     - 21.61/0.156
-     - 38.20/0.247
-     - 38.21/0.247
-     - 35.50/3.336
-     - 308.35/2.131
-     - 146.75/1.339
-     - 30.56/0.198
-     - 14.58/0.138
-     - 21.60/0.155
-     - 38.20/0.247
-     - 17.75/1.668
-     - 4.81/6711.010
-     - 10.25/37238.900
+     - 22.15/0.159
+     - 22.15/0.159
+     - 39.89/0.259
+     - 39.89/0.259
+     - 35.94/3.981
+     - 321.40/2.222
+     - 149.88/1.371
+     - 31.91/0.207
+     - 14.91/0.141
+     - 22.15/0.159
+     - 39.89/0.259
+     - 17.97/1.991
+     - 5.96/6329.360
+     - 16.00/31685.600
    * - fs_cold
      - 1.05
-     - 22.11/0.173
-     - 22.11/0.174
-     - 39.41/0.255
-     - 39.43/0.255
-     - 38.45/0.702
-     - 321.90/2.413
-     - 150.45/1.345
-     - 31.51/0.204
-     - 14.83/0.141
-     - 22.11/0.173
-     - 39.42/0.255
-     - 19.23/0.351
-     - 4.97/6710.510
-     - 10.71/37236.900
+     - 22.71/0.177
+     - 22.71/0.178
+     - 41.29/0.268
+     - 41.31/0.268
+     - 39.42/0.758
+     - 336.53/2.523
+     - 153.89/1.378
+     - 33.01/0.214
+     - 15.19/0.144
+     - 22.71/0.177
+     - 41.30/0.268
+     - 19.71/0.379
+     - 6.17/6328.720
+     - 16.77/31683.400
    * - fs_cold
      - 1.2
-     - 22.30/0.243
-     - 22.30/0.250
-     - 39.90/0.258
-     - 39.93/0.258
-     - 39.02/0.490
-     - 329.84/2.781
-     - 152.63/1.341
-     - 31.90/0.207
-     - 14.93/0.142
-     - 22.30/0.243
-     - 39.91/0.258
-     - 19.51/0.245
-     - 5.03/6710.310
-     - 10.98/37235.800
+     - 22.90/0.244
+     - 22.90/0.251
+     - 41.82/0.271
+     - 41.84/0.271
+     - 40.04/0.512
+     - 344.81/2.907
+     - 156.10/1.374
+     - 33.43/0.217
+     - 15.30/0.146
+     - 22.91/0.244
+     - 41.82/0.271
+     - 20.02/0.256
+     - 6.25/6328.520
+     - 17.19/31682.200

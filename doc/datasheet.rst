@@ -372,9 +372,11 @@ to 0.73 mV there. The locked gain and CMRR rows are met at every sign-off
 corner and common mode, and these misses are listed in ``signoff/pending``.
 
 ``make cmrr`` compares an equation for the CMRR of the self-biased stage with
-the ac testbench at six corners, at commit b92d6fc (``doc/cmrr.rst``). The
-equation and the simulation agree within 0.1 dB at every corner and common
-mode, the sf, -40 C point with IN at 1.2 V included.
+the ac testbench at six corners, run on commit 18c973a with every block
+extracted (``doc/cmrr.rst``). The equation reads the small-signal values of the
+extracted devices, matched to the netlist's by their nets. It agrees with the
+simulation within 0.9 dB at every corner and common mode, and within 0.1 dB at
+the sf, -40 C point with IN at 1.2 V, where the CMRR is lowest.
 
 Noise
 -----

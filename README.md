@@ -165,7 +165,8 @@ tt, every block extracted, and records every figure in `doc/crossings.rst`
 (run on commit 42b1cda). The 300 offset samples give a sigma of 3.13 mV, from
 -8.8 to +11.4 mV, and the slowest mismatch sample wakes in 1.57 us. `make cmrr`
 compares the CMRR equation of the self-biased stage with the ac testbench in
-`doc/cmrr.rst`. Two design targets are missed there, both at 1.62 V with IN
+`doc/cmrr.rst`, every block extracted (run on commit 18c973a); they agree
+within 0.9 dB. Two design targets are missed there, both at 1.62 V with IN
 at 1.2 V, where the pair is pushed toward triode: the loop gain reads 55.2 dB
 at sf, -40 C and 65.96 dB at ff, 85 C against 66 dB, and the CMRR 34.9 dB at
 sf, -40 C against 46 dB. The bias at the end of KICK is a third: BIASR and G7
@@ -189,7 +190,7 @@ SIGNOFF PASS is signed off.
 | `make layout` | draws pb_core, pb_sleep and pb_kick into `build/layout/`, places them into the macro `build/layout/punch_buffer.gds` and writes its LEF `build/layout/punch_buffer.lef` |
 | `make layout-png` | draws the layouts and writes the pictures of pb_core and of the macro to `doc/` |
 | `make corners` | runs the crossing corners, with 20 mismatch samples of the wake-up at two slow ones over its three inputs and 300 offset samples at tt, and records them in `doc/crossings.rst` (more than an hour, outside CI) |
-| `make cmrr` | compares the CMRR equation with the ac testbench at six corners and records it in `doc/cmrr.rst` |
+| `make cmrr` | compares the CMRR equation with the ac testbench at six corners, every block extracted, and records it in `doc/cmrr.rst` |
 | `make model` | compiles `model/punch_buffer.va` with OpenVAF into `build/model/punch_buffer.osdi` |
 | `make noise` | runs the noise testbench at tt, ss_cold and ff_hot and records the output noise estimate in `doc/noise.rst` |
 | `make datasheet` | writes the tables and figures of `doc/datasheet.rst` from the sign-off runs already in `build/signoff/` |
