@@ -238,17 +238,14 @@ def test_log_without_netlist_note_fails(tmp_path):
     assert status == 1
 
 
-def test_netlist_note_names_the_schematic_blocks(tmp_path):
-    status, text = record(tmp_path, AC_TT)
+@pytest.mark.parametrize("note, sentence", [
+    ("Schematic of pb_sleep, pb_kick;", "simulated pb_sleep, pb_kick from their netlists"),
+    ("Extracted netlists;", "simulated every block from its extracted layout"),
+])
+def test_netlist_note_names_what_was_simulated(tmp_path, note, sentence):
+    status, text = record(tmp_path, AC_TT.replace("Schematic of pb_sleep, pb_kick;", note))
     assert status == 0
-    assert "simulated pb_sleep, pb_kick from their netlists" in text
-
-
-def test_netlist_note_of_extracted_blocks(tmp_path):
-    extracted = AC_TT.replace("Schematic of pb_sleep, pb_kick;", "Extracted netlists;")
-    status, text = record(tmp_path, extracted)
-    assert status == 0
-    assert "simulated every block from its extracted layout" in text
+    assert sentence in text
 
 
 def test_configured_netlists_need_every_cell_drawn(tmp_path):
