@@ -275,8 +275,11 @@ and 0.98 us with IN at 1.05 V. The slowest sign-off point is ss_cold with IN
 at 1.2 V, at 1.47 us, and over ten mismatch samples at ss_cold_low the
 wake-up reads up to 1.49 us. After a sleep long enough for OUT to rest
 at VPRE, OUT stays within 13.5 mV of the band from VPRE to its final value
-from the end of KICK on, against 20 mV. The error of OUT at the sampling
-instant, 2 us after each of three edges, is at most 0.094 mV. On the whole
+from the end of KICK on, against 20 mV. That row holds without mismatch only.
+Over the ten mismatch samples of the sign-off run at ss_cold_low with IN at
+0.9 V the excursion reaches 20.8 mV, and over the 20 samples a corner of
+``make corners`` 22.2 mV. The error of OUT at the sampling instant, 2 us after
+each of three edges, is at most 0.094 mV. On the whole
 macro, extracted flat with the wires between the blocks, the wake-up reads
 at most 1.49 us, at ss_cold with IN at 1.2 V (``signoff run
 signoff/pb_macro.toml`` at commit 42b1cda).

@@ -358,3 +358,13 @@ testbench at every corner. These cases were found that way.
      - Each fault takes its device out of the layout script as well, and
        LVS matches with each of them.
      - the faults check of the whole buffer.
+   * - 33
+     - With the blocks extracted, the largest output excursion after KICK
+       under mismatch rose above 20 mV: 20.8 mV over the ten samples of the
+       sign-off run at ss_cold_low with IN at 0.9 V, and 22.2 mV over the 20
+       samples of the crossing record, against 19.8 mV before the drawing.
+       The wake_excursion row holds the nominal runs only, where the worst
+       figure is 13.5 mV.
+     - moderate
+     - None yet. The figure is stated in the datasheet beside the row.
+     - the mismatch samples of the wake testbench, read from their logs.
