@@ -53,7 +53,7 @@ and one of the replica, so M5 sees 2/3 of its conductance and M5R 1/3.
 Equation against the ac testbench
 ---------------------------------
 
-This record was written by ``make cmrr`` on 2026-12-25 at commit 18c973a, from the follower operating points and the ac testbench, with pb_core, pb_sleep, pb_kick simulated from their extracted layouts. The difference is the equation less the simulation.
+This record was written by ``make cmrr`` on 2026-12-25 at commit 18c973a, from the follower operating points and the ac testbench, which simulated pb_core, pb_sleep and pb_kick from their extracted layouts. The difference is the equation less the simulation.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from meas.crossrecord import FIGURE_LINE, corner_table, parse_figures, read_corners
-from meas.noise import EXTRACTED_BLOCK, core_labels
+from meas.noise import core_labels, extracted_blocks, simulated_from
 from meas.oprecord import (RecordError, add_stamp_arguments, check_stamp, fixed, heading,
                            list_table, read_log, read_show, write_atomic)
 
@@ -242,12 +242,12 @@ def compare(corner, operating, ac):
     return points
 
 
-def render(points, corners, date, commit, extracted):
+def render(points, corners, date, commit, simulated):
     lines = heading("CMRR of the self-biased stage", "=")
     lines += DERIVATION.splitlines() + [""]
     lines += heading("Equation against the ac testbench", "-")
     lines += [f"This record was written by ``make cmrr`` on {date} at commit {commit}, from "
-              f"the follower operating points and the ac testbench, with {extracted}. The "
+              f"the follower operating points and the ac testbench, which simulated {simulated}. The "
               "difference is the equation less the simulation.", ""]
     rows = []
     for point in points:
@@ -298,7 +298,7 @@ def main(argv=None):
             if corner not in corners:
                 raise RecordError(f"corner {corner} is not in {arguments.config}")
             cells = read_log(folder / f"cells_{corner}.spice")
-            drawn.add(tuple(EXTRACTED_BLOCK.findall(cells)))
+            drawn.add(extracted_blocks(cells))
             operating = read_operating_points(read_log(folder / f"op_{corner}.log"), corner,
                                               device_names(cells, corner))
             ac = read_ac(read_log(folder / f"ac_{corner}.txt"), corner)
@@ -310,11 +310,8 @@ def main(argv=None):
 
         if len(drawn) != 1:
             raise RecordError("the corners simulated different blocks from their layouts")
-        blocks = drawn.pop()
-        extracted = (f"{', '.join(blocks)} simulated from their extracted layouts" if blocks
-                     else "every block simulated from its netlist")
         write_atomic(arguments.record, render(points, corners, arguments.date,
-                                              arguments.commit.strip(), extracted))
+                                              arguments.commit.strip(), simulated_from(drawn.pop())))
     except RecordError as error:
         print(f"cmrr.py: error: {error}", file=sys.stderr)
         return 1

@@ -198,6 +198,25 @@ def instances(text, subcircuit="pb_core"):
     return found
 
 
+def extracted_blocks(cells_text):
+    """Return the blocks that a run's cells hold as extracted, in block order."""
+    found = set(EXTRACTED_BLOCK.findall(cells_text))
+    return tuple(block for block in BLOCKS if block in found)
+
+
+def simulated_from(drawn):
+    """Say which blocks a run simulated from their extracted layouts and which from their
+    netlists."""
+    def listed(names, view):
+        joined = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+        return f"{joined} from {'its' if len(names) == 1 else 'their'} {view}{'s' * (len(names) > 1)}"
+
+    netlists = [block for block in BLOCKS if block not in drawn]
+    parts = ([listed(list(drawn), "extracted layout")] if drawn else []) + (
+        [listed(netlists, "netlist")] if netlists else [])
+    return ", and ".join(parts)
+
+
 def schematic_labels(text, subcircuit="pb_core"):
     """Return {(model, gate, drain and source): device} from a hand-written block."""
     labels = {}
@@ -339,7 +358,7 @@ def estimate(raw, cells, log, schematic=SCHEMATIC):
         total=rms(output), in_band=rms(output, bandwidth),
         density_100k=float(log_interpolate(frequency, output, 1e5)),
         poly=math.sqrt(poly_power), source=rms(densities[source_name]),
-        extracted=tuple(block for block in BLOCKS if block in EXTRACTED_BLOCK.findall(cells_text)),
+        extracted=extracted_blocks(cells_text),
         groups={name: math.sqrt(power) for name, power in groups.items()})
 
 
@@ -364,17 +383,7 @@ def render(results, date, commit):
     extracted = {result.extracted for _, _, result in results}
     if len(extracted) != 1:
         raise NoiseError("the corners simulated different blocks from their layouts")
-    drawn = extracted.pop()
-    netlists = [block for block in BLOCKS if block not in drawn]
-    parts = []
-    if drawn:
-        parts.append(f"{' and '.join(drawn)} {'is' if len(drawn) == 1 else 'are'} simulated "
-                     f"from {'its' if len(drawn) == 1 else 'their'} extracted "
-                     f"layout{'' if len(drawn) == 1 else 's'}")
-    if netlists:
-        parts.append(f"{' and '.join(netlists)} from {'its' if len(netlists) == 1 else 'their'} "
-                     f"netlist{'' if len(netlists) == 1 else 's'}")
-    core = ", and ".join(parts)
+    simulated = simulated_from(extracted.pop())
     lines = heading("Output noise estimate", "=")
     lines += [
         f"This record was written by ``make noise`` on {date} at commit {commit}, from "
@@ -383,7 +392,7 @@ def render(results, date, commit):
         "The noise testbench holds the follower active with EN high, IN at 1.05 V behind "
         "the 10 kOhm source resistor and 4 pF on OUT, and runs a small-signal noise analysis "
         f"at OUT from {results[0][2].start:g} Hz to "
-        f"{results[0][2].stop / 1e9:g} GHz. {core[0].upper()}{core[1:]}. The output noise density is integrated "
+        f"{results[0][2].stop / 1e9:g} GHz. It simulates {simulated}. The output noise density is integrated "
         "over the whole sweep, which ends more than a hundred times above the closed-loop "
         "-3 dB frequency, and also up to that frequency alone. The -3 dB frequency is where "
         "the gain from the source to OUT, with the source resistor and the load, falls 3 dB "

@@ -216,3 +216,14 @@ def test_record_missing_corner(tmp_path, write_raw, run):
     assert result.returncode != 0
     assert "ss_cold" in result.stderr
     assert not path.exists()
+
+
+@pytest.mark.parametrize("drawn, sentence", [
+    (("pb_core",), "pb_core from its extracted layout, and pb_sleep and pb_kick from their netlists"),
+    (("pb_core", "pb_sleep", "pb_kick"),
+     "pb_core, pb_sleep and pb_kick from their extracted layouts"),
+    ((), "pb_core, pb_sleep and pb_kick from their netlists"),
+])
+def test_simulated_blocks_are_named(drawn, sentence):
+    print(f"noise record: blocks drawn {drawn}")
+    assert noise.simulated_from(drawn) == sentence
