@@ -2,7 +2,7 @@
 
 import sys
 
-from shapes import M2, M4, NWELL, TAP_H, TRACK, Cell, column
+from shapes import M2, M4, NWELL, TAP_H, TRACK, Cell, column, dummied_row
 
 # devices: drain, gate, source, W of a unit, L (um), units
 DEVICES = {
@@ -74,9 +74,7 @@ y0 = taps[-1] + 0.8 + TRACK * len(below)
 small_rows, x = [], 0
 for name in small:
     drain, gate, source, w, l, units = DEVICES[name]
-    strips = [source if k % 2 else drain for k in range(units + 1)]
-    strips = [strips[0]] + strips + [strips[-1]]
-    gates = [(None, None)] + [(gate, "top")] * units + [(None, None)]
+    strips, gates = dummied_row(drain, source, gate, units)
     small_rows.append(cell.finger_row(x, y0, w, l, strips, gates, False, True))
     x = small_rows[-1]["x1"] + 1.5
 y1 = max(row["y1"] for row in small_rows)

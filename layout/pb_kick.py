@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from shapes import M2, M4, NWELL, TAP_H, TRACK, Cell, column
+from shapes import M2, M4, NWELL, TAP_H, TRACK, Cell, column, dummied_row
 
 # devices: drain, gate, source, W of a unit, L (um), units, lvt
 # A 2 um device is two 1 um units, since a 2 um row brings its drain metal 0.13 um from the gate contact.
@@ -64,9 +64,7 @@ def device_rows(name, x, y0):
     drain, gate, source, w, l, units, lvt = DEVICES[name]
     pmos = name in PMOS
     if name in MATCHED:
-        strips = [drain if k % 2 else source for k in range(units + 1)]
-        strips = [strips[0]] + strips + [strips[-1]]
-        gates = [(None, None)] + [(gate, "top")] * units + [(None, None)]
+        strips, gates = dummied_row(source, drain, gate, units)
         return [cell.finger_row(x, y0, w, l, strips, gates, pmos, True, lvt)]
     rows = []
     for unit in range(units):

@@ -27,6 +27,13 @@ def column(low, high, size, pitch):
     return [start + k * pitch for k in range(count)]
 
 
+# strips and gates of a row of units that share their strips alternately, with a dummy at each end
+def dummied_row(outer, inner, gate, units):
+    strips = [inner if k % 2 else outer for k in range(units + 1)]
+    gates = [(None, None)] + [(gate, "top")] * units + [(None, None)]
+    return [strips[0]] + strips + [strips[-1]], gates
+
+
 class Cell:
     def __init__(self, name):
         self.layout = db.Layout()
