@@ -3,6 +3,8 @@ punch-buffer charge drawn from a sensor node, five conversions
 
 * conversion timing, the sample 2 us after each enable edge and before EN falls
 .param ten1=1u tawake=2.2u tsleep=2u
+.param vsense=1.05
+.csparam vsense={vsense}
 .csparam ten1={ten1}
 .csparam tawake={tawake}
 .csparam tsleep={tsleep}
@@ -14,7 +16,7 @@ rpre vpre_drive vpre 1k
 cpre vpre 0 10p
 
 * sensor node behind 100 kOhm with 10 pF, pin current read on the bench side
-vsensor sensor_src 0 1.05
+vsensor sensor_src 0 {vsense}
 rsensor sensor_src sensor 100k
 csensor sensor 0 10p
 vpin sensor in 0
@@ -68,8 +70,8 @@ while k le 5
   if sleep_start - sleep_low > sleep_fc
     let sleep_fc = sleep_start - sleep_low
   end
-  let node_mv = abs(node_sample - 1.05)*1000
-  let out_mv = abs(out_sample - 1.05)*1000
+  let node_mv = abs(node_sample - vsense)*1000
+  let out_mv = abs(out_sample - vsense)*1000
   echo wake{$window}_fc = $&wake_fc
   echo sleep{$window}_fc = $&sleep_fc
   echo node{$window}_mv = $&node_mv

@@ -31,7 +31,7 @@ xdut in out en vpre vdd 0 punch_buffer
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(en) v(out) v(in) v(vpre) i(vdd) v(xdut.kick) v(xdut.biasr) v(xdut.xcore.g7) i(vpre)
+save v(en) v(out) v(in) v(vpre) i(vdd) v(xdut.kick) v(xdut.biasr) v(xdut.xcore.g7) i(vpre) v(xdut.xsleep.hold)
 tran 1n 9u 0 2n
 
 * write settling, KICK, pin and VPRE current record
@@ -61,5 +61,9 @@ let g7_release_mv = (g7_release - g7_final)*1000
 let g7_2us_mv = (g7_2us - g7_final)*1000
 let biasr_release_mv = (biasr_release - biasr_final)*1000
 print g7_release_mv g7_2us_mv biasr_release_mv
+
+* measure the lowest gate drive of the output hold while KICK lasts
+meas tran hold_min_v min v(xdut.xsleep.hold) from=$&en_edge to=$&kick_end
+print hold_min_v
 .endc
 .end

@@ -20,6 +20,9 @@ REST_WINDOW = 100e-9
 REST_LEAD = 5e-9
 CHARGE_WINDOW = 2e-6
 
+# Settling band of the 12-bit mode, half an LSB of 0.44 mV
+FINE_TOLERANCE = 0.22e-3
+
 
 class WakeError(ValueError):
     """A record from which no wake-up time can be taken."""
@@ -133,6 +136,13 @@ def rest_level(time, out, edge, tolerance):
     return window[-1]
 
 
+def rise(time, out, start, stop, level):
+    """Return OUT's greatest height above level from start to stop, zero if it stays below."""
+    inside = (time > start) & (time < stop)
+    window = np.concatenate(([np.interp(start, time, out)], out[inside], [np.interp(stop, time, out)]))
+    return max(window.max() - level, 0.0)
+
+
 def excursion(time, out, start, bounds):
     """Return OUT's largest distance outside the band between bounds from start on."""
     first = np.searchsorted(time, start, side="right")
@@ -155,10 +165,11 @@ def peak_charge(time, current, start, stop):
 
 
 def release(time, enable, out, kick, current, tolerance=1e-3, vdd=None):
-    """Return OUT's excursion after KICK and VPRE's charge after the enable edge.
+    """Return OUT's rise during KICK, its excursion after KICK and VPRE's charge after the edge.
 
-    The result is a dict of the excursion in volts, the charge in coulombs, OUT's rest level
-    before the edge, its final value, and the edge and KICK end instants.
+    The result is a dict of the rise and the excursion in volts, the charge in coulombs, OUT's
+    rest level before the edge, its final value, the edge and KICK end instants, and the wake-up
+    times to within tolerance and to within the 12-bit band.
     """
     time, enable, out, kick, current = checked(time, enable, out, kick, current)
     wake, edge, final = measure(time, enable, out, tolerance, vdd)
@@ -166,10 +177,13 @@ def release(time, enable, out, kick, current, tolerance=1e-3, vdd=None):
         vdd = enable.max()
     kick_end = falling_edge(time, kick, vdd / 2, edge)
     rest = rest_level(time, out, edge, tolerance)
+    fine = measure(time, enable, out, min(tolerance, FINE_TOLERANCE), vdd)[0]
     return {
+        "rise": rise(time, out, edge, kick_end, rest),
         "excursion": excursion(time, out, kick_end, (rest, final)),
         "charge": peak_charge(time, current, edge, edge + CHARGE_WINDOW),
         "rest": rest, "final": final, "edge": edge, "kick_end": kick_end, "wake": wake,
+        "wake_fine": fine,
     }
 
 
@@ -225,6 +239,8 @@ def main(argv=None):
           f"KICK end {figures['kick_end'] * 1e6:.6f} us, rest {figures['rest']:.6f} V, "
           f"final {figures['final']:.6f} V", file=sys.stderr)
     print(f"wake_us = {figures['wake'] * 1e6:.6f}")
+    print(f"wake_fine_us = {figures['wake_fine'] * 1e6:.6f}")
+    print(f"kick_rise_mv = {figures['rise'] * 1e3:.6f}")
     print(f"excursion_mv = {figures['excursion'] * 1e3:.6f}")
     print(f"vpre_charge_pc = {figures['charge'] * 1e12:.6f}")
     return 0

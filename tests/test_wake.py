@@ -134,17 +134,20 @@ def figures(text):
             (line.split("=") for line in text.splitlines())}
 
 
-def test_script_prints_three_figures(wake_raw, run):
+def test_script_prints_its_figures(wake_raw, run):
     time, enable, out, _, _ = rawfile.read_raw(wake_raw["binary"]).vectors.values()
     reference = wake.wake_time(time, enable, out) * 1e6
     for path in wake_raw.values():
         result = run("wake.py", "--raw", path)
         assert result.returncode == 0, result.stderr
         lines = result.stdout.splitlines()
-        assert [line.split(" = ")[0] for line in lines] == ["wake_us", "excursion_mv", "vpre_charge_pc"]
+        assert [line.split(" = ")[0] for line in lines] == [
+            "wake_us", "wake_fine_us", "kick_rise_mv", "excursion_mv", "vpre_charge_pc"]
         assert lines[0] == f"wake_us = {reference:.6f}"
         printed = figures(result.stdout)
         assert printed["wake_us"] == pytest.approx(expected(0.3, 1.05, 0.2e-6) * 1e6, rel=0.01)
+        assert printed["wake_fine_us"] == pytest.approx(expected(0.3, 1.05, 0.2e-6, 0.22e-3) * 1e6, rel=0.01)
+        assert printed["kick_rise_mv"] == pytest.approx(750 * (1 - math.exp(-1)), rel=0.01)
         assert printed["excursion_mv"] == 0.0
         assert printed["vpre_charge_pc"] == pytest.approx(1.0, rel=1e-3)
 
@@ -268,6 +271,29 @@ def test_excursion_from_the_band(final, bumps, excursion):
     assert figures["kick_end"] == pytest.approx(KICK_END, abs=1e-9)
     assert figures["rest"] == pytest.approx(REST)
     assert figures["excursion"] == pytest.approx(excursion, abs=1e-6)
+
+
+@pytest.mark.parametrize("bumps, height", [
+    ([(EDGE + 0.05e-6, 0.030), (EDGE + 0.15e-6, 0.012)], 0.030),
+    ([(EDGE + 0.05e-6, 0.012), (EDGE + 0.15e-6, 0.030)], 0.030),
+    ([(EDGE - 0.3e-6, 0.050), (KICK_END + 0.1e-6, 0.060)], 0.0),
+], ids=["first-higher", "second-higher", "outside-kick"])
+def test_rise_during_kick(bumps, height):
+    print(f"rise: bumps {bumps} on a 200 mV dip, expect {height * 1e3:g} mV above rest during KICK")
+    time, enable, out, kick, current = release_record(1.05, [], dip_in_kick=0.0)
+    for instant, bump in bumps:
+        out = out + np.interp(time, [instant - 20e-9, instant, instant + 20e-9], [0, bump, 0], left=0, right=0)
+    if bumps[0][0] < EDGE:
+        # a bump before the edge must be gone before OUT is read at rest
+        out = np.where(time < EDGE - 0.2e-6, out, np.maximum(out, REST))
+        out[time < EDGE - 0.2e-6] = REST
+    assert wake.release(time, enable, out, kick, current)["rise"] == pytest.approx(height, abs=1e-6)
+
+
+def test_fine_band_settles_later():
+    print("settling: 0.22 mV band on an RC step comes later than the 1 mV band by tau ln(1/0.22)")
+    figures = wake.release(*release_record(1.05, [], dip_in_kick=0.0))
+    assert figures["wake_fine"] > figures["wake"]
 
 
 def test_excursion_inside_the_band():
