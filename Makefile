@@ -92,7 +92,7 @@ datasheet:
 # crossings outside CI, recorded under doc/
 CROSSINGS := corners/crossings.toml
 CROSS_CORNERS := tt ss_cold ff_hot ss_cold_low ss_cold_nom ss_hot ff_hot_lowv ff_cold \
-  tt_low tt_high ff_hot_nom ff_hot_high sf_cold fs_cold sf_hot fs_hot
+  tt_low tt_high ff_hot_nom ff_hot_high sf_cold fs_cold sf_hot fs_hot fs_hot_high
 MISMATCH_CORNERS := ss_cold_low ss_cold
 MISMATCH_SAMPLES := 20
 OFFSET_SAMPLES := 300
