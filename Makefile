@@ -14,10 +14,10 @@ CORNERS := tt ss_cold ff_hot
 
 all: test
 
-# wake-up at tt, with its waveform
+# one wake-up at tt with a 1.05 V input, with its waveform
 sim:
-	signoff sim $(MAIN) wake --corner tt
-	$(PYTHON) meas/plot_wake.py $(call SIMDIR,punch_buffer,wake)/tt/wake.raw build/wake_tt.png --title "Wake-up, tt, 1.05 V input"
+	signoff sim $(MAIN) wake --corner tt --samples 0 --at vin=1.05
+	$(PYTHON) meas/plot_wake.py $(call SIMDIR,punch_buffer,wake)/tt_vin_1.05/wake.raw build/wake_tt.png --title "Wake-up, tt, 1.05 V input"
 	@echo "plot: build/wake_tt.png"
 
 # unit tests, then every sign-off configuration

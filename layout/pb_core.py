@@ -65,7 +65,8 @@ def pair_fingers(sequence):
     return strips + ["VDD"], gates + [(None, None)]
 
 
-# small devices as finger rows of their units with a dummy at each end, replica row and input pair rows, bottom up, with a substrate tap below each
+# small devices as finger rows of their units with a dummy at each end, replica row and input pair rows, bottom up,
+# with a substrate tap below each that ties the dummies off
 small = ["M5", "MR5", "M7", "M9"]
 below = list(dict.fromkeys(net for name in small for net in (DEVICES[name][0], DEVICES[name][2])))
 above = list(dict.fromkeys(DEVICES[name][1] for name in small))
@@ -75,7 +76,7 @@ small_rows, x = [], 0
 for name in small:
     drain, gate, source, w, l, units = DEVICES[name]
     strips, gates = dummied_row(drain, source, gate, units)
-    small_rows.append(cell.finger_row(x, y0, w, l, strips, gates, False, True))
+    small_rows.append(cell.finger_row(x, y0, w, l, strips, gates, False, True, tap=taps[-1]))
     x = small_rows[-1]["x1"] + 1.5
 y1 = max(row["y1"] for row in small_rows)
 bands = [(small_rows, below, above, y0, y1)]
@@ -84,7 +85,7 @@ for strips, gates, w, l in centroid_rows("MR1", None) + centroid_rows("M1", "M2"
     below = list(dict.fromkeys(strips))
     above = list(dict.fromkeys(net for net, zone in gates if net))
     y0 = taps[-1] + 0.8 + TRACK * len(below)
-    row = cell.finger_row(0, y0, w, l, strips, gates, False, True)
+    row = cell.finger_row(0, y0, w, l, strips, gates, False, True, tap=taps[-1])
     bands.append(([row], below, above, y0, row["y1"]))
     taps.append(row["y1"] + 0.9 + TRACK * len(above))
 nmos_x1 = max(row["x1"] for band in bands for row in band[0])

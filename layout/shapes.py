@@ -69,7 +69,8 @@ class Cell:
         self.wires.append((net, x, y, via))
 
     # MOS finger row up to li: strips are the n + 1 diffusion nets, gates (net, zone), and a net of None is a dummy
-    def finger_row(self, x0, y0, w, l, strips, gates, pmos, narrow, lvt=True):
+    # A dummy's gate and outer strip go to the tap strip centred at y = tap where one is given, else to its strips.
+    def finger_row(self, x0, y0, w, l, strips, gates, pmos, narrow, lvt=True, tap=None):
         pitch = SD + l
         x1, y1 = x0 + len(gates) * pitch + SD, y0 + w
         self.box(DIFF, x0, y0, x1, y1)
@@ -89,6 +90,8 @@ class Cell:
         # contact each gate in its zone, a dummy on the side away from its neighbour
         # Poly contacts stand 0.32 um off the diffusion, since Magic wants 0.235 um to P diffusion (licon.9).
         # A dummy's gate and both strips are tied in li to the row-end net, so it carries no current and LVS drops it.
+        # Tied to the tap instead, its gate and outer strip sit on the rail and its inner strip on the row-end net,
+        # a defined off bias. ngspice gives a dummy with every terminal on one net a non-finite flicker noise.
         contacts = {"top": y1 + 0.32, "bottom": y0 - 0.32}
         bars, pads, heads = {}, [], []
         for k, (net, zone) in enumerate(gates):
@@ -102,7 +105,12 @@ class Cell:
             self.box(POLY, x - l / 2, low, x + l / 2, high)
             self.square(LICON, x, y, 0.17)
             self.box(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-            if net is None:
+            if net is None and tap is not None:
+                assert zone == "bottom", "a dummy tied to the tap below has its gate contact at the bottom"
+                outer = centres[0] if k == 0 else centres[k + 1]
+                self.box(LI, min(outer - 0.085, x - 0.165), y - 0.085, max(outer + 0.085, x + 0.165), y + 0.085)
+                self.box(LI, outer - 0.085, tap - 0.085, outer + 0.085, li[0])
+            elif net is None:
                 self.box(LI, centres[k] - 0.085, y - 0.085, centres[k + 1] + 0.085, y + 0.085)
                 for strip in centres[k:k + 2]:
                     self.box(LI, strip - 0.085, li[1] if zone == "top" else li[0], strip + 0.085, y)

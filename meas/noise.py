@@ -421,7 +421,7 @@ def render(results, date, commit):
         "sensor, not the buffer, and is listed to show what the buffer adds to it.", "",
         "The tables below split the whole-sweep noise of each corner by device. The devices "
         "of pb_core are named as in its netlist, matched to the extracted devices by their "
-        "nets, and the dummies are the row-end devices that LVS drops. Sources below "
+        "nets, and the dummies are the row-end devices, whose gates are tied to VSS. Sources below "
         f"{SHOWN_UV:g} uV rms are left out.", ""]
 
     for corner, conditions, result in results:

@@ -108,6 +108,22 @@ XM8c G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=12
 XM8d G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XM9 G7 G7 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 
+* row-end dummies, gate and outer diffusion on VSS, inner diffusion on the row-end net
+* They are off with a defined bias, so .noise gives them a finite flicker noise.
+XDM1a BIAS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDM1b BIAS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDM2a STG1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDM2b STG1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDMR1a BIASR VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDMR1b BIASR VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDM5a CS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XDM5b CS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XDMR5a CSR VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XDMR5b TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XDM7a OUT VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
+XDM7b OUT VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
+XDM9 G7 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
+
 * Miller zero resistor, the width-specific model that extraction of the drawn segment gives, 7.25 kOhm at tt
 XRz STG1 ZERO VSS sky130_fd_pr__res_high_po_0p35 L=6
 
