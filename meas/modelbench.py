@@ -374,8 +374,9 @@ def fit_release(folder, settings, osdi, parameters, recovery, unity):
 
 
 def wake_time(path):
+    """Return the wake-up time and the overshoot past the final value of a wake record."""
     time, enable, out = wake.load(path, "v(out)", "v(en)")
-    return wake.wake_time(time, enable, out)
+    return wake.overshoot(time, enable, out)
 
 
 def write_card(folder, settings, parameters):
@@ -413,8 +414,8 @@ def main(argv=None):
         run_deck(folder, "wake_model", "punch-buffer model, wake-up",
                  model_prelude(settings, osdi, parameters), DECKS / "wake.spice",
                  ["wake_model.raw"])
-        transistor = wake_time(folder / "wake_transistor.raw")
-        model = wake_time(folder / "wake_model.raw")
+        transistor, transistor_overshoot = wake_time(folder / "wake_transistor.raw")
+        model, model_overshoot = wake_time(folder / "wake_model.raw")
     except (BenchError, modelfit.FitError, rawfile.RawError, wake.WakeError, OSError) as error:
         print(f"modelbench.py: error: {error}", file=sys.stderr)
         return 1
@@ -426,6 +427,8 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     print(f"transistor_wake_us = {transistor * 1e6:.6g}")
     print(f"model_wake_us = {model * 1e6:.6g}")
+    print(f"transistor_overshoot_mv = {transistor_overshoot * 1e3:.6g}")
+    print(f"model_overshoot_mv = {model_overshoot * 1e3:.6g}")
     print(f"wake_error_pct = {abs(model - transistor) / transistor * 100:.6g}")
     return 0
 

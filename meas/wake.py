@@ -121,6 +121,17 @@ def wake_time(time, enable, out, tolerance=1e-3, vdd=None):
     return measure(time, enable, out, tolerance, vdd)[0]
 
 
+def overshoot(time, enable, out, tolerance=1e-3, vdd=None):
+    """Return (wake time, overshoot): OUT's greatest distance past its final value after the
+    edge, on the side away from its level at the edge, zero if it never passes it."""
+    wake, edge, final = measure(time, enable, out, tolerance, vdd)
+    time, out = np.asarray(time, dtype=float), np.asarray(out, dtype=float)
+    after = out[time > edge]
+    start = np.interp(edge, time, out)
+    beyond = after.max() - final if final >= start else final - after.min()
+    return wake, max(beyond, 0.0)
+
+
 def rest_level(time, out, edge, tolerance):
     """Return OUT just before the enable edge, refusing an OUT that still moves there."""
     start, stop = edge - REST_LEAD - REST_WINDOW, edge - REST_LEAD

@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from conftest import EDGE, kick_record, pulse
+from conftest import EDGE, exponential_record, kick_record, pulse
 from meas import rawfile, wake
 
 TOLERANCE = 1e-3
@@ -294,6 +294,19 @@ def test_fine_band_settles_later():
     print("settling: 0.22 mV band on an RC step comes later than the 1 mV band by tau ln(1/0.22)")
     figures = wake.release(*release_record(1.05, [], dip_in_kick=0.0))
     assert figures["wake_fine"] > figures["wake"]
+
+
+@pytest.mark.parametrize("start, final, bump, expected_mv", [
+    (0.9, 1.05, 0.0012, 1.2),
+    (0.9, 1.05, -0.0030, 0.0),
+    (1.2, 0.9, -0.0005, 0.5),
+    (1.2, 0.9, 0.0020, 0.0),
+], ids=["rising-over", "rising-under", "falling-over", "falling-under"])
+def test_overshoot_past_the_final_value(start, final, bump, expected_mv):
+    print(f"overshoot: OUT from {start} to {final} V, a {bump * 1e3:g} mV bump 1 us after the edge")
+    time, enable, out = exponential_record(final=final, start=start, tau=0.05e-6)
+    out = out + np.interp(time, [EDGE + 0.9e-6, EDGE + 1e-6, EDGE + 1.1e-6], [0, bump, 0], left=0, right=0)
+    assert wake.overshoot(time, enable, out)[1] == pytest.approx(expected_mv * 1e-3, abs=2e-6)
 
 
 def test_excursion_inside_the_band():
