@@ -2,9 +2,9 @@ punch-buffer loop gain, CMRR and PSRR at vcm
 
 * leaf blocks wired as the top level, with INM brought out to break the loop
 .subckt buffer_split IN OUT INM EN VPRE VDD VSS
-xcore IN INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS pb_core
-xsleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS pb_sleep
-xkick EN KICK BIAS BIASR STG1 VDD VSS pb_kick
+xcore IN INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS G7 KICK pb_core
+xsleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS DONE pb_sleep
+xkick EN KICK BIAS BIASR STG1 VDD VSS DONE G7 pb_kick
 .ends buffer_split
 
 * supplies, VDD carries the PSRR stimulus

@@ -19,7 +19,7 @@ xsinkfoot sink vdd 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.5
 * ADC sampling capacitance
 cadc out 0 4p
 
-xcore inp inm out bias biasr stg1 tail sink vdd 0 pb_core
+xcore inp inm out bias biasr stg1 tail sink vdd 0 g7 0 pb_core
 
 .control
 set num_threads=1

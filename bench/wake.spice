@@ -31,7 +31,7 @@ xdut in out en vpre vdd 0 punch_buffer
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(en) v(out) v(in) v(vpre) i(vdd) v(xdut.kick) v(xdut.biasr) v(xdut.xcore.g7) i(vpre) v(xdut.xsleep.hold)
+save v(en) v(out) v(in) v(vpre) i(vdd) v(xdut.kick) v(xdut.biasr) v(xdut.g7) i(vpre) v(xdut.xsleep.hold)
 tran 1n 9u 0 2n
 
 * write settling, KICK, pin and VPRE current record
@@ -52,9 +52,9 @@ let half_vdd = vecmax(v(en))/2
 meas tran en_edge when v(en)=$&half_vdd rise=1
 meas tran kick_end when v(xdut.kick)=$&half_vdd fall=1
 let edge_2us = en_edge + 2e-6
-meas tran g7_final avg v(xdut.xcore.g7) from=8.8u to=9u
-meas tran g7_release find v(xdut.xcore.g7) at=$&kick_end
-meas tran g7_2us find v(xdut.xcore.g7) at=$&edge_2us
+meas tran g7_final avg v(xdut.g7) from=8.8u to=9u
+meas tran g7_release find v(xdut.g7) at=$&kick_end
+meas tran g7_2us find v(xdut.g7) at=$&edge_2us
 meas tran biasr_final avg v(xdut.biasr) from=8.8u to=9u
 meas tran biasr_release find v(xdut.biasr) at=$&kick_end
 let g7_release_mv = (g7_release - g7_final)*1000

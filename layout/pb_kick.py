@@ -25,36 +25,49 @@ DEVICES = {
     "M14": ("KICKB", "KICK", "VDD", 1, 0.25, 1, False),
     "M15": ("STG1", "KICK", "BIAS", 4, 0.15, 4, True),
     "M16": ("STG1", "KICKB", "BIAS", 4, 0.15, 4, False),
-    "M17": ("BIASR", "KICK", "BIAS", 1, 0.15, 1, True),
-    "M18": ("BIASR", "KICKB", "BIAS", 1, 0.15, 1, False),
+    "M17": ("BIASR", "KICK", "STG1", 4, 0.15, 2, True),
+    "M18": ("BIASR", "KICKB", "STG1", 4, 0.15, 2, False),
     "M19": ("SENSE", "BIAS", "VDD", 4, 0.5, 24, False),
     "M20": ("SENSE", "BIAS", "SFOOT", 0.42, 20, 1, True),
     "M21": ("SFOOT", "KICK", "VSS", 1, 0.15, 1, False),
     "M22": ("SENSE", "KICK", "VDD", 0.42, 0.25, 1, False),
-    "M23": ("PULL", "SENSE", "VSS", 0.42, 0.15, 1, False),
-    "M24": ("PULL", "SENSE", "VDD", 0.84, 0.25, 1, False),
-    "M25": ("BIAS", "PULL", "VSS", 1, 0.5, 1, False),
+    "M23": ("SENSE", "SENSE", "VDD", 1, 0.5, 2, False),
+    "M24": ("PULL", "SENSE", "VDD", 4, 0.5, 2, False),
+    "M25": ("BIAS", "PULL", "VSS", 5, 0.5, 1, False),
+    "M26": ("PULL", "PULL", "VSS", 1, 0.5, 1, False),
+    "M27": ("PULL", "KICKB", "VSS", 0.42, 0.15, 1, False),
+    "M28": ("PULL", "BIAS", "DFOOT", 0.42, 20, 1, True),
+    "M29": ("DFOOT", "KICK", "VSS", 1, 0.15, 1, False),
+    "M30": ("STG1", "PULL", "VSS", 5, 0.5, 3, False),
+    "M31": ("PRE2", "SENSE", "VDD", 1, 0.5, 2, False),
+    "M32": ("PRE2", "PRE2", "PRE1", 3, 2, 1, True),
+    "M33": ("PRE1", "PRE1", "VSS", 3, 2, 1, True),
+    "M34": ("FEED", "PRE2", "G7", 4, 2, 1, True),
+    "M35": ("FEED", "KICKB", "VDD", 1, 0.15, 1, False),
 }
-PMOS = {"M2", "M3", "M6", "M8", "M9", "M10", "M14", "M16", "M18", "M19", "M22", "M24"}
+PMOS = {"M2", "M3", "M6", "M8", "M9", "M10", "M14", "M16", "M18", "M19", "M22", "M23", "M24", "M31", "M35"}
 MATCHED = {"M19", "M20"}
 R1 = {"w": 0.35, "segment": 40, "segments": 10}
-C1 = {"w": 31, "l": 31}
+C1 = {"w": 34.5, "l": 34.5}
 
 # Bands bottom up, the n rows then the p rows of each. The end-of-ramp detector sits at the right of the
-# lower band, next to the trunks, because its weak first inverter slows with every fF on TIMEB.
+# lower band, next to the trunks, because its weak first inverter slows with every fF on TIMEB. The
+# pull-down's drain copy M28 sits beside the copy M20 that it follows.
 BANDS = [
-    ["M20", "M21", "M5", "M7", "M6", "M8"],
-    ["M1", "M4", "M11", "M12", "M13", "M23", "M25", "M17", "M15",
-     "M2", "M3", "M9", "M10", "M14", "M22", "M24", "M18", "M16", "M19"],
+    ["M20", "M28", "M21", "M29", "M5", "M7", "M6", "M8"],
+    ["M1", "M4", "M11", "M12", "M13", "M25", "M17", "M15",
+     "M2", "M3", "M9", "M10", "M14", "M22", "M18", "M16", "M19"],
+    ["M26", "M27", "M30", "M32", "M33", "M34", "M23", "M24", "M31", "M35"],
 ]
 
 # gaps between rows, and between the n rows and the n-well
 ROW_GAP = 1.0
 WELL_GAP = 2.0
 
-PORTS = "EN KICK BIAS BIASR STG1 VDD VSS".split()
+PORTS = "EN KICK BIAS BIASR STG1 VDD VSS DONE G7".split()
 # trunk columns left to right, a column shared by a net of each band where two are named
-TRUNKS = "TIMEB/ENB SFOOT/KNOR DONE SENSE PULL KICKB EN KICK BIASR BIAS STG1 VDD RTOP TIME VSS".split()
+TRUNKS = ("TIMEB/ENB/PRE1 SFOOT/KNOR/PRE2 DFOOT/FEED DONE SENSE PULL KICKB EN KICK G7 BIASR BIAS STG1 VDD "
+          "RTOP TIME VSS").split()
 
 cell = Cell("pb_kick")
 

@@ -19,9 +19,9 @@ PINS = {
     "VSS": ("INOUT", "GROUND", "WE"),
 }
 
-# Channel tracks bottom up. EN and KICK switch rail to rail, so they stay below the VDD track,
+# Channel tracks bottom up. EN, KICK and DONE switch rail to rail, so they stay below the VDD track,
 # and IN, which may draw no charge, sits at the top beside VSS.
-TRACKS = "EN KICK VDD VPRE TAIL SINK BIASR BIAS STG1 OUT VSS IN".split()
+TRACKS = "EN KICK DONE VDD VPRE TAIL SINK G7 BIASR BIAS STG1 OUT VSS IN".split()
 
 # metal 4 tracks of the channel, widened for the supplies and the 4 pF load
 TRACK_W, TRACK_GAP = 0.8, 0.8

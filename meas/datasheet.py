@@ -37,6 +37,8 @@ PALETTE = 64
 PIN_SIGNALS = ("v(en)", "v(out)", "v(in)", "v(vpre)")
 BLOCKS = ("pb_core", "pb_sleep", "pb_kick")
 SIDES = {"W": "west", "E": "east", "S": "south", "N": "north"}
+TWELVE_BIT_ROWS = {"wake_time_fine", "wake_time_fine_mismatch", "output_noise", "sensor_error_fine",
+                   "static_spread"}
 
 AC_FOLDER = re.compile(r"^(?P<corner>.+)_vcm_(?P<vcm>[0-9.]+)$")
 OFFSET_FOLDER = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
@@ -374,10 +376,12 @@ def summary(row):
     return shown(min(values)), middle, shown(max(values))
 
 
-def row_table(run, title):
+def row_table(run, title, names=None):
     header = ["Row", "Limit", "Least", "Typical (tt)", "Greatest", "Unit", "Simulated", "Status"]
     rows = []
     for row in run.configuration.rows.values():
+        if (names is None and row.name in TWELVE_BIT_ROWS) or (names is not None and row.name not in names):
+            continue
         least, typical, greatest = summary(row)
         rows.append([row.about, row.limit, least, typical, greatest, row.unit,
                      simulated(row, run.configuration), verdict(row)])
@@ -398,6 +402,8 @@ def render_tables(runs, lef, date, commit, command):
         config = run.configuration.path
         title = f"{config.stem} (``signoff run {config}``, SIGNOFF {run.verdict})"
         lines += row_table(run, title)
+        if TWELVE_BIT_ROWS & set(run.configuration.rows):
+            lines += row_table(run, f"{config.stem}, 12-bit mode rows", TWELVE_BIT_ROWS)
     lines += pin_table(*lef)
     while lines[-1] == "":
         lines.pop()

@@ -1,6 +1,6 @@
 * pb_core amplifier
 
-.subckt pb_core INP INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS
+.subckt pb_core INP INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS G7 KICK
 
 * input pair, four units a side for a common centroid, 12 um2 a side
 * The sensor supplies M2's channel charge at each wake, about 30 fC at this area against 110 fC at 48 um2.
@@ -72,7 +72,7 @@ XM6al OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=1
 XM6am OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XM6an OUT STG1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* output sink, long lvt, ten units of M9 so that the sink mirror holds at every process
+* output sink, long lvt, ten units of M9's size so that the sink mirror holds at every process
 XM7a OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 XM7b OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 XM7c OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
@@ -86,7 +86,7 @@ XM7j OUT G7 SINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.149
 
 * bias replica, the first stage at balance with both inputs at INM, half the main units
 * INM carries the common mode from OUT's low impedance, so the replica draws no channel charge from IN
-* BIASR carries the common mode of BIAS but no differential signal, so M7 needs no gate filter
+* BIASR carries the common mode of BIAS but no differential signal
 XMR1a BIASR INM CSR VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMR1b BIASR INM CSR VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMR1c BIASR INM CSR VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -99,14 +99,20 @@ XMR3e BIASR BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 p
 * tail copy on the main footer, so both tails see the same TAIL drop
 XMR5 CSR BIASR TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* sink bias, M9 is one unit of M7 and M8 is a tenth of M6, so M7 sinks what M6 sources at STG1 = BIAS
-* KICK releases STG1 at BIAS, so an exact tenth keeps OUT still at the release; 12.5% less left STG1 6 mV off
-* M9 returns to VSS rather than SINK, so G7 drains to VSS in sleep and M7 starts off when the SINK footer closes
-XM8a G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XM8b G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XM8c G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XM8d G7 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XM9 G7 G7 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
+* sink bias, M9 is two units of M7 and M8 is a fifth of M6, so M7 sinks what M6 sources at STG1 = BIAS
+* KICK releases STG1 at BIAS, so an exact ratio keeps OUT still at the release; 12.5% short left STG1 6 mV off
+* M9 returns to VSS rather than SINK, so G9 drains to VSS in sleep and M7 starts off when the SINK footer closes
+* A mirror ratio of five rather than ten halves the noise power that M8 and M9 put into M7, for 5 uA more at tt.
+XM8a G9 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8b G9 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8c G9 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8d G9 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8e G9 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8f G9 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8g G9 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8h G9 BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM9a G9 G9 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
+XM9b G9 G9 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 
 * row-end dummies, gate and outer diffusion on VSS, inner diffusion on the row-end net
 * They are off with a defined bias, so .noise gives them a finite flicker noise.
@@ -122,13 +128,42 @@ XDMR5a CSR VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 p
 XDMR5b TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XDM7a OUT VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 XDM7b OUT VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
-XDM9 G7 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
+XDM9a G9 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
+XDM9b G9 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 
-* Miller zero resistor, the width-specific model that extraction of the drawn segment gives, 7.25 kOhm at tt
-XRz STG1 ZERO VSS sky130_fd_pr__res_high_po_0p35 L=6
+* filter G7 from G9, pole near 2 MHz at ff_hot and 1.3 MHz at ss_cold
+* The replica path's noise lies at 1 to 30 MHz and reached M7 unfiltered, half the output noise power.
+* The time constant stays between 0.08 and 0.13 us, because G7 must follow the replica by up to 110 mV after KICK as OUT leaves VPRE.
+* A larger Cf on less resistance lowers Rf's own kT/C noise on G7 for the same pole, but it slows G7 during KICK:
+* 1.07 pF left G7 26 mV short at the release at ss_cold_low, 0.7 pF 19 mV.
+XRfa G9 F1 VSS sky130_fd_pr__res_high_po_0p35 L=40 $ three straight 40 um segments, about 122 kOhm at tt
+XRfb F1 F2 VSS sky130_fd_pr__res_high_po_0p35 L=40
+XRfc F2 G7 VSS sky130_fd_pr__res_high_po_0p35 L=40
+XCf G7 VSS sky130_fd_pr__cap_mim_m3_1 W=18.5 L=18.5 $ 0.7 pF, with the gates of M7 about 0.75 pF
 
-* Miller capacitor, about 2.8 pF
-XCca ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=28
-XCcb ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=28
+* bypass the filter while KICK lasts, so G7 follows G9 as the bias comes up
+* Minimum size, because its charge lands on G7 when KICK falls.
+XMF G9 KICK G7 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, G7 sits at 0.7 V at ss_cold
+
+* add half of M8 and M9 again while KICK lasts, so the filter charges as fast as the old G7
+* Without them, M6 runs ahead of M7 early in KICK and VPRE takes up to 0.9 pC more.
+* Their drains are switched, because an nfet on their gates would not pass BIASR, which reaches 1.3 V at ff_hot.
+XM8xa D8X BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8xb D8X BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8xc D8X BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM8xd D8X BIASR VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM9x D9X G9 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
+XMS8 D8X KICK G9 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm, small beside 1/gm9
+XMS9 D9X KICK G9 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the other switch
+
+* Miller zero resistor, the width-specific model that extraction of the drawn segment gives, 3 kOhm at tt
+* A third of the third cut's length, which lowers the follower's gain shelf above 10 MHz and the noise there.
+XRz STG1 ZERO VSS sky130_fd_pr__res_high_po_0p35 L=2
+
+* Miller capacitor, about 3.6 pF
+* 28% above the third cut's, for the thermal noise of the first stage. It is recharged through VPRE during
+* KICK, Cc times the fall of STG1 from VDD, so 3.7 pF brought VPRE's charge to 3.95 pC at ss_cold.
+XCca ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=32 L=28
+XCcb ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=32 L=28
 
 .ends pb_core

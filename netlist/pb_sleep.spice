@@ -1,6 +1,6 @@
 * punch-buffer power-down
 
-.subckt pb_sleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS
+.subckt pb_sleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS DONE
 
 * buffer enable
 XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on EN
@@ -8,11 +8,19 @@ XM2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.24 as=0.24 pd=2.26
 XM3 ENA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the pull-ups and both footers
 XM4 ENA ENB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced, low leakage length
 
-* form ACT as EN and not KICK
-XM5 ANOR ENB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, drives the hold gate
-XM6 ACT KICK ANOR VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, drives the hold gate
+* invert the end of the KICK ramp
+XM18 DONEB DONE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XM19 DONEB DONE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low leakage length
+
+* form ACT as EN and DONE and not KICK
+* DONE stays low until the KICK ramp ends, so ACT cannot pulse in the race between EN and KICK at the edge.
+* KICK is kept in the gate so that the hold opens only after the joins of pb_kick have opened.
+XM5 ANOR ENB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack, drives the hold gate
+XM6 ANOR2 DONEB ANOR VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack, drives the hold gate
+XM20 ACT KICK ANOR2 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack, drives the hold gate
 XM7 ACT ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ closes the hold gate as EN falls
-XM8 ACT KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the other leg
+XM8 ACT KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the other legs
+XM21 ACT DONEB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the other legs
 XM9 HOLD ACT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives the hold nfet
 XM10 HOLD ACT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced
 

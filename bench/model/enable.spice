@@ -17,11 +17,11 @@ vpre vpre pre_rc 0
 ven enp 0 pwl(0 0 100n 0 102n {vdd})
 ren enp en 200
 
-xcore in out out bias biasr stg1 tailc sinkc vdd 0 pb_core
+xcore in out out bias biasr stg1 tailc sinkc vdd 0 g7 kick pb_core
 vtail tailc tail 0
 vsink sinkc sink 0
-xsleep en kick vpre out bias biasr stg1 tail sink vdd 0 pb_sleep
-xkick en kick bias biasr stg1k vdd 0 pb_kick
+xsleep en kick vpre out bias biasr stg1 tail sink vdd 0 done pb_sleep
+xkick en kick bias biasr stg1k vdd 0 done g7 pb_kick
 vswitch stg1 stg1k 0
 
 * Gear integration, since trapezoidal steps make the ammeter currents between the

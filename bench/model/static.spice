@@ -18,11 +18,11 @@ ven en 0 {vdd}
 * load current on OUT, stepped to read M6's transconductance
 iload out 0 dc 0
 
-xcore in out out bias biasr stg1 tailc sinkc vdd 0 pb_core
+xcore in out out bias biasr stg1 tailc sinkc vdd 0 g7 kick pb_core
 vtail tailc tail 0
 vsink sinkc sink 0
-xsleep en kick vpre out bias biasr stg1 tail sink vdd 0 pb_sleep
-xkick en kick bias biasr stg1 vdd 0 pb_kick
+xsleep en kick vpre out bias biasr stg1 tail sink vdd 0 done pb_sleep
+xkick en kick bias biasr stg1 vdd 0 done g7 pb_kick
 
 .option reltol=1e-4
 .control
