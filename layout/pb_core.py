@@ -2,7 +2,7 @@
 
 import sys
 
-from shapes import M2, M4, NWELL, TAP_H, TRACK, Cell, column, dummied_row
+from shapes import M2, M3, M4, NWELL, TAP_H, TRACK, Cell, column, dummied_row
 
 # devices: drain, gate, source, W of a unit, L (um), units
 DEVICES = {
@@ -12,22 +12,28 @@ DEVICES = {
     "M3": ("BIAS", "BIAS", "VDD", 64, 0.5, 5),
     "M4": ("STG1", "BIAS", "VDD", 64, 0.5, 5),
     "MR3": ("BIASR", "BIASR", "VDD", 64, 0.5, 5),
-    "M8": ("G7", "BIASR", "VDD", 64, 0.5, 4),
+    "M8": ("G9", "BIASR", "VDD", 64, 0.5, 8),
+    "M8x": ("D8X", "BIASR", "VDD", 64, 0.5, 4),
     "M6": ("OUT", "STG1", "VDD", 64, 0.5, 40),
     "M5": ("CS", "BIAS", "TAIL", 0.7, 2, 2),
     "MR5": ("CSR", "BIASR", "TAIL", 0.7, 2, 1),
     "M7": ("OUT", "G7", "SINK", 0.517, 2, 10),
-    "M9": ("G7", "G7", "VSS", 0.517, 2, 1),
+    "M9": ("G9", "G9", "VSS", 0.517, 2, 2),
+    "M9x": ("D9X", "G9", "VSS", 0.517, 2, 1),
+    "MS8": ("D8X", "KICK", "G9", 1, 0.15, 1),
+    "MS9": ("D9X", "KICK", "G9", 1, 0.15, 1),
+    "MF": ("G9", "KICK", "G7", 0.42, 0.15, 1),
 }
-RZ = {"w": 0.35, "segment": 6, "segments": 1}
-CC = {"w": 25, "l": 28, "units": 2}
+RZ = {"w": 0.35, "segment": 2, "segments": 1}
+RF = {"w": 0.35, "segment": 40, "segments": 3}
+CC = {"w": 32, "l": 28, "units": 2}
+CF = {"w": 18.5, "l": 18.5}
 
-# PMOS fingers of one width in rows of at most so many drain-sharing pairs
-PMOS_FINGER = 8
-PMOS_ROW_PAIRS = 80
+# PMOS fingers of one width, 16 um so that the wide rows stand about as tall as the capacitor column
+PMOS_FINGER = 16
 
-PORTS = "INP INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS".split()
-TRUNKS = "VSS TAIL SINK CS CSR INM INP G7 BIASR BIAS VDD OUT STG1".split()
+PORTS = "INP INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS G7 KICK".split()
+TRUNKS = "TAIL SINK CS CSR INM INP KICK D8X D9X BIASR BIAS VDD OUT G9 G7 STG1 VSS".split()
 
 cell = Cell("pb_core")
 
@@ -65,18 +71,40 @@ def pair_fingers(sequence):
     return strips + ["VDD"], gates + [(None, None)]
 
 
-# small devices as finger rows of their units with a dummy at each end, replica row and input pair rows, bottom up,
-# with a substrate tap below each that ties the dummies off
-small = ["M5", "MR5", "M7", "M9"]
-below = list(dict.fromkeys(net for name in small for net in (DEVICES[name][0], DEVICES[name][2])))
-above = list(dict.fromkeys(DEVICES[name][1] for name in small))
-taps = [0.5]
-y0 = taps[-1] + 0.8 + TRACK * len(below)
-small_rows, x = [], 0
-for name in small:
+def unit_row(name):
     drain, gate, source, w, l, units = DEVICES[name]
     strips, gates = dummied_row(drain, source, gate, units)
+    return strips, gates, w, l
+
+
+# M9x shares its VSS strip with M9a, so the row ends on D9X and on VSS
+def sink_bias_row():
+    drain, gate, source, w, l, units = DEVICES["M9"]
+    strips = [DEVICES["M9x"][0], source, drain, source]
+    gates = [(None, None)] + [(gate, "top")] * (units + 1) + [(None, None)]
+    return [strips[0]] + strips + [strips[-1]], gates, w, l
+
+
+# switches on G9 share its strip, no dummies
+def switch_rows():
+    ms8, ms9, mf = DEVICES["MS8"], DEVICES["MS9"], DEVICES["MF"]
+    return [([ms8[0], ms8[2], ms9[0]], [(ms8[1], "top")] * 2, ms8[3], ms8[4]),
+            ([mf[0], mf[2]], [(mf[1], "top")], mf[3], mf[4])]
+
+
+# lower band of small devices, each unit row with a dummy at each end, then the replica row and the
+# input pair rows, bottom up, with a substrate tap below each that ties the dummies off
+lower = [unit_row("M5"), unit_row("MR5"), unit_row("M7"), sink_bias_row()]
+taps = [0.5]
+below = list(dict.fromkeys(net for strips, gates, w, l in lower + switch_rows() for net in strips))
+above = list(dict.fromkeys(net for strips, gates, w, l in lower + switch_rows() for net, zone in gates if net))
+y0 = taps[-1] + 0.8 + TRACK * len(below)
+small_rows, x = [], 0
+for strips, gates, w, l in lower:
     small_rows.append(cell.finger_row(x, y0, w, l, strips, gates, False, True, tap=taps[-1]))
+    x = small_rows[-1]["x1"] + 1.5
+for strips, gates, w, l in switch_rows():
+    small_rows.append(cell.finger_row(x, y0, w, l, strips, gates, False, True))
     x = small_rows[-1]["x1"] + 1.5
 y1 = max(row["y1"] for row in small_rows)
 bands = [(small_rows, below, above, y0, y1)]
@@ -90,17 +118,16 @@ for strips, gates, w, l in centroid_rows("MR1", None) + centroid_rows("M1", "M2"
     taps.append(row["y1"] + 0.9 + TRACK * len(above))
 nmos_x1 = max(row["x1"] for band in bands for row in band[0])
 
-# mirror row interdigitated ABBA with the replica mirror and M8 beside it, then rows of M6
+# mirror row interdigitated ABBA with the replica mirror and M8 beside it, then two rows of M6 with M8x
+# at the end of the second
 assert finger_pairs("M3") == finger_pairs("M4"), "M3 and M4 differ"
 pattern = ("ABBA" * finger_pairs("M3"))[:2 * finger_pairs("M3")]
 mirror = [("M3" if letter == "A" else "M4", "top") for letter in pattern]
 mirror += [("MR3", "bottom")] * finger_pairs("MR3") + [("M8", "bottom")] * finger_pairs("M8")
-pmos_rows = [mirror]
-left = finger_pairs("M6")
-while left:
-    count = min(PMOS_ROW_PAIRS, -(-left // -(-left // PMOS_ROW_PAIRS)))
-    pmos_rows.append([("M6", "top")] * count)
-    left -= count
+output = finger_pairs("M6")
+split = (output + finger_pairs("M8x")) // 2
+pmos_rows = [mirror, [("M6", "top")] * split,
+             [("M6", "top")] * (output - split) + [("M8x", "bottom")] * finger_pairs("M8x")]
 ntaps = [taps[-1] + 2.2]
 wide = []
 for sequence in pmos_rows:
@@ -122,24 +149,46 @@ for y in ntaps:
     cell.tap_strip(0, pmos_x1, y, True, right)
 trunk_x = cell.trunk_columns(max(x for net, x, y, via in cell.wires) + 1.0, TRUNKS)
 
-# Miller resistor and capacitors right of the trunks
-rz_x = trunk_x[TRUNKS[-1]] + 3.0
-mim_x = rz_x + 2.2 * RZ["segments"] + 4.0
-mim_y = 2.0
-mim_h = cell.mims(mim_x, mim_y, CC["w"], CC["l"], CC["units"])
-stg1_head, zero_head = cell.resistor(rz_x, mim_y + mim_h - 12, RZ["w"], RZ["segment"], RZ["segments"])
-cell.via1(*stg1_head)
-cell.box(M2, trunk_x["STG1"], stg1_head[1] - 0.2, stg1_head[0] + 0.16, stg1_head[1] + 0.2)
-cell.to_trunk("STG1", trunk_x["STG1"], stg1_head[1])
 
-# top plates from the far end of the resistor
-cell.via1(*zero_head)
-cell.via2(*zero_head)
-cell.via3(*zero_head)
+# resistor end to its trunk in metal 2
+def head_to_trunk(net, head):
+    cell.via1(*head)
+    cell.box(M2, trunk_x[net], head[1] - 0.2, head[0] + 0.16, head[1] + 0.2)
+    cell.to_trunk(net, trunk_x[net], head[1])
+
+
+# resistor end up to metal 4
+def head_to_m4(head):
+    cell.via1(*head)
+    cell.via2(*head)
+    cell.via3(*head)
+
+
+# filter resistor right of the trunks, its G7 end level with the filter capacitor, and the Miller resistor above it
+cf_y = 1.0
+rf_x = trunk_x["VSS"] + 2.5
+rf_y = cf_y + 13.6
+g7_head, g9_head = cell.resistor(rf_x, rf_y, RF["w"], RF["segment"], RF["segments"])
+head_to_trunk("G9", g9_head)
+head_to_trunk("G7", g7_head)
+stg1_head, zero_head = cell.resistor(rf_x, rf_y + RF["segment"] + 6.0, RZ["w"], RZ["segment"], RZ["segments"])
+head_to_trunk("STG1", stg1_head)
+
+# filter capacitor right of them, bottom plate joined to the VSS trunk in metal 3 under the resistors
+mim_x = rf_x + 2.2 * (RF["segments"] - 1) + 3.5
+cell.mims(mim_x, cf_y, CF["w"], CF["l"], 1)
+cell.box(M3, trunk_x["VSS"], cf_y + 2.0, mim_x - 1.9, cf_y + 6.0)
+head_to_m4(g7_head)
+cell.box(M4, g7_head[0] - 0.3, g7_head[1] - 0.3, mim_x + 1.0, g7_head[1] + 0.3)
+
+# Miller capacitors above it, top plates from the far end of Rz
+mim_y = cf_y + CF["l"] + 2.4
+cell.mims(mim_x, mim_y, CC["w"], CC["l"], CC["units"])
+head_to_m4(zero_head)
 cell.box(M4, zero_head[0] - 0.3, zero_head[1] - 0.3, mim_x + 1.0, zero_head[1] + 0.3)
 
-# bottom plate from the OUT trunk, over a bridge in metal 4
-out_y = mim_y + 3.0
+# bottom plate from the OUT trunk, over a bridge in metal 4 across the filter resistor
+out_y = mim_y + 14.0
 for y in column(out_y - 1.0, out_y + 1.0, 0.2, 0.5):
     cell.via3(mim_x - 1.0, y)
 cell.via3(trunk_x["OUT"], out_y)

@@ -11,9 +11,13 @@ DEVICES = {
     "M3": ("ENA", "ENB", "VSS", 1, 0.15, 1),
     "M4": ("ENA", "ENB", "VDD", 1, 0.25, 2),
     "M5": ("ANOR", "ENB", "VDD", 1, 0.25, 4),
-    "M6": ("ACT", "KICK", "ANOR", 1, 0.25, 4),
+    "M6": ("ANOR2", "DONEB", "ANOR", 1, 0.25, 4),
+    "M20": ("ACT", "KICK", "ANOR2", 1, 0.25, 4),
     "M7": ("ACT", "ENB", "VSS", 1, 0.15, 1),
     "M8": ("ACT", "KICK", "VSS", 1, 0.15, 1),
+    "M21": ("ACT", "DONEB", "VSS", 1, 0.15, 1),
+    "M18": ("DONEB", "DONE", "VSS", 0.42, 0.15, 1),
+    "M19": ("DONEB", "DONE", "VDD", 0.84, 0.25, 1),
     "M9": ("HOLD", "ACT", "VSS", 0.5, 0.15, 1),
     "M10": ("HOLD", "ACT", "VDD", 1, 0.25, 1),
     "M11": ("BIAS", "ENA", "VDD", 1, 0.5, 1),
@@ -28,16 +32,17 @@ DEVICES = {
 }
 
 # logic and pull-up rows left to right, pmos then nmos, the footers last beside the trunks
-PMOS_ROWS = [["M11", "M12"], ["M17"], ["M2"], ["M10", "M4", "M4", "M5", "M6", "M6", "M5", "M5", "M6", "M6", "M5"]]
-NMOS_ROWS = [["M1"], ["M3", "M7"], ["M8"], ["M9"], ["M13"] * 4 + ["M14"] * 20]
+PMOS_ROWS = [["M11", "M12"], ["M17"], ["M2", "M19"],
+             ["M10", "M4", "M4"] + ["M5", "M6", "M20", "M20", "M6", "M5"] * 2]
+NMOS_ROWS = [["M1"], ["M18"], ["M3", "M7"], ["M8"], ["M21"], ["M9"], ["M13"] * 4 + ["M14"] * 20]
 ROW_GAP, WELL_GAP = 0.7, 1.2
 
 # tracks below and above the logic band, nearest first, with STG1 and the bias nets between the supplies
-BELOW = "SINK TAIL ACT ENB HOLD ENA VDD STG1 VSS BIAS BIASR".split()
-ABOVE = "ENA ENB KICK EN ACT".split()
+BELOW = "SINK TAIL ACT ENB DONEB HOLD ENA VDD STG1 VSS BIAS BIASR".split()
+ABOVE = "ENA ENB DONEB KICK DONE EN ACT".split()
 
-PORTS = "EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS".split()
-TRUNKS = "OUT VPRE SINK TAIL VSS HOLD ACT ENA ENB KICK EN BIAS BIASR VDD STG1".split()
+PORTS = "EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS DONE".split()
+TRUNKS = "OUT VPRE SINK TAIL VSS HOLD ACT ENA ENB DONEB KICK DONE EN BIAS BIASR VDD STG1".split()
 
 cell = Cell("pb_sleep")
 
@@ -94,18 +99,19 @@ rows = [cell.finger_row(x, y0, w, l, strips, gates, pmos, True, lvt=False) for x
 y1 = max(row["y1"] for row in rows)
 ntap = y1 + 0.9 + TRACK * len(ABOVE)
 
-# join the inner strips of the series pair over the row, so they need no track
+# join the inner strips of the series stack over the row, one height a net, so they need no track
 series = next(row for row in rows if any(net == "ANOR" for net, x in row["strips"]))
-inner = [x for net, x in series["strips"] if net == "ANOR"]
-series["strips"] = [(net, x) for net, x in series["strips"] if net != "ANOR"]
-middle = snap((series["y0"] + series["y1"]) / 2)
 mcons = column(series["li"][0], series["li"][1], 0.17, 0.36)
-for x in inner:
-    for y in mcons:
-        cell.square(MCON, x, y, 0.17)
-    cell.box(M1, x - 0.13, mcons[0] - 0.145, x + 0.13, mcons[-1] + 0.145)
-    cell.via1(x, middle)
-cell.box(M2, inner[0] - 0.16, middle - 0.16, inner[-1] + 0.16, middle + 0.16)
+for net, height in (("ANOR", series["y0"] + 0.26), ("ANOR2", series["y1"] - 0.26)):
+    inner = [x for name, x in series["strips"] if name == net]
+    series["strips"] = [(name, x) for name, x in series["strips"] if name != net]
+    height = snap(height)
+    for x in inner:
+        for y in mcons:
+            cell.square(MCON, x, y, 0.17)
+        cell.box(M1, x - 0.13, mcons[0] - 0.145, x + 0.13, mcons[-1] + 0.145)
+        cell.via1(x, height)
+    cell.box(M2, inner[0] - 0.16, height - 0.16, inner[-1] + 0.16, height + 0.16)
 
 # draw the hold pfet at the top, its gate towards the n-tap strip
 hold_p = hold_row("M16", ntap + 1.0, True, "bottom")
