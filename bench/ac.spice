@@ -3,7 +3,7 @@ punch-buffer loop gain, CMRR and PSRR at vcm
 * leaf blocks wired as the top level, with INM brought out to break the loop
 .subckt buffer_split IN OUT INM EN VPRE VDD VSS
 xcore IN INM OUT BIAS BIASR STG1 TAIL SINK VDD VSS G7 KICK pb_core
-xsleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS DONE pb_sleep
+xsleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS DONE IN pb_sleep
 xkick EN KICK BIAS BIASR STG1 VDD VSS DONE G7 pb_kick
 .ends buffer_split
 

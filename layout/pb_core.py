@@ -26,7 +26,7 @@ DEVICES = {
 }
 RZ = {"w": 0.35, "segment": 2, "segments": 1}
 RF = {"w": 0.35, "segment": 40, "segments": 3}
-CC = {"w": 32, "l": 28, "units": 2}
+CC = {"w": 29, "l": 28, "units": 2}
 CF = {"w": 18.5, "l": 18.5}
 
 # PMOS fingers of one width, 16 um so that the wide rows stand about as tall as the capacitor column

@@ -32,7 +32,7 @@ DEVICES = {
     "M21": ("SFOOT", "KICK", "VSS", 1, 0.15, 1, False),
     "M22": ("SENSE", "KICK", "VDD", 0.42, 0.25, 1, False),
     "M23": ("SENSE", "SENSE", "VDD", 1, 0.5, 2, False),
-    "M24": ("PULL", "SENSE", "VDD", 4, 0.5, 2, False),
+    "M24": ("PULL", "SENSE", "VDD", 5, 0.5, 2, False),
     "M25": ("BIAS", "PULL", "VSS", 5, 0.5, 1, False),
     "M26": ("PULL", "PULL", "VSS", 1, 0.5, 1, False),
     "M27": ("PULL", "KICKB", "VSS", 0.42, 0.15, 1, False),

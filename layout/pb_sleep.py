@@ -29,20 +29,35 @@ DEVICES = {
     # balance with the pfet at the release, and the excursion at ss_cold_low and 0.9 V rose from 7 to 12 mV.
     "M15": ("OUT", "HOLD", "VPRE", 5, 0.15, 8),
     "M16": ("OUT", "ACT", "VPRE", 2.5, 0.15, 16),
+    "M22": ("BALANCE", "IN", "BALANCE", 0.6, 5.3, 3),
+    "M23": ("BALANCE", "TAIL", "VSS", 3, 0.5, 2),
+    "M24": ("BALANCE", "TAIL", "BALUP", 0.6, 0.15, 1),
+    "M25": ("BALUP", "ENB", "VDD", 0.6, 0.15, 1),
+    "M26": ("RELEASE", "BALANCE", "VDD", 0.42, 2, 1),
+    "M27": ("VDD", "VPRE", "RELEASE", 2, 1, 1),
+    "M28": ("RELEASE", "VDD", "RELSINK", 0.42, 20, 1),
+    "M29": ("RELEASE", "IN", "RELEASE", 0.6, 6.5, 2),
+    "M30": ("RELSINK", "ACT", "VSS", 0.42, 0.15, 1),
 }
+LVT = {"M22", "M23", "M27", "M28", "M29"}
 
 # logic and pull-up rows left to right, pmos then nmos, the footers last beside the trunks
-PMOS_ROWS = [["M11", "M12"], ["M17"], ["M2", "M19"],
+PMOS_ROWS = [["M25"], ["M24"], ["M26"], ["M11", "M12"], ["M17"], ["M2", "M19"],
              ["M10", "M4", "M4"] + ["M5", "M6", "M20", "M20", "M6", "M5"] * 2]
-NMOS_ROWS = [["M1"], ["M18"], ["M3", "M7"], ["M8"], ["M21"], ["M9"], ["M13"] * 4 + ["M14"] * 20]
+NMOS_ROWS = [["M1"], ["M18"], ["M3", "M7"], ["M8"], ["M21"], ["M9"], ["M30"], ["M28"], ["M27"], ["M29"] * 2,
+             ["M22"] * 3, ["M23"] * 2, ["M13"] * 4 + ["M14"] * 20]
 ROW_GAP, WELL_GAP = 0.7, 1.2
 
-# tracks below and above the logic band, nearest first, with STG1 and the bias nets between the supplies
-BELOW = "SINK TAIL ACT ENB DONEB HOLD ENA VDD STG1 VSS BIAS BIASR".split()
-ABOVE = "ENA ENB DONEB KICK DONE EN ACT".split()
+# gap between two lvt rows, whose implant edges must stand 0.38 um apart
+LVT_GAP = 0.8
 
-PORTS = "EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS DONE".split()
-TRUNKS = "OUT VPRE SINK TAIL VSS HOLD ACT ENA ENB DONEB KICK DONE EN BIAS BIASR VDD STG1".split()
+# tracks below and above the logic band, nearest first, with STG1 and the bias nets between the supplies
+BELOW = "SINK TAIL ACT ENB DONEB HOLD ENA VDD STG1 VSS BIAS BIASR BALANCE BALUP RELEASE RELSINK".split()
+ABOVE = "ENA ENB DONEB KICK DONE EN ACT TAIL BALANCE VDD VPRE IN".split()
+
+PORTS = "EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS DONE IN".split()
+TRUNKS = ("OUT VPRE SINK TAIL VSS HOLD ACT ENA ENB DONEB KICK DONE EN BIAS BIASR VDD STG1 BALANCE BALUP RELEASE "
+          "RELSINK IN").split()
 
 cell = Cell("pb_sleep")
 
@@ -85,7 +100,10 @@ for k, names in enumerate(PMOS_ROWS + NMOS_ROWS):
         pmos_x1 = x - ROW_GAP
         x = pmos_x1 + WELL_GAP
     strips, gates, w, l = chain(names)
-    band.append((x, w, l, strips, gates, k < len(PMOS_ROWS)))
+    lvt = any(name in LVT for name in names)
+    if band and lvt and band[-1][-1]:
+        x += LVT_GAP - ROW_GAP
+    band.append((x, w, l, strips, gates, k < len(PMOS_ROWS), lvt))
     x += len(gates) * (SD + l) + SD + ROW_GAP
 band_x1 = x - ROW_GAP
 
@@ -95,7 +113,7 @@ ptap = hold_n["y1"] + 1.0
 
 # draw the logic rows over their shared tracks
 y0 = ptap + 0.8 + TRACK * len(BELOW)
-rows = [cell.finger_row(x, y0, w, l, strips, gates, pmos, True, lvt=False) for x, w, l, strips, gates, pmos in band]
+rows = [cell.finger_row(x, y0, w, l, strips, gates, pmos, True, lvt) for x, w, l, strips, gates, pmos, lvt in band]
 y1 = max(row["y1"] for row in rows)
 ntap = y1 + 0.9 + TRACK * len(ABOVE)
 

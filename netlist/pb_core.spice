@@ -162,7 +162,7 @@ XRz STG1 ZERO VSS sky130_fd_pr__res_high_po_0p35 L=2
 * Miller capacitor, about 3.6 pF
 * 28% above the third cut's, for the thermal noise of the first stage. It is recharged through VPRE during
 * KICK, Cc times the fall of STG1 from VDD, so 3.7 pF brought VPRE's charge to 3.95 pC at ss_cold.
-XCca ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=32 L=28
-XCcb ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=32 L=28
+XCca ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=29 L=28
+XCcb ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=29 L=28
 
 .ends pb_core

@@ -57,7 +57,7 @@ XM22 SENSE KICK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 pd
 * The stop lies where XM19 carries three quarters of XM20's current, about 40 to 75 mV above the
 * loop level at the sign-off corners. The loop makes the last approach itself.
 XM23 SENSE SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the difference, about 2.4 uA at the start of KICK
-XM24 PULL SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the difference
+XM24 PULL SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five times the difference, four left BIAS 16 mV above its level at the end of KICK at ss_cold_low
 XM26 PULL PULL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input of the pull-down
 XM27 PULL KICKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties PULL outside KICK
 XM28 PULL BIAS DFOOT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of XM20, drains PULL as the difference fades, so the pull-down ends cleanly

@@ -1,6 +1,6 @@
 * punch-buffer power-down
 
-.subckt pb_sleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS DONE
+.subckt pb_sleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS DONE IN
 
 * buffer enable
 XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on EN
@@ -36,5 +36,30 @@ XM14 SINK ENA VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58
 * hold OUT at VPRE in sleep and during KICK
 XM15 OUT HOLD VPRE VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low threshold, still only about 15 kOhm at 0.9 V at ss_cold
 XM16 OUT ACT VPRE VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ takes M6 current during KICK as OUT rises
+
+* return M2's channel charge to IN as the footers close
+* Sized with the release group below against the sensor error at 0.9 to 1.2 V, not against M2 alone,
+* because its charge rises with IN while the weighted charge that M2 leaves on the sensor falls.
+XM22a BALANCE IN BALANCE VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ M2's unit at 1.06 of its length, so Vt tracks M2
+XM22b BALANCE IN BALANCE VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM22c BALANCE IN BALANCE VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=5.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* drive BALANCE from TAIL, so that its channel goes as M2's forms
+* BALANCE rises only once TAIL has fallen, so the charge is not returned before M2 draws it.
+XM23 BALANCE TAIL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, conducts in weak inversion as TAIL leaves VSS at sleep entry; L=0.15 has the higher threshold
+XM24 BALANCE TAIL BALUP VDD sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ BALANCE up in about 1.5 ns at tt, as fast as TAIL pulls M2's source down
+XM25 BALUP ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ no path while asleep
+
+* draw charge from IN as the hold opens, in step with what M2 returns while OUT rises to IN
+* RELEASE sits a threshold below VPRE once awake, so the channel charge goes as IN - VPRE.
+* RELEASE floats high through KICK, and BALANCE lifts it again at sleep entry, so that its charge
+* goes back while XM22 draws.
+XM26 RELEASE BALANCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow, spreads the return over BALANCE's fall
+XM27 VDD VPRE RELEASE VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate only on VPRE, near threshold at the sink current
+* The long device sits on RELEASE's side, so that ACT's edge does not share its channel charge.
+XM28 RELEASE VDD RELSINK VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.5 to 4 uA once the hold opens; nfet_01v8 at this size has no valid model at ss
+XM30 RELSINK ACT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on ACT
+XM29a RELEASE IN RELEASE VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=6.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ two of M2's units at 1.3 of its length, about 40 fC/V of IN - VPRE against the 35 fC/V that M2 and the IN to OUT wiring return at tt
+XM29b RELEASE IN RELEASE VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=6.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 .ends pb_sleep

@@ -6,7 +6,7 @@
 xcore IN OUT OUT BIAS BIASR STG1 TAIL SINK VDD VSS G7 KICK pb_core
 
 * power-down and output hold
-xsleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS DONE pb_sleep
+xsleep EN KICK VPRE OUT BIAS BIASR STG1 TAIL SINK VDD VSS DONE IN pb_sleep
 
 * start-up kick
 xkick EN KICK BIAS BIASR STG1 VDD VSS DONE G7 pb_kick

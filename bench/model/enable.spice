@@ -20,7 +20,7 @@ ren enp en 200
 xcore in out out bias biasr stg1 tailc sinkc vdd 0 g7 kick pb_core
 vtail tailc tail 0
 vsink sinkc sink 0
-xsleep en kick vpre out bias biasr stg1 tail sink vdd 0 done pb_sleep
+xsleep en kick vpre out bias biasr stg1 tail sink vdd 0 done in pb_sleep
 xkick en kick bias biasr stg1k vdd 0 done g7 pb_kick
 vswitch stg1 stg1k 0
 

@@ -20,7 +20,7 @@ vprobe inm out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 xcore in inm out bias biasr stg1 tail sinkc vdd 0 g7 kick pb_core
 vsink sinkc sink 0
-xsleep en kick vpre out bias biasr stg1 tail sink vdd 0 done pb_sleep
+xsleep en kick vpre out bias biasr stg1 tail sink vdd 0 done in pb_sleep
 xkick en kick bias biasr stg1 vdd 0 done g7 pb_kick
 
 .option reltol=1e-4
