@@ -110,6 +110,7 @@ corners:
 	  cross op_follower $$corner; cross ac $$corner; \
 	  cross wake $$corner --samples 0; \
 	  cross sleep $$corner; cross convert $$corner; cross sensor $$corner; \
+	  cross static $$corner; cross noise $$corner; \
 	done; \
 	for corner in $(MISMATCH_CORNERS); do \
 	  cross wake $$corner --samples $(MISMATCH_SAMPLES); \

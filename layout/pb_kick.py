@@ -32,7 +32,7 @@ DEVICES = {
     "M21": ("SFOOT", "KICK", "VSS", 1, 0.15, 1, False),
     "M22": ("SENSE", "KICK", "VDD", 0.42, 0.25, 1, False),
     "M23": ("SENSE", "SENSE", "VDD", 1, 0.5, 2, False),
-    "M24": ("PULL", "SENSE", "VDD", 5, 0.5, 2, False),
+    "M24": ("PULL", "SENSE", "VDD", 5.5, 0.5, 2, False),
     "M25": ("BIAS", "PULL", "VSS", 5, 0.5, 1, False),
     "M26": ("PULL", "PULL", "VSS", 1, 0.5, 1, False),
     "M27": ("PULL", "KICKB", "VSS", 0.42, 0.15, 1, False),
@@ -48,7 +48,7 @@ DEVICES = {
 PMOS = {"M2", "M3", "M6", "M8", "M9", "M10", "M14", "M16", "M18", "M19", "M22", "M23", "M24", "M31", "M35"}
 MATCHED = {"M19", "M20"}
 R1 = {"w": 0.35, "segment": 40, "segments": 10}
-C1 = {"w": 34.5, "l": 34.5}
+C1 = {"w": 36.5, "l": 36.5}
 
 # Bands bottom up, the n rows then the p rows of each. The end-of-ramp detector sits at the right of the
 # lower band, next to the trunks, because its weak first inverter slows with every fF on TIMEB. The

@@ -35,13 +35,16 @@ COLUMNS = {
                     ("stg1_minus_bias_mv", "STG1 - BIAS (mV)"), ("supply_ua", "supply (uA)")],
     "ac": [("gain_db", "gain (dB)"), ("pm_deg", "PM (deg)"), ("fu_mhz", "f_u (MHz)"),
            ("cmrr_db", "CMRR (dB)"), ("psrr_100k_db", "PSRR+ 100 kHz (dB)")],
-    "wake": [("wake_us", "wake (us)"), ("excursion_mv", "excursion (mV)"),
+    "wake": [("wake_us", "wake (us)"), ("wake_fine_us", "wake to 0.22 mV (us)"),
+             ("kick_rise_mv", "rise in KICK (mV)"), ("excursion_mv", "excursion (mV)"),
              ("vpre_charge_pc", "VPRE charge (pC)"), ("out_min_v", "OUT min (V)"),
              ("biasr_release_mv", "BIASR at release (mV)"),
              ("g7_release_mv", "G7 at release (mV)"), ("idd_ua", "supply (uA)")],
     "sleep": [("ipd_na", "sleep current (nA)")],
     "convert": [("error_mv", "worst error (mV)")],
     "sensor": [("in_charge_fc", "IN charge (fC)"), ("node_error_mv", "node error (mV)")],
+    "static": [("spread_mv", "spread (mV)")],
+    "noise": [("noise_uv", "noise (uV rms)")],
 }
 # Figure spread under mismatch for each testbench, with its heading and unit
 MISMATCH = {
@@ -55,6 +58,8 @@ TITLES = {
     "sleep": "Power-down current",
     "convert": "Three conversions",
     "sensor": "Sensor node behind 100 kOhm",
+    "static": "Static error over the input range",
+    "noise": "Output noise estimate",
 }
 
 

@@ -159,9 +159,9 @@ XMS9 D9X KICK G9 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2
 * A third of the third cut's length, which lowers the follower's gain shelf above 10 MHz and the noise there.
 XRz STG1 ZERO VSS sky130_fd_pr__res_high_po_0p35 L=2
 
-* Miller capacitor, about 3.6 pF
-* 28% above the third cut's, for the thermal noise of the first stage. It is recharged through VPRE during
-* KICK, Cc times the fall of STG1 from VDD, so 3.7 pF brought VPRE's charge to 3.95 pC at ss_cold.
+* Miller capacitor, about 3.3 pF
+* 16% above the third cut's, for the thermal noise of the first stage. It is recharged through VPRE during
+* KICK, Cc times the fall of STG1 from VDD, so 3.6 pF brought VPRE's charge to 4.27 pC at ss_cold.
 XCca ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=29 L=28
 XCcb ZERO OUT sky130_fd_pr__cap_mim_m3_1 W=29 L=28
 

@@ -18,8 +18,8 @@ XR1g T6 T7 VSS sky130_fd_pr__res_high_po_0p35 L=40
 XR1h T7 T8 VSS sky130_fd_pr__res_high_po_0p35 L=40
 XR1i T8 T9 VSS sky130_fd_pr__res_high_po_0p35 L=40
 XR1j T9 TIME VSS sky130_fd_pr__res_high_po_0p35 L=40
-XC1 TIME VSS sky130_fd_pr__cap_mim_m3_1 W=34.5 L=34.5 $ 2.35 pF, KICK near 510 ns at tt and 385 ns at ss with low passives, so the loop lands BIAS before release
-XM4 TIME ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 2.35 pF in a few ns, sets the re-arm time
+XC1 TIME VSS sky130_fd_pr__cap_mim_m3_1 W=36.5 L=36.5 $ 2.6 pF, KICK about 0.8 us at ss_cold and 0.5 us at ss_cold_low, so the loop lands BIAS before release
+XM4 TIME ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 2.6 pF in a few ns, sets the re-arm time
 
 * detect the end of the timing ramp
 XM5 TIMEB TIME VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, limits crossbar current on the slow ramp
@@ -57,7 +57,7 @@ XM22 SENSE KICK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 pd
 * The stop lies where XM19 carries three quarters of XM20's current, about 40 to 75 mV above the
 * loop level at the sign-off corners. The loop makes the last approach itself.
 XM23 SENSE SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the difference, about 2.4 uA at the start of KICK
-XM24 PULL SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five times the difference, four left BIAS 16 mV above its level at the end of KICK at ss_cold_low
+XM24 PULL SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=11 L=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 5.5 times the difference, 4 times left BIAS 16 mV above its level at the end of KICK at ss_cold_low
 XM26 PULL PULL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input of the pull-down
 XM27 PULL KICKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties PULL outside KICK
 XM28 PULL BIAS DFOOT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of XM20, drains PULL as the difference fades, so the pull-down ends cleanly

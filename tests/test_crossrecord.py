@@ -65,14 +65,14 @@ AC_SF = run("ac", "sf_cold", "\n".join([
     "row cmrr, missed on the schematic: 33.83479 dB (at least 46) at sf_cold vcm=1.2",
 ]), status=1)
 WAKE_SPREAD = run("wake", "ss_cold", "\n".join([
-    "wake ss_cold: idd_ua=20.1, out_min_v=0.89, g7_release_mv=-3, g7_2us_mv=0, biasr_release_mv=1.2, wake_us=0.65, excursion_mv=4.1, vpre_charge_pc=1.7",
+    "wake ss_cold: idd_ua=20.1, out_min_v=0.89, g7_release_mv=-3, g7_2us_mv=0, biasr_release_mv=1.2, wake_us=0.65, wake_fine_us=0.81, kick_rise_mv=3.5, excursion_mv=4.1, vpre_charge_pc=1.7",
     "wake ss_cold mismatch: idd_ua=19.5..20.7(sigma 0.3), out_min_v=0.88..0.9(sigma 0.004), "
     "wake_us=0.61..1.72(sigma 0.25)",
 ]), options="--samples 20")
 WAKE_FF = run("wake", "ff_hot", "\n".join([
-    "wake ff_hot: idd_ua=101.1, out_min_v=0.897, g7_release_mv=0.5, g7_2us_mv=0, biasr_release_mv=-0.1, wake_us=0.289, excursion_mv=8.2, vpre_charge_pc=0.9",
+    "wake ff_hot: idd_ua=101.1, out_min_v=0.897, g7_release_mv=0.5, g7_2us_mv=0, biasr_release_mv=-0.1, wake_us=0.289, wake_fine_us=0.42, kick_rise_mv=1.1, excursion_mv=8.2, vpre_charge_pc=0.9",
     "wake ff_hot vin=1.2: idd_ua=129.8, out_min_v=0.897, g7_release_mv=1.3, g7_2us_mv=0, "
-    "biasr_release_mv=0.2, wake_us=0.507, excursion_mv=0.02, vpre_charge_pc=2.7",
+    "biasr_release_mv=0.2, wake_us=0.507, wake_fine_us=0.611, kick_rise_mv=12.4, excursion_mv=0.02, vpre_charge_pc=2.7",
     "row active_current, missed on the schematic: 129.8343 uA (at most 120) at ff_hot vin=1.2",
 ]), status=1)
 
@@ -191,7 +191,7 @@ def test_row_missed_where_it_does_not_hold_is_not_listed(tmp_path):
     status, text = record(tmp_path, WAKE_FF)
     assert status == 0
     assert "active_current" not in text
-    assert ("   * - ff_hot vin=1.2\n     - 0.507\n     - 0.020\n     - 2.700\n     - 0.897\n"
+    assert ("   * - ff_hot vin=1.2\n     - 0.507\n     - 0.611\n     - 12.400\n     - 0.020\n     - 2.700\n     - 0.897\n"
             "     - 0.200\n     - 1.300") in text
 
 
