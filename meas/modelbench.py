@@ -37,7 +37,7 @@ FAILURE_PATTERNS = re.compile(
 # Parameters of the model card, in the order they are written
 CARD_ORDER = (
     "t_kick", "tau_tail", "tail_kick", "i_mirror", "t_sink", "tau_sink", "t_sink_off", "i_sink_kick",
-    "g_replica", "tau_replica", "sink_curvature",
+    "g_replica", "tau_replica", "tau_filter", "sink_curvature",
     "i_slew_rise", "v_rise", "i_slew_fall", "gm1", "tau_pair", "c_gate", "c_gd", "g1", "v_offset", "gain_error",
     "cc", "rz", "c1", "v_slope", "ic6", "i_sink", "i6_kick", "c_out", "g2", "v_balance",
     "g_hold", "q_release", "i_bias", "i_sleep",
@@ -48,6 +48,7 @@ FIGURES = (
     ("kick_ns", "t_kick", 1e9), ("sink_delay_ns", "t_sink", 1e9),
     ("sink_rise_ns", "tau_sink", 1e9), ("sink_kick_current_ua", "i_sink_kick", 1e6),
     ("replica_gm_us", "g_replica", 1e6), ("replica_pole_ns", "tau_replica", 1e9),
+    ("filter_pole_ns", "tau_filter", 1e9),
     ("sink_curvature_ua_v2", "sink_curvature", 1e6), ("tail_kick_pct", "tail_kick", 100),
     ("tail_recovery_ns", "tau_tail", 1e9),
     ("mirror_release_ua", "i_mirror", 1e6),
@@ -262,8 +263,9 @@ def fit_transistors(folder, settings):
              DECKS / "loop.spice", ["loop.raw"])
     loop = rawfile.read_raw(folder / "loop.raw")
     frequency = np.real(loop.scale)
-    parameters["g_replica"], parameters["tau_replica"] = modelfit.replica_path(frequency, loop["replica"])
-    replica = {"g_replica": parameters["g_replica"], "tau_replica": parameters["tau_replica"]}
+    parameters["g_replica"], parameters["tau_replica"], parameters["tau_filter"] = modelfit.replica_path(
+        frequency, loop["replica"])
+    replica = {name: parameters[name] for name in ("g_replica", "tau_replica", "tau_filter")}
     fitted = modelfit.fit_stages(frequency, loop["first_stage"], loop["open_loop"],
                                  gm6, parameters["cc"], parameters["rz"], **replica)
     stages = {name: fitted[name] for name in modelfit.STAGE_PARAMETERS}

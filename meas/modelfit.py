@@ -18,6 +18,9 @@ PRECHARGE = 0.9
 BAND_BELOW = 1000.0
 BAND_ABOVE = 5.0
 
+# Depth of the replica path's fit band, as a fraction of its low-frequency transconductance
+REPLICA_DEPTH = 0.1
+
 
 # Starting values of the pair pole for the loop fit, as fractions of a unity-gain period
 START_PAIR_POLE = (0.05, 0.01)
@@ -220,10 +223,11 @@ def output_stage(current, gm, inversion):
 
 
 def replica_path(frequency, replica):
-    """Return the replica's transconductance from INM to M7's current and the time
-    constant of each of its two poles, BIASR and G7.
+    """Return the replica's transconductance from INM to M7's current, the time constant of
+    each of its two fast poles, BIASR and G9, and that of the filter from G9 to G7.
 
-    Two equal poles turn the phase through -90 degrees where omega tau is one.
+    The fit runs over the band where the path has lost less than REPLICA_DEPTH of its
+    low-frequency value, in log magnitude and phase.
     """
     frequency = np.asarray(frequency, dtype=float)
     replica = np.asarray(replica, dtype=complex)
@@ -234,22 +238,37 @@ def replica_path(frequency, replica):
         raise FitError(f"M7's current does not rise with INM at {frequency[0]:.4g} Hz "
                        f"({low.real * 1e6:.4g} uS, {np.degrees(np.angle(low)):.4g} deg)")
     phase = np.unwrap(np.angle(replica))
-    past = np.flatnonzero(phase <= -np.pi / 2)
-    if past.size == 0 or past[0] == 0:
+    if not np.any(phase <= -np.pi / 2):
         raise FitError("the replica path never turns through -90 degrees")
-    index = past[0] - 1
-    fraction = (-np.pi / 2 - phase[index]) / (phase[index + 1] - phase[index])
-    corner = frequency[index] * (frequency[index + 1] / frequency[index]) ** fraction
-    return low.real, 1 / (2 * np.pi * corner)
+    band = np.abs(replica) >= abs(low) * REPLICA_DEPTH
+    if band.sum() < 10:
+        raise FitError("fewer than ten points of the replica path in the fit band")
+    s = 2j * np.pi * frequency[band]
+    target = np.log(replica[band] / low.real)
+
+    # Fit log time constants, the filter started slow and the fast poles fast
+    def residual(values):
+        fast, slow = np.exp(values)
+        difference = -2 * np.log(1 + s * fast) - np.log(1 + s * slow) - target
+        return np.concatenate([difference.real, np.angle(np.exp(1j * difference.imag))])
+
+    corner = frequency[np.flatnonzero(phase <= -np.pi / 2)[0]]
+    start = np.log([0.1 / (2 * np.pi * corner), 1 / (2 * np.pi * corner)])
+    result = least_squares(residual, start, bounds=(np.log([1e-12, 1e-12]), np.log([1e-5, 1e-5])))
+    if not result.success:
+        raise FitError(f"replica path fit failed: {result.message}")
+    fast, slow = sorted(np.exp(result.x))
+    return low.real, fast, slow
 
 
 def model_nodes(frequency, gm1, gm6, c1, c_out, g1, g2, rz, cc, tau_pair=0.0, c_gate=0.0,
-                c_gd=0.0, g_replica=0.0, tau_replica=0.0, load=LOAD_CAP, probe=True):
+                c_gd=0.0, g_replica=0.0, tau_replica=0.0, tau_filter=0.0, load=LOAD_CAP, probe=True):
     """Return STG1 and OUT of the model for a unit input error, linearised at balance.
 
     The pair current reaches STG1 through a pole of time constant tau_pair, and c_gd
     joins STG1 to OUT directly, as M6's gate-drain capacitance does. The replica, gated
-    from INM, moves M7's current by g_replica through two poles of tau_replica, so a
+    from INM, moves M7's current by g_replica through two poles of tau_replica and the G7
+    filter's pole of tau_filter, so a
     positive error, which is INM falling, lowers the current that M7 draws from OUT. With probe,
     the loop is broken as in the loop-gain deck: the feedback gate's capacitance c_gate
     is fed from OUT through the probe, so it injects s c_gate into OUT and loads it not;
@@ -266,14 +285,14 @@ def model_nodes(frequency, gm1, gm6, c1, c_out, g1, g2, rz, cc, tau_pair=0.0, c_
             [-1 / rz, 1 / rz + s * cc, -s * cc],
             [gm6 - s * c_gd, -s * cc, s * (out_load + c_gd) + g2],
         ])
-        replica = g_replica / (1 + s * tau_replica) ** 2
+        replica = g_replica / (1 + s * tau_replica) ** 2 / (1 + s * tau_filter)
         drive = np.array([-gm1 / (1 + s * tau_pair), 0, replica + (s * c_gate if probe else 0)])
         stage[index], _, out[index] = np.linalg.solve(matrix, drive)
     return stage, out
 
 
 def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, g_replica=0.0, tau_replica=0.0,
-               load=LOAD_CAP):
+               tau_filter=0.0, load=LOAD_CAP):
     """Fit the first stage, its pole, both stages' capacitances and output conductances,
     the pair's gate capacitance and the STG1 to OUT capacitance to the STG1 and OUT
     responses of the loop probe, beside the replica path that replica_path has read, and
@@ -291,7 +310,7 @@ def fit_stages(frequency, first_stage, open_loop, gm6, cc, rz, g_replica=0.0, ta
 
     def residual(values):
         stage, out = model_nodes(frequency[band], gm6=gm6, rz=rz, cc=cc, g_replica=g_replica,
-                                 tau_replica=tau_replica, load=load,
+                                 tau_replica=tau_replica, tau_filter=tau_filter, load=load,
                                  **dict(zip(STAGE_PARAMETERS, np.exp(values))))
         difference = np.log(np.concatenate([stage, out])) - target
 

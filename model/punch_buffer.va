@@ -13,8 +13,9 @@ electrical stg1, zero, pair;
 // KICK timer, tail bias, sink ramp and M4 release states, in volts of 0 to 1
 electrical kick_timer, tail, ramp, mirror;
 
-// replica bias BIASR and M7's gate G7, as M7's current in units of i_unit
-electrical biasr, gate7;
+// replica bias BIASR, the sink mirror's diode G9 and M7's filtered gate G7, as M7's current
+// in units of i_unit
+electrical biasr, gate9, gate7;
 
 // KICK and bias ramps
 parameter real t_kick = 211n from (0:inf);
@@ -30,6 +31,7 @@ parameter real i_sink_kick = 40u from [0:inf);
 // replica, gated from INM, so from OUT
 parameter real g_replica = 0 from [0:inf);
 parameter real tau_replica = 10n from (0:inf);
+parameter real tau_filter = 100n from (0:inf);
 parameter real sink_curvature = 0;
 
 // first stage
@@ -157,14 +159,17 @@ analog begin
     i6 = enable * i_sink * inversion(pinch(ic6) - V(stg1, VSS) / v_slope) / ic6;
     I(VDD, OUT) <+ i6;
     // M7's current level: the ramp of BIAS while KICK joins BIASR to it, then the
-    // replica's level at OUT, each reaching M7 through the poles of BIASR and G7
+    // replica's level at OUT, each reaching M7 through the poles of BIASR and G9 and the
+    // G7 filter, which KICK bypasses
     common = min(max(V(OUT, VSS) - v_balance, -common_range), common_range);
     sink_level = enable * (kick * sink_bias * i_sink_kick
         + (1.0 - kick) * (i_sink + g_replica * common + sink_curvature * common * common));
     I(biasr) <+ ddt(V(biasr)) * 1n;
     I(biasr) <+ -1n * (sink_level / i_unit - V(biasr)) / tau_replica;
+    I(gate9) <+ ddt(V(gate9)) * 1n;
+    I(gate9) <+ -1n * (V(biasr) - V(gate9)) / tau_replica;
     I(gate7) <+ ddt(V(gate7)) * 1n;
-    I(gate7) <+ -1n * (V(biasr) - V(gate7)) / tau_replica;
+    I(gate7) <+ -1n * (V(gate9) - V(gate7)) / (kick * tau_replica + (1.0 - kick) * tau_filter);
     I(OUT, VSS) <+ enable * V(gate7) * i_unit;
     I(OUT, VSS) <+ enable * g2 * (V(OUT, VSS) - v_balance);
     I(OUT, VSS) <+ ddt(c_out * V(OUT, VSS));

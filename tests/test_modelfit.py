@@ -113,19 +113,22 @@ def test_sink_curvature_refuses_two_levels_or_a_negative_sink():
         modelfit.sink_curvature([0.9, 1.05, 1.2], [-40e-6, 54e-6, 65e-6])
 
 
-def test_replica_path_of_two_poles():
-    print("replica path: 83 uS through two poles of 13 ns")
+@pytest.mark.parametrize("fast, slow", [(13e-9, 110e-9), (40e-9, 90e-9)], ids=["apart", "near"])
+def test_replica_path_of_three_poles(fast, slow):
+    print(f"replica path: 83 uS through two poles of {fast * 1e9:g} ns and a filter of {slow * 1e9:g} ns")
     frequency = np.logspace(0, 9, 361)
-    replica = 83e-6 / (1 + 2j * np.pi * frequency * 13e-9) ** 2
-    conductance, tau = modelfit.replica_path(frequency, replica)
+    s = 2j * np.pi * frequency
+    replica = 83e-6 / (1 + s * fast) ** 2 / (1 + s * slow)
+    conductance, tau, tau_filter = modelfit.replica_path(frequency, replica)
     assert conductance == pytest.approx(83e-6, rel=1e-6)
-    assert tau == pytest.approx(13e-9, rel=1e-2)
+    assert tau == pytest.approx(fast, rel=1e-2)
+    assert tau_filter == pytest.approx(slow, rel=1e-2)
 
 
 def test_replica_path_refuses_a_swapped_sign_or_garbage():
     print("replica path: a sink that falls as INM rises, or a nan, must fail")
     frequency = np.logspace(0, 9, 361)
-    replica = 83e-6 / (1 + 2j * np.pi * frequency * 13e-9) ** 2
+    replica = 83e-6 / (1 + 2j * np.pi * frequency * 13e-9) ** 2 / (1 + 2j * np.pi * frequency * 110e-9)
     with pytest.raises(modelfit.FitError):
         modelfit.replica_path(frequency, -replica)
     garbled = replica.copy()
