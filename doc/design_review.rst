@@ -368,3 +368,95 @@ testbench at every corner. These cases were found that way.
      - moderate
      - None yet. The figure is stated in the datasheet beside the row.
      - the mismatch samples of the wake testbench, read from their logs.
+
+Review of the third cut
+-----------------------
+
+The drawn and extracted third cut was read by a reviewer who had no part
+in it, from the netlists, testbenches, layout scripts and records and from
+a complete sign-off run, with short runs on copies of the sign-off decks.
+The same reading measured the wake-up to 0.22 mV, the noise and the static
+error against the 12-bit mode, and a reading of the revised plan added the
+last two cases. Cases 34 to 39 are the wake, 40 and 41 the 12-bit figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - OUT was not held at VPRE while KICK lasted at the slow cold
+       corners. The BIAS pull-down stayed on past the loop's level, the
+       joined STG1 went 117 mV below its level while G7 was still at
+       0.07 V, and M6 drove OUT 134 to 142 mV above VPRE at ss_cold and
+       up to 169 mV at ss_cold_low under mismatch. No row saw it.
+     - moderate
+     - The pull-down's drive tapers to zero at the stop of the copy, it
+       is shared between BIAS and STG1, and a follower lifts G7 before M6
+       conducts.
+     - kick_rise at every corner and input, kick_rise_mismatch at
+       ss_cold_low, and the planted fault kick_pull_overdriven.
+   * - 35
+     - VPRE's charge read 4.26 pC at fs, 1.98 V, 85 C with high passives
+       and IN at 1.2 V, because the replica, gated from OUT at VPRE,
+       fought the join of BIASR and BIAS, and M7 sank 7.5 uA less than M6
+       sourced for the whole KICK.
+     - moderate
+     - BIASR is joined to STG1 while KICK lasts, so M8 copies M6.
+     - vpre_charge at every corner and input, and the crossings fs_hot_high
+       and ff_hot_high in the crossing record.
+   * - 36
+     - The model row at ss_cold rested on the 1 mV band edge: the
+       transistors overshot 1.19 mV after the release and the model
+       0.53 mV, so a 0.2 mV change swung the row by about 20 %.
+     - moderate
+     - The transistors now overshoot 0.04 mV at ss_cold. The model
+       testbench prints both overshoots, and the model carries the G7
+       filter's state from KICK into the release.
+     - model_agreement, with transistor_overshoot_mv and
+       model_overshoot_mv beside it.
+   * - 37
+     - The sensor rows held only at 1.05 V. At 1.2 V the IN charge read
+       39.5 fC at ff_hot, and the datasheet's sensor table rested on the
+       1.05 V figure.
+     - moderate
+     - The sensor testbench takes the source level as a parameter, and
+       both rows run at 0.9, 1.05 and 1.2 V. A charge balance on IN in
+       pb_sleep returns M2's channel charge.
+     - input_charge, sensor_error and sensor_error_fine at three inputs.
+   * - 38
+     - HOLD dropped to 0.01 to 0.39 V for about 1 ns at every EN rise,
+       because pb_sleep's inverted enable fell before KICK rose.
+     - minor
+     - ACT is also gated by DONE, which stays low from the EN edge until
+       KICK's ramp ends.
+     - hold_drive at every corner.
+   * - 39
+     - OUT's excursion after KICK reached 20.3 to 22.2 mV under mismatch
+       at ss_cold_low, and no row held the samples.
+     - moderate
+     - The fixes of 34 and 35, a pull-down 5.5 times the copy's
+       difference and a 12 % longer KICK.
+     - wake_excursion_mismatch, ten samples at ss_cold_low.
+   * - 40
+     - The output noise, 182 to 213 uV, missed the 150 uV of the 12-bit
+       mode, and half of its power came from the replica path. Of the
+       rest, a larger pair at the same W/L does not lower it, and Cc, the
+       pair's W/L and the mirror's gm/Id each cost a row.
+     - serious
+     - G7 is filtered from the diode node at about 0.1 us and bypassed
+       while KICK lasts, the sink mirror ratio is five, Rz is shorter and
+       Cc is 16 % larger. Cc is bounded by the VPRE charge row from
+       above.
+     - output_noise at every corner, and the noise record.
+   * - 41
+     - The 12-bit static terms added up to more than one LSB when each
+       took a full 0.22 mV.
+     - moderate
+     - The untrimmed spread of OUT - IN over 0.9 to 1.2 V is held to
+       0.11 mV, half the static budget, and the trim takes the rest.
+     - static_spread at every corner.

@@ -537,3 +537,126 @@ Model fit failing at ss_cold and ss_cold_low on the drawn blocks
   model testbench at each corner), against 1.6, 8.1, 2.5 and 1.7 % with
   pb_sleep and pb_kick from their netlists (sign-off run on commit
   1e763ba).
+
+Noise run stopped by a dummy with every terminal on TAIL
+  With pb_core extracted, ``make noise`` stopped at ss_cold because ngspice
+  gave a non-finite flicker noise for the dummy at the end of MR5's row,
+  whose gate and both strips sat on TAIL. The estimate still refuses a
+  non-finite figure. Every NMOS row of pb_core now ties its dummies' gates
+  and outer strips in li to the substrate tap below, so each dummy is off
+  with its inner strip on the row-end net, and the netlist lists the
+  dummies that LVS keeps. The noise testbench then read 150.2 uV at ss_cold
+  on the extracted core of the third cut (``signoff sim`` on commit
+  c600802).
+
+OUT 134 to 169 mV above VPRE while KICK lasted at the slow cold corners
+  The BIAS pull-down of pb_kick was fully on until its detector switched it
+  off, which came too late at ss_cold: BIAS and the joined STG1 passed the
+  loop's level while G7 was still near VSS, and M6 drove OUT up through the
+  hold. The pull-down now mirrors the current by which the copy's tail
+  exceeds its load, so its drive tapers to zero at the stop, and it is
+  split between BIAS and STG1 in proportion to their capacitance. A
+  follower fed from the same difference lifts G7 while M6 is still off.
+  The stop alone left OUT 14 to 20 mV above VPRE at ss_cold and
+  ss_cold_low. OUT's height above VPRE until KICK ends is now the
+  kick_rise row.
+
+VPRE charge of 4.26 pC at fs, 1.98 V, 85 C with high passives
+  During KICK the replica, gated from OUT at VPRE while the pair runs at
+  IN, drew less than its share, so BIASR sat 7 mV above BIAS, M7 sank
+  7.5 uA less than M6 sourced, and VPRE took the difference for the whole
+  KICK. BIASR is now joined to STG1 through 8 um switches, so that M8
+  copies M6 during KICK. The crossing read 1.85 pC with pb_kick and
+  pb_sleep from their netlists.
+
+HOLD pulsed to 0.01 to 0.39 V at every EN rise
+  pb_sleep's inverted enable fell before KICK rose, so ACT, formed as EN
+  and not KICK, pulsed for about 1 ns. ACT is now also gated by DONE, the
+  end of KICK's ramp, which stays low from the EN edge until the timer
+  runs out. The hold_drive row holds HOLD's lowest level until KICK ends.
+
+Output noise of 213 uV at ff_hot, half of it from the replica path
+  M9's current noise reached M7 multiplied by the mirror ratio of ten, and
+  nothing filtered G7. G7 is now fed from the diode node G9 through three
+  40 um poly segments and a 0.7 pF MIM, about 0.1 us, and a switch on KICK
+  bypasses the filter while KICK lasts. The mirror ratio is five, Rz is
+  one 2 um segment and Cc is 16 % larger. A larger Cf on less resistance
+  lowers Rf's own noise, but 1.07 pF left G7 26 mV short at the release at
+  ss_cold_low against 19 mV with 0.7 pF (schematic). The noise row reads
+  149.0 uV at ff_hot on the extracted blocks.
+
+VPRE charge of 4.27 pC at ss_cold with Cc of 3.6 pF
+  Once KICK no longer lets M6 push OUT up, VPRE supplies the whole charge
+  with which Cc follows STG1 down from VDD, about Cc times 1.1 V at
+  ss_cold. With Cc at 3.6 pF the extracted blocks read 4.27 pC against
+  the 4 pC row. Cc is now 3.3 pF, which reads 3.8 pC and leaves the noise
+  at 149.0 uV against 150 uV. The two rows now bound Cc from both sides.
+
+Output excursion of 23 to 41 mV at ss_cold_low once the new KICK was extracted
+  On the extracted blocks BIAS was still 16 mV above its level at the end
+  of KICK at ss_cold_low, and G7, which follows BIASR through the replica
+  and the filter, was 67 to 80 mV low, so M7 sank too little after the
+  release. Over the ten mismatch samples the excursion reached 41 mV.
+  The attempts, each on the wake testbench with every block extracted:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change
+       - ss_cold_low, IN 0.9 V
+       - Other corner
+     * - Copy XM19 of M3 at 72 um instead of 96 um, a closer stop
+       - G7 -68 mV, excursion 24.0 mV
+       - ff_hot: excursion 16.2 mV, rise in KICK 15.1 mV
+     * - Pull-down mirror XM24 at 12 um instead of 8 um
+       - G7 -0.8 mV, excursion 9.7 mV
+       - ff_hot: rise in KICK 20.8 mV with IN at 1.2 V
+     * - XM24 at 10 um
+       - G7 -31 mV, excursion 16.3 mV; 40.9 mV over the mismatch samples
+       - ff_hot: rise in KICK 15.9 mV
+     * - XM24 at 10 um, timer capacitor 36.5 um square instead of 34.5 um
+       - G7 -15.8 mV, excursion 9.6 mV; 21.7 mV over the mismatch samples
+       - ss_cold: wake-up to 0.22 mV 1.88 us
+     * - XM24 at 11 um, timer capacitor 36.5 um square
+       - excursion 19.1 mV over the mismatch samples
+       - ff_hot: rise in KICK 16.9 mV
+
+  The last is the circuit. A timer capacitor of 37.5 um square moved the
+  timer resistor's end onto the capacitor's plate connection in the
+  drawing, which LVS caught, and was not pursued.
+
+Charge balance on IN with one group of devices
+  The charge that M2 takes at the wake comes at the edge, as the footer
+  closes, but the part it returns while OUT slews to IN grows as IN -
+  VPRE, and charge that comes late weighs more at the sampling instant.
+  One device on IN, sized against M2, left 0.275 mV at ss_cold with IN at
+  1.2 V. pb_sleep now has two groups: one whose channel collapses as TAIL
+  falls, and one that forms as the hold opens, at a threshold below VPRE.
+  An nfet_01v8 of 0.42/20 has no valid model at ss, -40 C, so that
+  device is an nfet_01v8_lvt. The sensor error is 0.14 mV or less at every
+  corner and input.
+
+Two lvt rows side by side in pb_sleep failing DRC
+  The lvt implant of neighbouring rows stood 0.34 um apart against
+  0.38 um. Two lvt rows now stand 0.8 um apart, and two L = 0.15 um gates
+  of different nets are drawn in rows of their own.
+
+Model fit failing at tt once G7 was filtered
+  The replica path turned through a third pole, the filter's, which the
+  model's two equal poles could not follow, and the loop fit stopped with
+  the pair pole and the gate capacitance at their bounds. The model now
+  has the filter: M7's gate follows the diode node through a pole fitted
+  from the replica path, bypassed while KICK lasts. The replica path is
+  fitted in magnitude and phase down to a tenth of its DC value.
+
+Model 154 ns early at ss_cold in the third cut
+  The transistors entered the 1 mV band at 1.112 us, overshot to +1.19 mV
+  and left it for the last time at 1.356 us, while the model overshot
+  0.53 mV and stayed in the band from 1.202 us. At 0.9 us after the edge
+  the transistors were 28 mV short of their final value and the model
+  33 mV, so the transistors ended the slew faster and carried more of it
+  into the overshoot: the model's linear tail was the more damped of the
+  two, and the row read the difference only because one overshoot crossed
+  the band edge. With the clean KICK the transistors overshoot 0.04 mV at
+  ss_cold and the model 0.31 mV, both far inside the band, and the model
+  testbench prints both overshoots.

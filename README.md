@@ -13,10 +13,14 @@ devices. Its tail gate is the gate node of the PMOS load mirror, so the stage
 sets its own current and needs no reference. A PMOS common-source stage with a
 series RC Miller network follows. Its sink M7 mirrors the branch current of a
 half-size replica of the first stage whose inputs are both at OUT, so the gate
-of M7 carries no differential signal and needs no filter. The replica is gated
-from OUT rather than IN, so that its channel charge is not drawn from the sensor
-when the buffer wakes. A start-up kick and power-down switches complete the
-buffer, and the enable is a pin with no logic behind it. Since the buffer
+of M7 carries no differential signal. The replica is gated from OUT rather than
+IN, so that its channel charge is not drawn from the sensor when the buffer
+wakes, and M7's gate G7 is fed from the sink mirror's diode through an RC
+filter of about 0.1 us, which keeps the replica path's noise off OUT and is
+bypassed while KICK lasts. A start-up kick and power-down switches complete
+the buffer, with a charge balance on IN that returns the input device's
+channel charge to the sensor, and the enable is a pin with no logic behind
+it. Since the buffer
 contains no logic, it has no logic testbench, no reset test in Icarus and no
 OpenROAD flow.
 
@@ -39,9 +43,11 @@ OpenROAD flow.
                     │                                      │
       VSS ──────────┴──────────────────────────────────────┘
 
-  replica (OUT on both inputs) ─ BIASR ── M8 ── G7 ── M9 (diode)    bias of M7
-  pb_kick:  KICK after EN rises, joins STG1 and BIASR to BIAS, brief pull-down on BIAS
-  pb_sleep: pull-ups on BIAS, BIASR and STG1, footers, OUT held at VPRE
+  replica (OUT on both inputs) ─ BIASR ── M8 ── G9 (M9 diode) ── Rf, Cf ── G7   bias of M7
+  pb_kick:  KICK after EN rises, joins STG1 to BIAS and BIASR to STG1, tapered pull-down
+            of BIAS and STG1, G7 lifted before M6 conducts, DONE at the end of the ramp
+  pb_sleep: pull-ups on BIAS, BIASR and STG1, footers, OUT held at VPRE until DONE,
+            charge balance on IN
 ```
 
 | Block | File | Contents |
@@ -55,7 +61,7 @@ OpenROAD flow.
 
 | Pin | Direction | Range | Note |
 |---|---|---|---|
-| IN | input | 0.9 to 1.2 V | sensor node; at most 50 fC drawn over a wake or a sleep entry |
+| IN | input | 0.9 to 1.2 V | sensor node; at most 32 fC drawn over a wake or a sleep entry at 0.9 to 1.2 V |
 | OUT | output | 0.9 to 1.2 V | 4 pF ADC sampling capacitance, held at VPRE while EN is low |
 | EN | input | 0 or VDD | active high, CMOS levels, edges of a few ns; low for at least 20 ns, and up to 0.8 us for OUT to return to VPRE |
 | VPRE | input | 0.9 V | precharge level, driven through up to 1 kOhm with 10 pF; see the datasheet for its charge |
@@ -251,7 +257,7 @@ run folder as `model_card.spice`.
 
 ## Layout
 
-The whole buffer is one macro of 197.81 x 120.45 um, drawn in four klayout.db
+The whole buffer is one macro of 317.26 x 168.99 um, drawn in four klayout.db
 scripts run with the Python of `$PYTHON_EXE`, which has the klayout module:
 `layout/pb_core.py`, `layout/pb_sleep.py` and `layout/pb_kick.py` draw the
 blocks, and `layout/punch_buffer.py` places them and writes the macro's GDS
@@ -262,12 +268,12 @@ script, and the rows are redrawn from it.
 
 ![punch_buffer macro layout](doc/punch_buffer_layout.png)
 
-pb_core sits at the top, and pb_kick (136.69 x 32.24 um) and pb_sleep
-(59.12 x 23.98 um) below it. Each block brings every port out on a vertical
+pb_core sits at the top, and pb_kick (169.10 x 51.25 um) and pb_sleep
+(143.71 x 34.38 um) below it. Each block brings every port out on a vertical
 metal 3 trunk that runs to the edge facing a channel between them, where one
 metal 4 track a net joins the trunks with straight metal 3 stubs. The macro
-joins pb_core's INM to OUT in that channel. EN and KICK, which switch rail to
-rail, run below the VDD track, and IN runs at the top of the channel beside
+joins pb_core's INM to OUT in that channel. EN, KICK and DONE, which switch
+rail to rail, run below the VDD track, and IN runs at the top of the channel beside
 VSS. Each block ties its own N-wells to VDD and its substrate to VSS. The
 pins are metal 4 tracks that end on the sides of the macro, as the LEF that
 `make layout` writes gives them:
@@ -285,28 +291,32 @@ The LEF is CLASS BLOCK, with every other piece of metal under an obstruction:
 li1 to metal 3 over the whole macro, and metal 4 where the core's Miller
 capacitors, pb_kick's timing capacitor and the inner tracks are.
 
-pb_core measures 187.4 x 60.2 um.
+pb_core measures 146.05 x 86.55 um.
 
 ![pb_core layout](doc/pb_core_layout.png)
 
 The input pair is a common-centroid array of four units a side in two rows,
 M1 M2 M2 M1 over M2 M1 M1 M2, with the four units of the replica pair MR1 in a
-third row. The PMOS devices share one finger width of 8 um and the mirror
+third row. The PMOS devices share one finger width of 16 um and the mirror
 length, in one N-well tied to VDD. M3 and M4 are interdigitated in one row with
-MR3 and M8 beside them, and M6 fills the two rows above. M5, MR5, M7 and M9 are
-placed in the bottom row, each as its own short row of fingers, M7 as ten
-fingers of M9's width so that the sink mirror keeps its ratio. Every row,
-these four included, has a dummy at each end, whose gate and
-strips are tied to the net at the row end, so it carries no current and LVS
-drops it. The substrate is tapped to VSS alone. Each net runs in metal 2 to a
-metal 3 trunk right of the rows, and the ports are labelled on their trunks.
-Rz and the two MIM capacitors of Cc are placed at the right, with the top
-plates on ZERO.
+MR3 and M8 beside them, and M6 fills the two rows above, with the switched
+copies M8x at the end of the second. M5, MR5, M7 and M9 are placed in the
+bottom band, each as its own short row of fingers, M7 as ten fingers of M9's
+width so that the sink mirror keeps its ratio, and M9x shares a VSS strip
+with M9. Every NMOS row has a dummy at each end, whose gate and outer strip
+are tied in li to the substrate tap below, so that it is off with a defined
+bias and .noise gives it a finite flicker noise; the netlist lists the
+dummies that LVS keeps. The KICK switches MS8, MS9 and MF have no dummies.
+The substrate is tapped to VSS alone. Each net runs in metal 2 to a metal 3
+trunk right of the rows, and the ports are labelled on their trunks. The
+filter resistor Rf (three segments of 40 um) with Rz above it, and a column
+with the filter MIM Cf and the two MIM capacitors of Cc, are placed at the
+right, with the top plates on G7 and ZERO.
 
 A straight res_high_po segment of W = 0.35 um is extracted as
 `sky130_fd_pr__res_high_po_0p35`, with `l` equal to the drawn body and no `w`.
 The netlist uses that model and length for Rz, which is then simulated as
-drawn (7.25 kOhm at tt, against 6.79 kOhm for the generic model). Note that
+drawn. Note that
 each segment adds its own head resistance, so an Rz drawn in two segments must
 be two instances in the netlist as well. The KICK timer of pb_kick is ten such
 segments of 40 um, drawn side by side under its trunks and joined in metal 1,
@@ -314,12 +324,15 @@ and the netlist has ten instances of that length.
 
 pb_sleep has the hold gate at its bottom and top, the nfet_01v8_lvt half as
 eight fingers of 5 um and the pfet half as sixteen of 2.5 um, with both rows
-ending beside the OUT and VPRE trunks. The TAIL and SINK footers end their row
-next to their own trunks. pb_kick has its logic and switches in two bands of
-single-gate rows, the comparator copy XM19 and XM20 with a dummy at each end,
-and the end-of-ramp detector next to the trunks, because its weak first
-inverter slows with every femtofarad on its output. The 1.9 pF timing
-capacitor is at its right.
+ending beside the OUT and VPRE trunks. The charge-balance devices on IN are
+rows of their own in the logic band, and two lvt rows stand 0.8 um apart so
+that their implants keep their spacing. The TAIL and SINK footers end their
+row next to their own trunks. pb_kick has its logic and switches in three
+bands of single-gate rows, the comparator copy XM19 and XM20 with a dummy at
+each end and the pull-down's drain copy XM28 beside XM20, and the
+end-of-ramp detector next to the trunks, because its weak first inverter
+slows with every femtofarad on its output. The 2.6 pF timing capacitor is at
+its right.
 
 `signoff run signoff/pb_core.toml` checks the core with both DRC decks, LVS,
 the extraction, the core_gain row and the planted layout fault, a Miller
@@ -327,17 +340,19 @@ capacitor drawn with its plates the other way round, which LVS catches.
 `signoff run signoff/pb_macro.toml` checks the macro and each block with both
 DRC decks and LVS, the LEF against the layout, and macro_wake_time on the
 whole buffer extracted flat. Its planted fault leaves out the wire that
-carries KICK from pb_kick to pb_sleep, which LVS of the macro catches. Three
+carries KICK from pb_kick to pb_sleep, which LVS of the macro catches. Four
 circuit faults are planted in the whole buffer, each in the netlist and the
 layout script alike. The first removes the reset of the KICK timing
 capacitor. The buffer then still settles in time, but OUT falls
 far below VPRE after the enable edge, which the output_dip row catches. The
 second leaves the sink bias out of the kick: without the switches that join
-BIASR to BIAS, G7 is still low when the hold of OUT opens at ss_cold_low, and
-OUT rises about 100 mV above VPRE with no input step, which the
-wake_excursion row catches. The third draws the Miller capacitor at half its
-value, which moves the model's fitted Cc and unity-gain frequency, and the
-phase_margin row catches it.
+BIASR to STG1, G7 is still low when the hold of OUT opens at ss_cold_low, and
+OUT rises tens of millivolts above VPRE with no input step, which the
+wake_excursion row catches. The third draws the mirror that drives the BIAS
+pull-down ten times too wide, so the pull-down passes its stop and OUT rises
+above VPRE while KICK lasts, which the kick_rise row catches. The fourth
+draws the Miller capacitor at half its value, which moves the model's fitted
+Cc and unity-gain frequency, and the phase_margin row catches it.
 
 The datasheet for integrators is `doc/datasheet.rst`. Its tables and figures
 are generated by `make datasheet` after `signoff run` of the three configurations,
