@@ -3,17 +3,19 @@ punch-buffer datasheet
 
 punch-buffer is a unity-gain buffer for the input of a 10-bit SAR ADC on the
 SKY130 PDK. It drives the 4 pF sampling capacitor of the ADC from a
-high-impedance sensor node, from which each wake draws at most 34 fC. The
+high-impedance sensor node, from which each wake draws at most 32 fC. The
 buffer is duty-cycled. Between conversions it draws no
 bias current and holds its output at VPRE, and it needs no reference to wake.
-When you raise EN, it settles to within 1 mV of its input within 2 us.
+When you raise EN, it settles to within 1 mV of its input within 2 us, and
+to within 0.22 mV, half an LSB of a 12-bit ADC, in the same time.
 
 The first stage is a self-biased differential pair of low-threshold NMOS
 devices whose tail gate is the gate node of the PMOS load mirror, so the stage
 sets its own current. A PMOS common-source stage with a series RC Miller
 network follows. Its sink M7 is biased from a half-size replica of the first
-stage with both inputs at OUT. A one-shot start-up kick and the power-down
-switches complete the buffer.
+stage with both inputs at OUT, through an RC filter that keeps the replica's
+noise off OUT. A one-shot start-up kick, the power-down switches and a
+charge balance on IN complete the buffer.
 
 Block diagram
 -------------
@@ -36,9 +38,11 @@ Block diagram
                     │                                      │
       VSS ──────────┴──────────────────────────────────────┘
 
-  replica (OUT on both inputs) ─ BIASR ── M8 ── G7 ── M9 (diode)    bias of M7
-  pb_kick:  KICK after EN rises, joins STG1 and BIASR to BIAS, brief pull-down on BIAS
-  pb_sleep: pull-ups on BIAS, BIASR and STG1, footers, OUT held at VPRE
+  replica (OUT on both inputs) ─ BIASR ── M8 ── G9 (M9 diode) ── Rf, Cf ── G7   bias of M7
+  pb_kick:  KICK after EN rises, joins STG1 to BIAS and BIASR to STG1, tapered pull-down
+            of BIAS and STG1, G7 lifted before M6 conducts, DONE at the end of the ramp
+  pb_sleep: pull-ups on BIAS, BIASR and STG1, footers, OUT held at VPRE until DONE,
+            charge balance on IN
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -51,13 +55,13 @@ Block diagram
      - top level, wiring only
    * - ``pb_core``
      - ``netlist/pb_core.spice``
-     - pair, mirror, tail, output stage, bias replica and M7 mirror, Miller network
+     - pair, mirror, tail, output stage, bias replica, M7 mirror and its filter, Miller network
    * - ``pb_sleep``
      - ``netlist/pb_sleep.spice``
-     - enable inverters, pull-ups, footers, output hold
+     - enable inverters, pull-ups, footers, output hold, charge balance on IN
    * - ``pb_kick``
      - ``netlist/pb_kick.spice``
-     - one-shot KICK, STG1 and BIASR to BIAS switches, BIAS pull-down
+     - one-shot KICK and DONE, STG1 and BIASR switches, BIAS and STG1 pull-down, G7 lift
 
 Pins
 ----
@@ -124,17 +128,21 @@ Operation
 
 Raise EN to wake the buffer. The inverters of pb_sleep release the pull-ups on
 BIAS, BIASR and STG1 and close the footers of the tail and of M7. pb_kick then
-asserts KICK for about 456 ns at tt (374 ns at ss_cold_low, 595 ns at
-ss_cold, with the drawn block). KICK joins STG1 and the replica node BIASR to BIAS, so the
-self-biased loop, the gate of M6 and the bias of M7 start together, and it
-pulls BIAS down until a copy of the bias loop stops it short of the loop's
-own level. The hold on OUT stays closed until KICK ends, and M7 sinks what M6
-sources meanwhile. The follower then slews from VPRE to IN and settles. Sample
-OUT 2 us after the EN edge, as the convert testbench does.
+asserts KICK for about 624 ns at tt (507 ns at ss_cold_low, 806 ns at
+ss_cold, with the drawn block). KICK joins STG1 to BIAS and the replica node
+BIASR to STG1, so the self-biased loop, the gate of M6 and the bias of M7
+start together. It pulls BIAS and STG1 down with a current that tapers to
+zero as a copy of the bias loop balances, so the pull-down stops short of the
+loop's own level and the loop makes the last approach. A follower lifts G7
+while M6 is still off, and the filter of G7 is bypassed, so M7 sinks what M6
+sources. The hold on OUT stays closed until KICK ends and the timing ramp
+has set DONE, so OUT stays within 17 mV of VPRE while KICK lasts. The
+follower then slews from VPRE to IN and settles. Sample OUT 2 us after the
+EN edge, as the convert testbench does.
 
 Lower EN to put the buffer to sleep. KICK ends at once, OUT is held at VPRE
 again, and no bias current flows. The supply current in sleep is
-1.3 nA at ff_hot against a limit of 200 nA.
+5.4 nA at ff_hot against a limit of 200 nA.
 
 EN must stay low for at least 20 ns between conversions. The KICK timing
 capacitor is emptied while EN is low, and a shorter low time gives the next
@@ -143,79 +151,129 @@ its three conversions. OUT does not return to VPRE within so short a sleep
 (see Precharge input), so the next wake-up starts above VPRE, and the
 conversion error rows are still met at every corner.
 
-While awake, the buffer draws 78 uA at tt with IN at 1.05 V. The current
-rises with the input, and the crossing record below reads up to 141 uA at
-ff_hot with high passives and IN at 1.2 V. Only the tt figure is bound by
-the specification.
+While awake, the buffer draws 84 uA at tt with IN at 1.05 V. The current
+rises with the input, to 152 uA at ff_hot with IN at 1.2 V. Only the tt
+figure is bound by the specification.
 
 Unless another run is named, the figures of this section and the next come
-from ``signoff run signoff/punch_buffer.toml`` at commit 7b5aab2, with every
+from ``signoff run signoff/punch_buffer.toml`` at commit 6098a2c, with every
 block simulated from its own extracted layout.
 
 Sensor input
 ------------
 
-The pair's channel charge comes from IN when the tail footer closes, and goes
-back when it opens. The replica pair is gated from INM, which OUT drives, so
-only M2 draws from the sensor. The sensor testbench feeds IN from 1.05 V
+Each wake draws the channel charge of the input device M2 from IN as the
+tail footer closes, and returns it as the footer opens. The replica pair is
+gated from INM, which OUT drives, so only M2 draws from the sensor. pb_sleep
+balances that charge with two groups of long lvt devices whose gates are on
+IN: the channel of one collapses as TAIL falls, so it returns M2's charge
+within nanoseconds, and the channel of the other forms as the hold opens,
+at a threshold below VPRE, in step with the charge that M2 gives back while
+OUT slews to IN. The sensor testbench feeds IN from 0.9, 1.05 and 1.2 V
 through 100 kOhm with 10 pF on the node and runs five conversions of 2 us
-awake and 2 us asleep. Each figure is the largest magnitude of the running
-integral of the pin current over its window.
+awake and 2 us asleep. Each charge figure is the largest magnitude of the
+running integral of the pin current over its window.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - IN (V)
      - Charge per wake, worst (fC)
      - Charge per sleep entry, worst (fC)
      - Node error at the sampling instant (mV)
    * - tt
-     - 31.4
-     - 21.0
-     - 0.253
+     - 0.9
+     - 15.2
+     - 19.3
+     - 0.132
+   * - tt
+     - 1.05
+     - 19.0
+     - 16.8
+     - 0.112
+   * - tt
+     - 1.2
+     - 22.8
+     - 21.4
+     - 0.094
    * - ss_cold
-     - 28.2
-     - 14.2
-     - 0.067
+     - 0.9
+     - 17.6
+     - 17.4
+     - 0.151
+   * - ss_cold
+     - 1.05
+     - 24.0
+     - 12.6
+     - 0.002
+   * - ss_cold
+     - 1.2
+     - 31.4
+     - 22.3
+     - 0.042
    * - ff_hot
-     - 34.2
-     - 24.2
-     - 0.319
+     - 0.9
+     - 17.7
+     - 18.0
+     - 0.106
+   * - ff_hot
+     - 1.05
+     - 19.7
+     - 16.7
+     - 0.102
+   * - ff_hot
+     - 1.2
+     - 22.6
+     - 21.7
+     - 0.108
    * - ss_cold_low
-     - 28.2
-     - 14.1
-     - 0.119
+     - 0.9
+     - 17.8
+     - 17.3
+     - 0.080
+   * - ss_cold_low
+     - 1.05
+     - 24.1
+     - 12.6
+     - 0.071
+   * - ss_cold_low
+     - 1.2
+     - 31.5
+     - 22.4
+     - 0.124
 
-The limits are 50 fC and 0.5 mV. For a node of resistance R and capacitance C
-whose time constant is long beside the nanoseconds that the charge takes, the
-node is pulled down by Q/C at the edge and recovers with RC, so its error at
-the sampling instant is about (Q/C) exp(-2 us/RC). With Q = 34 fC this gives
-the table below, which you can use to judge a sensor.
+The limits are 50 fC and 0.5 mV, and 0.22 mV in the 12-bit mode. For a node
+of resistance R and capacitance C whose time constant is long beside the
+nanoseconds that the charge takes, a charge Q drawn at the edge and never
+returned pulls the node down by Q/C and it recovers with RC, so its error at
+the sampling instant is at most about (Q/C) exp(-2 us/RC). With Q = 32 fC,
+the largest running charge above, this bound gives the table below, which you
+can use to judge a sensor. The balance returns most of the charge within the
+window, so the testbench reads 0.15 mV behind 100 kOhm with 10 pF where the
+bound gives 0.43 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - RC
-     - Error at the sampling instant (mV)
+     - Bound at the sampling instant (mV)
    * - 10 kOhm, 10 pF
      - 0.1 us
      - below 0.001
    * - 100 kOhm, 10 pF
      - 1 us
-     - 0.46
+     - 0.43
    * - 100 kOhm, 100 pF
      - 10 us
-     - 0.28
+     - 0.26
    * - 1 MOhm, 20 pF
      - 20 us
-     - 1.5
+     - 1.45
    * - 1 MOhm, 100 pF
      - 100 us
-     - 0.33
-
-The charge that a sleep entry returns lowers the error of the next wake, which
-is why the testbench reads less than the first line of its table would give.
+     - 0.31
 
 Precharge input
 ---------------
@@ -270,23 +328,24 @@ of 20 ns, and the excursion row below is judged after a long sleep.
 Wake-up behaviour
 -----------------
 
-At tt, OUT enters the 1 mV band 0.77 us after the EN edge with IN at 0.9 V
-and 0.98 us with IN at 1.05 V. The slowest sign-off point is ss_cold with IN
-at 1.2 V, at 1.47 us, and over ten mismatch samples at ss_cold_low the
-wake-up reads up to 1.49 us. After a sleep long enough for OUT to rest
-at VPRE, OUT stays within 13.5 mV of the band from VPRE to its final value
-from the end of KICK on, against 20 mV. That row holds without mismatch only.
-Over the ten mismatch samples of the sign-off run at ss_cold_low with IN at
-0.9 V the excursion reaches 20.8 mV, and over the 20 samples a corner of
-``make corners`` 22.2 mV. The error of OUT at the sampling instant, 2 us after
-each of three edges, is at most 0.094 mV. On the whole
-macro, extracted flat with the wires between the blocks, the wake-up reads
-at most 1.49 us, at ss_cold with IN at 1.2 V (``signoff run
-signoff/pb_macro.toml`` at commit 42b1cda).
+At tt, OUT enters the 1 mV band 0.86 us after the EN edge with IN at 0.9 V
+and 1.34 us with IN at 1.05 V, and the 0.22 mV band 0.90 and 1.57 us after
+it. The slowest sign-off point is ss_cold with IN at 0.9 V, at 1.53 us to
+1 mV and 1.88 us to 0.22 mV, because KICK lasts 0.81 us there. Over the ten
+mismatch samples at ss_cold_low the wake-up reads up to 1.42 us to 1 mV and
+1.81 us to 0.22 mV. While KICK lasts, OUT stays within 16.9 mV above VPRE
+(ff_hot, IN at 1.2 V), and within 14.6 mV over the mismatch samples. After a
+sleep long enough for OUT to rest at VPRE, OUT stays within 15.2 mV of the
+band from VPRE to its final value from the end of KICK on, and within
+19.1 mV over the ten mismatch samples at ss_cold_low with IN at 0.9 V,
+against 20 mV. The gate of the output hold stays within 0.04 V of VDD until
+KICK ends, so the hold does not glitch at the EN edge. The error of OUT at
+the sampling instant, 2 us after each of three edges, is at most 0.10 mV.
 
-At the end of KICK with IN at 0.9 V, BIASR is within 2 mV and G7 within 1 mV
-of their settled values at tt, ss_cold and ff_hot. At ss_cold_low, where KICK
-is shortest, BIASR ends 6.3 mV low and G7 12.1 mV high, which is listed in
+At the end of KICK with IN at 0.9 V, BIASR and the filtered G7 are within
+3 mV of their settled values at tt, ss_cold and ff_hot. At ss_cold_low,
+where KICK is shortest, G7 ends 9.8 mV low, and over the mismatch samples
+BIASR ends -5.1 to +7.8 mV and G7 -51 to +1 mV off, which is listed in
 ``signoff/pending``. With IN at 1.05 and 1.2 V the replica follows OUT as it
 slews, so the release figures of the wake testbench also carry that
 common-mode shift.
@@ -297,12 +356,53 @@ Sign-off results
 .. include:: datasheet_tables.rst
 
 Every locked row is met, the model row too (see Behavioural model), and both
-stretch rows are missed. The wake-up reads 1.47 us at ss_cold with IN at
-1.2 V against 1 us, and PSRR+ at 100 kHz reads 24.5 dB at tt with the common
-mode at 0.9 V against 30 dB. The offset sigma reads 3.85 mV over its 30
-samples against 4 mV, and 3.13 mV over the 300 samples of ``make corners``. The input pair was made four times smaller for the
+stretch rows are missed. The wake-up reads 1.53 us at ss_cold with IN at
+0.9 V against 1 us, and PSRR+ at 100 kHz reads 22.7 dB at ss_cold with the
+common mode at 0.9 V against 30 dB. The offset sigma reads 3.14 mV over its
+30 samples against 4 mV. The input pair was made four times smaller for the
 sensor's sake, and the mirror, at a gm/Id about four times the pair's, sets
-most of the offset.
+most of the offset. The rows of the 12-bit mode are in their own table, and
+the mode itself is described below.
+
+12-bit mode
+-----------
+
+The same buffer serves a 12-bit ADC, whose LSB is 0.44 mV on a 1.8 V full
+scale, once its offset is trimmed. The trim is not built yet, and the rows
+below are those that do not depend on it. They hold at every sign-off
+corner with every block extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - Wake-up to within 0.22 mV (half an LSB)
+     - 2 us
+     - 1.88 us; 1.81 us over the mismatch samples
+     - ss_cold, IN at 0.9 V; ss_cold_low
+   * - Output noise estimate, 1 Hz to 1 GHz
+     - 150 uV (0.34 LSB)
+     - 149.0 uV
+     - ff_hot
+   * - Sensor node error behind 100 kOhm with 10 pF
+     - 0.22 mV
+     - 0.151 mV
+     - ss_cold, IN at 0.9 V
+   * - Spread of the untrimmed OUT - IN over 0.9 to 1.2 V
+     - 0.11 mV
+     - 0.108 mV
+     - ss_cold and ss_cold_low
+
+At the sampling instant the static terms and the settling add up to at most
+one LSB: the untrimmed spread takes 0.11 mV, the trim's residual and its
+tracking over the input range will take the other 0.11 mV of the static
+budget, and settling takes 0.22 mV. Noise and the error behind a
+high-impedance sensor are stated beside that budget, because they depend on
+averaging and on the source. The untrimmed offset, 3.14 mV sigma over the 30
+samples of the sign-off run, is about 7 LSB, which the trim must cover.
 
 Figures
 -------

@@ -34,6 +34,7 @@ SWEEP_PAST_BANDWIDTH = 100
 # ADC that the buffer drives
 FULL_SCALE_V = 1.8
 BITS = 10
+FINE_BITS = 12
 
 POLY_MODEL = re.compile(r"^sky130_fd_pr__res_\w*_po\w*$", re.IGNORECASE)
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet\w*$", re.IGNORECASE)
@@ -67,13 +68,13 @@ class Estimate:
             "bandwidth_mhz": self.bandwidth / 1e6,
             "noise_uv": self.total * 1e6,
             "noise_bw_uv": self.in_band * 1e6,
-            "rz_noise_uv": self.poly * 1e6,
+            "poly_noise_uv": self.poly * 1e6,
             "rsrc_noise_uv": self.source * 1e6,
         }
 
 
-def lsb_volts():
-    return FULL_SCALE_V / 2 ** BITS
+def lsb_volts(bits=BITS):
+    return FULL_SCALE_V / 2 ** bits
 
 
 def log_interpolate(frequency, values, at):
@@ -401,23 +402,27 @@ def render(results, date, commit):
         "These figures are an estimate. ngspice devices make no noise in a transient "
         "analysis, so the noise is not simulated through the wake-up, and the kit gives its "
         "poly resistors no 1/f noise. The ADC reference is not set by the buffer, so the "
-        f"figures are referred to the LSB of a 10-bit ADC on an assumed {FULL_SCALE_V:g} V "
-        f"full scale, {fixed(lsb * 1e3, 2)} mV.", "",
+        f"figures are referred to the LSB of a {BITS}-bit ADC on an assumed {FULL_SCALE_V:g} V "
+        f"full scale, {fixed(lsb * 1e3, 2)} mV, and of a {FINE_BITS}-bit ADC, "
+        f"{fixed(lsb_volts(FINE_BITS) * 1e3, 2)} mV.", "",
     ]
 
     header = ["corner", "-3 dB (MHz)", "to -3 dB (uV rms)", "whole sweep (uV rms)",
-              "whole sweep (LSB)", "100 kHz (nV/rtHz)", "Rz (uV rms)", "source 10 kOhm (uV rms)"]
+              f"whole sweep ({BITS}-bit LSB)", f"whole sweep ({FINE_BITS}-bit LSB)", "100 kHz (nV/rtHz)",
+              "poly resistors (uV rms)", "source 10 kOhm (uV rms)"]
     rows = [[corner, fixed(result.bandwidth / 1e6, 3), fixed(result.in_band * 1e6, 2),
              fixed(result.total * 1e6, 2), fixed(result.total / lsb, 4),
+             fixed(result.total / lsb_volts(FINE_BITS), 3),
              fixed(result.density_100k * 1e9, 1), fixed(result.poly * 1e6, 2),
              fixed(result.source * 1e6, 2)]
             for corner, _, result in results]
     lines += list_table(header, rows, "Output noise")
 
     lines += [
-        "Rz is the poly resistor of the Miller network (``res_high_po_0p35``). It is found "
-        "in the extracted core by its model, whatever number extraction gives it, and the "
-        "estimate is refused when it makes no noise. The source resistor belongs to the "
+        "The poly resistors of pb_core are Rz of the Miller network and the segments of Rf, "
+        "the filter of G7 (``res_high_po_0p35``). Each is found in the extracted core by its "
+        "model, whatever number extraction gives it, and the estimate is refused when one "
+        "makes no noise. The source resistor belongs to the "
         "sensor, not the buffer, and is listed to show what the buffer adds to it.", "",
         "The tables below split the whole-sweep noise of each corner by device. The devices "
         "of pb_core are named as in its netlist, matched to the extracted devices by their "

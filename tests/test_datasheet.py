@@ -94,6 +94,13 @@ schematic = "netlist/{{cell}}.spice"
 name = "pb_core"
 layout = "build/layout/pb_core.gds"
 parasitics = "c"
+
+[[spec]]
+name = "output_noise"
+figure = "noise.noise_uv"
+max = 150
+unit = "uV"
+about = "Output noise estimate"
 """
 
 CORE = """kind = "analog"
@@ -182,6 +189,7 @@ CMRR = {("tt", "0.9"): 69.1, ("tt", "1.05"): 71.7, ("tt", "1.2"): 74.3,
         ("ss_cold", "0.9"): 95.9, ("ss_cold", "1.05"): 89.9, ("ss_cold", "1.2"): 77.4,
         ("ff_hot", "0.9"): 65.1, ("ff_hot", "1.05"): 66.2, ("ff_hot", "1.2"): 67.3}
 PSRR = {"tt": 26.8, "ss_cold": 25.7, "ff_hot": 26.9}
+NOISE = {"tt": 121.0, "ss_cold": 99.5, "ff_hot": 147.2}
 
 
 def sigma():
@@ -195,6 +203,7 @@ def main_values():
     lines.append(f'offset_sigma,"tt, sigma of {len(OFFSETS)} samples",{sigma()!r},mV,schematic')
     lines += [f"cmrr,{corner} vcm={vcm},{value},dB,schematic" for (corner, vcm), value in CMRR.items()]
     lines += [f"psrr_100k,{corner} vcm=1.05,{PSRR[corner]},dB,schematic" for corner in CORNERS]
+    lines += [f"output_noise,{corner},{NOISE[corner]},uV,schematic" for corner in CORNERS]
     return "\n".join(lines) + "\n"
 
 
@@ -206,6 +215,7 @@ MAIN_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status
 | CMRR at DC | at least 46 | 65.1 | dB | ff_hot vcm=0.9 | 65.1 | 95.9 | met on the schematic |
 | Model wake-up time against the transistors | at most 15 |  | % |  |  |  | not measured |
 | PSRR+ at 100 kHz | at least 30 | 25.7 | dB | ss_cold vcm=1.05 | 25.7 | 26.9 | missed on the schematic (stretch) |
+| Output noise estimate | at most 150 | 147.2 | uV | ff_hot | 99.5 | 147.2 | met on the schematic |
 """
 
 # Core gains fall and then rise, the other order from the wake-up times
@@ -349,6 +359,17 @@ def test_datasheet(runs, run):
     assert figures.count("at commit 1a2b3c4") == 5
     assert "behavioural model (dashed)" in figures
     assert "The wake testbench at ss_cold." in figures
+
+
+def test_twelve_bit_rows_have_their_own_table(runs, run):
+    print("datasheet: the noise row of the 12-bit mode stands in its own table, after the others")
+    result = run("datasheet.py", *runs["arguments"])
+    assert result.returncode == 0, result.stderr
+    text = (runs["doc"] / "datasheet_tables.rst").read_text()
+    title = text.index("punch_buffer, 12-bit mode rows")
+    assert text.index("   * - PSRR+ at 100 kHz") < title < text.index("   * - Output noise estimate")
+    assert text.count("   * - Output noise estimate") == 1
+    assert table_rows(text)["Output noise estimate"][0][2:5] == ["99.5", "121", "147.2"]
 
 
 def test_without_model(runs, run):

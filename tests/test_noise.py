@@ -118,7 +118,7 @@ def test_known_answer(tmp_path, write_raw, run):
     assert values["bandwidth_mhz"] == pytest.approx(POLE_HZ / 1e6, rel=1e-3)
     assert values["rsrc_noise_uv"] == pytest.approx(white_through_pole(source, 1, 1e9) * 1e6,
                                                     rel=2e-3)
-    assert values["rz_noise_uv"] > 0
+    assert values["poly_noise_uv"] > 0
     device = white_through_pole(WHITE, 1, 1e9)
     assert values["noise_uv"] > device * 1e6
     assert values["noise_bw_uv"] < values["noise_uv"]

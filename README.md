@@ -78,46 +78,60 @@ a long sleep (see the datasheet).
 ## Results
 
 The table below was copied from `spec/table.md` of
-`signoff run signoff/punch_buffer.toml` on commit 7b5aab2, which ends in
+`signoff run signoff/punch_buffer.toml` on commit 6098a2c, which ends in
 SIGNOFF PASS. Every block, pb_core, pb_sleep and pb_kick, is simulated from
 its own drawn layout, extracted with capacitance, and the top-level netlist
 joins them. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
 resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and
 capacitors) and ss_cold_low (ss, 1.62 V, -40 C, low resistors and
-capacitors), the slowest slow cold crossing, where the mismatch row runs. The
-rows from the mismatch wake-up on are the project's own.
+capacitors), the slowest slow cold crossing, where the mismatch rows run. The
+rows from the mismatch wake-up on are the project's own, and the last five
+are those of the 12-bit mode that do not depend on the offset trim: the
+wake-up to half a 12-bit LSB, the output noise, the sensor error and the
+spread of the untrimmed static error.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wake-up from enable to within 1 mV of final value, input 0.9 to 1.2 V | at most 2 | 1.4701 | us | ss_cold vin=1.2 | 0.74751 | 1.4701 | met |
-| DC open-loop gain, common mode 0.9 to 1.2 V | at least 66 | 67.363 | dB | ff_hot vcm=1.2 | 67.363 | 74.481 | met |
-| Phase margin in unity gain with 4 pF load | at least 55 | 62.981 | deg | ss_cold_low vcm=1.05 | 62.981 | 97.896 | met |
-| Untrimmed input offset sigma, typical corner, mismatch | at most 4 | 3.8489 | mV | tt, sigma of 30 samples | 3.8489 | 3.8489 | met |
-| CMRR at DC, common mode 0.9 to 1.2 V | at least 46 | 61.039 | dB | ss_cold vcm=1.2 | 61.039 | 115.53 | met |
-| Active supply current | at most 120 | 77.817 | uA | tt | 77.817 | 77.817 | met |
-| Power-down current, fast corner, 1.98 V, 85 C | at most 200 | 1.3135 | nA | ff_hot | 1.3135 | 1.3135 | met |
-| Output error at the sampling instant, three conversions, typical corner | at most 3 | 0.04 | mV | tt | 0.04 | 0.04 | met |
-| Output error at the sampling instant, three conversions | at most 3 | 0.094 | mV | ss_cold | 0.0348 | 0.094 | met |
-| Output error 5 us after a supply ramp, enable high | at most 3 | 0.065 | mV | ss_cold tramp=0.001 | 0.009 | 0.065 | met |
-| Model wake-up time against the transistors | at most 15 | 11.364 | % | ss_cold | 1.6216 | 11.364 | met |
-| Wake-up in 1 us or less, input 0.9 to 1.2 V | at most 1 | 1.4701 | us | ss_cold vin=1.2 | 0.74751 | 1.4701 | missed (stretch) |
-| PSRR+ at 100 kHz, common mode 0.9 to 1.2 V | at least 30 | 24.456 | dB | tt vcm=0.9 | 24.456 | 28.38 | missed (stretch) |
-| Wake-up with mismatch, input 0.9 to 1.2 V | at most 2 | 1.489 | us | ss_cold_low vin=1.2 sample 1 | 0.71608 | 1.489 | met |
-| Excursion of the output outside the band from VPRE to its final value, from the end of KICK | at most 20 | 13.521 | mV | ss_cold_low vin=1.2 | 0.035804 | 13.521 | met |
-| Largest running charge through VPRE within 2 us of the enable edge | at most 4 | 2.8423 | pC | ff_hot vin=1.2 | 0.9232 | 2.8423 | met |
-| Lowest output from the first enable edge, three conversions | at least 0.75 | 0.8173 | V | ss_cold_low | 0.8173 | 0.86387 | met |
-| Charge through the IN pin over a wake and over a sleep entry, sensor behind 100 kOhm with 10 pF | at most 50 | 34.19 | fC | ff_hot | 28.239 | 34.19 | met |
-| Sensor node error at the sampling instant, five conversions behind 100 kOhm with 10 pF | at most 0.5 | 0.319 | mV | ff_hot | 0.067 | 0.319 | met |
+| Wake-up from enable to within 1 mV of final value, input 0.9 to 1.2 V | at most 2 | 1.5299 | us | ss_cold vin=0.9 | 0.7422 | 1.5299 | met |
+| DC open-loop gain, common mode 0.9 to 1.2 V | at least 66 | 67.382 | dB | ff_hot vcm=1.2 | 67.382 | 74.499 | met |
+| Phase margin in unity gain with 4 pF load | at least 55 | 64.219 | deg | ss_cold_low vcm=1.05 | 64.219 | 83.239 | met |
+| Untrimmed input offset sigma, typical corner, mismatch | at most 4 | 3.1418 | mV | tt, sigma of 30 samples | 3.1418 | 3.1418 | met |
+| CMRR at DC, common mode 0.9 to 1.2 V | at least 46 | 60.484 | dB | ss_cold_low vcm=1.2 | 60.484 | 113.96 | met |
+| Active supply current | at most 120 | 84.313 | uA | tt | 84.313 | 84.313 | met |
+| Power-down current, fast corner, 1.98 V, 85 C | at most 200 | 5.3564 | nA | ff_hot | 5.3564 | 5.3564 | met |
+| Output error at the sampling instant, three conversions, typical corner | at most 3 | 0.042 | mV | tt | 0.042 | 0.042 | met |
+| Output error at the sampling instant, three conversions | at most 3 | 0.1 | mV | ss_cold | 0.042 | 0.1 | met |
+| Output error 5 us after a supply ramp, enable high | at most 3 | 0.086 | mV | ss_cold_low tramp=1e-06 | 0.003 | 0.086 | met |
+| Model wake-up time against the transistors | at most 15 | 6.2905 | % | ss_cold_low | 0.46513 | 6.2905 | met |
+| Wake-up in 1 us or less, input 0.9 to 1.2 V | at most 1 | 1.5299 | us | ss_cold vin=0.9 | 0.7422 | 1.5299 | missed (stretch) |
+| PSRR+ at 100 kHz, common mode 0.9 to 1.2 V | at least 30 | 22.732 | dB | ss_cold vcm=0.9 | 22.732 | 26.91 | missed (stretch) |
+| Wake-up with mismatch, input 0.9 to 1.2 V | at most 2 | 1.418 | us | ss_cold_low vin=1.2 sample 10 | 1.1377 | 1.418 | met |
+| Excursion of the output outside the band from VPRE to its final value, from the end of KICK | at most 20 | 15.205 | mV | ff_hot vin=0.9 | 0.55261 | 15.205 | met |
+| Largest running charge through VPRE within 2 us of the enable edge | at most 4 | 3.7652 | pC | ss_cold vin=0.9 | 1.6227 | 3.7652 | met |
+| Lowest output from the first enable edge, three conversions | at least 0.75 | 0.84635 | V | ss_cold | 0.84635 | 0.85854 | met |
+| Charge through the IN pin over a wake and over a sleep entry, sensor behind 100 kOhm with 10 pF | at most 50 | 31.474 | fC | ss_cold_low vsense=1.2 | 17.6 | 31.474 | met |
+| Sensor node error at the sampling instant, five conversions behind 100 kOhm with 10 pF | at most 0.5 | 0.1512 | mV | ss_cold vsense=0.9 | 0.002 | 0.1512 | met |
+| Height of the output above VPRE from the enable edge to the end of KICK | at most 20 | 16.851 | mV | ff_hot vin=1.2 | 7.196 | 16.851 | met |
+| Height of the output above VPRE while KICK lasts, with mismatch | at most 20 | 14.609 | mV | ss_cold_low vin=1.2 sample 4 | 6.9944 | 14.609 | met |
+| Excursion of the output from the end of KICK, with mismatch | at most 20 | 19.077 | mV | ss_cold_low vin=0.9 sample 7 | 1.1707 | 19.077 | met |
+| Lowest gate drive of the output hold from the enable edge to the end of KICK, no glitch below 90 % of the lowest supply | at least 1.45 | 1.5871 | V | ss_cold_low | 1.5871 | 1.9362 | met |
+| Wake-up from enable to within 0.22 mV (half a 12-bit LSB) of final value | at most 2 | 1.8758 | us | ss_cold vin=0.9 | 0.90389 | 1.8758 | met |
+| Wake-up to within 0.22 mV with mismatch | at most 2 | 1.8102 | us | ss_cold_low vin=0.9 sample 3 | 1.2739 | 1.8102 | met |
+| Output noise estimate of the active follower, 1 Hz to 1 GHz, from .noise | at most 150 | 149.01 | uV | ff_hot | 101.7 | 149.01 | met |
+| Sensor node error at the sampling instant behind 100 kOhm with 10 pF, within half a 12-bit LSB | at most 0.22 | 0.1512 | mV | ss_cold vsense=0.9 | 0.002 | 0.1512 | met |
+| Spread of the untrimmed static error OUT - IN over inputs of 0.9, 1.05 and 1.2 V | at most 0.11 | 0.10762 | mV | ss_cold_low | 0.046468 | 0.10762 | met |
 
 Every locked row is met at every corner and input, the model row too: the
-model's wake-up differs from the transistors' by 2.2 % at tt, 11.4 % at
-ss_cold, 3.4 % at ff_hot and 1.6 % at ss_cold_low. The offset sigma reads
-3.85 mV against 4 mV, because the input pair was made four times smaller so
-that each wake draws at most 34 fC from the sensor. Both stretch rows are
-missed: the wake-up reads 1.47 us at ss_cold with IN at 1.2 V against 1 us,
-and PSRR+ 24.5 dB at tt against 30 dB. They gate nothing and are listed in
-`signoff/pending`. Drawing pb_kick lengthened KICK by 9 to 19 %, which moved
-the slowest wake-up from 1.31 to 1.47 us (see `doc/failures.rst`).
+model's wake-up differs from the transistors' by 0.5 % at tt, 4.3 % at
+ss_cold, 1.2 % at ff_hot and 6.3 % at ss_cold_low. Both stretch rows are
+missed: the wake-up reads 1.53 us at ss_cold with IN at 0.9 V against 1 us,
+since KICK lasts about 0.8 us there, and PSRR+ 22.7 dB at ss_cold against
+30 dB. They gate nothing and are listed in `signoff/pending`. Three project
+rows are met with little margin, because they pull against each other: the
+output noise (149.0 uV at ff_hot against 150 uV) and VPRE's charge (3.77 pC
+at ss_cold against 4 pC) bound the Miller capacitor from both sides, and the
+excursion under mismatch (19.1 mV against 20 mV) bounds the pull-down of the
+kick against OUT's rise during KICK at ff_hot (16.9 mV against 20 mV).
 
 The sign-off run of the whole buffer ends as follows; the lines marked N/A
 and the notes of the spec item other than the two stretch rows are left out
@@ -125,22 +139,23 @@ here:
 
 ```
 PASS  lock         2 of 2 items passed, 0 s
-PASS  spec         17 of 17 items passed, 281 s
-        note: stretch row wake_time_stretch, missed: 1.470131 us (at most 1) at ss_cold vin=1.2; 12 values from 0.74751 to 1.4701, 4 outside
-        note: stretch row psrr_100k, missed: 24.456 dB (at least 30) at tt vcm=0.9; 12 values from 24.456 to 28.38, 12 outside
-PASS  faults       3 of 3 items passed, 140 s
+PASS  spec         26 of 26 items passed, 328 s
+        note: stretch row wake_time_stretch, missed: 1.529932 us (at most 1) at ss_cold vin=0.9; 12 values from 0.7422 to 1.5299, 10 outside
+        note: stretch row psrr_100k, missed: 22.73233 dB (at least 30) at ss_cold vcm=0.9; 12 values from 22.732 to 26.91, 12 outside
+PASS  faults       4 of 4 items passed, 194 s
 SIGNOFF PASS punch_buffer: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-`signoff run signoff/pb_macro.toml` on commit 42b1cda ends in SIGNOFF PASS:
-zero DRC errors in KLayout's deck and Magic's for the macro and each block,
-LVS matches for all four, the LEF check, the planted missing wire caught by
-LVS, and the locked wake row on the whole buffer extracted flat from the
-macro, with the wires between the blocks:
+`signoff run signoff/pb_macro.toml` on commit 60f1c44, with the same circuit
+and layout, ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and
+Magic's for the macro and each block, LVS matches for all four, the LEF
+check, the planted missing wire caught by LVS, and the locked wake row on the
+whole buffer extracted flat from the macro, with the wires between the
+blocks:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wake-up from enable to within 1 mV of final value, input 0.9 to 1.2 V, whole buffer drawn and extracted | at most 2 | 1.4907 | us | ss_cold vin=1.2 | 0.74882 | 1.4907 | met |
+| Wake-up from enable to within 1 mV of final value, input 0.9 to 1.2 V, whole buffer drawn and extracted | at most 2 | 1.6562 | us | ss_cold vin=1.2 | 0.73843 | 1.6562 | met |
 
 `signoff run signoff/pb_core.toml` on the same commit ends in SIGNOFF PASS:
 zero DRC errors, an LVS match, the planted layout fault caught, and this row
@@ -148,21 +163,23 @@ on the extracted core alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DC open-loop gain of the extracted amplifier and compensation core | at least 66 | 68.538 | dB | ff_hot vcm=1.05 | 68.538 | 73.665 | met |
+| DC open-loop gain of the extracted amplifier and compensation core | at least 66 | 68.557 | dB | ff_hot vcm=1.05 | 68.557 | 73.675 | met |
 
 ![Wake-up at tt, ss_cold and ff_hot](doc/datasheet_wake.png)
 
 The plot shows the wake-up at tt, ss_cold and ff_hot, transistors and model,
-from the model testbench of the sign-off run on commit 7b5aab2 (`make
+from the model testbench of the sign-off run on commit 6098a2c (`make
 datasheet`), every block extracted. OUT is held at VPRE until KICK ends, then
-rises to the 1.05 V input and enters the 1 mV band 0.98 us after the EN edge
-at tt.
+rises to the 1.05 V input and enters the 1 mV band 1.34 us after the EN edge
+at tt. While KICK lasts the transistors' OUT dips as the Miller capacitor
+recharges through the hold, where the model's rises a little: the model does
+not fit OUT during KICK, only the state at its end.
 
 ![OUT, IN and VPRE over the slowest wake-up](doc/datasheet_pins.png)
 
 The second plot shows OUT, the IN pin behind 10 kOhm and the VPRE pin behind
 1 kOhm with 10 pF over the slowest wake-up of the same run, at ss_cold with
-IN at 1.2 V.
+IN at 0.9 V.
 
 Outside these corners, `make corners` runs the wake, ac, sleep, convert,
 sensor and follower operating-point testbenches at twelve more corners, 20
@@ -190,7 +207,7 @@ SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the wake-up testbench at tt, prints the wake-up time and writes `build/wake_tt.png` |
+| `make sim` | runs one wake-up at tt with IN at 1.05 V, without the mismatch samples, prints its figures and writes `build/wake_tt.png` (about 20 s) |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make op` | runs the three operating-point runs at tt, ss_cold and ff_hot and records them in `doc/` |
 | `make layout` | draws pb_core, pb_sleep and pb_kick into `build/layout/`, places them into the macro `build/layout/punch_buffer.gds` and writes its LEF `build/layout/punch_buffer.lef` |
@@ -222,13 +239,15 @@ OUT, with its load, and the INM input of the core, inside the closed follower.
 
 | Testbench | Measures |
 |---|---|
-| `wake` | wake-up time from the EN edge to the last exit from the 1 mV band at the input `vin`, active supply current, minimum of OUT after the edge, errors of BIASR and G7 at the KICK release and of G7 2 us after the edge, OUT's largest excursion from the KICK release on outside the band from its level before the edge (VPRE) to its final value, and VPRE's charge within 2 us of the edge |
+| `wake` | wake-up time from the EN edge to the last exit from the 1 mV band and from the 0.22 mV band at the input `vin`, active supply current, minimum of OUT after the edge, OUT's greatest height above its level before the edge (VPRE) until KICK ends, the lowest gate drive of the output hold until KICK ends, errors of BIASR and G7 at the KICK release and of G7 2 us after the edge, OUT's largest excursion from the KICK release on outside the band from VPRE to its final value, and VPRE's charge within 2 us of the edge |
 | `ac` | DC loop gain, unity-gain frequency, phase margin, CMRR at DC and PSRR+ at 100 kHz, at the common mode `vcm` |
 | `offset` | follower output minus input at 1.05 V, one mismatch sample a run |
 | `sleep` | average supply current with EN low, from a transient |
 | `convert` | three conversions at 1.2, 0.9 and 1.05 V, each from sleep, output sampled 2 us after EN, lowest output |
 | `vpre` | one conversion at 1.2 V, largest running charge through the VPRE pin over the wake and over the sleep entry, peak VPRE current, and the time that OUT needs after EN falls to return within 1 mV of VPRE |
-| `sensor` | five conversions with IN behind 100 kOhm and 10 pF and VPRE behind 1 kOhm and 10 pF, largest running charge through the IN pin over each wake and each sleep entry, sensor node and OUT error at each sampling instant |
+| `sensor` | five conversions with IN behind 100 kOhm and 10 pF from the level `vsense` and VPRE behind 1 kOhm and 10 pF, largest running charge through the IN pin over each wake and each sleep entry, sensor node and OUT error at each sampling instant |
+| `static` | follower output minus input at 0.9, 1.05 and 1.2 V from operating points, and their spread |
+| `noise` | .noise of the active follower from 1 Hz to 1 GHz, integrated output noise estimate (`meas/noise.py`) |
 | `startup` | output error 5 us after a supply ramp of `tramp` with EN tied high |
 | `core_ac` | open-loop gain of pb_core alone at `vcm`, closed at DC only, with kit footers and the 4 pF load |
 | `op_follower` | STG1 - BIAS, pair Vds in Ut, OUT - IN and the small-signal values of every device, at 0.9, 1.05 and 1.2 V |
