@@ -1,11 +1,11 @@
 Output noise estimate
 =====================
 
-This record was written by ``make noise`` on 2026-12-25 at commit 1e763ba, from ``signoff sim signoff/punch_buffer.toml noise`` at each corner. It is generated, so edit ``meas/noise.py`` rather than this file.
+This record was written by ``make noise`` on 2026-12-26 at commit 3a525a0, from ``signoff sim signoff/punch_buffer.toml noise`` at each corner. It is generated, so edit ``meas/noise.py`` rather than this file.
 
-The noise testbench holds the follower active with EN high, IN at 1.05 V behind the 10 kOhm source resistor and 4 pF on OUT, and runs a small-signal noise analysis at OUT from 1 Hz to 1 GHz. pb_core is simulated from its extracted layout, and pb_sleep and pb_kick from their netlists. The output noise density is integrated over the whole sweep, which ends more than a hundred times above the closed-loop -3 dB frequency, and also up to that frequency alone. The -3 dB frequency is where the gain from the source to OUT, with the source resistor and the load, falls 3 dB below its low-frequency value. The ADC samples the whole band, so the first figure is the one that adds to its own noise.
+The noise testbench holds the follower active with EN high, IN at 1.05 V behind the 10 kOhm source resistor and 4 pF on OUT, and runs a small-signal noise analysis at OUT from 1 Hz to 1 GHz. It simulates pb_core, pb_sleep and pb_kick from their extracted layouts. The output noise density is integrated over the whole sweep, which ends more than a hundred times above the closed-loop -3 dB frequency, and also up to that frequency alone. The -3 dB frequency is where the gain from the source to OUT, with the source resistor and the load, falls 3 dB below its low-frequency value. The ADC samples the whole band, so the first figure is the one that adds to its own noise.
 
-These figures are an estimate. ngspice devices make no noise in a transient analysis, so the noise is not simulated through the wake-up, and the kit gives its poly resistors no 1/f noise. The ADC reference is not set by the buffer, so the figures are referred to the LSB of a 10-bit ADC on an assumed 1.8 V full scale, 1.76 mV.
+These figures are an estimate. ngspice devices make no noise in a transient analysis, so the noise is not simulated through the wake-up, and the kit gives its poly resistors no 1/f noise. The ADC reference is not set by the buffer, so the figures are referred to the LSB of a 10-bit ADC on an assumed 1.8 V full scale, 1.76 mV, and of a 12-bit ADC, 0.44 mV.
 
 .. list-table:: Output noise
    :header-rows: 1
@@ -14,38 +14,42 @@ These figures are an estimate. ngspice devices make no noise in a transient anal
      - -3 dB (MHz)
      - to -3 dB (uV rms)
      - whole sweep (uV rms)
-     - whole sweep (LSB)
+     - whole sweep (10-bit LSB)
+     - whole sweep (12-bit LSB)
      - 100 kHz (nV/rtHz)
-     - Rz (uV rms)
+     - poly resistors (uV rms)
      - source 10 kOhm (uV rms)
    * - tt
-     - 1.505
-     - 88.36
-     - 181.80
-     - 0.1034
-     - 65.4
-     - 35.71
-     - 20.44
+     - 1.522
+     - 87.25
+     - 123.51
+     - 0.0703
+     - 0.281
+     - 65.3
+     - 37.48
+     - 19.44
    * - ss_cold
-     - 1.086
-     - 81.12
-     - 149.73
-     - 0.0852
-     - 63.0
-     - 20.33
-     - 12.67
+     - 0.964
+     - 72.17
+     - 101.70
+     - 0.0579
+     - 0.231
+     - 63.3
+     - 43.27
+     - 11.95
    * - ff_hot
-     - 1.657
-     - 105.46
-     - 213.35
-     - 0.1214
-     - 76.0
-     - 40.74
-     - 23.99
+     - 1.648
+     - 103.70
+     - 149.01
+     - 0.0848
+     - 0.339
+     - 75.9
+     - 41.07
+     - 23.01
 
-Rz is the poly resistor of the Miller network (``res_high_po_0p35``). It is found in the extracted core by its model, whatever number extraction gives it, and the estimate is refused when it makes no noise. The source resistor belongs to the sensor, not the buffer, and is listed to show what the buffer adds to it.
+The poly resistors of pb_core are Rz of the Miller network and the segments of Rf, the filter of G7 (``res_high_po_0p35``). Each is found in the extracted core by its model, whatever number extraction gives it, and the estimate is refused when one makes no noise. The source resistor belongs to the sensor, not the buffer, and is listed to show what the buffer adds to it.
 
-The tables below split the whole-sweep noise of each corner by device. The devices of pb_core are named as in its netlist, matched to the extracted devices by their nets, and the dummies are the row-end devices that LVS drops. Sources below 0.01 uV rms are left out.
+The tables below split the whole-sweep noise of each corner by device. The devices of pb_core are named as in its netlist, matched to the extracted devices by their nets, and the dummies are the row-end devices, whose gates are tied to VSS. Sources below 0.01 uV rms are left out.
 
 tt (tt, 1.8 V, 27 C)
 --------------------
@@ -56,56 +60,59 @@ tt (tt, 1.8 V, 27 C)
    * - source
      - uV rms
      - share of power (%)
-   * - M8
-     - 78.97
-     - 18.9
-   * - M9
-     - 77.74
-     - 18.3
    * - M2
-     - 59.79
-     - 10.8
+     - 58.14
+     - 22.2
    * - M1
-     - 59.47
-     - 10.7
-   * - MR3
-     - 56.67
-     - 9.7
+     - 57.89
+     - 22.0
    * - M4
-     - 48.28
-     - 7.1
+     - 45.68
+     - 13.7
    * - M3
-     - 45.72
-     - 6.3
+     - 43.97
+     - 12.7
    * - M6
-     - 36.40
-     - 4.0
-   * - Rz
-     - 35.71
-     - 3.9
+     - 31.43
+     - 6.5
    * - M7
-     - 35.42
-     - 3.8
-   * - MR5
-     - 34.54
-     - 3.6
-   * - MR1
-     - 21.93
-     - 1.5
+     - 30.64
+     - 6.2
+   * - Rz
+     - 27.62
+     - 5.0
+   * - poly resistor
+     - 25.33
+     - 4.2
    * - source resistor
-     - 20.44
+     - 19.44
+     - 2.5
+   * - MR3
+     - 14.87
+     - 1.5
+   * - M9
+     - 14.11
      - 1.3
+   * - M8
+     - 13.86
+     - 1.3
+   * - MR5
+     - 9.76
+     - 0.6
+   * - MR1
+     - 6.08
+     - 0.2
    * - M5
-     - 7.36
+     - 5.81
      - 0.2
    * - pb_sleep
-     - 3.06
+     - 2.46
      - 0.0
    * - pb_kick
-     - 1.63
+     - 1.95
      - 0.0
-   * - dummies
-     - 0.03
+   * - testbench
+     - 0.06
      - 0.0
 
 ss_cold (ss, 1.62 V, -40 C, res high, cap high)
@@ -117,56 +124,59 @@ ss_cold (ss, 1.62 V, -40 C, res high, cap high)
    * - source
      - uV rms
      - share of power (%)
-   * - M9
-     - 88.93
-     - 35.3
-   * - M8
-     - 60.59
-     - 16.4
-   * - MR5
-     - 47.61
-     - 10.1
    * - M1
-     - 43.52
-     - 8.4
+     - 41.56
+     - 16.7
    * - M2
-     - 43.04
-     - 8.3
+     - 41.19
+     - 16.4
+   * - poly resistor
+     - 40.23
+     - 15.7
    * - M7
-     - 34.06
-     - 5.2
-   * - MR3
-     - 32.29
-     - 4.7
+     - 31.75
+     - 9.7
+   * - M9
+     - 30.21
+     - 8.8
    * - M4
-     - 26.74
-     - 3.2
+     - 25.38
+     - 6.2
    * - M3
-     - 25.96
-     - 3.0
+     - 24.63
+     - 5.9
+   * - MR5
+     - 23.08
+     - 5.2
    * - M6
-     - 23.49
-     - 2.5
+     - 21.82
+     - 4.6
+   * - M8
+     - 20.42
+     - 4.0
    * - Rz
-     - 20.33
-     - 1.8
+     - 15.92
+     - 2.5
+   * - MR3
+     - 15.43
+     - 2.3
    * - source resistor
-     - 12.67
-     - 0.7
+     - 11.95
+     - 1.4
    * - M5
-     - 7.42
-     - 0.2
+     - 7.00
+     - 0.5
    * - MR1
-     - 6.15
-     - 0.2
+     - 2.96
+     - 0.1
    * - pb_sleep
-     - 2.33
+     - 1.98
      - 0.0
    * - pb_kick
-     - 0.57
+     - 1.14
      - 0.0
-   * - dummies
-     - 0.02
+   * - testbench
+     - 0.05
      - 0.0
 
 ff_hot (ff, 1.98 V, 85 C, res low, cap low)
@@ -178,54 +188,63 @@ ff_hot (ff, 1.98 V, 85 C, res low, cap low)
    * - source
      - uV rms
      - share of power (%)
-   * - M8
-     - 93.14
-     - 19.1
-   * - M9
-     - 81.70
-     - 14.7
-   * - MR3
-     - 70.97
-     - 11.1
    * - M2
-     - 70.11
-     - 10.8
+     - 68.55
+     - 21.2
    * - M1
-     - 69.05
-     - 10.5
+     - 67.81
+     - 20.7
    * - M4
-     - 63.42
-     - 8.8
+     - 60.58
+     - 16.5
    * - M3
-     - 59.75
-     - 7.8
+     - 58.09
+     - 15.2
    * - M6
-     - 44.86
-     - 4.4
-   * - Rz
-     - 40.74
-     - 3.6
+     - 38.53
+     - 6.7
    * - M7
-     - 38.85
-     - 3.3
-   * - MR1
-     - 32.78
-     - 2.4
-   * - MR5
-     - 30.66
-     - 2.1
+     - 33.44
+     - 5.0
+   * - Rz
+     - 31.69
+     - 4.5
+   * - poly resistor
+     - 26.12
+     - 3.1
    * - source resistor
-     - 23.99
-     - 1.3
+     - 23.01
+     - 2.4
+   * - MR3
+     - 18.69
+     - 1.6
+   * - M8
+     - 16.34
+     - 1.2
+   * - M9
+     - 14.81
+     - 1.0
+   * - MR1
+     - 8.86
+     - 0.4
+   * - MR5
+     - 8.74
+     - 0.3
    * - M5
-     - 7.02
+     - 5.59
      - 0.1
    * - pb_sleep
-     - 3.54
+     - 2.72
      - 0.0
    * - pb_kick
-     - 2.17
+     - 2.50
+     - 0.0
+   * - MS9
+     - 0.08
+     - 0.0
+   * - testbench
+     - 0.07
      - 0.0
    * - dummies
-     - 0.03
+     - 0.05
      - 0.0
