@@ -84,7 +84,7 @@ Pins
    * - EN
      - input
      - 0 or VDD
-     - active high, CMOS levels, edges of a few ns; low for at least 20 ns, and up to 0.8 us for OUT to return to VPRE (see Precharge input)
+     - active high, CMOS levels, edges of a few ns; low for at least 20 ns, and up to 0.9 us for OUT to return to VPRE (see Precharge input)
    * - VPRE
      - input
      - 0.9 V
@@ -281,12 +281,13 @@ Precharge input
 VPRE is the level at which OUT rests while the buffer sleeps. Every
 testbench drives it at 0.9 V through 1 kOhm with 10 pF to ground. While KICK
 lasts, STG1 falls from VDD to BIAS with OUT held, so the Miller capacitor
-recharges through the hold gate and OUT dips (0.818 V at ss_cold_low, held
-above 0.75 V by the output_dip row). At sleep entry OUT and Cc give their
-charge back. The VPRE testbench runs one conversion at 1.2 V, the input that
-returns the most charge, and reads the drive that VPRE needs
-(``signoff sim signoff/punch_buffer.toml vpre`` at commit 7b5aab2, every block
-extracted).
+recharges through the hold gate and OUT dips (0.846 V at ss_cold, held above
+0.75 V by the output_dip row). M7 sinks what M6 sources meanwhile, so VPRE
+supplies that recharge, about Cc times the fall of STG1, and little else. At
+sleep entry OUT and Cc give their charge back. The VPRE testbench runs one
+conversion at 1.2 V, the input that returns the most charge, and reads the
+drive that VPRE needs (``signoff sim signoff/punch_buffer.toml vpre`` at
+commit 60f1c44, every block extracted).
 
 .. list-table::
    :header-rows: 1
@@ -297,33 +298,34 @@ extracted).
      - Peak current (uA)
      - OUT within 1 mV of VPRE after EN falls (ns)
    * - tt
-     - 1.83
-     - 6.30
-     - 657
-     - 375
+     - 2.49
+     - 7.32
+     - 604
+     - 390
    * - ss_cold
-     - 1.71
-     - 6.31
-     - 267
-     - 809
+     - 3.66
+     - 7.07
+     - 245
+     - 853
    * - ff_hot
-     - 2.84
-     - 5.67
-     - 1116
-     - 288
+     - 1.62
+     - 6.52
+     - 914
+     - 296
    * - ss_cold_low
-     - 1.69
-     - 5.49
-     - 270
-     - 695
+     - 2.98
+     - 6.08
+     - 244
+     - 739
 
 The peak current flows at sleep entry, when the hold gate joins OUT at 1.2 V
 to VPRE, and most of it comes from the 10 pF beside the pin. The wake testbench
 holds the charge per wake to 4 pC at every corner and input, and reads at
-most 2.84 pC. Drive VPRE from a source of 1 kOhm or less with at least
-10 pF at the pin, and allow OUT about 0.8 us of sleep to return to VPRE if
-the next wake-up must start from it. The function rows are met with sleeps
-of 20 ns, and the excursion row below is judged after a long sleep.
+most 3.77 pC, at ss_cold, where STG1 falls furthest. Drive VPRE from a source
+of 1 kOhm or less with at least 10 pF at the pin, and allow OUT about 0.9 us
+of sleep to return to VPRE if the next wake-up must start from it. The
+function rows are met with sleeps of 20 ns, and the excursion row below is
+judged after a long sleep.
 
 Wake-up behaviour
 -----------------
@@ -485,60 +487,58 @@ Noise
 -----
 
 ``make noise`` runs a small-signal noise analysis of the active follower at tt,
-ss_cold and ff_hot, and ``doc/noise.rst`` holds the record of commit 1e763ba,
-with pb_core extracted and pb_sleep and pb_kick from their netlists. A rerun
-with every block extracted (``make noise`` at commit 8fffdf2) stops at ss_cold, where
-ngspice gives a non-finite flicker noise for a dummy of pb_core's bottom row,
-whose terminals are all on TAIL, and ``meas/noise.py`` refuses the record.
-That is not traced yet.
-The output noise is integrated from 1 Hz to 1 GHz, more than a hundred times
-the closed-loop -3 dB frequency, because the ADC samples the whole band. The
-figures are referred to the LSB of a 10-bit ADC on an assumed 1.8 V full
-scale (1.76 mV), since the buffer does not set the ADC reference.
+ss_cold and ff_hot, and ``doc/noise.rst`` holds the record of commit 3a525a0,
+with every block simulated from its own extracted layout. The output noise
+is integrated from 1 Hz to 1 GHz, more than a hundred times the closed-loop
+-3 dB frequency, because the ADC samples the whole band. The figures are
+referred to the LSB of a 10-bit and of a 12-bit ADC on an assumed 1.8 V full
+scale (1.76 and 0.44 mV), since the buffer does not set the ADC reference.
 
-.. list-table:: Output noise estimate, ``make noise`` at commit 1e763ba
+.. list-table:: Output noise estimate, ``make noise`` at commit 3a525a0
    :header-rows: 1
 
    * - Corner
      - -3 dB (MHz)
      - 1 Hz to -3 dB (uV rms)
      - 1 Hz to 1 GHz (uV rms)
-     - 1 Hz to 1 GHz (LSB)
-     - Rz (uV rms)
+     - 1 Hz to 1 GHz (12-bit LSB)
+     - Rz and Rf (uV rms)
      - Source 10 kOhm (uV rms)
    * - tt
-     - 1.51
-     - 88.4
-     - 182
-     - 0.103
-     - 35.7
-     - 20.4
+     - 1.52
+     - 87.3
+     - 124
+     - 0.28
+     - 37.5
+     - 19.4
    * - ss_cold
-     - 1.09
-     - 81.1
-     - 150
-     - 0.085
-     - 20.3
-     - 12.7
+     - 0.96
+     - 72.2
+     - 102
+     - 0.23
+     - 43.3
+     - 12.0
    * - ff_hot
-     - 1.66
-     - 105
-     - 213
-     - 0.121
-     - 40.7
-     - 24.0
+     - 1.65
+     - 104
+     - 149
+     - 0.34
+     - 41.1
+     - 23.0
 
-The noise is below 0.13 LSB at every corner. The sink mirror M8 and M9
-contributes about 37 % of the noise power at tt, because the gate of M7 is not
-filtered and their noise modulates the output sink directly. The poly resistor
-Rz adds 20 to 41 uV rms. This is an estimate only, because ngspice devices make
-no noise in a transient analysis and the noise of the wake-up itself is not
-simulated.
+The noise is at most 0.34 of a 12-bit LSB, against the 150 uV of the output
+noise row, which holds at ss_cold_low too (117 uV). Most of it is the
+thermal noise of the first stage, set by kT/Cc and the ratio of the
+mirror's gm to the pair's: M1 to M4 give 74 % of the power at ff_hot. The
+replica path, which gave half of the power before G7 was filtered, now gives
+8 % at ff_hot with the filter's own resistor, and M6, M7 and Rz 16 %. This is an estimate only,
+because ngspice devices make no noise in a transient analysis and the noise
+of the wake-up itself is not simulated.
 
 Layout
 ------
 
-The buffer is one macro of 197.81 x 120.45 um (``make layout``), with pb_core
+The buffer is one macro of 317.26 x 168.99 um (``make layout``), with pb_core
 at the top and pb_kick and pb_sleep below it, joined by straight wires in a
 channel between them. ``layout/punch_buffer.py`` places the three blocks, which
 ``layout/pb_core.py``, ``layout/pb_sleep.py`` and ``layout/pb_kick.py`` draw,
@@ -565,12 +565,14 @@ core's own gain row.
    The drawn pb_core, from ``make layout-png``.
 
 The input pair is a common-centroid array of four units of 0.6/5 a side in two
-rows, with the replica pair in a third row. Every row, the short rows of M5,
-MR5, M7 and M9 included, has a dummy at each end. Rz and the two MIM
-capacitors of Cc are placed at the right, with the top plates on ZERO. The
-KICK timer of pb_kick is ten straight res_high_po_0p35 segments of 40 um
-joined in metal 1, and the hold gate of pb_sleep ends beside the OUT and VPRE
-trunks.
+rows, with the replica pair in a third row. Every NMOS row, the short rows of
+M5, MR5, M7 and M9 included, has a dummy at each end, tied off to the
+substrate tap below. The filter resistor Rf (three straight res_high_po_0p35
+segments of 40 um), Rz, the filter MIM Cf and the two MIM capacitors of Cc
+are placed at the right, with the top plates on G7 and ZERO. The KICK timer
+of pb_kick is ten straight res_high_po_0p35 segments of 40 um joined in
+metal 1 under its 2.6 pF MIM, and the hold gate of pb_sleep ends beside the
+OUT and VPRE trunks, with the charge balance on IN in the logic band.
 
 Behavioural model
 -----------------
@@ -587,8 +589,9 @@ The model is written as the circuit works:
 
 - The tail bias is a first-order state that KICK holds at ``tail_kick`` of its
   value and that settles with ``tau_tail`` after KICK.
-- M7's current follows two first-order states, BIASR and G7, each with the
-  time constant ``tau_replica``. During KICK, while BIASR is joined to BIAS,
+- M7's current follows three first-order states: BIASR and the sink mirror's
+  diode G9, each with the time constant ``tau_replica``, and the filtered gate
+  G7 with ``tau_filter``, which KICK bypasses. During KICK, while BIASR is joined to STG1,
   their target ramps through half of ``i_sink_kick`` ``t_sink`` after EN, with
   a tanh edge of ``tau_sink``. After KICK the target is the replica's level at
   OUT, because the replica pair is gated from INM: ``i_sink`` at 1.05 V, with
@@ -630,7 +633,7 @@ the transistors (every block simulated from its own extracted layout):
    * - enable transient with ammeters in the tail, sink, hold and KICK switch
      - ``t_kick``, ``i_sink_kick``, ``t_sink``, ``tau_sink``, ``tail_kick``, ``tau_tail``, ``i6_kick``, ``g_hold``
    * - loop gain with an ammeter in M7's return: M7's current against INM, split from its drain part by the two injections
-     - ``g_replica``, and ``tau_replica`` where its phase passes -90 degrees
+     - ``g_replica``, and ``tau_replica`` and ``tau_filter``, fitted in magnitude and phase down to a tenth of its DC value
    * - loop gain, with STG1 and OUT against the input error, from f_u/1000 to 5 f_u, the replica path included
      - ``gm1``, ``tau_pair``, ``c_gate``, ``c1``, ``c_gd``, ``c_out``, ``g1``, ``g2``
    * - 150 mV rising and falling steps of the awake follower, between 0.9 and 1.05 V, from 10 ns after each edge
@@ -644,8 +647,9 @@ every fitted parameter. ``t_sink_off`` is not fitted and stays at 50 ns, so
 the model's recovery from sleeps shorter than about 200 ns is not checked
 against the transistors. The model carries no mismatch and no noise.
 
-The sign-off run on commit 7b5aab2, with every block extracted, gives these
-figures.
+The sign-off run on commit 6098a2c, with every block extracted, gives these
+figures. The overshoot is OUT's greatest distance past its final value after
+the release.
 
 .. list-table::
    :header-rows: 1
@@ -654,45 +658,36 @@ figures.
      - Transistors (us)
      - Model (us)
      - Error (%)
-     - f_u, transistors and model (MHz)
-     - Phase margin, transistors and model (deg)
+     - Overshoot, transistors and model (mV)
    * - tt
-     - 0.975
-     - 0.997
-     - 2.2
-     - 1.79, 1.78
-     - 93.6, 93.3
+     - 1.340
+     - 1.346
+     - 0.5
+     - 0.02, 0.00
    * - ss_cold
-     - 1.356
-     - 1.202
-     - 11.4
-     - 0.70, 0.70
-     - 70.1, 69.8
+     - 1.442
+     - 1.504
+     - 4.3
+     - 0.04, 0.31
    * - ff_hot
-     - 0.830
-     - 0.858
-     - 3.4
-     - 2.19, 2.19
-     - 97.5, 97.1
+     - 1.149
+     - 1.164
+     - 1.2
+     - 0.03, 0.00
    * - ss_cold_low
-     - 1.141
-     - 1.159
-     - 1.6
-     - 0.84, 0.83
-     - 63.0, 62.7
+     - 1.272
+     - 1.352
+     - 6.3
+     - 4.54, 3.73
 
-The agreement row holds at every corner. The replica carries 85 uS from INM
-to M7's current at tt and 141 uS at ff_hot, through two poles of 8 to 10 ns.
-At the cold corners it carries 0.9 uS and hardly counts. Without the replica
-path the loop fit ends at a bound at the cold corners and misses f_u by 30%
-at tt. The loop fit leaves 0.004 to 0.007 rms up to five times f_u, where the
-three-node model stops following the transistors. ``c_gd`` fits to 0.09 to
-0.24 pF and ``c_out`` to 1.1 to 1.4 pF. The fit would take either at its
-floor as none, but no sign-off corner needs that. The model
-wakes early at ss_cold, by 154 ns, where it woke 85 ns late with pb_sleep and
-pb_kick from their netlists (commit 1e763ba). Its fitted KICK follows the drawn
-block's 595 ns, so the difference lies in the settling after KICK, which has
-not been traced yet. The row holds at 11.4 % against 15 %.
+The agreement row holds at every corner, and no corner's figure rests on
+an overshoot that crosses the 1 mV band edge, as it did at ss_cold before
+(the transistors overshot 1.19 mV there and the model 0.53 mV). The replica
+path is fitted with two poles of about 11 ns and the filter's pole of about
+0.12 us at tt. While KICK lasts the model's OUT rises a little above VPRE
+where the transistors' dips as Cc recharges: the model fits the state at the
+end of KICK, not OUT during it, and the kick_rise row is judged on the
+transistors alone.
 
 ``make conversions`` runs the fitted model through 1000 duty-cycled
 conversions at each corner, with inputs drawn from 0.9 to 1.2 V and sleeps

@@ -226,7 +226,7 @@ def replica_path(frequency, replica):
     """Return the replica's transconductance from INM to M7's current, the time constant of
     each of its two fast poles, BIASR and G9, and that of the filter from G9 to G7.
 
-    The fit runs over the band where the path has lost less than REPLICA_DEPTH of its
+    The fit runs from DC up to where the path has first fallen to REPLICA_DEPTH of its
     low-frequency value, in log magnitude and phase.
     """
     frequency = np.asarray(frequency, dtype=float)
@@ -240,7 +240,10 @@ def replica_path(frequency, replica):
     phase = np.unwrap(np.angle(replica))
     if not np.any(phase <= -np.pi / 2):
         raise FitError("the replica path never turns through -90 degrees")
-    band = np.abs(replica) >= abs(low) * REPLICA_DEPTH
+    # Keep the band from DC to where the path first falls below the depth, since coupling
+    # around the replica lifts it again at the top of the sweep
+    below = np.flatnonzero(np.abs(replica) < abs(low) * REPLICA_DEPTH)
+    band = np.arange(frequency.size) < (below[0] if below.size else frequency.size)
     if band.sum() < 10:
         raise FitError("fewer than ten points of the replica path in the fit band")
     s = 2j * np.pi * frequency[band]
@@ -257,6 +260,8 @@ def replica_path(frequency, replica):
     result = least_squares(residual, start, bounds=(np.log([1e-12, 1e-12]), np.log([1e-5, 1e-5])))
     if not result.success:
         raise FitError(f"replica path fit failed: {result.message}")
+    if np.any(np.isclose(result.x, np.log(1e-12))) or np.any(np.isclose(result.x, np.log(1e-5))):
+        raise FitError("replica path fit ends at a bound of its time constants")
     fast, slow = sorted(np.exp(result.x))
     return low.real, fast, slow
 

@@ -121,8 +121,19 @@ def test_replica_path_of_three_poles(fast, slow):
     replica = 83e-6 / (1 + s * fast) ** 2 / (1 + s * slow)
     conductance, tau, tau_filter = modelfit.replica_path(frequency, replica)
     assert conductance == pytest.approx(83e-6, rel=1e-6)
+    assert tau < tau_filter
     assert tau == pytest.approx(fast, rel=1e-2)
     assert tau_filter == pytest.approx(slow, rel=1e-2)
+
+
+def test_replica_path_ignores_coupling_at_the_top_of_the_sweep():
+    print("replica path: a rise above 100 MHz from coupling must not enter the fit")
+    frequency = np.logspace(0, 9, 361)
+    s = 2j * np.pi * frequency
+    replica = 0.9e-6 / (1 + s * 60e-9) ** 2 / (1 + s * 110e-9) + s * 5e-17
+    _, tau, tau_filter = modelfit.replica_path(frequency, replica)
+    assert tau == pytest.approx(60e-9, rel=0.05)
+    assert tau_filter == pytest.approx(110e-9, rel=0.05)
 
 
 def test_replica_path_refuses_a_swapped_sign_or_garbage():

@@ -63,14 +63,14 @@ OpenROAD flow.
 |---|---|---|---|
 | IN | input | 0.9 to 1.2 V | sensor node; at most 32 fC drawn over a wake or a sleep entry at 0.9 to 1.2 V |
 | OUT | output | 0.9 to 1.2 V | 4 pF ADC sampling capacitance, held at VPRE while EN is low |
-| EN | input | 0 or VDD | active high, CMOS levels, edges of a few ns; low for at least 20 ns, and up to 0.8 us for OUT to return to VPRE |
+| EN | input | 0 or VDD | active high, CMOS levels, edges of a few ns; low for at least 20 ns, and up to 0.9 us for OUT to return to VPRE |
 | VPRE | input | 0.9 V | precharge level, driven through up to 1 kOhm with 10 pF; see the datasheet for its charge |
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 
 EN must stay low for at least 20 ns between conversions, so that the KICK
 timing capacitor is emptied and the next wake-up gets a full KICK. The convert
 testbench sleeps for exactly 20 ns between its conversions. After EN falls,
-OUT needs up to 0.8 us behind the VPRE drive above to return within 1 mV of
+OUT needs up to 0.9 us behind the VPRE drive above to return within 1 mV of
 VPRE, so after a shorter sleep the next wake-up starts above VPRE. The
 function rows hold after 20 ns sleeps, but the excursion row is judged after
 a long sleep (see the datasheet).
