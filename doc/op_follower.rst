@@ -1,7 +1,7 @@
 Follower operating point
 ========================
 
-This record was written by ``make op-follower`` on 2026-12-25 at commit 86a20ec.
+This record was written by ``make op-follower`` on 2026-12-26 at commit 60f1c44.
 
 The buffer follows IN at each input of the testbench with EN high. A row is marked when M1 or M2 has less than 5 Ut of drain-source voltage.
 
@@ -19,25 +19,25 @@ tt (tt, 1.8 V, 27 C)
      - supply (uA)
      - headroom
    * - 0.9
-     - 6.90
-     - 32.45
-     - 32.71
-     - 0.182
-     - 53.42
+     - -0.23
+     - 32.87
+     - 32.86
+     - -0.006
+     - 61.54
      - ok
    * - 1.05
-     - 6.21
-     - 28.62
-     - 28.86
-     - 0.185
-     - 72.45
+     - -0.96
+     - 29.10
+     - 29.07
+     - -0.029
+     - 84.10
      - ok
    * - 1.2
-     - 5.19
-     - 24.44
-     - 24.64
-     - 0.170
-     - 86.38
+     - -1.97
+     - 24.99
+     - 24.92
+     - -0.067
+     - 101.21
      - ok
 
 ss_cold (ss, 1.62 V, -40 C, res high, cap high)
@@ -54,25 +54,25 @@ ss_cold (ss, 1.62 V, -40 C, res high, cap high)
      - supply (uA)
      - headroom
    * - 0.9
-     - 4.01
-     - 23.07
-     - 23.27
-     - 0.065
-     - 13.18
+     - -2.03
+     - 23.84
+     - 23.74
+     - -0.034
+     - 16.87
      - ok
    * - 1.05
-     - 2.30
-     - 16.75
-     - 16.86
-     - 0.039
-     - 13.52
+     - -3.71
+     - 17.50
+     - 17.32
+     - -0.066
+     - 17.28
      - ok
    * - 1.2
-     - 0.49
-     - 10.37
-     - 10.40
-     - 0.013
-     - 13.80
+     - -5.49
+     - 11.12
+     - 10.84
+     - -0.144
+     - 17.61
      - ok
 
 ff_hot (ff, 1.98 V, 85 C, res low, cap low)
@@ -89,23 +89,23 @@ ff_hot (ff, 1.98 V, 85 C, res low, cap low)
      - supply (uA)
      - headroom
    * - 0.9
-     - 7.63
-     - 37.63
-     - 37.87
-     - 0.255
-     - 71.96
+     - 0.19
+     - 37.77
+     - 37.78
+     - 0.008
+     - 84.43
      - ok
    * - 1.05
-     - 7.33
-     - 34.98
-     - 35.21
-     - 0.280
-     - 100.83
+     - -0.27
+     - 35.13
+     - 35.12
+     - -0.009
+     - 118.12
      - ok
    * - 1.2
-     - 6.79
-     - 32.20
-     - 32.42
-     - 0.289
-     - 129.42
+     - -0.89
+     - 32.36
+     - 32.34
+     - -0.038
+     - 151.52
      - ok

@@ -1,7 +1,7 @@
 Bias loop operating points
 ==========================
 
-This record was written by ``make op-loop`` on 2026-12-25 at commit 86a20ec.
+This record was written by ``make op-loop`` on 2026-12-26 at commit 60f1c44.
 
 The supply is swept up and then down with EN high, and the buffer is then released from four forced starts of BIAS and OUT at the corner supply. The buffer has one operating point when the four starts end within 1 % or 0.1 uA (whichever is larger) of each other in supply current and within 1 mV in OUT, and the two sweeps agree within the same current tolerance at every supply.
 
@@ -16,24 +16,24 @@ tt (tt, 1.8 V, 27 C)
      - down (uA)
      - up - down (uA)
    * - 1.2
-     - 2.962
-     - 2.962
+     - 4.353
+     - 4.353
      - 0.000
    * - 1.4
-     - 15.139
-     - 15.139
+     - 18.880
+     - 18.880
      - 0.000
    * - 1.62
-     - 46.278
-     - 46.278
+     - 55.149
+     - 55.149
      - 0.000
    * - 1.8
-     - 72.453
-     - 72.453
+     - 84.105
+     - 84.105
      - 0.000
    * - 1.98
-     - 90.820
-     - 90.820
+     - 104.237
+     - 104.237
      - 0.000
 
 .. list-table:: Forced starts
@@ -45,20 +45,20 @@ tt (tt, 1.8 V, 27 C)
      - OUT (V)
    * - 0
      - 0
-     - 72.453
-     - 1.0502
+     - 84.105
+     - 1.0500
    * - 0
      - 1.8
-     - 72.453
-     - 1.0502
+     - 84.105
+     - 1.0500
    * - 1.6
      - 0
-     - 72.453
-     - 1.0502
+     - 84.105
+     - 1.0500
    * - 1.6
      - 1.8
-     - 72.453
-     - 1.0502
+     - 84.105
+     - 1.0500
 
 Verdict: one operating point.
 
@@ -73,24 +73,24 @@ ss_cold (ss, 1.62 V, -40 C, res high, cap high)
      - down (uA)
      - up - down (uA)
    * - 1.2
-     - 0.110
-     - 0.110
+     - 1.014
+     - 1.014
      - 0.000
    * - 1.4
-     - 1.703
-     - 1.703
+     - 3.175
+     - 3.175
      - 0.000
    * - 1.62
-     - 13.521
-     - 13.521
+     - 17.285
+     - 17.285
      - 0.000
    * - 1.8
-     - 40.533
-     - 40.533
+     - 48.783
+     - 48.783
      - 0.000
    * - 1.98
-     - 73.735
-     - 73.735
+     - 84.320
+     - 84.320
      - 0.000
 
 .. list-table:: Forced starts
@@ -102,20 +102,20 @@ ss_cold (ss, 1.62 V, -40 C, res high, cap high)
      - OUT (V)
    * - 0
      - 0
-     - 13.521
-     - 1.0500
+     - 17.285
+     - 1.0499
    * - 0
      - 1.62
-     - 13.521
-     - 1.0500
+     - 17.285
+     - 1.0499
    * - 1.42
      - 0
-     - 13.521
-     - 1.0500
+     - 17.285
+     - 1.0499
    * - 1.42
      - 1.62
-     - 13.521
-     - 1.0500
+     - 17.285
+     - 1.0499
 
 Verdict: one operating point.
 
@@ -130,24 +130,24 @@ ff_hot (ff, 1.98 V, 85 C, res low, cap low)
      - down (uA)
      - up - down (uA)
    * - 1.2
-     - 14.894
-     - 14.894
+     - 18.355
+     - 18.355
      - 0.000
    * - 1.4
-     - 40.544
-     - 40.544
+     - 48.552
+     - 48.552
      - 0.000
    * - 1.62
-     - 70.792
-     - 70.792
+     - 83.438
+     - 83.438
      - 0.000
    * - 1.8
-     - 87.946
-     - 87.946
+     - 103.208
+     - 103.208
      - 0.000
    * - 1.98
-     - 100.834
-     - 100.834
+     - 118.118
+     - 118.118
      - 0.000
 
 .. list-table:: Forced starts
@@ -159,19 +159,19 @@ ff_hot (ff, 1.98 V, 85 C, res low, cap low)
      - OUT (V)
    * - 0
      - 0
-     - 100.834
-     - 1.0503
+     - 118.118
+     - 1.0500
    * - 0
      - 1.98
-     - 100.834
-     - 1.0503
+     - 118.118
+     - 1.0500
    * - 1.78
      - 0
-     - 100.834
-     - 1.0503
+     - 118.118
+     - 1.0500
    * - 1.78
      - 1.98
-     - 100.834
-     - 1.0503
+     - 118.118
+     - 1.0500
 
 Verdict: one operating point.
