@@ -711,5 +711,12 @@ The following are not covered by this datasheet:
   PSRR+ at 100 kHz misses its 30 dB stretch target at every sign-off corner.
 - At 1.62 V with IN at 1.2 V the loop gain and the CMRR fall below their
   limits at two crossings (see Crossings and mismatch).
+- At ss_cold_low, where KICK is shortest, G7 ends KICK up to 51 mV off its
+  level over the mismatch samples, and OUT's excursion after KICK comes
+  within 1 mV of its 20 mV row there.
+- The offset trim of the 12-bit mode, and the 12-bit rows that depend on it
+  (trimmed offset, the trimmed conversions and the trim's drift), are not
+  built yet.
 - Keeping the Miller capacitor's charge across sleep, which would take the
-  charge per wake from VPRE below 1 pC, is not built.
+  charge per wake from VPRE below 1 pC and free Cc from the VPRE row, is not
+  built.
