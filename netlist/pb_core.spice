@@ -130,9 +130,9 @@ XDM7a OUT VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14
 XDM7b OUT VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 XDM9 D9X VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.517 L=2 ad=0.14993 as=0.14993 pd=1.614 ps=1.614
 
-* filter G7 from G9, pole near 2 MHz at ff_hot and 1.3 MHz at ss_cold
+* filter G7 from G9, pole at 1.3 to 2.6 MHz over the sign-off corners
 * The replica path's noise lies at 1 to 30 MHz and reached M7 unfiltered, half the output noise power.
-* The time constant stays between 0.08 and 0.13 us, because G7 must follow the replica by up to 110 mV after KICK as OUT leaves VPRE.
+* The time constant stays between 0.06 and 0.13 us, because G7 must follow the replica by up to 110 mV after KICK as OUT leaves VPRE.
 * A larger Cf on less resistance lowers Rf's own kT/C noise on G7 for the same pole, but it slows G7 during KICK:
 * 1.07 pF left G7 26 mV short at the release at ss_cold_low, 0.7 pF 19 mV.
 XRfa G9 F1 VSS sky130_fd_pr__res_high_po_0p35 L=40 $ three straight 40 um segments, about 122 kOhm at tt
