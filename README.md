@@ -366,10 +366,11 @@ capacitor. The buffer then still settles in time, but OUT falls
 far below VPRE after the enable edge, which the output_dip row catches. The
 second leaves the sink bias out of the kick: without the switches that join
 BIASR to STG1, G7 is still low when the hold of OUT opens at ss_cold_low, and
-OUT rises tens of millivolts above VPRE with no input step, which the
-wake_excursion row catches. The third draws the mirror that drives the BIAS
+OUT rises 22.7 mV above VPRE with no input step, which the wake_excursion
+row catches (fault run of the sign-off on commit 6098a2c). The third draws the mirror that drives the BIAS
 pull-down ten times too wide, so the pull-down passes its stop and OUT rises
-above VPRE while KICK lasts, which the kick_rise row catches. The fourth
+166.7 mV above VPRE while KICK lasts at ss_cold_low, which the kick_rise
+row catches. The fourth
 draws the Miller capacitor at half its value, which moves the model's fitted
 Cc and unity-gain frequency, and the phase_margin row catches it.
 
