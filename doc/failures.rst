@@ -583,21 +583,25 @@ Output noise of 213 uV at ff_hot, half of it from the replica path
   one 2 um segment and Cc is 16 % larger. A larger Cf on less resistance
   lowers Rf's own noise, but 1.07 pF left G7 26 mV short at the release at
   ss_cold_low against 19 mV with 0.7 pF (schematic). The noise row reads
-  149.0 uV at ff_hot on the extracted blocks.
+  149.0 uV at ff_hot on the extracted blocks (sign-off run on commit
+  6098a2c).
 
 VPRE charge of 4.27 pC at ss_cold with Cc of 3.6 pF
   Once KICK no longer lets M6 push OUT up, VPRE supplies the whole charge
   with which Cc follows STG1 down from VDD, about Cc times 1.1 V at
   ss_cold. With Cc at 3.6 pF the extracted blocks read 4.27 pC against
-  the 4 pC row. Cc is now 3.3 pF, which reads 3.8 pC and leaves the noise
-  at 149.0 uV against 150 uV. The two rows now bound Cc from both sides.
+  the 4 pC row (``signoff sim`` of the wake testbench on commit
+  febc33a). Cc is now 3.3 pF, which reads 3.77 pC and leaves
+  the noise at 149.0 uV against 150 uV (sign-off run on commit 6098a2c). The two rows now bound Cc from both sides.
 
 Output excursion of 23 to 41 mV at ss_cold_low once the new KICK was extracted
   On the extracted blocks BIAS was still 16 mV above its level at the end
   of KICK at ss_cold_low, and G7, which follows BIASR through the replica
   and the filter, was 67 to 80 mV low, so M7 sank too little after the
   release. Over the ten mismatch samples the excursion reached 41 mV.
-  The attempts, each on the wake testbench with every block extracted:
+  The attempts, each on the wake testbench with every block extracted
+  (``signoff sim`` on the working tree between commits febc33a and
+  fd71863, which holds the last):
 
   .. list-table::
      :header-rows: 1
