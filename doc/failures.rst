@@ -592,7 +592,8 @@ VPRE charge of 4.27 pC at ss_cold with Cc of 3.6 pF
   ss_cold. With Cc at 3.6 pF the extracted blocks read 4.27 pC against
   the 4 pC row (``signoff sim`` of the wake testbench on commit
   febc33a). Cc is now 3.3 pF, which reads 3.77 pC and leaves
-  the noise at 149.0 uV against 150 uV (sign-off run on commit 6098a2c). The two rows now bound Cc from both sides.
+  the noise at 149.0 uV against 150 uV (sign-off run on commit 6098a2c).
+  The two rows now bound Cc from both sides.
 
 Output excursion of 23 to 41 mV at ss_cold_low once the new KICK was extracted
   On the extracted blocks BIAS was still 16 mV above its level at the end
