@@ -13,13 +13,13 @@ DEVICES = {
     "M4": ("STG1", "BIAS", "VDD", 64, 0.5, 5),
     "MR3": ("BIASR", "BIASR", "VDD", 64, 0.5, 5),
     "M8": ("G9", "BIASR", "VDD", 64, 0.5, 8),
-    "M8x": ("D8X", "BIASR", "VDD", 64, 0.5, 4),
+    "MK8": ("D8X", "BIASR", "VDD", 64, 0.5, 4),
     "M6": ("OUT", "STG1", "VDD", 64, 0.5, 40),
     "M5": ("CS", "BIAS", "TAIL", 0.7, 2, 2),
     "MR5": ("CSR", "BIASR", "TAIL", 0.7, 2, 1),
     "M7": ("OUT", "G7", "SINK", 0.517, 2, 10),
     "M9": ("G9", "G9", "VSS", 0.517, 2, 2),
-    "M9x": ("D9X", "G9", "VSS", 0.517, 2, 1),
+    "MK9": ("D9X", "G9", "VSS", 0.517, 2, 1),
     "MS8": ("D8X", "KICK", "G9", 1, 0.15, 1),
     "MS9": ("D9X", "KICK", "G9", 1, 0.15, 1),
     "MF": ("G9", "KICK", "G7", 0.42, 0.15, 1),
@@ -77,10 +77,10 @@ def unit_row(name):
     return strips, gates, w, l
 
 
-# M9x shares its VSS strip with M9a, so the row ends on D9X and on VSS
+# MK9 shares its VSS strip with M9a, so the row ends on D9X and on VSS
 def sink_bias_row():
     drain, gate, source, w, l, units = DEVICES["M9"]
-    strips = [DEVICES["M9x"][0], source, drain, source]
+    strips = [DEVICES["MK9"][0], source, drain, source]
     gates = [(None, None)] + [(gate, "top")] * (units + 1) + [(None, None)]
     return [strips[0]] + strips + [strips[-1]], gates, w, l
 
@@ -118,16 +118,16 @@ for strips, gates, w, l in centroid_rows("MR1", None) + centroid_rows("M1", "M2"
     taps.append(row["y1"] + 0.9 + TRACK * len(above))
 nmos_x1 = max(row["x1"] for band in bands for row in band[0])
 
-# mirror row interdigitated ABBA with the replica mirror and M8 beside it, then two rows of M6 with M8x
+# mirror row interdigitated ABBA with the replica mirror and M8 beside it, then two rows of M6 with MK8
 # at the end of the second
 assert finger_pairs("M3") == finger_pairs("M4"), "M3 and M4 differ"
 pattern = ("ABBA" * finger_pairs("M3"))[:2 * finger_pairs("M3")]
 mirror = [("M3" if letter == "A" else "M4", "top") for letter in pattern]
 mirror += [("MR3", "bottom")] * finger_pairs("MR3") + [("M8", "bottom")] * finger_pairs("M8")
 output = finger_pairs("M6")
-split = (output + finger_pairs("M8x")) // 2
+split = (output + finger_pairs("MK8")) // 2
 pmos_rows = [mirror, [("M6", "top")] * split,
-             [("M6", "top")] * (output - split) + [("M8x", "bottom")] * finger_pairs("M8x")]
+             [("M6", "top")] * (output - split) + [("MK8", "bottom")] * finger_pairs("MK8")]
 ntaps = [taps[-1] + 2.2]
 wide = []
 for sequence in pmos_rows:

@@ -319,9 +319,9 @@ M1 M2 M2 M1 over M2 M1 M1 M2, with the four units of the replica pair MR1 in a
 third row. The PMOS devices share one finger width of 16 um and the mirror
 length, in one N-well tied to VDD. M3 and M4 are interdigitated in one row with
 MR3 and M8 beside them, and M6 fills the two rows above, with the switched
-copies M8x at the end of the second. M5, MR5, M7 and M9 are placed in the
+copies MK8 at the end of the second. M5, MR5, M7 and M9 are placed in the
 bottom band, each as its own short row of fingers, M7 as ten fingers of M9's
-width so that the sink mirror keeps its ratio, and M9x shares a VSS strip
+width so that the sink mirror keeps its ratio, and MK9 shares a VSS strip
 with M9. Every NMOS row has a dummy at each end, whose gate and outer strip
 are tied in li to the substrate tap below, so that it is off with a defined
 bias and .noise gives it a finite flicker noise; the netlist lists the
