@@ -53,7 +53,7 @@ and one of the replica, so M5 sees 2/3 of its conductance and M5R 1/3.
 Equation against the ac testbench
 ---------------------------------
 
-This record was written by ``make cmrr`` on 2026-12-25 at commit 18c973a, from the follower operating points and the ac testbench, which simulated pb_core, pb_sleep and pb_kick from their extracted layouts. The difference is the equation less the simulation.
+This record was written by ``make cmrr`` on 2026-12-26 at commit 5867961, from the follower operating points and the ac testbench, which simulated pb_core, pb_sleep and pb_kick from their extracted layouts. The difference is the equation less the simulation.
 
 .. list-table::
    :header-rows: 1
@@ -71,48 +71,48 @@ This record was written by ``make cmrr`` on 2026-12-25 at commit 18c973a, from t
      - 2.24
      - 71.6
      - 71.6
-     - 76.7
-     - 76.4
-     - 0.3
+     - 76.9
+     - 76.5
+     - 0.4
    * - tt
      - 1.05
      - 2.29
      - 70.4
      - 70.4
-     - 79.8
-     - 79.4
-     - 0.4
+     - 80.0
+     - 79.5
+     - 0.5
    * - tt
      - 1.2
      - 2.35
+     - 69.2
      - 69.1
-     - 69.1
-     - 89.1
-     - 88.2
-     - 0.9
+     - 89.6
+     - 88.8
+     - 0.8
    * - ss_cold
      - 0.9
-     - 3.08
+     - 3.09
      - 74.5
      - 74.5
-     - 114.9
-     - 115.5
-     - -0.6
+     - 113.5
+     - 114.0
+     - -0.5
    * - ss_cold
      - 1.05
-     - 3.10
+     - 3.11
      - 73.7
      - 73.7
-     - 87.6
-     - 87.5
+     - 87.2
+     - 87.2
      - 0.0
    * - ss_cold
      - 1.2
-     - 3.10
-     - 69.8
-     - 69.8
-     - 61.0
-     - 61.0
+     - 3.11
+     - 69.7
+     - 69.7
+     - 60.5
+     - 60.5
      - 0.0
    * - ff_hot
      - 0.9
@@ -120,95 +120,95 @@ This record was written by ``make cmrr`` on 2026-12-25 at commit 18c973a, from t
      - 69.8
      - 69.8
      - 72.7
-     - 72.3
-     - 0.4
+     - 72.4
+     - 0.3
    * - ff_hot
      - 1.05
      - 2.13
-     - 68.5
-     - 68.5
-     - 73.4
-     - 73.0
+     - 68.6
+     - 68.6
+     - 73.5
+     - 73.1
      - 0.4
    * - ff_hot
      - 1.2
      - 2.15
      - 67.4
      - 67.4
-     - 74.7
-     - 74.2
+     - 74.8
+     - 74.3
      - 0.5
    * - ss_cold_low
      - 0.9
-     - 3.08
+     - 3.09
      - 74.5
      - 74.5
-     - 114.9
-     - 115.5
-     - -0.6
+     - 113.5
+     - 114.0
+     - -0.5
    * - ss_cold_low
      - 1.05
-     - 3.10
+     - 3.11
      - 73.7
      - 73.7
-     - 87.6
-     - 87.5
+     - 87.2
+     - 87.2
      - 0.0
    * - ss_cold_low
      - 1.2
-     - 3.10
-     - 69.8
-     - 69.8
-     - 61.0
-     - 61.0
+     - 3.11
+     - 69.7
+     - 69.7
+     - 60.5
+     - 60.5
      - 0.0
    * - sf_cold
      - 0.9
-     - 3.03
+     - 3.04
      - 73.6
      - 73.6
-     - 95.9
-     - 95.8
-     - 0.0
+     - 95.6
+     - 95.5
+     - 0.1
    * - sf_cold
      - 1.05
-     - 3.04
+     - 3.05
      - 71.6
      - 71.6
-     - 71.3
-     - 71.3
+     - 71.0
+     - 71.0
      - 0.0
    * - sf_cold
      - 1.2
-     - 3.04
-     - 55.1
-     - 55.2
-     - 34.8
-     - 34.9
+     - 3.05
+     - 54.6
+     - 54.7
+     - 34.2
+     - 34.3
      - -0.2
    * - fs_cold
      - 0.9
-     - 2.89
-     - 73.5
-     - 73.5
-     - 101.2
-     - 100.5
-     - 0.6
+     - 2.90
+     - 73.6
+     - 73.6
+     - 102.3
+     - 101.8
+     - 0.5
    * - fs_cold
      - 1.05
-     - 2.94
+     - 2.95
      - 72.9
      - 72.9
-     - 94.6
-     - 94.6
-     - 0.0
+     - 94.0
+     - 94.2
+     - -0.1
    * - fs_cold
      - 1.2
-     - 2.94
+     - 2.95
      - 71.0
      - 71.0
-     - 72.5
-     - 72.5
+     - 71.9
+     - 72.0
      - 0.0
 
 Small-signal values
@@ -255,289 +255,289 @@ Each group sums its parallel units (uS).
      - FS gm/gds
    * - tt
      - 0.9
-     - 29.85/0.217
-     - 29.85/0.217
-     - 85.47/0.589
-     - 85.47/0.589
-     - 20.95/63.847
-     - 692.57/4.614
-     - 202.90/2.133
-     - 69.64/0.452
-     - 20.33/0.222
-     - 29.85/0.217
-     - 85.47/0.589
-     - 10.47/31.924
-     - 9.25/5980.560
-     - 24.95/29970.400
+     - 29.80/0.216
+     - 29.80/0.216
+     - 85.18/0.586
+     - 85.18/0.586
+     - 21.05/63.218
+     - 690.05/4.597
+     - 202.50/2.127
+     - 138.76/0.901
+     - 40.57/0.443
+     - 29.80/0.216
+     - 85.18/0.586
+     - 10.53/31.609
+     - 9.21/5980.680
+     - 24.86/29970.800
    * - tt
      - 1.05
-     - 35.16/0.279
-     - 35.17/0.279
-     - 116.55/0.802
-     - 116.57/0.802
-     - 34.17/45.492
-     - 936.99/6.694
-     - 238.97/2.519
-     - 94.06/0.629
-     - 23.90/0.272
-     - 35.16/0.279
-     - 116.56/0.802
-     - 17.09/22.746
-     - 12.85/5969.160
-     - 34.39/29940.400
+     - 35.07/0.278
+     - 35.08/0.278
+     - 115.99/0.797
+     - 116.00/0.797
+     - 34.33/44.816
+     - 932.31/6.661
+     - 238.34/2.510
+     - 187.16/1.250
+     - 47.67/0.542
+     - 35.07/0.278
+     - 115.99/0.797
+     - 17.17/22.409
+     - 12.78/5969.360
+     - 34.20/29941.000
    * - tt
      - 1.2
-     - 38.69/0.358
-     - 38.69/0.359
-     - 140.48/0.964
-     - 140.51/0.964
-     - 49.97/25.847
-     - 1125.34/8.775
-     - 263.53/2.741
-     - 112.66/0.767
-     - 26.29/0.307
-     - 38.69/0.358
-     - 140.49/0.964
-     - 24.98/12.924
-     - 15.63/5960.360
-     - 41.64/29917.400
+     - 38.55/0.357
+     - 38.56/0.359
+     - 139.52/0.957
+     - 139.55/0.956
+     - 50.18/25.139
+     - 1117.64/8.715
+     - 262.58/2.727
+     - 223.74/1.523
+     - 52.39/0.612
+     - 38.56/0.358
+     - 139.53/0.957
+     - 25.09/12.570
+     - 15.51/5960.720
+     - 41.35/29918.400
    * - ss_cold
      - 0.9
-     - 16.79/0.122
-     - 16.79/0.122
-     - 26.54/0.162
-     - 26.55/0.162
-     - 29.19/0.993
-     - 214.99/1.419
-     - 113.56/0.978
-     - 21.22/0.129
-     - 11.25/0.101
-     - 16.79/0.122
-     - 26.54/0.162
-     - 14.59/0.496
-     - 3.73/5857.000
-     - 10.07/29308.800
+     - 16.57/0.121
+     - 16.57/0.121
+     - 25.98/0.158
+     - 25.98/0.158
+     - 28.85/0.936
+     - 210.50/1.389
+     - 112.15/0.964
+     - 41.54/0.253
+     - 22.22/0.199
+     - 16.57/0.121
+     - 25.98/0.158
+     - 14.43/0.468
+     - 3.65/5857.240
+     - 9.85/29309.600
    * - ss_cold
      - 1.05
-     - 17.07/0.140
-     - 17.07/0.141
-     - 27.02/0.165
-     - 27.03/0.164
-     - 30.11/0.413
-     - 221.64/1.589
-     - 115.73/0.976
-     - 21.60/0.132
-     - 11.37/0.102
-     - 17.07/0.140
-     - 27.02/0.165
-     - 15.05/0.207
-     - 3.80/5856.800
-     - 10.40/29308.000
+     - 16.84/0.138
+     - 16.84/0.139
+     - 26.44/0.161
+     - 26.45/0.161
+     - 29.72/0.403
+     - 216.95/1.555
+     - 114.27/0.963
+     - 42.26/0.258
+     - 22.45/0.201
+     - 16.84/0.138
+     - 26.44/0.161
+     - 14.86/0.202
+     - 3.71/5857.040
+     - 10.17/29308.600
    * - ss_cold
      - 1.2
-     - 17.15/0.265
-     - 17.14/0.283
-     - 27.32/0.166
-     - 27.34/0.166
-     - 30.43/0.341
-     - 226.92/1.835
-     - 117.44/0.975
-     - 21.84/0.133
-     - 11.45/0.103
-     - 17.15/0.265
-     - 27.33/0.166
-     - 15.21/0.170
-     - 3.84/5856.680
-     - 10.66/29307.200
+     - 16.91/0.267
+     - 16.90/0.286
+     - 26.73/0.163
+     - 26.75/0.163
+     - 30.04/0.335
+     - 222.13/1.795
+     - 115.97/0.962
+     - 42.73/0.261
+     - 22.59/0.203
+     - 16.91/0.267
+     - 26.74/0.163
+     - 15.02/0.167
+     - 3.76/5856.920
+     - 10.43/29308.000
    * - ff_hot
      - 0.9
-     - 31.66/0.225
-     - 31.66/0.225
-     - 108.74/0.844
-     - 108.74/0.844
-     - 13.43/104.586
-     - 907.70/6.024
-     - 222.87/2.699
-     - 91.44/0.599
-     - 22.36/0.282
-     - 31.66/0.225
-     - 108.74/0.844
-     - 6.72/52.293
-     - 8.54/6304.320
-     - 23.78/31592.600
+     - 31.64/0.225
+     - 31.64/0.225
+     - 108.56/0.841
+     - 108.56/0.841
+     - 13.49/104.107
+     - 905.85/6.013
+     - 222.64/2.694
+     - 182.51/1.196
+     - 44.66/0.563
+     - 31.64/0.225
+     - 108.56/0.841
+     - 6.75/52.053
+     - 8.53/6304.400
+     - 23.73/31592.600
    * - ff_hot
      - 1.05
-     - 37.45/0.284
-     - 37.45/0.284
-     - 150.16/1.168
-     - 150.17/1.168
-     - 20.86/93.079
-     - 1238.26/8.733
-     - 264.89/3.233
-     - 124.71/0.848
-     - 26.54/0.354
-     - 37.45/0.284
-     - 150.16/1.168
-     - 10.43/46.540
-     - 12.17/6290.800
-     - 33.42/31556.400
+     - 37.41/0.284
+     - 37.41/0.284
+     - 149.86/1.163
+     - 149.86/1.163
+     - 20.95/92.569
+     - 1235.33/8.713
+     - 264.57/3.226
+     - 248.83/1.691
+     - 53.01/0.707
+     - 37.41/0.284
+     - 149.86/1.163
+     - 10.47/46.285
+     - 12.14/6290.880
+     - 33.34/31556.600
    * - ff_hot
      - 1.2
-     - 42.39/0.348
-     - 42.40/0.348
-     - 191.21/1.487
-     - 191.23/1.487
-     - 29.64/80.917
-     - 1561.49/11.826
-     - 301.18/3.646
-     - 157.19/1.103
-     - 30.13/0.420
-     - 42.39/0.348
-     - 191.22/1.488
-     - 14.82/40.459
-     - 15.82/6277.160
-     - 42.99/31520.600
+     - 42.34/0.348
+     - 42.34/0.348
+     - 190.75/1.481
+     - 190.77/1.481
+     - 29.77/80.375
+     - 1557.22/11.794
+     - 300.76/3.638
+     - 313.51/2.199
+     - 60.17/0.839
+     - 42.34/0.348
+     - 190.75/1.481
+     - 14.88/40.188
+     - 15.78/6277.320
+     - 42.87/31521.000
    * - ss_cold_low
      - 0.9
-     - 16.79/0.122
-     - 16.79/0.122
-     - 26.54/0.162
-     - 26.55/0.162
-     - 29.19/0.993
-     - 214.99/1.419
-     - 113.56/0.978
-     - 21.22/0.129
-     - 11.25/0.101
-     - 16.79/0.122
-     - 26.54/0.162
-     - 14.59/0.496
-     - 3.73/5857.000
-     - 10.07/29308.800
+     - 16.57/0.121
+     - 16.57/0.121
+     - 25.98/0.158
+     - 25.98/0.158
+     - 28.85/0.936
+     - 210.50/1.389
+     - 112.15/0.964
+     - 41.54/0.253
+     - 22.22/0.199
+     - 16.57/0.121
+     - 25.98/0.158
+     - 14.43/0.468
+     - 3.65/5857.240
+     - 9.85/29309.600
    * - ss_cold_low
      - 1.05
-     - 17.07/0.140
-     - 17.07/0.141
-     - 27.02/0.165
-     - 27.03/0.164
-     - 30.11/0.413
-     - 221.64/1.589
-     - 115.73/0.976
-     - 21.60/0.132
-     - 11.37/0.102
-     - 17.07/0.140
-     - 27.02/0.165
-     - 15.05/0.207
-     - 3.80/5856.800
-     - 10.40/29308.000
+     - 16.84/0.138
+     - 16.84/0.139
+     - 26.44/0.161
+     - 26.45/0.161
+     - 29.72/0.403
+     - 216.95/1.555
+     - 114.27/0.963
+     - 42.26/0.258
+     - 22.45/0.201
+     - 16.84/0.138
+     - 26.44/0.161
+     - 14.86/0.202
+     - 3.71/5857.040
+     - 10.17/29308.600
    * - ss_cold_low
      - 1.2
-     - 17.15/0.265
-     - 17.14/0.283
-     - 27.32/0.166
-     - 27.34/0.166
-     - 30.43/0.341
-     - 226.92/1.835
-     - 117.44/0.975
-     - 21.84/0.133
-     - 11.45/0.103
-     - 17.15/0.265
-     - 27.33/0.166
-     - 15.21/0.170
-     - 3.84/5856.680
-     - 10.66/29307.200
+     - 16.91/0.267
+     - 16.90/0.286
+     - 26.73/0.163
+     - 26.75/0.163
+     - 30.04/0.335
+     - 222.13/1.795
+     - 115.97/0.962
+     - 42.73/0.261
+     - 22.59/0.203
+     - 16.91/0.267
+     - 26.74/0.163
+     - 15.02/0.167
+     - 3.76/5856.920
+     - 10.43/29308.000
    * - sf_cold
      - 0.9
-     - 20.12/0.157
-     - 20.12/0.158
-     - 33.39/0.211
-     - 33.40/0.211
-     - 34.97/0.879
-     - 271.93/1.883
-     - 137.43/1.235
-     - 26.71/0.169
-     - 13.57/0.130
-     - 20.12/0.157
-     - 33.39/0.211
-     - 17.48/0.439
-     - 4.10/7486.640
-     - 11.13/37463.000
+     - 19.91/0.156
+     - 19.91/0.156
+     - 32.80/0.207
+     - 32.81/0.207
+     - 34.63/0.845
+     - 267.21/1.850
+     - 136.04/1.221
+     - 52.47/0.331
+     - 26.87/0.256
+     - 19.91/0.156
+     - 32.80/0.207
+     - 17.32/0.422
+     - 4.02/7486.880
+     - 10.93/37463.600
    * - sf_cold
      - 1.05
-     - 20.36/0.230
-     - 20.36/0.236
-     - 33.90/0.214
-     - 33.92/0.214
-     - 35.76/0.477
-     - 279.63/2.100
-     - 139.78/1.230
-     - 27.11/0.171
-     - 13.69/0.131
-     - 20.36/0.230
-     - 33.90/0.214
-     - 17.88/0.238
-     - 4.16/7486.440
-     - 11.46/37462.000
+     - 20.14/0.229
+     - 20.14/0.236
+     - 33.29/0.210
+     - 33.31/0.210
+     - 35.39/0.468
+     - 274.75/2.063
+     - 138.37/1.216
+     - 53.25/0.336
+     - 27.10/0.259
+     - 20.14/0.229
+     - 33.30/0.210
+     - 17.69/0.234
+     - 4.09/7486.680
+     - 11.25/37462.600
    * - sf_cold
      - 1.2
-     - 19.18/2.008
-     - 18.90/2.408
-     - 34.26/0.216
-     - 34.28/0.216
-     - 36.10/0.408
-     - 286.14/2.415
-     - 141.76/1.226
-     - 27.40/0.173
-     - 13.77/0.132
-     - 19.18/2.009
-     - 34.26/0.216
-     - 18.05/0.204
-     - 4.21/7486.280
-     - 11.73/37461.000
+     - 18.90/2.092
+     - 18.61/2.515
+     - 33.64/0.212
+     - 33.67/0.212
+     - 35.72/0.402
+     - 281.16/2.373
+     - 140.34/1.213
+     - 53.81/0.340
+     - 27.26/0.260
+     - 18.90/2.093
+     - 33.65/0.212
+     - 17.86/0.201
+     - 4.13/7486.520
+     - 11.52/37461.800
    * - fs_cold
      - 0.9
-     - 22.15/0.159
-     - 22.15/0.159
-     - 39.89/0.259
-     - 39.89/0.259
-     - 35.94/3.981
-     - 321.40/2.222
-     - 149.88/1.371
-     - 31.91/0.207
-     - 14.91/0.141
-     - 22.15/0.159
-     - 39.89/0.259
-     - 17.97/1.991
-     - 5.96/6329.360
-     - 16.00/31685.600
+     - 21.83/0.157
+     - 21.84/0.157
+     - 38.90/0.252
+     - 38.91/0.252
+     - 35.69/3.597
+     - 313.61/2.168
+     - 147.85/1.350
+     - 62.25/0.404
+     - 29.40/0.279
+     - 21.83/0.157
+     - 38.91/0.252
+     - 17.85/1.799
+     - 5.81/6329.760
+     - 15.60/31686.600
    * - fs_cold
      - 1.05
-     - 22.71/0.177
-     - 22.71/0.178
-     - 41.29/0.268
-     - 41.31/0.268
-     - 39.42/0.758
-     - 336.53/2.523
-     - 153.89/1.378
-     - 33.01/0.214
-     - 15.19/0.144
-     - 22.71/0.177
-     - 41.30/0.268
-     - 19.71/0.379
-     - 6.17/6328.720
-     - 16.77/31683.400
+     - 22.36/0.175
+     - 22.36/0.175
+     - 40.20/0.260
+     - 40.21/0.260
+     - 38.86/0.725
+     - 327.77/2.457
+     - 151.66/1.356
+     - 64.27/0.417
+     - 29.93/0.284
+     - 22.36/0.175
+     - 40.20/0.260
+     - 19.43/0.362
+     - 6.01/6329.200
+     - 16.32/31684.600
    * - fs_cold
      - 1.2
-     - 22.90/0.244
-     - 22.90/0.251
-     - 41.82/0.271
-     - 41.84/0.271
-     - 40.04/0.512
-     - 344.81/2.907
-     - 156.10/1.374
-     - 33.43/0.217
-     - 15.30/0.146
-     - 22.91/0.244
-     - 41.82/0.271
-     - 20.02/0.256
-     - 6.25/6328.520
-     - 17.19/31682.200
+     - 22.55/0.243
+     - 22.55/0.250
+     - 40.70/0.264
+     - 40.73/0.263
+     - 39.45/0.500
+     - 335.83/2.831
+     - 153.85/1.352
+     - 65.07/0.423
+     - 30.14/0.286
+     - 22.55/0.243
+     - 40.71/0.264
+     - 19.72/0.250
+     - 6.08/6329.000
+     - 16.73/31683.400
