@@ -477,11 +477,11 @@ to 0.73 mV there. The locked gain and CMRR rows are met at every sign-off
 corner and common mode, and these misses are listed in ``signoff/pending``.
 
 ``make cmrr`` compares an equation for the CMRR of the self-biased stage with
-the ac testbench at six corners, run on commit 18c973a with every block
+the ac testbench at six corners, run on commit 5867961 with every block
 extracted (``doc/cmrr.rst``). The equation reads the small-signal values of the
 extracted devices, matched to the netlist's by their nets. It agrees with the
-simulation within 0.9 dB at every corner and common mode, and within 0.1 dB at
-the sf, -40 C point with IN at 1.2 V, where the CMRR is lowest.
+simulation within 0.8 dB at every corner and common mode, and within 0.2 dB at
+the sf, -40 C point with IN at 1.2 V, where the CMRR is lowest (34.3 dB).
 
 Noise
 -----
@@ -692,9 +692,9 @@ transistors alone.
 ``make conversions`` runs the fitted model through 1000 duty-cycled
 conversions at each corner, with inputs drawn from 0.9 to 1.2 V and sleeps
 from 20 ns to 10 us, and records them in ``doc/conversions.rst``. The worst
-error at the sampling instant is 0.14 mV at tt, 0.13 mV at ss_cold, 0.14 mV at
-ff_hot and 0.12 mV at ss_cold_low, against 3 mV, and it is almost all the
-static error of the follower (record at commit 30d15a6).
+error at the sampling instant is 0.16 mV at tt, 0.02 mV at ss_cold, 0.14 mV
+at ff_hot and 0.15 mV at ss_cold_low, against 3 mV, and it is almost all the
+static error of the follower (record at commit 0b0733b).
 
 Not covered
 -----------
