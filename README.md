@@ -212,7 +212,7 @@ SIGNOFF PASS is signed off.
 | `make op` | runs the three operating-point runs at tt, ss_cold and ff_hot and records them in `doc/` |
 | `make layout` | draws pb_core, pb_sleep and pb_kick into `build/layout/`, places them into the macro `build/layout/punch_buffer.gds` and writes its LEF `build/layout/punch_buffer.lef` |
 | `make layout-png` | draws the layouts and writes the pictures of pb_core and of the macro to `doc/` |
-| `make corners` | runs the crossing corners, with 20 mismatch samples of the wake-up at two slow ones over its three inputs and 300 offset samples at tt, and records them in `doc/crossings.rst` (more than an hour, outside CI) |
+| `make corners` | runs the wake, ac, sleep, convert, sensor, static, noise and follower operating-point testbenches at the sign-off and crossing corners, with 20 mismatch samples of the wake-up at two slow ones over its three inputs and 300 offset samples at tt, and records them in `doc/crossings.rst` (more than an hour, outside CI) |
 | `make cmrr` | compares the CMRR equation with the ac testbench at six corners, every block extracted, and records it in `doc/cmrr.rst` |
 | `make model` | compiles `model/punch_buffer.va` with OpenVAF into `build/model/punch_buffer.osdi` |
 | `make noise` | runs the noise testbench at tt, ss_cold and ff_hot and records the output noise estimate in `doc/noise.rst` |
