@@ -156,8 +156,9 @@ rises with the input, to 152 uA at ff_hot with IN at 1.2 V. Only the tt
 figure is bound by the specification.
 
 Unless another run is named, the figures of this section and the next come
-from ``signoff run signoff/punch_buffer.toml`` at commit 6098a2c, with every
-block simulated from its own extracted layout.
+from ``signoff run signoff/punch_buffer.toml`` at commit ce6990c, in the run of
+``.ci/run`` on a fresh clone, with every block simulated from its own
+extracted layout.
 
 Sensor input
 ------------
@@ -414,67 +415,85 @@ Figures
 Crossings and mismatch
 ----------------------
 
-``make corners`` ran the wake, ac, sleep, convert, sensor and follower
-operating-point testbenches at sixteen corners, with 20 mismatch samples of
-the wake-up at ss_cold and ss_cold_low and 300 offset samples at tt, at commit
-42b1cda with every block extracted. The whole record is in
-``doc/crossings.rst``, and the table below gives its extremes.
+``make corners`` ran the wake, ac, sleep, convert, sensor, static, noise and
+follower operating-point testbenches at the four sign-off corners and
+thirteen crossings, with 20 mismatch samples of the wake-up at ss_cold and
+ss_cold_low and 300 offset samples at tt, at commit fd71863 with every block
+extracted. The whole record is in ``doc/crossings.rst``, and the table below
+gives its extremes.
 
-.. list-table:: Extremes over sixteen corners, ``make corners`` at commit 42b1cda
+.. list-table:: Extremes over the seventeen corners, ``make corners`` at commit fd71863
    :header-rows: 1
 
    * - Figure
      - Extreme
      - Where
    * - Wake-up, no mismatch
-     - 1.470 us
-     - ss_cold, IN at 1.2 V
+     - 1.857 us
+     - fs_hot_high, IN at 1.2 V
+   * - Wake-up to 0.22 mV, no mismatch
+     - 2.167 us
+     - fs_hot_high, IN at 1.05 V
    * - Wake-up, 20 mismatch samples
-     - 1.572 us
+     - 1.769 us
      - ss_cold, IN at 1.2 V
+   * - Rise of OUT above VPRE during KICK
+     - 22.9 mV
+     - ss_hot, IN at 1.2 V
    * - Excursion of OUT after KICK
-     - 13.5 mV
-     - ss_cold_low, IN at 1.2 V
+     - 15.2 mV
+     - ff_hot, IN at 0.9 V
+   * - Excursion of OUT after KICK, 20 mismatch samples
+     - 22.5 mV
+     - ss_cold_low, IN at 0.9 V
    * - VPRE charge per wake
-     - 3.94 pC
-     - ff_hot_high, IN at 1.2 V
+     - 3.77 pC
+     - ss_cold, IN at 0.9 V
    * - IN charge
-     - 34.6 fC
-     - sf_hot
+     - 37.2 fC
+     - sf_cold, IN at 1.2 V
    * - Sensor node error
-     - 0.319 mV
-     - ff_hot
+     - 0.356 mV
+     - fs_cold, IN at 0.9 V
    * - Phase margin
-     - 63.0 deg
+     - 64.2 deg
      - ss_cold_low, vcm 1.05 V
    * - DC loop gain
-     - 55.2 dB
+     - 54.7 dB
      - sf_cold, vcm 1.2 V
    * - CMRR at DC
-     - 34.9 dB
+     - 34.3 dB
      - sf_cold, vcm 1.2 V
    * - PSRR+ at 100 kHz
-     - 21.7 dB
+     - 20.5 dB
      - ss_hot, vcm 0.9 V
+   * - Static spread of OUT - IN
+     - 0.771 mV
+     - sf_cold
+   * - Output noise estimate
+     - 149.0 uV
+     - ff_hot
    * - Power-down current
-     - 1.33 nA
-     - sf_hot
+     - 6.65 nA
+     - fs_hot
    * - Error at the sampling instant
-     - 0.732 mV
+     - 0.772 mV
      - sf_cold
    * - Input offset, 300 samples at tt
-     - sigma 3.13 mV, -8.8 to +11.4 mV
+     - sigma 3.23 mV, -9.9 to +8.5 mV
      - tt, IN at 1.05 V
 
-The VPRE charge per wake reaches 3.94 pC at ff with high passives and IN at
-1.2 V, close to the 4 pC that the project holds at the sign-off corners, so
-allow 4 pC in the precharge driver's budget.
+The VPRE charge per wake stays within 4 pC at every crossing, high passives
+at 1.98 V and 85 C included, so allow 4 pC in the precharge driver's budget.
 
 Note that at 1.62 V with IN at 1.2 V the input pair is pushed toward triode.
-The loop gain falls to 55.2 dB at sf, -40 C and to 65.96 dB at ff, 85 C, and
-the CMRR to 34.9 dB at sf, -40 C, so the error of a conversion at 1.2 V rises
-to 0.73 mV there. The locked gain and CMRR rows are met at every sign-off
-corner and common mode, and these misses are listed in ``signoff/pending``.
+The loop gain falls to 54.7 dB at sf, -40 C and to 65.96 dB at ff, 85 C, the
+CMRR to 34.3 dB and the static spread to 0.77 mV at sf, -40 C, so the error
+of a conversion at 1.2 V rises to 0.77 mV there. The locked gain and CMRR
+rows are met at every sign-off corner and common mode. The 12-bit figures
+also miss at some fs crossings (sensor error up to 0.36 mV, wake-up to
+0.22 mV 2.17 us), and OUT rises 22.9 mV during KICK at ss, 85 C. These misses
+are listed in ``signoff/pending``.
 
 ``make cmrr`` compares an equation for the CMRR of the self-biased stage with
 the ac testbench at six corners, run on commit 5867961 with every block
@@ -647,7 +666,7 @@ every fitted parameter. ``t_sink_off`` is not fitted and stays at 50 ns, so
 the model's recovery from sleeps shorter than about 200 ns is not checked
 against the transistors. The model carries no mismatch and no noise.
 
-The sign-off run on commit 6098a2c, with every block extracted, gives these
+The sign-off run on commit ce6990c, with every block extracted, gives these
 figures. The overshoot is OUT's greatest distance past its final value after
 the release.
 
@@ -666,9 +685,9 @@ the release.
      - 0.02, 0.00
    * - ss_cold
      - 1.442
-     - 1.504
-     - 4.3
-     - 0.04, 0.31
+     - 1.507
+     - 4.5
+     - 0.04, 0.26
    * - ff_hot
      - 1.149
      - 1.164
@@ -676,15 +695,15 @@ the release.
      - 0.03, 0.00
    * - ss_cold_low
      - 1.272
-     - 1.352
-     - 6.3
-     - 4.54, 3.73
+     - 1.357
+     - 6.7
+     - 4.54, 3.40
 
 The agreement row holds at every corner, and no corner's figure rests on
 an overshoot that crosses the 1 mV band edge, as it did at ss_cold before
 (the transistors overshot 1.19 mV there and the model 0.53 mV). The replica
-path is fitted with two poles of about 11 ns and the filter's pole of about
-0.12 us at tt. While KICK lasts the model's OUT rises a little above VPRE
+path is fitted with two poles of 2.6 to 11 ns and the filter's pole of 62 to
+124 ns over the sign-off corners. While KICK lasts the model's OUT rises a little above VPRE
 where the transistors' dips as Cc recharges: the model fits the state at the
 end of KICK, not OUT during it, and the kick_rise row is judged on the
 transistors alone.

@@ -78,7 +78,8 @@ a long sleep (see the datasheet).
 ## Results
 
 The table below was copied from `spec/table.md` of
-`signoff run signoff/punch_buffer.toml` on commit 6098a2c, which ends in
+`signoff run signoff/punch_buffer.toml` on commit ce6990c, in the run of
+`.ci/run` on a fresh clone, which ends in
 SIGNOFF PASS. Every block, pb_core, pb_sleep and pb_kick, is simulated from
 its own drawn layout, extracted with capacitance, and the top-level netlist
 joins them. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
@@ -102,7 +103,7 @@ spread of the untrimmed static error.
 | Output error at the sampling instant, three conversions, typical corner | at most 3 | 0.042 | mV | tt | 0.042 | 0.042 | met |
 | Output error at the sampling instant, three conversions | at most 3 | 0.1 | mV | ss_cold | 0.042 | 0.1 | met |
 | Output error 5 us after a supply ramp, enable high | at most 3 | 0.086 | mV | ss_cold_low tramp=1e-06 | 0.003 | 0.086 | met |
-| Model wake-up time against the transistors | at most 15 | 6.2905 | % | ss_cold_low | 0.46513 | 6.2905 | met |
+| Model wake-up time against the transistors | at most 15 | 6.7016 | % | ss_cold_low | 0.46513 | 6.7016 | met |
 | Wake-up in 1 us or less, input 0.9 to 1.2 V | at most 1 | 1.5299 | us | ss_cold vin=0.9 | 0.7422 | 1.5299 | missed (stretch) |
 | PSRR+ at 100 kHz, common mode 0.9 to 1.2 V | at least 30 | 22.732 | dB | ss_cold vcm=0.9 | 22.732 | 26.91 | missed (stretch) |
 | Wake-up with mismatch, input 0.9 to 1.2 V | at most 2 | 1.418 | us | ss_cold_low vin=1.2 sample 10 | 1.1377 | 1.418 | met |
@@ -122,8 +123,8 @@ spread of the untrimmed static error.
 | Spread of the untrimmed static error OUT - IN over inputs of 0.9, 1.05 and 1.2 V | at most 0.11 | 0.10762 | mV | ss_cold_low | 0.046468 | 0.10762 | met |
 
 Every locked row is met at every corner and input, the model row too: the
-model's wake-up differs from the transistors' by 0.5 % at tt, 4.3 % at
-ss_cold, 1.2 % at ff_hot and 6.3 % at ss_cold_low. Both stretch rows are
+model's wake-up differs from the transistors' by 0.5 % at tt, 4.5 % at
+ss_cold, 1.2 % at ff_hot and 6.7 % at ss_cold_low. Both stretch rows are
 missed: the wake-up reads 1.53 us at ss_cold with IN at 0.9 V against 1 us,
 since KICK lasts about 0.8 us there, and PSRR+ 22.7 dB at ss_cold against
 30 dB. They gate nothing and are listed in `signoff/pending`. Three project
@@ -139,15 +140,14 @@ here:
 
 ```
 PASS  lock         2 of 2 items passed, 0 s
-PASS  spec         26 of 26 items passed, 328 s
+PASS  spec         26 of 26 items passed, 393 s
         note: stretch row wake_time_stretch, missed: 1.529932 us (at most 1) at ss_cold vin=0.9; 12 values from 0.7422 to 1.5299, 10 outside
         note: stretch row psrr_100k, missed: 22.73233 dB (at least 30) at ss_cold vcm=0.9; 12 values from 22.732 to 26.91, 12 outside
-PASS  faults       4 of 4 items passed, 194 s
+PASS  faults       4 of 4 items passed, 310 s
 SIGNOFF PASS punch_buffer: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-`signoff run signoff/pb_macro.toml` on commit 60f1c44, with the same circuit
-and layout, ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and
+`signoff run signoff/pb_macro.toml` in the same run ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and
 Magic's for the macro and each block, LVS matches for all four, the LEF
 check, the planted missing wire caught by LVS, and the locked wake row on the
 whole buffer extracted flat from the macro, with the wires between the
@@ -168,7 +168,7 @@ on the extracted core alone.
 ![Wake-up at tt, ss_cold and ff_hot](doc/datasheet_wake.png)
 
 The plot shows the wake-up at tt, ss_cold and ff_hot, transistors and model,
-from the model testbench of the sign-off run on commit 6098a2c (`make
+from the model testbench of the sign-off run on commit ce6990c (`make
 datasheet`), every block extracted. OUT is held at VPRE until KICK ends, then
 rises to the 1.05 V input and enters the 1 mV band 1.34 us after the EN edge
 at tt. While KICK lasts the transistors' OUT dips as the Miller capacitor
@@ -182,20 +182,25 @@ The second plot shows OUT, the IN pin behind 10 kOhm and the VPRE pin behind
 IN at 0.9 V.
 
 Outside these corners, `make corners` runs the wake, ac, sleep, convert,
-sensor and follower operating-point testbenches at twelve more corners, 20
-mismatch samples of the wake-up at two slow corners and 300 offset samples at
-tt, every block extracted, and records every figure in `doc/crossings.rst`
-(run on commit 42b1cda). The 300 offset samples give a sigma of 3.13 mV, from
--8.8 to +11.4 mV, and the slowest mismatch sample wakes in 1.57 us. `make cmrr`
-compares the CMRR equation of the self-biased stage with the ac testbench in
-`doc/cmrr.rst`, every block extracted (run on commit 18c973a); they agree
-within 0.9 dB. Two design targets are missed there, both at 1.62 V with IN
-at 1.2 V, where the pair is pushed toward triode: the loop gain reads 55.2 dB
-at sf, -40 C and 65.96 dB at ff, 85 C against 66 dB, and the CMRR 34.9 dB at
-sf, -40 C against 46 dB. The bias at the end of KICK is a third: BIASR and G7
-land within 2 and 1 mV of their levels at tt, ss_cold and ff_hot, but 6.3 and
-12.1 mV off at ss_cold_low. All three are listed in `signoff/pending`, and the
-attempts are in `doc/failures.rst`.
+sensor, static, noise and follower operating-point testbenches at thirteen
+more corners, 20 mismatch samples of the wake-up at two slow corners over its
+three inputs and 300 offset samples at tt, every block extracted, and records
+every figure in `doc/crossings.rst` (run on commit fd71863). VPRE's charge
+stays within 4 pC at every crossing, 3.77 pC at most, and the slowest
+mismatch sample wakes in 1.77 us. `make cmrr` compares the CMRR equation of
+the self-biased stage with the ac testbench in `doc/cmrr.rst`, every block
+extracted (run on commit 5867961); they agree within 0.8 dB. Some design
+targets are missed at the crossings, all listed in `signoff/pending`: at
+1.62 V with IN at 1.2 V, where the pair is pushed toward triode, the loop gain
+reads 54.7 dB at sf, -40 C and 65.96 dB at ff, 85 C against 66 dB, the CMRR
+34.3 dB at sf, -40 C against 46 dB, and the static spread 0.77 mV there. OUT
+rises 22.9 mV above VPRE during KICK at ss, 85 C, the sensor error reads up
+to 0.36 mV and the wake-up to 0.22 mV 2.17 us at fs corners, and over the 20
+mismatch samples the excursion after KICK reaches 22.5 mV at ss_cold_low. The
+300 offset samples give a sigma of 3.23 mV, from -9.9 to +8.5 mV. The bias at
+the end of KICK is missed as before: G7 lands within 3 mV of its level at tt,
+ss_cold and ff_hot, but 9.8 mV off at ss_cold_low, and up to 51 mV off over
+the mismatch samples there. The attempts are in `doc/failures.rst`.
 
 ## Use
 
@@ -367,7 +372,7 @@ far below VPRE after the enable edge, which the output_dip row catches. The
 second leaves the sink bias out of the kick: without the switches that join
 BIASR to STG1, G7 is still low when the hold of OUT opens at ss_cold_low, and
 OUT rises 22.7 mV above VPRE with no input step, which the wake_excursion
-row catches (fault run of the sign-off on commit 6098a2c). The third draws the mirror that drives the BIAS
+row catches (fault run of the sign-off on commit ce6990c). The third draws the mirror that drives the BIAS
 pull-down ten times too wide, so the pull-down passes its stop and OUT rises
 166.7 mV above VPRE while KICK lasts at ss_cold_low, which the kick_rise
 row catches. The fourth
