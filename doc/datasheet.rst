@@ -729,7 +729,8 @@ The following are not covered by this datasheet:
 - The wake-up misses the 1 us stretch target at the slow cold corners, and
   PSRR+ at 100 kHz misses its 30 dB stretch target at every sign-off corner.
 - At 1.62 V with IN at 1.2 V the loop gain and the CMRR fall below their
-  limits at two crossings (see Crossings and mismatch).
+  limits at two crossings, and some 12-bit figures and OUT's rise during
+  KICK miss at other crossings (see Crossings and mismatch).
 - At ss_cold_low, where KICK is shortest, G7 ends KICK up to 51 mV off its
   level over the mismatch samples, and OUT's excursion after KICK comes
   within 1 mV of its 20 mV row there.
