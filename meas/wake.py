@@ -132,14 +132,19 @@ def overshoot(time, enable, out, tolerance=1e-3, vdd=None):
     return wake, max(beyond, 0.0)
 
 
+def span(time, signal, start, stop):
+    """Return the samples of signal from start to stop, with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    return np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+
+
 def rest_level(time, out, edge, tolerance):
     """Return OUT just before the enable edge, refusing an OUT that still moves there."""
     start, stop = edge - REST_LEAD - REST_WINDOW, edge - REST_LEAD
     if start < time[0]:
         raise WakeError(f"record starts less than {(REST_LEAD + REST_WINDOW) * 1e9:.4g} ns "
                         f"before the enable edge, so OUT cannot be seen at rest")
-    inside = (time > start) & (time < stop)
-    window = np.concatenate(([np.interp(start, time, out)], out[inside], [np.interp(stop, time, out)]))
+    window = span(time, out, start, stop)
     movement = window.max() - window.min()
     if movement > tolerance:
         raise WakeError(f"OUT moves {movement * 1e3:.4g} mV just before the enable edge, "
@@ -149,9 +154,7 @@ def rest_level(time, out, edge, tolerance):
 
 def rise(time, out, start, stop, level):
     """Return OUT's greatest height above level from start to stop, zero if it stays below."""
-    inside = (time > start) & (time < stop)
-    window = np.concatenate(([np.interp(start, time, out)], out[inside], [np.interp(stop, time, out)]))
-    return max(window.max() - level, 0.0)
+    return max(span(time, out, start, stop).max() - level, 0.0)
 
 
 def excursion(time, out, start, bounds):
