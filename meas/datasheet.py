@@ -376,11 +376,11 @@ def summary(row):
     return shown(min(values)), middle, shown(max(values))
 
 
-def row_table(run, title, names=None):
+def row_table(run, title, names):
     header = ["Row", "Limit", "Least", "Typical (tt)", "Greatest", "Unit", "Simulated", "Status"]
     rows = []
     for row in run.configuration.rows.values():
-        if (names is None and row.name in TWELVE_BIT_ROWS) or (names is not None and row.name not in names):
+        if row.name not in names:
             continue
         least, typical, greatest = summary(row)
         rows.append([row.about, row.limit, least, typical, greatest, row.unit,
@@ -401,9 +401,10 @@ def render_tables(runs, lef, date, commit, command):
     for run in runs:
         config = run.configuration.path
         title = f"{config.stem} (``signoff run {config}``, SIGNOFF {run.verdict})"
-        lines += row_table(run, title)
-        if TWELVE_BIT_ROWS & set(run.configuration.rows):
-            lines += row_table(run, f"{config.stem}, 12-bit mode rows", TWELVE_BIT_ROWS)
+        names = set(run.configuration.rows)
+        lines += row_table(run, title, names - TWELVE_BIT_ROWS)
+        if names & TWELVE_BIT_ROWS:
+            lines += row_table(run, f"{config.stem}, 12-bit mode rows", names & TWELVE_BIT_ROWS)
     lines += pin_table(*lef)
     while lines[-1] == "":
         lines.pop()

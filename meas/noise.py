@@ -380,7 +380,7 @@ def record(folder, corners, date, commit):
 
 
 def render(results, date, commit):
-    lsb = lsb_volts()
+    lsb, fine_lsb = lsb_volts(), lsb_volts(FINE_BITS)
     extracted = {result.extracted for _, _, result in results}
     if len(extracted) != 1:
         raise NoiseError("the corners simulated different blocks from their layouts")
@@ -404,7 +404,7 @@ def render(results, date, commit):
         "poly resistors no 1/f noise. The ADC reference is not set by the buffer, so the "
         f"figures are referred to the LSB of a {BITS}-bit ADC on an assumed {FULL_SCALE_V:g} V "
         f"full scale, {fixed(lsb * 1e3, 2)} mV, and of a {FINE_BITS}-bit ADC, "
-        f"{fixed(lsb_volts(FINE_BITS) * 1e3, 2)} mV.", "",
+        f"{fixed(fine_lsb * 1e3, 2)} mV.", "",
     ]
 
     header = ["corner", "-3 dB (MHz)", "to -3 dB (uV rms)", "whole sweep (uV rms)",
@@ -412,7 +412,7 @@ def render(results, date, commit):
               "poly resistors (uV rms)", "source 10 kOhm (uV rms)"]
     rows = [[corner, fixed(result.bandwidth / 1e6, 3), fixed(result.in_band * 1e6, 2),
              fixed(result.total * 1e6, 2), fixed(result.total / lsb, 4),
-             fixed(result.total / lsb_volts(FINE_BITS), 3),
+             fixed(result.total / fine_lsb, 3),
              fixed(result.density_100k * 1e9, 1), fixed(result.poly * 1e6, 2),
              fixed(result.source * 1e6, 2)]
             for corner, _, result in results]
