@@ -506,14 +506,14 @@ Noise
 -----
 
 ``make noise`` runs a small-signal noise analysis of the active follower at tt,
-ss_cold and ff_hot, and ``doc/noise.rst`` holds the record of commit 3a525a0,
+ss_cold and ff_hot, and ``doc/noise.rst`` holds the record of commit 9ded9bb,
 with every block simulated from its own extracted layout. The output noise
 is integrated from 1 Hz to 1 GHz, more than a hundred times the closed-loop
 -3 dB frequency, because the ADC samples the whole band. The figures are
 referred to the LSB of a 10-bit and of a 12-bit ADC on an assumed 1.8 V full
 scale (1.76 and 0.44 mV), since the buffer does not set the ADC reference.
 
-.. list-table:: Output noise estimate, ``make noise`` at commit 3a525a0
+.. list-table:: Output noise estimate, ``make noise`` at commit 9ded9bb
    :header-rows: 1
 
    * - Corner

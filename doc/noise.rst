@@ -1,7 +1,7 @@
 Output noise estimate
 =====================
 
-This record was written by ``make noise`` on 2026-12-26 at commit 3a525a0, from ``signoff sim signoff/punch_buffer.toml noise`` at each corner. It is generated, so edit ``meas/noise.py`` rather than this file.
+This record was written by ``make noise`` on 2026-12-26 at commit 9ded9bb, from ``signoff sim signoff/punch_buffer.toml noise`` at each corner. It is generated, so edit ``meas/noise.py`` rather than this file.
 
 The noise testbench holds the follower active with EN high, IN at 1.05 V behind the 10 kOhm source resistor and 4 pF on OUT, and runs a small-signal noise analysis at OUT from 1 Hz to 1 GHz. It simulates pb_core, pb_sleep and pb_kick from their extracted layouts. The output noise density is integrated over the whole sweep, which ends more than a hundred times above the closed-loop -3 dB frequency, and also up to that frequency alone. The -3 dB frequency is where the gain from the source to OUT, with the source resistor and the load, falls 3 dB below its low-frequency value. The ADC samples the whole band, so the first figure is the one that adds to its own noise.
 
@@ -94,7 +94,7 @@ tt (tt, 1.8 V, 27 C)
      - 14.11
      - 1.3
    * - M8
-     - 13.86
+     - 13.82
      - 1.3
    * - MR5
      - 9.76
@@ -110,6 +110,12 @@ tt (tt, 1.8 V, 27 C)
      - 0.0
    * - pb_kick
      - 1.95
+     - 0.0
+   * - MK8
+     - 1.10
+     - 0.0
+   * - MK9
+     - 0.09
      - 0.0
    * - testbench
      - 0.06
@@ -152,7 +158,7 @@ ss_cold (ss, 1.62 V, -40 C, res high, cap high)
      - 21.82
      - 4.6
    * - M8
-     - 20.42
+     - 20.37
      - 4.0
    * - Rz
      - 15.92
@@ -172,8 +178,14 @@ ss_cold (ss, 1.62 V, -40 C, res high, cap high)
    * - pb_sleep
      - 1.98
      - 0.0
+   * - MK8
+     - 1.43
+     - 0.0
    * - pb_kick
      - 1.14
+     - 0.0
+   * - MK9
+     - 0.10
      - 0.0
    * - testbench
      - 0.05
@@ -219,7 +231,7 @@ ff_hot (ff, 1.98 V, 85 C, res low, cap low)
      - 18.69
      - 1.6
    * - M8
-     - 16.34
+     - 16.28
      - 1.2
    * - M9
      - 14.81
@@ -238,6 +250,12 @@ ff_hot (ff, 1.98 V, 85 C, res low, cap low)
      - 0.0
    * - pb_kick
      - 2.50
+     - 0.0
+   * - MK8
+     - 1.39
+     - 0.0
+   * - MK9
+     - 0.10
      - 0.0
    * - MS9
      - 0.08
