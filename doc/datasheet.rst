@@ -3,11 +3,12 @@ punch-buffer datasheet
 
 punch-buffer is a unity-gain buffer for the input of a 10-bit SAR ADC on the
 SKY130 PDK. It drives the 4 pF sampling capacitor of the ADC from a
-high-impedance sensor node, from which each wake draws at most 32 fC. The
-buffer is duty-cycled. Between conversions it draws no
-bias current and holds its output at VPRE, and it needs no reference to wake.
-When you raise EN, it settles to within 1 mV of its input within 2 us, and
-to within 0.22 mV, half an LSB of a 12-bit ADC, in the same time.
+high-impedance sensor node, from which each wake draws at most 32 fC at the
+sign-off corners, and up to 37.2 fC at sf, 1.62 V, -40 C. The buffer is
+duty-cycled. Between conversions it draws no bias current and holds its
+output at VPRE, and it needs no reference to wake. When you raise EN, it
+settles to within 1 mV of its final value within 2 us, and at the sign-off
+corners to within 0.22 mV, half an LSB of a 12-bit ADC, in the same time.
 
 The first stage is a self-biased differential pair of low-threshold NMOS
 devices whose tail gate is the gate node of the PMOS load mirror, so the stage
@@ -97,7 +98,9 @@ Pins
 Operating conditions
 --------------------
 
-Every figure in this datasheet holds under the conditions below. The
+The buffer is specified for the conditions below. The tables give its
+figures at the sign-off corners, which lie within them, and Crossings and
+mismatch gives the figures that miss at other points within them. The
 testbenches drive EN with 2 ns edges through 200 Ohm.
 
 .. list-table::
@@ -244,6 +247,17 @@ running integral of the pin current over its window.
      - 22.4
      - 0.124
 
+The figures of this table come from the three blocks, each extracted alone
+and joined by the top-level netlist without the wires between them. On the
+drawn macro, extracted flat with those wires, the wiring adds capacitance
+from IN to OUT, STG1, KICK and the switching nets of pb_sleep (14.5 fF to OUT
+at tt), and the node error with IN at 0.9 V reads 0.255 mV at ss_cold,
+0.193 mV at ss_cold_low, 0.142 mV at tt and 0.112 mV at ff_hot (sensor
+testbench, ``signoff sim`` at commit 5c4056c). The sensor error thus fails
+the 0.22 mV of the 12-bit mode at ss_cold on the macro, and meets 0.5 mV. The
+charge per wake on the macro is at most 31.8 fC, at ss_cold_low with IN at
+1.2 V.
+
 The limits are 50 fC and 0.5 mV, and 0.22 mV in the 12-bit mode. For a node
 of resistance R and capacitance C whose time constant is long beside the
 nanoseconds that the charge takes, a charge Q drawn at the edge and never
@@ -252,7 +266,8 @@ the sampling instant is at most about (Q/C) exp(-2 us/RC). With Q = 32 fC,
 the largest running charge above, this bound gives the table below, which you
 can use to judge a sensor. The balance returns most of the charge within the
 window, so the testbench reads 0.15 mV behind 100 kOhm with 10 pF where the
-bound gives 0.43 mV.
+bound gives 0.43 mV. At sf, 1.62 V, -40 C with IN at 1.2 V the crossing
+record reads 37.2 fC, and the bounds there are 16 % higher.
 
 .. list-table::
    :header-rows: 1
@@ -358,9 +373,9 @@ Sign-off results
 
 .. include:: datasheet_tables.rst
 
-Every locked row is met, the model row too (see Behavioural model), and both
-stretch rows are missed. The wake-up reads 1.53 us at ss_cold with IN at
-0.9 V against 1 us, and PSRR+ at 100 kHz reads 22.7 dB at ss_cold with the
+Every locked row is met at every sign-off corner, the model row too (see
+Behavioural model), and both stretch rows are missed. The wake-up reads
+1.53 us at ss_cold with IN at 0.9 V against 1 us, and PSRR+ at 100 kHz reads 22.7 dB at ss_cold with the
 common mode at 0.9 V against 30 dB. The offset sigma reads 3.14 mV over its
 30 samples against 4 mV. The input pair was made four times smaller for the
 sensor's sake, and the mirror, at a gm/Id about four times the pair's, sets
@@ -373,7 +388,10 @@ the mode itself is described below.
 The same buffer serves a 12-bit ADC, whose LSB is 0.44 mV on a 1.8 V full
 scale, once its offset is trimmed. The trim is not built yet, and the rows
 below are those that do not depend on it. They hold at every sign-off
-corner with every block extracted.
+corner with every block extracted and the blocks joined without the wires
+between them. On the drawn macro, extracted flat with those wires, the
+sensor error fails 0.22 mV at ss_cold with IN at 0.9 V, where it reads
+0.255 mV (see Sensor input).
 
 .. list-table::
    :header-rows: 1
@@ -489,11 +507,20 @@ at 1.98 V and 85 C included, so allow 4 pC in the precharge driver's budget.
 Note that at 1.62 V with IN at 1.2 V the input pair is pushed toward triode.
 The loop gain falls to 54.7 dB at sf, -40 C and to 65.96 dB at ff, 85 C, the
 CMRR to 34.3 dB and the static spread to 0.77 mV at sf, -40 C, so the error
-of a conversion at 1.2 V rises to 0.77 mV there. The locked gain and CMRR
-rows are met at every sign-off corner and common mode. The 12-bit figures
-also miss at some fs crossings (sensor error up to 0.36 mV, wake-up to
-0.22 mV 2.17 us), and OUT rises 22.9 mV during KICK at ss, 85 C. These misses
-are listed in ``signoff/pending``.
+of a conversion at 1.2 V rises to 0.77 mV there. The loop gain also fails
+66 dB at ff, 1.62 V, -40 C with IN at 1.2 V, where the ac testbench reads
+64.8 dB with every block extracted (``signoff sim`` at commit 5c4056c). The
+locked gain and CMRR rows are met at every sign-off corner and common mode.
+The sensor error also misses 0.22 mV at fs crossings and at ff, 85 C with
+high passives, up to 0.36 mV, and OUT rises 22.9 mV during KICK at ss, 85 C.
+
+The wake-up to 0.22 mV fails 2 us at 85 C with high passives, at ss as well
+as fs. On the macro extracted flat with IN at 1.05 V it reads 2.21 us at ss,
+1.62 V, 2.15 us at ss, 1.98 V, 2.25 us at fs, 1.62 V, 2.18 us at fs, 1.98 V,
+2.07 to 2.10 us at tt, 2.01 us at ff, 1.62 V and 1.97 us at ff, 1.98 V (wake
+testbench, ``signoff sim`` at commit 5c4056c). The wake-up to 1 mV holds at
+all of these points, at 1.93 us at most. These misses are listed in
+``signoff/pending``.
 
 ``make cmrr`` compares an equation for the CMRR of the self-biased stage with
 the ac testbench at six corners, run on commit 5867961 with every block
@@ -722,15 +749,18 @@ The following are not covered by this datasheet:
 
 - The rows of the whole buffer run on the three blocks extracted one by one
   and joined by the top-level netlist, and only the wake row runs on the
-  macro extracted flat with the wires between the blocks. Wire resistance is
-  not extracted.
+  macro extracted flat with the wires between the blocks. On the macro the
+  sensor error fails 0.22 mV at ss_cold with IN at 0.9 V (see Sensor input).
+  Wire resistance is not extracted.
 - The noise estimate is small-signal at the active operating point, and the
   kit gives the poly resistors no 1/f noise.
 - The wake-up misses the 1 us stretch target at the slow cold corners, and
   PSRR+ at 100 kHz misses its 30 dB stretch target at every sign-off corner.
-- At 1.62 V with IN at 1.2 V the loop gain and the CMRR fall below their
-  limits at two crossings, and some 12-bit figures and OUT's rise during
-  KICK miss at other crossings (see Crossings and mismatch).
+- At 1.62 V with IN at 1.2 V the loop gain falls below 66 dB at sf, -40 C,
+  at ff, -40 C and at ff, 85 C, and the CMRR below 46 dB at sf, -40 C. The
+  wake-up to 0.22 mV fails 2 us at 85 C with high passives, and the sensor
+  error and OUT's rise during KICK miss at other crossings (see Crossings and
+  mismatch).
 - At ss_cold_low, where KICK is shortest, G7 ends KICK up to 51 mV off its
   level over the mismatch samples, and OUT's excursion after KICK comes
   within 1 mV of its 20 mV row there.

@@ -61,7 +61,7 @@ OpenROAD flow.
 
 | Pin | Direction | Range | Note |
 |---|---|---|---|
-| IN | input | 0.9 to 1.2 V | sensor node; at most 32 fC drawn over a wake or a sleep entry at 0.9 to 1.2 V |
+| IN | input | 0.9 to 1.2 V | sensor node; at most 32 fC drawn over a wake or a sleep entry at 0.9 to 1.2 V at the sign-off corners, and up to 37.2 fC at sf, 1.62 V, -40 C (crossing record) |
 | OUT | output | 0.9 to 1.2 V | 4 pF ADC sampling capacitance, held at VPRE while EN is low |
 | EN | input | 0 or VDD | active high, CMOS levels, edges of a few ns; low for at least 20 ns, and up to 0.9 us for OUT to return to VPRE |
 | VPRE | input | 0.9 V | precharge level, driven through up to 1 kOhm with 10 pF; see the datasheet for its charge |
@@ -122,9 +122,16 @@ spread of the untrimmed static error.
 | Sensor node error at the sampling instant behind 100 kOhm with 10 pF, within half a 12-bit LSB | at most 0.22 | 0.1512 | mV | ss_cold vsense=0.9 | 0.002 | 0.1512 | met |
 | Spread of the untrimmed static error OUT - IN over inputs of 0.9, 1.05 and 1.2 V | at most 0.11 | 0.10762 | mV | ss_cold_low | 0.046468 | 0.10762 | met |
 
-Every locked row is met at every corner and input, the model row too: the
-model's wake-up differs from the transistors' by 0.5 % at tt, 4.5 % at
-ss_cold, 1.2 % at ff_hot and 6.7 % at ss_cold_low. Both stretch rows are
+The rows of the sensor testbench above, the IN charge and both sensor error
+rows, come from the three blocks joined without the wires between them. On
+the drawn macro, extracted flat with those wires, the sensor error fails the
+0.22 mV of the 12-bit row at ss_cold with IN at 0.9 V, where it reads
+0.255 mV (sensor testbench, `signoff sim` on commit 5c4056c), and the 0.5 mV
+row holds.
+
+Every locked row is met at every sign-off corner and input, the model row
+too: the model's wake-up differs from the transistors' by 0.5 % at tt, 4.5 %
+at ss_cold, 1.2 % at ff_hot and 6.7 % at ss_cold_low. Both stretch rows are
 missed: the wake-up reads 1.53 us at ss_cold with IN at 0.9 V against 1 us,
 since KICK lasts about 0.8 us there, and PSRR+ 22.7 dB at ss_cold against
 30 dB. They gate nothing and are listed in `signoff/pending`. Three project
@@ -193,12 +200,19 @@ extracted (run on commit 5867961); they agree within 0.8 dB. Some design
 targets are missed at the crossings, all listed in `signoff/pending`: at
 1.62 V with IN at 1.2 V, where the pair is pushed toward triode, the loop gain
 reads 54.7 dB at sf, -40 C and 65.96 dB at ff, 85 C against 66 dB, the CMRR
-34.3 dB at sf, -40 C against 46 dB, and the static spread 0.77 mV there. OUT
-rises 22.9 mV above VPRE during KICK at ss, 85 C, the sensor error reads up
-to 0.36 mV and the wake-up to 0.22 mV 2.17 us at fs corners, and over the 20
-mismatch samples the excursion after KICK reaches 22.5 mV at ss_cold_low. The
-300 offset samples give a sigma of 3.23 mV, from -9.9 to +8.5 mV. The bias at
-the end of KICK is missed as before: G7 lands within 3 mV of its level at tt,
+34.3 dB at sf, -40 C against 46 dB, and the static spread 0.77 mV there. The
+loop gain also fails 66 dB at ff, 1.62 V, -40 C with IN at 1.2 V, where the ac
+testbench reads 64.8 dB (`signoff sim` on commit 5c4056c, every block
+extracted). OUT rises 22.9 mV above VPRE during KICK at ss, 85 C, and the
+sensor error reads up to 0.36 mV at fs corners and 0.25 mV at ff, 85 C with
+high passives. The wake-up to 0.22 mV fails 2 us at 85 C with high passives,
+at ss as well as fs: on the macro extracted flat with IN at 1.05 V it reads
+2.21 us at ss, 1.62 V, 2.25 us at fs, 1.62 V, 2.07 to 2.10 us at tt and
+2.01 us at ff, 1.62 V (wake testbench, `signoff sim` on commit 5c4056c),
+where the 1 mV row holds. Over the 20 mismatch samples the excursion after
+KICK reaches 22.5 mV at ss_cold_low. The 300 offset samples give a sigma of
+3.23 mV, from -9.9 to +8.5 mV. The bias at the end of KICK is missed as
+before: G7 lands within 3 mV of its level at tt,
 ss_cold and ff_hot, but 9.8 mV off at ss_cold_low, and up to 51 mV off over
 the mismatch samples there. The attempts are in `doc/failures.rst`.
 
