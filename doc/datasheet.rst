@@ -375,12 +375,12 @@ Sign-off results
 
 Every locked row is met at every sign-off corner, the model row too (see
 Behavioural model), and both stretch rows are missed. The wake-up reads
-1.53 us at ss_cold with IN at 0.9 V against 1 us, and PSRR+ at 100 kHz reads 22.7 dB at ss_cold with the
-common mode at 0.9 V against 30 dB. The offset sigma reads 3.14 mV over its
-30 samples against 4 mV. The input pair was made four times smaller for the
-sensor's sake, and the mirror, at a gm/Id about four times the pair's, sets
-most of the offset. The rows of the 12-bit mode are in their own table, and
-the mode itself is described below.
+1.53 us at ss_cold with IN at 0.9 V against 1 us, and PSRR+ at 100 kHz reads
+22.7 dB at ss_cold with the common mode at 0.9 V against 30 dB. The offset
+sigma reads 3.14 mV over its 30 samples against 4 mV. The input pair was made
+four times smaller for the sensor's sake, and the mirror, at a gm/Id about
+four times the pair's, sets most of the offset. The rows of the 12-bit mode
+are in their own table, and the mode itself is described below.
 
 12-bit mode
 -----------
@@ -514,13 +514,13 @@ locked gain and CMRR rows are met at every sign-off corner and common mode.
 The sensor error also misses 0.22 mV at fs crossings and at ff, 85 C with
 high passives, up to 0.36 mV, and OUT rises 22.9 mV during KICK at ss, 85 C.
 
-The wake-up to 0.22 mV fails 2 us at 85 C with high passives, at ss as well
-as fs. On the macro extracted flat with IN at 1.05 V it reads 2.21 us at ss,
-1.62 V, 2.15 us at ss, 1.98 V, 2.25 us at fs, 1.62 V, 2.18 us at fs, 1.98 V,
-2.07 to 2.10 us at tt, 2.01 us at ff, 1.62 V and 1.97 us at ff, 1.98 V (wake
-testbench, ``signoff sim`` at commit 5c4056c). The wake-up to 1 mV holds at
-all of these points, at 1.93 us at most. These misses are listed in
-``signoff/pending``.
+The wake-up to 0.22 mV fails 2 us at 85 C with high passives at ss, tt and fs,
+and at ff with 1.62 V. On the macro extracted flat with IN at 1.05 V it reads
+2.21 us at ss, 1.62 V, 2.15 us at ss, 1.98 V, 2.25 us at fs, 1.62 V, 2.18 us
+at fs, 1.98 V, 2.07 to 2.10 us at tt, 2.01 us at ff, 1.62 V and 1.97 us at ff,
+1.98 V (wake testbench, ``signoff sim`` at commit 5c4056c). The wake-up to
+1 mV holds at all of these points, at 1.93 us at most. These misses are listed
+in ``signoff/pending``.
 
 ``make cmrr`` compares an equation for the CMRR of the self-biased stage with
 the ac testbench at six corners, run on commit 5867961 with every block

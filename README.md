@@ -205,16 +205,16 @@ loop gain also fails 66 dB at ff, 1.62 V, -40 C with IN at 1.2 V, where the ac
 testbench reads 64.8 dB (`signoff sim` on commit 5c4056c, every block
 extracted). OUT rises 22.9 mV above VPRE during KICK at ss, 85 C, and the
 sensor error reads up to 0.36 mV at fs corners and 0.25 mV at ff, 85 C with
-high passives. The wake-up to 0.22 mV fails 2 us at 85 C with high passives,
-at ss as well as fs: on the macro extracted flat with IN at 1.05 V it reads
-2.21 us at ss, 1.62 V, 2.25 us at fs, 1.62 V, 2.07 to 2.10 us at tt and
-2.01 us at ff, 1.62 V (wake testbench, `signoff sim` on commit 5c4056c),
-where the 1 mV row holds. Over the 20 mismatch samples the excursion after
-KICK reaches 22.5 mV at ss_cold_low. The 300 offset samples give a sigma of
-3.23 mV, from -9.9 to +8.5 mV. The bias at the end of KICK is missed as
-before: G7 lands within 3 mV of its level at tt,
-ss_cold and ff_hot, but 9.8 mV off at ss_cold_low, and up to 51 mV off over
-the mismatch samples there. The attempts are in `doc/failures.rst`.
+high passives. The wake-up to 0.22 mV fails 2 us at 85 C with high passives
+at ss, tt and fs, and at ff with 1.62 V: on the macro extracted flat with IN
+at 1.05 V it reads 2.21 us at ss, 1.62 V, 2.25 us at fs, 1.62 V, 2.07 to
+2.10 us at tt and 2.01 us at ff, 1.62 V (wake testbench, `signoff sim` on
+commit 5c4056c), where the 1 mV row holds. Over the 20 mismatch samples the
+excursion after KICK reaches 22.5 mV at ss_cold_low. The 300 offset samples
+give a sigma of 3.23 mV, from -9.9 to +8.5 mV. The bias at the end of KICK is
+missed as before: G7 lands within 3 mV of its level at tt, ss_cold and
+ff_hot, but 9.8 mV off at ss_cold_low, and up to 51 mV off over the mismatch
+samples there. The attempts are in `doc/failures.rst`.
 
 ## Use
 
