@@ -665,3 +665,31 @@ Model 154 ns early at ss_cold in the third cut
   the band edge. With the clean KICK the transistors overshoot 0.04 mV at
   ss_cold and the model 0.31 mV, both far inside the band, and the model
   testbench prints both overshoots.
+
+Loop gain of 64.8 dB at ff, 1.62 V, -40 C
+  With IN at 1.2 V the ac testbench reads 64.8 dB against 66 dB at ff,
+  1.62 V, -40 C, with low and with nominal passives and every block
+  extracted (signoff sim on commit 5c4056c). The cause is the one of the
+  sf, -40 C miss above: at 1.62 V and 1.2 V the input pair is pushed toward
+  triode. No further change was tried, and the miss is listed in
+  ``signoff/pending``.
+
+Wake-up to 0.22 mV over 2 us at 85 C with high passives
+  On the macro extracted flat with IN at 1.05 V the wake-up to 0.22 mV reads
+  2.01 to 2.25 us at ss, tt, fs and at ff with 1.62 V (signoff sim on commit
+  5c4056c). The KICK timer is a poly resistor on a MIM capacitor, and there
+  KICK lasts 0.82 to 0.93 us, against 0.62 us at tt. OUT then takes 1.16 to
+  1.36 us from the end of KICK to 0.22 mV, against about 0.95 us at tt
+  (sign-off run on commit ce6990c), and high capacitors also enlarge the
+  Miller capacitor, which lowers the unity-gain frequency. The wake-up to
+  1 mV holds, at 1.93 us at most. No change was tried, and the miss is
+  listed in ``signoff/pending``.
+
+Sensor error of 0.255 mV on the drawn macro
+  The sensor rows run on the three blocks joined without their wiring,
+  where the error at ss_cold with IN at 0.9 V reads 0.151 mV. On the macro
+  extracted flat it reads 0.255 mV against the 0.22 mV of the 12-bit mode
+  (signoff sim on commit 5c4056c). The two views differ only by the wires
+  between the blocks, which add capacitance from IN to OUT (14.5 fF), STG1,
+  KICK and the switching nets of pb_sleep. No change was tried, and the miss
+  is listed in ``signoff/pending``.
